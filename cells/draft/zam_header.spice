@@ -8,8 +8,8 @@ XMI2N pdon pdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 * header gate: fast turn-off, soft start through a weak pull-down
 XMGP gate pdb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN gate pdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* header: 60 um keeps the periphery drop under 50 mV
-XMHDR VDDP gate VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* header: L=0.25 leaks 1e5 times less than 0.15 at ff and 85 C; 96 um for the drive of 60 um at 0.15
+XMHDR VDDP gate VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=0.25 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.88
 * VDDP discharge in power-down
 XMDIS VDDP pdon VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VDDP sense: a PMOS on VDDP against a weak NMOS

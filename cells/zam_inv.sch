@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Decoder inverter} -400 -240 0 0 0.6 0.6 {}
+T {ports} -420 -60 0 0 0.3 0.3 {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=A}
+C {opin.sym} -400 40 0 0 {name=p2 lab=Y}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=VDDP}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
+T {fanout of four row gates} 40 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MP W=1 L=0.15 nf=1}
+C {lab_pin.sym} 120 30 0 1 {lab=Y}
+C {lab_pin.sym} 80 0 0 0 {lab=A}
+C {lab_pin.sym} 120 -30 0 1 {lab=VDDP}
+C {lab_pin.sym} 120 0 0 1 {lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN W=0.5 L=0.15 nf=1}
+C {lab_pin.sym} 420 -30 0 1 {lab=Y}
+C {lab_pin.sym} 380 0 0 0 {lab=A}
+C {lab_pin.sym} 420 30 0 1 {lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {lab=VSS}
