@@ -14,30 +14,30 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=Q}
 C {opin.sym} -400 160 0 0 {name=p5 lab=QB}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VDDP}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
-T {tail: sized for resolution time with 16 SAs on one SAE} 40 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MTAIL W=2 L=0.15 nf=1}
+T {tail: resolves the larger pair in about 100 ps} 40 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MTAIL W=3 L=0.15 nf=1}
 C {lab_pin.sym} 120 -30 0 1 {lab=tail}
 C {lab_pin.sym} 80 0 0 0 {lab=SAE}
 C {lab_pin.sym} 120 30 0 1 {lab=VSS}
 C {lab_pin.sym} 120 0 0 1 {lab=VSS}
-T {input pair on the bitlines: long L for offset} 40 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MINP W=2 L=0.3 nf=1}
+T {input pair on the bitlines: 4/0.3 for about 4 mV sigma each} 40 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MINP W=4 L=0.3 nf=1}
 C {lab_pin.sym} 120 170 0 1 {lab=x1}
 C {lab_pin.sym} 80 200 0 0 {lab=BL}
 C {lab_pin.sym} 120 230 0 1 {lab=tail}
 C {lab_pin.sym} 120 200 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MINN W=2 L=0.3 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MINN W=4 L=0.3 nf=1}
 C {lab_pin.sym} 420 170 0 1 {lab=x2}
 C {lab_pin.sym} 380 200 0 0 {lab=BLB}
 C {lab_pin.sym} 420 230 0 1 {lab=tail}
 C {lab_pin.sym} 420 200 0 1 {lab=VSS}
-T {cross-coupled NMOS} 40 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MLN W=1 L=0.15 nf=1}
+T {cross-coupled NMOS: refers to the input almost 1:1, so sized for offset too} 40 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MLN W=2 L=0.3 nf=1}
 C {lab_pin.sym} 120 370 0 1 {lab=outn}
 C {lab_pin.sym} 80 400 0 0 {lab=outp}
 C {lab_pin.sym} 120 430 0 1 {lab=x1}
 C {lab_pin.sym} 120 400 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MLP W=1 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MLP W=2 L=0.3 nf=1}
 C {lab_pin.sym} 420 370 0 1 {lab=outp}
 C {lab_pin.sym} 380 400 0 0 {lab=outn}
 C {lab_pin.sym} 420 430 0 1 {lab=x2}
@@ -74,44 +74,65 @@ C {lab_pin.sym} 1020 830 0 1 {lab=x2}
 C {lab_pin.sym} 980 800 0 0 {lab=SAE}
 C {lab_pin.sym} 1020 770 0 1 {lab=VDDP}
 C {lab_pin.sym} 1020 800 0 1 {lab=VDDP}
-T {SR latch: outn low sets Q} 40 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MS1P W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 120 1030 0 1 {lab=Q}
+T {output buffers: equal loads on outn and outp} 40 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MBUFNP W=0.84 L=0.15 nf=1}
+C {lab_pin.sym} 120 1030 0 1 {lab=setq}
 C {lab_pin.sym} 80 1000 0 0 {lab=outn}
 C {lab_pin.sym} 120 970 0 1 {lab=VDDP}
 C {lab_pin.sym} 120 1000 0 1 {lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MS2P W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 420 1030 0 1 {lab=Q}
-C {lab_pin.sym} 380 1000 0 0 {lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MBUFNN W=0.42 L=0.15 nf=1}
+C {lab_pin.sym} 120 1170 0 1 {lab=setq}
+C {lab_pin.sym} 80 1200 0 0 {lab=outn}
+C {lab_pin.sym} 120 1230 0 1 {lab=VSS}
+C {lab_pin.sym} 120 1200 0 1 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MBUFPP W=0.84 L=0.15 nf=1}
+C {lab_pin.sym} 420 1030 0 1 {lab=clearq}
+C {lab_pin.sym} 380 1000 0 0 {lab=outp}
 C {lab_pin.sym} 420 970 0 1 {lab=VDDP}
 C {lab_pin.sym} 420 1000 0 1 {lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MS1N W=0.64 L=0.15 nf=1}
-C {lab_pin.sym} 120 1170 0 1 {lab=Q}
-C {lab_pin.sym} 80 1200 0 0 {lab=outn}
-C {lab_pin.sym} 120 1230 0 1 {lab=s1}
-C {lab_pin.sym} 120 1200 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MS2N W=0.64 L=0.15 nf=1}
-C {lab_pin.sym} 420 1170 0 1 {lab=s1}
-C {lab_pin.sym} 380 1200 0 0 {lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MBUFPN W=0.42 L=0.15 nf=1}
+C {lab_pin.sym} 420 1170 0 1 {lab=clearq}
+C {lab_pin.sym} 380 1200 0 0 {lab=outp}
 C {lab_pin.sym} 420 1230 0 1 {lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=MR1P W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 720 1030 0 1 {lab=QB}
-C {lab_pin.sym} 680 1000 0 0 {lab=outp}
+T {NOR latch: setq sets Q} 640 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=MQP1 W=0.84 L=0.15 nf=1}
+C {lab_pin.sym} 720 1030 0 1 {lab=nq}
+C {lab_pin.sym} 680 1000 0 0 {lab=clearq}
 C {lab_pin.sym} 720 970 0 1 {lab=VDDP}
 C {lab_pin.sym} 720 1000 0 1 {lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MR2P W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 1020 1030 0 1 {lab=QB}
-C {lab_pin.sym} 980 1000 0 0 {lab=Q}
-C {lab_pin.sym} 1020 970 0 1 {lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MQP2 W=0.84 L=0.15 nf=1}
+C {lab_pin.sym} 1020 1030 0 1 {lab=Q}
+C {lab_pin.sym} 980 1000 0 0 {lab=QB}
+C {lab_pin.sym} 1020 970 0 1 {lab=nq}
 C {lab_pin.sym} 1020 1000 0 1 {lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=MR1N W=0.64 L=0.15 nf=1}
-C {lab_pin.sym} 720 1170 0 1 {lab=QB}
-C {lab_pin.sym} 680 1200 0 0 {lab=outp}
-C {lab_pin.sym} 720 1230 0 1 {lab=s2}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=MQN1 W=0.42 L=0.15 nf=1}
+C {lab_pin.sym} 720 1170 0 1 {lab=Q}
+C {lab_pin.sym} 680 1200 0 0 {lab=clearq}
+C {lab_pin.sym} 720 1230 0 1 {lab=VSS}
 C {lab_pin.sym} 720 1200 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MR2N W=0.64 L=0.15 nf=1}
-C {lab_pin.sym} 1020 1170 0 1 {lab=s2}
-C {lab_pin.sym} 980 1200 0 0 {lab=Q}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MQN2 W=0.42 L=0.15 nf=1}
+C {lab_pin.sym} 1020 1170 0 1 {lab=Q}
+C {lab_pin.sym} 980 1200 0 0 {lab=QB}
 C {lab_pin.sym} 1020 1230 0 1 {lab=VSS}
 C {lab_pin.sym} 1020 1200 0 1 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1000 0 0 {name=MQBP1 W=0.84 L=0.15 nf=1}
+C {lab_pin.sym} 1320 1030 0 1 {lab=nqb}
+C {lab_pin.sym} 1280 1000 0 0 {lab=setq}
+C {lab_pin.sym} 1320 970 0 1 {lab=VDDP}
+C {lab_pin.sym} 1320 1000 0 1 {lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=MQBP2 W=0.84 L=0.15 nf=1}
+C {lab_pin.sym} 1620 1030 0 1 {lab=QB}
+C {lab_pin.sym} 1580 1000 0 0 {lab=Q}
+C {lab_pin.sym} 1620 970 0 1 {lab=nqb}
+C {lab_pin.sym} 1620 1000 0 1 {lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MQBN1 W=0.42 L=0.15 nf=1}
+C {lab_pin.sym} 1320 1170 0 1 {lab=QB}
+C {lab_pin.sym} 1280 1200 0 0 {lab=setq}
+C {lab_pin.sym} 1320 1230 0 1 {lab=VSS}
+C {lab_pin.sym} 1320 1200 0 1 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MQBN2 W=0.42 L=0.15 nf=1}
+C {lab_pin.sym} 1620 1170 0 1 {lab=QB}
+C {lab_pin.sym} 1580 1200 0 0 {lab=Q}
+C {lab_pin.sym} 1620 1230 0 1 {lab=VSS}
+C {lab_pin.sym} 1620 1200 0 1 {lab=VSS}

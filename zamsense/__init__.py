@@ -1,0 +1,1 @@
+"""ZamSenseMacro design scripts."""

@@ -1,0 +1,198 @@
+"""BTI duty factors of the sense amplifier."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import aging, search, workload as workloads
+
+CYCLE_DECK = search.BENCHES / "cycle.sp"
+# cycle kind -> the cycle deck's column instance and the data read in its measured cycle
+CYCLES = {"read0": ("xread0", 0), "read1": ("xread1", 1), "idle": ("xidle", None)}
+# the cycle deck's nets at the amplifier's ports, in port order; None is ground
+PORT_NETS = ("{instance}.bl", "{instance}.blb", "{instance}.sae", "{instance}.q", "{instance}.qb", "vddp", None)
+# cells that the cycle deck instantiates
+CELLS = ("zam_sa", "zam_precharge", "zam_bitcell")
+# time step limit of the cycle runs
+MAX_STEP = "10p"
+
+
+def stress_fraction(time, gate, drain, source, kind, vdd, start, stop):
+    """Fraction of [start, stop] with V_GS >= vdd/2 (nmos) or V_SG >= vdd/2 (pmos).
+
+    The source is the lower diffusion terminal of an NMOS and the higher one of a PMOS, so a device drawn
+    with drain and source exchanged reads the same. Waveforms are taken as linear between samples."""
+    time = np.asarray(time, float)
+    gate, drain, source = (np.broadcast_to(np.asarray(wave, float), time.shape) for wave in (gate, drain, source))
+    if kind == "nmos":
+        stress = gate - np.minimum(drain, source) - vdd / 2
+    elif kind == "pmos":
+        stress = np.maximum(drain, source) - gate - vdd / 2
+    else:
+        raise ValueError(f"unknown device type {kind!r}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is not inside the waveform, {time[0]:g} to {time[-1]:g} s")
+    # window with its ends interpolated
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, stress)], stress[inside], [np.interp(stop, time, stress)]))
+    # stressed part of each linear segment
+    before, after, width = levels[:-1], levels[1:], np.diff(times)
+    share = np.where(before >= 0, 1.0, 0.0) * (after >= 0)
+    crossing = (before >= 0) != (after >= 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        part = np.where(before >= 0, before / (before - after), after / (after - before))
+    share = np.where(crossing, part, share)
+    return float(np.sum(share * width) / (stop - start))
+
+
+def weighted_duty(fractions, shares):
+    """The workload-weighted duty factor from each cycle kind's stressed fraction."""
+    if missing := [kind for kind, share in shares.items() if share > 0 and kind not in fractions]:
+        raise ValueError(f"no stressed fraction for cycle kind {', '.join(missing)}")
+    return float(sum(share * fractions[kind] for kind, share in shares.items() if share > 0))
+
+
+def _vector(instance, subckt, net):
+    """The cycle deck's vector name of an amplifier net, or None for ground."""
+    ports = [port.lower() for port in subckt.ports]
+    if len(ports) != len(PORT_NETS):
+        raise aging.NetlistError(f".subckt {subckt.name} has {len(ports)} ports, not the {len(PORT_NETS)} of zam_sa")
+    if net.lower() in ports:
+        mapped = PORT_NETS[ports.index(net.lower())]
+        return None if mapped is None else mapped.format(instance=instance)
+    if net == "0":
+        return None
+    return f"{instance}.xsa.{net.lower()}"
+
+
+def _initial_state(workload):
+    """The .ic cards of the cycle deck: stored data and the SR latch's state before the first read."""
+    usual = workload.dominant_read()
+    level = {0: "0", 1: "{vdd}"}
+    cards = []
+    for kind, (instance, data) in CYCLES.items():
+        measured = usual if data is None else data
+        rows = {row: 1 - measured for row in range(14)} | {14: usual, 15: measured}
+        values = [f"v({instance}.q)={level[usual]} v({instance}.qb)={level[1 - usual]}"]
+        values += [f"v({instance}.xcol.xr{row}.q)={level[bit]} v({instance}.xcol.xr{row}.qb)={level[1 - bit]}"
+                   for row, bit in rows.items()]
+        cards += [f"* {kind}"] + [f".ic {value}" for value in values]
+    return "\n".join(cards)
+
+
+def simulate_cycles(header, netlist, folder, workload, sa_cell="zam_sa", includes=(), stem="cycles"):
+    """Run the cycle deck; return the waveforms by vector name and the amplifier's subcircuit."""
+    subckt = aging.read_subckt(includes[-1] if includes else netlist, sa_cell)
+    vectors = ["v(vddp)"]
+    for instance, _ in CYCLES.values():
+        for net in subckt.nets():
+            if (name := _vector(instance, subckt, net)) and f"v({name})" not in vectors:
+                vectors.append(f"v({name})")
+    period = workload.period_ns * 1e-9
+    waves_path = Path(folder) / f"{stem}.txt"
+    deck = search.fill_template(CYCLE_DECK, {
+        "HEADER": search.require_file(header, "header").resolve(),
+        "NETLIST": search.require_file(netlist, "netlist").resolve(),
+        "COLUMN": search.require_file(search.COLUMN, "column deck"),
+        "INCLUDES": "\n".join(f'.include "{Path(path).resolve()}"' for path in includes),
+        "SA": sa_cell, "PERIOD": f"{period:.6g}", "STOP": f"{2 * period:.6g}", "MAXSTEP": MAX_STEP,
+        "INITIAL": _initial_state(workload), "WAVES": waves_path.name, "VECTORS": " ".join(vectors)})
+    waves_path.unlink(missing_ok=True)
+    search.run_ngspice(deck, folder, stem)
+    waves = search.read_wrdata(waves_path)
+    if lost := [name for name in ["time", *vectors] if name not in waves]:
+        raise search.SimulationError(f"{waves_path} lacks {', '.join(lost)}")
+    return waves, subckt
+
+
+def supply(waves):
+    vdd = float(np.median(waves["v(vddp)"]))
+    if not vdd > 0:
+        raise search.SimulationError(f"the supply in the waveforms is {vdd:g} V")
+    return vdd
+
+
+def wave(waves, instance, subckt, net):
+    name = _vector(instance, subckt, net)
+    return np.zeros_like(waves["time"]) if name is None else waves[f"v({name})"]
+
+
+def cycle_fractions(waves, subckt, period):
+    """Stressed fraction of each device in each cycle kind's measured cycle: {device: {kind: fraction}}."""
+    vdd, time = supply(waves), waves["time"]
+    fractions = {}
+    for device in subckt.devices:
+        fractions[device.name] = {
+            kind: stress_fraction(time, *(wave(waves, instance, subckt, net) for net in (device.gate, device.drain, device.source)),
+                                  device.kind, vdd, period, 2 * period)
+            for kind, (instance, _) in CYCLES.items()}
+    return fractions
+
+
+def read_delays(waves, subckt, period):
+    """Sense delay of the measured read of each data value: {0: seconds, 1: seconds}."""
+    vdd, time = supply(waves), waves["time"]
+    delays = {}
+    for instance, data in CYCLES.values():
+        if data is None:
+            continue
+        try:
+            enable, outn, outp = (wave(waves, instance, subckt, net) for net in (subckt.ports[2], "outn", "outp"))
+        except KeyError as error:
+            raise search.SimulationError(f"the waveforms lack {error}; the amplifier needs inner nets outn and outp") from None
+        delays[data] = search.sense_delay(time, enable, outn, outp, vdd, data, after=period)
+    return delays
+
+
+def measure(header, netlist, folder, workload, sa_cell="zam_sa"):
+    """Duty factors {device: (type, duty)}, per-kind fractions, and the fresh read delays."""
+    waves, subckt = simulate_cycles(header, netlist, folder, workload, sa_cell)
+    period = workload.period_ns * 1e-9
+    fractions = cycle_fractions(waves, subckt, period)
+    duties = {device.name: (device.kind, weighted_duty(fractions[device.name], workload.shares)) for device in subckt.devices}
+    return duties, fractions, read_delays(waves, subckt, period)
+
+
+def write_duty(path, duties, note=""):
+    lines = ["# BTI duty factors of the sense amplifier",
+             "# One device a line: instance name, type (nmos or pmos), duty factor from 0 to 1,",
+             "# the workload-weighted fraction of time with V_GS >= VDD/2 (nmos) or V_SG >= VDD/2 (pmos)."]
+    lines += [f"# {note}"] * bool(note)
+    lines += [f"{name} {kind} {duty:.4f}" for name, (kind, duty) in duties.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the sense amplifier's BTI duty factors outside signoff.")
+    parser.add_argument("--netlist", nargs="+", default=[str(search.ROOT / "build" / "cells" / f"{cell}.spice") for cell in CELLS],
+                        help="files that hold the cells " + ", ".join(CELLS))
+    parser.add_argument("--workload", default=str(workloads.DEFAULT))
+    parser.add_argument("--process", default="ss")
+    parser.add_argument("--temp", type=float, default=-20.0)
+    parser.add_argument("--vdd", type=float, default=1.62)
+    parser.add_argument("--folder", default="/tmp/aging_work/duty")
+    parser.add_argument("--out", default=None, help="duty-factor file; default FOLDER/zam_sa.duty")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    try:
+        load = workloads.read_workload(arguments.workload)
+        header = search.standalone_header(folder, arguments.process, arguments.temp, arguments.vdd)
+        netlist = search.join_netlists(arguments.netlist, folder / "cells.spice")
+        print(f"simulating cycles at {arguments.process}, {arguments.vdd:g} V, {arguments.temp:g} C")
+        duties, _, _ = measure(header, netlist, folder, load)
+    except (workloads.WorkloadError, aging.NetlistError, search.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    out = Path(arguments.out or folder / "zam_sa.duty")
+    write_duty(out, duties, f"{arguments.process}, {arguments.vdd:g} V, {arguments.temp:g} C")
+    for name, (kind, duty) in duties.items():
+        print(f"duty {name} {kind} {duty:.4f}")
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+"""Sense amplifier aging bench."""
+
+import sys
+
+from . import aging, duty, search, workload as workloads
+
+
+def main():
+    try:
+        header, netlist, folder = search.bench_inputs()
+        load = workloads.read_workload()
+
+        # duty factors and fresh delays
+        print(f"simulating fresh cycles, workload {workloads.DEFAULT.name}")
+        duties, fractions, fresh = duty.measure(header, netlist, folder, load)
+        duty_path = folder / "zam_sa.duty"
+        duty.write_duty(duty_path, duties, f"workload {workloads.DEFAULT.name}")
+        for name, (kind, value) in duties.items():
+            kinds = " ".join(f"{kind_name} {fraction:.3f}" for kind_name, fraction in fractions[name].items())
+            print(f"duty {name} {kind} {value:.4f} ({kinds})")
+
+        # aged netlist
+        aged_path = folder / "zam_sa_aged.spice"
+        aging.write_aged(netlist, duty_path, aged_path)
+        print(f"wrote {aged_path.name}")
+
+        # aged delays
+        print("simulating aged cycles")
+        waves, subckt = duty.simulate_cycles(header, netlist, folder, load, "zam_sa_aged", [aged_path], stem="aged_cycles")
+        aged = duty.read_delays(waves, subckt, load.period_ns * 1e-9)
+        rises = {}
+        for data in (0, 1):
+            rises[data] = 100 * (aged[data] / fresh[data] - 1)
+            print(f"delay read {data}: fresh {fresh[data] * 1e12:.1f} ps, aged {aged[data] * 1e12:.1f} ps, rise {rises[data]:+.2f} %")
+
+        # systematic offsets for either previous output
+        # The SR latch loads outn and outp unequally, so the offset moves with the
+        # previous output; the figure is the larger magnitude of the two.
+        column = search.column_capacitance(header, netlist, folder)
+        print(f"column load: BL {column[0] * 1e15:.2f} fF, BLB {column[1] * 1e15:.2f} fF")
+        offsets = {}
+        for previous in (0, 1):
+            print(f"searching the offset, previous output {previous}")
+            fresh_offset = search.find_offset(header, netlist, folder, previous=previous, stem=f"offset_fresh{previous}",
+                                              column=column)
+            offsets[previous] = search.find_offset(header, netlist, folder, "zam_sa_aged", [aged_path], previous,
+                                                   stem=f"offset_aged{previous}", column=column)
+            print(f"offset previous {previous}: fresh {fresh_offset * 1e3:+.2f} mV, aged {offsets[previous] * 1e3:+.2f} mV")
+    except (search.SimulationError, ValueError) as error:
+        print(f"sense_aging: {error}", file=sys.stderr)
+        return 1
+    print(f"delay_rise_pct = {max(rises.values()):.3f}")
+    print(f"offset_aged_mv = {max(abs(value) for value in offsets.values()) * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,15 @@
+# Design notes
+
+Each entry is a design failure met while building the macro, with its cause and the fix. Figures come from schematic simulations at the corner named.
+
+## The macro's operating point hangs or leaves the array metastable
+A plain `.tran` of the whole macro spent minutes in gmin stepping at ss, sf and fs at -20 C. Where it converged (ff, 85 C), every bitcell sat at its metastable point with q = qb = 0.83 V, and the 256 cells drew 15 mA from VDD. The array and the control's latches are bistable, so the operating point has no unique answer.
+Fix: the macro benches start with `uic`, from the power-up of VDDP with the array preloaded by `.ic`. HOLD resets the control during that ramp, as it does on a wake, so each bench also exercises the power-up.
+
+## Header leakage dominated the power-down current
+At ff, 1.98 V and 85 C the 60 um header at L = 0.15 um leaked 2.6 uA of the macro's 3.6 uA in power-down. The kit's pfet_01v8 leaks 44 nA/um at L = 0.15 um there and 0.3 pA/um at L = 0.25 um.
+Fix: the header is 96 um at L = 0.25 um, which gives the drive of 60 um at 0.15 um.
+
+## The whole-macro transient was too slow for CI
+With per-cell wire segments (a 1 ohm and 0.3 fF pair at every cell) and the default sparse solver, 60 ns of the macro took 73 s at tt. The segments set femtosecond time constants, and the segment resistance (under 70 ohm a row) is far below any driver's.
+Fix: wire loads are lumped on each wordline and bitline, and benches use the KLU solver, which brought 60 ns to 37 s.
