@@ -13,3 +13,11 @@ Fix: the header is 96 um at L = 0.25 um, which gives the drive of 60 um at 0.15 
 ## The whole-macro transient was too slow for CI
 With per-cell wire segments (a 1 ohm and 0.3 fF pair at every cell) and the default sparse solver, 60 ns of the macro took 73 s at tt. The segments set femtosecond time constants, and the segment resistance (under 70 ohm a row) is far below any driver's.
 Fix: wire loads are lumped on each wordline and bitline, and benches use the KLU solver, which brought 60 ns to 37 s.
+
+## The sense amplifier's offset followed its last output
+The first amplifier fed its NAND latch straight from outn and outp. The NAND that held its output low loaded one side more than the other, so the offset was +29.7 mV after a read of 0 and -29.7 mV after a read of 1 (ss, 1.62 V). The minimum-size latch pair (1/0.15 um) referred its mismatch to the input almost 1:1, and the offset sigma was 26 mV over 30 samples. The flag workload ages one side of the amplifier only, which moved the systematic offset to 54 mV.
+Fix: matched inverters buffer outn and outp into a NOR latch, the latch pair is 2/0.3 um and the input pair 4/0.3 um. Over 10 samples at ss the offset sigma fell to 8.8 mV, and the aged systematic offset to 28 mV.
+
+## The offset search stalled on a balanced amplifier
+Once the latch no longer favoured one side, the bisection's first step (0 V, exactly the offset of an amplifier without mismatch) left the latch undecided, and the search stopped with an error.
+Fix: an input that leaves the latch undecided for the whole 3.5 ns window is taken as the offset. The window also grew from 1.5 ns to 3.5 ns, since the larger latch pair resolves small inputs more slowly.
