@@ -151,8 +151,9 @@ def test_cycles_of_the_sense_amplifier(tmp_path):
         assert fractions[name]["read1"] == pytest.approx(1 - enabled, abs=0.02)
         assert fractions[name]["idle"] == pytest.approx(1.0, abs=0.01)
     # the input on the bitline that stays high is stressed while the tail conducts
+    # The stress outlasts sense enable by the tail node's recovery, under 1 ns.
     for name in devices("nmos", "BL"):
-        assert fractions[name]["read0"] < 0.05 and fractions[name]["read1"] == pytest.approx(enabled, abs=0.03)
+        assert fractions[name]["read0"] < 0.05 and enabled - 0.01 < fractions[name]["read1"] < enabled + 0.05
         assert duties[name][1] < 0.05
     for name in devices("nmos", "BLB"):
         assert fractions[name]["read1"] < 0.05

@@ -1,0 +1,73 @@
+"""Wake time from PD falling to valid data."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from zamsense.bits import BITS, OUTPUTS, CircuitFault, count_correct, read_outputs, read_reads
+from zamsense.waves import WaveError, read_wrdata, run_folder, supply
+
+POWER_DOWN = "v(pd)"
+WORDLINES = 17
+WORDLINE_LIMIT = 0.3
+
+
+def power_down_fall(power_down, vdd):
+    falling = power_down.crossings(vdd / 2, "fall")
+    if not falling:
+        raise WaveError("PD never falls through vdd/2")
+    return falling[0]
+
+
+def check_wordlines(wordlines, until):
+    """Every wordline stays under the limit from the start to the first access."""
+    if len(wordlines) != WORDLINES:
+        raise WaveError(f"{len(wordlines)} wordline vectors where the 16 rows and the replica make {WORDLINES}")
+    peaks = {wave.name: wave.maximum(before=until) for wave in wordlines}
+    name = max(peaks, key=peaks.get)
+    if peaks[name] > WORDLINE_LIMIT:
+        raise CircuitFault(f"{name} reaches {peaks[name]:.3f} V before the first access, over {WORDLINE_LIMIT} V, so no wake time is given.")
+    print(f"highest wordline before the first access: {name} at {peaks[name]:.4f} V")
+
+
+def wake_time(outputs, power_down, wordlines, reads, vdd):
+    """Seconds from PD falling through vdd/2 to the last Q crossing of the first read after it."""
+    correct, wrong = count_correct(outputs, reads, vdd)
+    if wrong:
+        raise CircuitFault(f"{len(reads) * BITS - correct} bits read back wrong ({wrong[0]}), so no wake time is given.")
+    fall = power_down_fall(power_down, vdd)
+    after = [read for read in reads if read.edge > fall]
+    if not after:
+        raise WaveError(f"no read follows the fall of PD at {fall * 1e9:g} ns")
+    first = after[0]
+    check_wordlines(wordlines, first.edge)
+
+    # Q is clamped low in power-down, so bits that read 0 may never move.
+    last = [wave.crossings(vdd / 2, "both", after=fall, before=first.strobe) for wave in outputs]
+    moved = [crossings[-1] for crossings in last if crossings]
+    if not moved:
+        raise CircuitFault(f"no Q bit moves between the fall of PD and the strobe of read {first.number}, so no wake time is given.")
+    return max(moved) - fall
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Time from PD falling to the first read's data, with wordlines guarded.")
+    parser.add_argument("reads", type=Path, help="the bench's .reads file")
+    options = parser.parse_args()
+    try:
+        folder, vdd = run_folder(), supply()
+        reads = read_reads(options.reads)
+        print(f"timing the wake in {folder / 'q.txt'} and {folder / 'wordlines.txt'} at vdd/2 = {vdd / 2:.4g} V")
+        *outputs, power_down = read_outputs(folder, OUTPUTS + [POWER_DOWN])
+        wordlines = list(read_wrdata(folder / "wordlines.txt").values())
+        seconds = wake_time(outputs, power_down, wordlines, reads, vdd)
+    except WaveError as error:
+        sys.exit(f"error: {error}")
+    except CircuitFault as fault:
+        print(fault)
+        return
+    print(f"twake_ns = {seconds * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,61 @@
+# Bench sequences
+
+A sequence file (`NAME.seq`) describes what the macro's inputs do, one clock cycle a line. `scripts/make_stimulus.py` turns it into `benches/stimulus/NAME.spice`, the input sources that a bench deck includes, and `benches/stimulus/NAME.reads`, the expected result of every read. Run it from the project root after you change a sequence, and commit the generated files with it:
+
+```
+python3 scripts/make_stimulus.py                 # every sequence
+python3 scripts/make_stimulus.py benches/sequences/access.seq
+```
+
+## Format
+
+Text after `#` is a comment, and blank lines are ignored. An optional header comes before the first cycle:
+
+| Line | Default | Meaning |
+|---|---|---|
+| `period 20n` | 20 ns | Clock period, 50% duty |
+| `hold 2n` | 2 ns | Delay from a rising CLK edge to the change of CE, WE, A and D |
+| `edge 100p` | 100 ps | Rise and fall time of every input |
+| `pd_delay 300p` | 300 ps | Delay from a rising CLK edge to the change of PD, which a flop on CLK launches |
+
+Times take the suffixes f, p, n, u and m and must be whole picoseconds. Each cycle line is one of:
+
+| Line | Cycle |
+|---|---|
+| `write ADDR HEX` | CE and WE high, word ADDR (0 to 15) gets the four hexadecimal digits HEX (bit c drives D*c*) |
+| `read ADDR` | CE high and WE low, word ADDR is read onto Q |
+| `idle` | CE low |
+| `sleep` | CE low, PD high from this cycle's edge on |
+| `wake` | CE low, PD falls at this cycle's edge |
+
+`preload ADDR HEX` lines, before the first cycle, set array words by `.ic` on the bitcell nodes `xdut.xarray.xr{row}c{col}.q` and `.qb` instead of by writes.
+
+## Timing
+
+The clock starts low and its first rising edge is at one period, so cycle *n* (from 0) has its edge at (*n* + 1) periods. CE, WE, A and D hold their values for cycle 0 from time zero and change one hold time after the edge of the cycle before. D keeps its last value through every cycle that is not a write, and A and WE keep theirs through every cycle without an access. PD changes `pd_delay` after the edge of its `sleep` or `wake` cycle. A sequence whose first cycle is `sleep` starts in power-down, with PD high from time zero. One spare idle period follows the last cycle, so the simulation stops at (cycles + 2) periods. Every input is a PWL source at 0 or `{vdd}` feeding its port net (`clk`, `ce`, `we`, `a0` to `a3`, `d0` to `d15`, `pd`) through 500 ohm.
+
+## Rules
+
+The generator stops with an error for any of these:
+
+- a read of a word that no write or preload has set,
+- a read, write or idle cycle while PD is high, or a `wake` while PD is low,
+- an access at the first edge after `wake`, because the macro takes its first access at the second edge after PD falls,
+- an unknown keyword, a wrong argument count, an address outside 0 to 15 or data that are not four hexadecimal digits.
+
+## Expected reads
+
+`NAME.reads` has one line for each read: its number (from 1), the time of its CLK edge in ns, the word address, the expected word in hexadecimal and the strobe time in ns (edge plus three quarters of a period). The checkers in `zamsense` sample Q at the strobe time.
+
+## Files the checkers read
+
+The post scripts of the macro benches read what the deck's `.control` block writes into its run folder (`$SIGNOFF_DIR`). Each wrdata file is written after `set wr_vecnames`, so that its first line names the vectors, and the checkers find each vector by that name.
+
+| File | Written by | Contents | Read by |
+|---|---|---|---|
+| `q.txt` | `wrdata` | `v(q0)` to `v(q15)`, then `v(clk)` (access) or `v(pd)` (wake) | `zamsense.bits`, `zamsense.access`, `zamsense.wake` |
+| `wordlines.txt` | `wrdata` | `v(xdut.wl0)` to `v(xdut.wl15)` and `v(xdut.xreplica.rwl)`, 17 vectors | `zamsense.wake` |
+| `figures.txt` | `print ... > figures.txt` | `NAME_raw = value` lines | `zamsense.bits --gate NAME` |
+| `measures.txt` | `meas ... > measures.txt` | the deck's own measures, kept out of the log | nobody |
+
+Measures and raw figures go to files instead of the log because signoff judges every `name = number` line of the log. A bit is 1 when Q is above `SIGNOFF_VDD / 2` at the strobe. `zamsense.access` times the reads whose word is the inverse of the read before, from CLK rising through vdd/2 to each Q bit's last crossing of vdd/2 before the strobe. `zamsense.wake` times from PD falling through vdd/2 to the last Q crossing of the first read after it, and withholds the figure if any wordline passes 0.3 V before that read's edge.
