@@ -26,8 +26,8 @@ cq13 q13 0 10f
 cq14 q14 0 10f
 cq15 q15 0 10f
 
-* transient, one spare period after the last cycle
-.tran 0.1n 220n
+* transient from the power-up of VDDP, one spare period after the last cycle
+.tran 0.1n 220n uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15) v(clk)
 

@@ -26,13 +26,23 @@ cq13 q13 0 10f
 cq14 q14 0 10f
 cq15 q15 0 10f
 
-* start at the power-up of VDDP, with the array preloaded
+* transient from the power-up of VDDP, one spare period after the last cycle
+* A largest step of 0.5 ns halves the run, since idle time dominates and ngspice still shortens the step at each edge.
 .tran 0.1n 320n 0 0.5n uic
-.save i(VDD) v(q0) v(q1)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
++ v(q15) i(vdd)
+
+.control
+set wr_vecnames
+run
+
+* Q for zamsense.bits
+wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13)
++ v(q14) v(q15)
 
 * eight whole read cycles, every Q bit toggling
-.meas tran supply avg i(VDD) from=120n to=280n
-.meas tran iavg_ua param='-supply*1e6'
-.meas tran q0_toggles_low find v(q0) at=135n
-.meas tran q0_toggles_high find v(q0) at=155n
+meas tran supply_average avg i(vdd) from=120n to=280n > measures.txt
+let iavg_ua_raw = -1e6 * supply_average
+print iavg_ua_raw > figures.txt
+.endc
 .end

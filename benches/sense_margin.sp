@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock and inputs through 500 ohm: an idle edge at 10 ns, a read of word 15 at 30 ns
+* clock and inputs through 500 ohm: VDDP powers up from 0, an idle edge at 10 ns, a read of word 15 at 30 ns
 vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
 rclk clk_src clk 500
 vce ce_src 0 pwl(0 0 12n 0 12.1n {vdd})
@@ -44,7 +44,7 @@ cq15 q15 0 10f
 .ic v(xdut.xcol14.q)={vdd} v(xdut.xcol14.qb)=0
 
 .save v(xdut.sae) v(xdut.bl15) v(xdut.blb15)
-.tran 0.05n 36n
+.tran 0.05n 36n uic
 .meas tran vbl find v(xdut.bl15) when v(xdut.sae)='vdd/2' rise=1 td=30n
 .meas tran vblb find v(xdut.blb15) when v(xdut.sae)='vdd/2' rise=1 td=30n
 .meas tran bl_diff_mv param='(vblb-vbl)*1000'

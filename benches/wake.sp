@@ -28,8 +28,17 @@ cq15 q15 0 10f
 
 * The stimulus preloads the checkerboard by .ic on the bitcells.
 
-* transient, one spare period after the last cycle
-.tran 0.1n 480n
+* header at its power-down levels, since uic starts every other node at 0
+.ic v(xdut.xheader.pdb)=0 v(xdut.xheader.pdon)={vdd} v(xdut.xheader.gate)={vdd} v(xdut.hold)={vdd} v(xdut.holdb)=0
+
+* control preset to a write in flight: access and write flops set, wordline and write enables high
+.ic v(xdut.xctrl.xfact.a_1108_47#)={vdd} v(xdut.xctrl.xfact.a_1283_21#)=0 v(xdut.xctrl.act)={vdd}
+.ic v(xdut.xctrl.xfwe.a_1108_47#)={vdd} v(xdut.xctrl.xfwe.a_1283_21#)=0 v(xdut.xctrl.weq)={vdd}
+.ic v(xdut.wlen)={vdd} v(xdut.wden)={vdd}
+
+* transient from power-down levels, one spare period after the last cycle
+* A largest step of 0.5 ns halves the run, since idle time dominates and ngspice still shortens the step at each edge.
+.tran 0.1n 420n 0 0.5n uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15) v(pd) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)
 + v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13)

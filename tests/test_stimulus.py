@@ -12,7 +12,7 @@ SCRIPT = ROOT / "scripts" / "make_stimulus.py"
 SEQUENCES = ROOT / "benches" / "sequences"
 STIMULUS = ROOT / "benches" / "stimulus"
 NAMES = ["access", "pd_current", "proof", "read_current", "wake"]
-DECKS = {"proof": 1800, "access": 220, "pd_current": 940, "wake": 480}
+DECKS = {"proof": 1800, "access": 220, "pd_current": 940, "wake": 420, "read_current": 320}
 
 
 def generate(tmp_path, text=None, name="case"):
@@ -174,16 +174,16 @@ def test_wake_sequence():
     assert len(re.findall(r"(?m)^\.ic ", text)) == 256
     assert ".ic v(xdut.xarray.xr0c1.q)={vdd} v(xdut.xarray.xr0c1.qb)=0" in text
     assert ".ic v(xdut.xarray.xr1c1.q)=0 v(xdut.xarray.xr1c1.qb)={vdd}" in text
-    assert pwl(text, "pd")[0] == (0, 1) and changes(pwl(text, "pd")) == [(100300, 0)]
+    assert pwl(text, "pd")[0] == (0, 1) and changes(pwl(text, "pd")) == [(40300, 0)]
     # first access at the second edge after PD falls
-    assert reads((STIMULUS / "wake.reads").read_text())[0][0] == 140.0
+    assert reads((STIMULUS / "wake.reads").read_text())[0][0] == 80.0
 
 
 @pytest.mark.parametrize("name, stop", DECKS.items())
 def test_decks_match_their_sequences(name, stop):
     deck = (ROOT / "benches" / f"{name}.sp").read_text()
     assert f".include stimulus/{name}.spice" in deck
-    assert re.search(rf"(?m)^\.tran 0\.1n {stop}n$", deck)
+    assert re.search(rf"(?m)^\.tran 0\.1n {stop}n( 0 0\.5n)? uic$", deck)
     assert f"stop time {stop}n" in (STIMULUS / f"{name}.spice").read_text()
     assert all(f"cq{bit} q{bit} 0 10f" in deck for bit in range(16))
 
