@@ -21,7 +21,7 @@ The plan of the macro was reviewed against its specification before design work,
      - The kit's sf section is fast NMOS with slow PMOS and fs the reverse, so sizing the write at sf and -20 C tested the easiest write.
      - High
      - Corners sf at 85 C (read stability) and fs at -20 C (writeability). The write pulse is checked at fs at both temperature ends, and the SNM rows run both temperature ends at every corner.
-     - Rows ``read_snm_mean`` and ``read_snm_sigma`` at both temperatures, ``function`` at fs and -20 C.
+     - Rows ``read_snm_mean`` and ``read_snm_sigma`` at both temperatures of every corner, and ``function`` at fs and -20 C. The crossing runs outside CI (fs at 85 C, sf at -20 C, ss at 85 C) are not run yet and stand on the pending list.
    * - R3
      - PD was not tied to the clock, so the second edge after PD fell could come 21 ns later, before VDDP and the precharge had settled.
      - High

@@ -183,7 +183,7 @@ def test_wake_sequence():
 def test_decks_match_their_sequences(name, stop):
     deck = (ROOT / "benches" / f"{name}.sp").read_text()
     assert f".include stimulus/{name}.spice" in deck
-    assert re.search(rf"(?m)^\.tran 0\.1n {stop}n( 0 0\.5n)? uic$", deck)
+    assert re.search(rf"(?m)^\.tran 0\.1n {stop}n uic$", deck)
     assert f"stop time {stop}n" in (STIMULUS / f"{name}.spice").read_text()
     assert all(f"cq{bit} q{bit} 0 10f" in deck for bit in range(16))
 

@@ -9,8 +9,7 @@ def main():
     try:
         header, netlist, folder = search.bench_inputs()
         load = workloads.read_workload()
-        # The SR latch loads outn and outp unequally, so the offset depends on the
-        # previous output; the search starts from the value read most often.
+        # start from the value read most often
         previous = load.dominant_read()
         print(f"searching the offset, previous output {previous}")
         offset = search.find_offset(header, netlist, folder, previous=previous)

@@ -15,6 +15,10 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
  D[15:0] ─► 4 slices of 4 columns: precharge, write driver, StrongARM SA ─► output driver ─► Q[15:0]
 ```
 
+## Results
+
+RESULTS_TABLE
+
 ## Ports
 
 | Port | Direction | Description |
@@ -29,10 +33,6 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 | PD | input | Power-down when high. Launch it from a rising-edge flop on CLK and change it only at an edge where CE is low. Take the first access after PD falls at the second rising edge |
 
 VDDP and HOLD are internal. Benches probe them as `xdut.vddp` and `xdut.hold`.
-
-## Results
-
-RESULTS_TABLE
 
 ## Running it
 

@@ -21,3 +21,7 @@ Fix: matched inverters buffer outn and outp into a NOR latch, the latch pair is 
 ## The offset search stalled on a balanced amplifier
 Once the latch no longer favoured one side, the bisection's first step (0 V, exactly the offset of an amplifier without mismatch) left the latch undecided, and the search stopped with an error.
 Fix: an input that leaves the latch undecided for the whole 3.5 ns window is taken as the offset. The window also grew from 1.5 ns to 3.5 ns, since the larger latch pair resolves small inputs more slowly.
+
+## A long time step flipped bitcells in the wake bench
+With a largest step of 0.5 ns, the wake bench at tt and ss (-20 C) read back words that had changed during the wake, and the proof passed. The changed cells' wordlines never rose above 5 mV, and a rerun at a largest step of 0.1 ns kept every cell, with the highest wordline at 0.18 V. ngspice had jumped the bistable cells to their other state inside one long step, while VDDP ramped.
+Fix: every macro bench keeps the largest step at 0.1 ns.
