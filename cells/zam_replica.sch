@@ -15,11 +15,16 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=RBL}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VDDP}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
-T {replica wordline driver: same as a row's} 40 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MWP W=3 L=0.15 nf=1}
+T {replica wordline driver: same as a row's, cut off by HOLD} 40 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MWPH W=6 L=0.15 nf=1}
+C {lab_pin.sym} 120 -170 0 1 {lab=rdrive}
+C {lab_pin.sym} 80 -200 0 0 {lab=HOLD}
+C {lab_pin.sym} 120 -230 0 1 {lab=VDDP}
+C {lab_pin.sym} 120 -200 0 1 {lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MWP W=6 L=0.15 nf=1}
 C {lab_pin.sym} 120 30 0 1 {lab=rwl}
 C {lab_pin.sym} 80 0 0 0 {lab=RWLB}
-C {lab_pin.sym} 120 -30 0 1 {lab=VDDP}
+C {lab_pin.sym} 120 -30 0 1 {lab=rdrive}
 C {lab_pin.sym} 120 0 0 1 {lab=VDDP}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MWN W=1.5 L=0.15 nf=1}
 C {lab_pin.sym} 420 -30 0 1 {lab=rwl}

@@ -15,7 +15,7 @@ The plan of the macro was reviewed against its specification before design work,
    * - R1
      - After a long power-down, the wordline pull-downs released with PD while VDDP was still ramping. Control flops that powered up with WLEN or WDEN set could raise a wordline onto discharged bitlines and flip or overwrite a row. The replica wordline had no pull-down.
      - High
-     - HOLD, which is PD or VDDP low, drives all 16 wordline pull-downs, a replica wordline pull-down, the Q clamps and the control's asynchronous reset.
+     - HOLD, which is PD or VDDP low, drives all 16 wordline pull-downs, a replica wordline pull-down, the Q clamps and the control's asynchronous reset. HOLD also cuts off the pull-up of every wordline driver, so that no driver fights its pull-down while VDDP ramps.
      - Bench ``wake``: starts from power-down levels with the control preset to a write in flight, and prints its figure only if no wordline passes 0.3 V and all 256 bits read back.
    * - R2
      - The kit's sf section is fast NMOS with slow PMOS and fs the reverse, so sizing the write at sf and -20 C tested the easiest write.

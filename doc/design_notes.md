@@ -25,3 +25,7 @@ Fix: an input that leaves the latch undecided for the whole 3.5 ns window is tak
 ## A long time step flipped bitcells in the wake bench
 With a largest step of 0.5 ns, the wake bench at tt and ss (-20 C) read back words that had changed during the wake, and the proof passed. The changed cells' wordlines never rose above 5 mV, and a rerun at a largest step of 0.1 ns kept every cell, with the highest wordline at 0.18 V. ngspice had jumped the bistable cells to their other state inside one long step, while VDDP ramped.
 Fix: every macro bench keeps the largest step at 0.1 ns.
+
+## The replica wordline rose while HOLD was high
+In the wake bench, with the control preset to a write in flight, the replica wordline reached 0.43 V at tt (both temperatures) before the first access. The preset held RWLB low while VDDP ramped, and the 3 um driver PMOS fought the 1 um pull-down on HOLD. The row drivers had the same sizing and reached 0.18 V.
+Fix: each wordline driver, the replica one included, has a PMOS gated by HOLD in series with its pull-up, so HOLD cuts the driver off instead of fighting it. The series pair is 6 um each, which drives as the former 3 um device.
