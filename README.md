@@ -17,7 +17,30 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from the whole `signoff run signoff/zamsense.toml` that `.ci/run` made on a clean clone. That run took 1,944 s of wall time on 8 cores and ended SIGNOFF OPEN, with the open items of `signoff/pending`. The worst value over the row's corners is given.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Pattern proof, bits read back (typical) | at least 768 bits | 768 bits | tt |
+| Pattern proof, bits read back | at least 768 bits | 768 bits | tt, ss, ff, sf and fs |
+| Read access time, CLK to Q, 10 fF on each output | at most 5 ns | 2.217 ns | ss, 1.62 V, -20 C |
+| Bitline differential at sense enable, mean minus 3 sigma | at least 0 mV | 899.9 mV | ss, 20 samples |
+| Sense amplifier offset sigma, untrimmed | (term of the margin) | 9.46 mV | ss, 100 samples |
+| Aged systematic offset of the sense amplifier | (term of the margin) | 27.95 mV | ss, -20 C |
+| Sense margin, differential minus aged offset minus 6 sigma | at least 0 mV | 815.2 mV | goal of the three rows above |
+| Read SNM at 1.62 V, mean | at least 40 mV | 346.0 mV | sf, 85 C, 40 samples |
+| Read SNM at 1.62 V, sigma | at most 192.5 mV | 14.44 mV | fs, -20 C, 40 samples |
+| Read SNM, mean minus 4 sigma | at least 40 mV | 288.2 mV | goal over every corner |
+| Aged sense delay rise | at most 15 % (stretch 8 %) | 2.61 % | ss, -20 C |
+| Wake-up, PD falling to first valid data | at most 60 ns | 41.79 ns | ss, -20 C |
+| Power-down current, data retained | at most 5 uA (stretch 2 uA) | 0.997 uA | ff, 1.98 V, 85 C |
+| Average supply current, continuous reads at 50 MHz | at most 200 uA | 160.5 uA | tt |
+| HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C |
+| HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C |
+| Model against transistors, access time | at most 10 % | not built yet | |
+| Sequencer bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack of at least 0 ns | not built yet | |
+
+What was not run: the slice layout with its DRC, LVS and extraction, the behavioural model, the wake-up sequencer, the planted faults, and the crossing runs outside CI (fs at 85 C, sf at -20 C, ss at 85 C). Each stands in `signoff/pending` with its reason.
 
 ## Ports
 
@@ -50,7 +73,7 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (about half an hour on 8 cores), and `.ci/run` does all three after installing what it needs.
+`make signoff` runs the whole sign-off (about 33 minutes on 8 cores), and `.ci/run` does all three after installing what it needs.
 
 ## Layout of the sources
 
