@@ -25,6 +25,10 @@ XMRON pmos 0.5277
 
 A duty factor is the workload-weighted fraction of time that the device's V_GS (NMOS, PBTI) or V_SG (PMOS, NBTI) is at least VDD/2, taken from one simulated cycle of each kind after a read of the value read most often. The source is the lower diffusion terminal of an NMOS and the higher one of a PMOS.
 
+## Sense timing of the cycles
+
+The cycles in `benches/aging/cycle.sp` raise sense enable 50 ps after the wordline, which leaves about 150 mV of bitline split at ss, -20 C, and hold it for half a period. The macro's replica path fires sense enable later, about 0.25 ns after the wordline at tt with far more split, and its self-timed pulse lasts about 1.3 ns. The small split makes the measured delay rise the pessimistic case. The long pulse gives the devices stressed while sense enable is high (the tail, and the input and latch devices of the side that stays high) a larger duty factor than in the macro, and the reset PMOS a smaller one.
+
 ## Aged netlist
 
 `.subckt zam_sa_aged` has the ports of `zam_sa`. Each transistor's gate sits behind a DC source of 30 mV times its duty factor: an NMOS sees its outer gate minus the shift, a PMOS its outer gate plus the shift, so that each has the weaker drive of a raised |Vt|.
