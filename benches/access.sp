@@ -29,7 +29,7 @@ cq15 q15 0 10f
 * transient from the power-up of VDDP, one spare period after the last cycle
 .tran 0.1n 220n uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
-+ v(q15) v(clk)
++ v(q15) v(clk) v(xdut.sae) v(xdut.bl15) v(xdut.blb15) v(xdut.wl14) v(xdut.wl15) v(xdut.rbl) v(xdut.xreplica.det)
 
 .control
 set wr_vecnames
@@ -38,5 +38,9 @@ run
 * Q and CLK for zamsense.access
 wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13)
 + v(q14) v(q15) v(clk)
+
+* SAE, the farthest column, the rows read and the replica detector, for the sense timing
+wrdata sense.txt v(xdut.sae) v(xdut.bl15) v(xdut.blb15) v(xdut.wl14) v(xdut.wl15) v(xdut.rbl)
++ v(xdut.xreplica.det)
 .endc
 .end

@@ -1,4 +1,5 @@
 * Sense margin on the read path
+.include ../spice/zam_slice4.spice
 .include ../spice/zam_readpath.spice
 
 * supplies
@@ -26,22 +27,22 @@ xdut clk ce we a0 a1 a2 a3 d15 q15 pd vdd vss zam_readpath
 cq15 q15 0 10f
 
 * farthest cell holds 0, so BL falls; the other 15 cells hold 1 and leak into BLB against it
-.ic v(xdut.xfar.q)=0 v(xdut.xfar.qb)={vdd}
-.ic v(xdut.xcol0.q)={vdd} v(xdut.xcol0.qb)=0
-.ic v(xdut.xcol1.q)={vdd} v(xdut.xcol1.qb)=0
-.ic v(xdut.xcol2.q)={vdd} v(xdut.xcol2.qb)=0
-.ic v(xdut.xcol3.q)={vdd} v(xdut.xcol3.qb)=0
-.ic v(xdut.xcol4.q)={vdd} v(xdut.xcol4.qb)=0
-.ic v(xdut.xcol5.q)={vdd} v(xdut.xcol5.qb)=0
-.ic v(xdut.xcol6.q)={vdd} v(xdut.xcol6.qb)=0
-.ic v(xdut.xcol7.q)={vdd} v(xdut.xcol7.qb)=0
-.ic v(xdut.xcol8.q)={vdd} v(xdut.xcol8.qb)=0
-.ic v(xdut.xcol9.q)={vdd} v(xdut.xcol9.qb)=0
-.ic v(xdut.xcol10.q)={vdd} v(xdut.xcol10.qb)=0
-.ic v(xdut.xcol11.q)={vdd} v(xdut.xcol11.qb)=0
-.ic v(xdut.xcol12.q)={vdd} v(xdut.xcol12.qb)=0
-.ic v(xdut.xcol13.q)={vdd} v(xdut.xcol13.qb)=0
-.ic v(xdut.xcol14.q)={vdd} v(xdut.xcol14.qb)=0
+.ic v(xdut.xcore.xfar.q)=0 v(xdut.xcore.xfar.qb)={vdd}
+.ic v(xdut.xcore.xcol0.q)={vdd} v(xdut.xcore.xcol0.qb)=0
+.ic v(xdut.xcore.xcol1.q)={vdd} v(xdut.xcore.xcol1.qb)=0
+.ic v(xdut.xcore.xcol2.q)={vdd} v(xdut.xcore.xcol2.qb)=0
+.ic v(xdut.xcore.xcol3.q)={vdd} v(xdut.xcore.xcol3.qb)=0
+.ic v(xdut.xcore.xcol4.q)={vdd} v(xdut.xcore.xcol4.qb)=0
+.ic v(xdut.xcore.xcol5.q)={vdd} v(xdut.xcore.xcol5.qb)=0
+.ic v(xdut.xcore.xcol6.q)={vdd} v(xdut.xcore.xcol6.qb)=0
+.ic v(xdut.xcore.xcol7.q)={vdd} v(xdut.xcore.xcol7.qb)=0
+.ic v(xdut.xcore.xcol8.q)={vdd} v(xdut.xcore.xcol8.qb)=0
+.ic v(xdut.xcore.xcol9.q)={vdd} v(xdut.xcore.xcol9.qb)=0
+.ic v(xdut.xcore.xcol10.q)={vdd} v(xdut.xcore.xcol10.qb)=0
+.ic v(xdut.xcore.xcol11.q)={vdd} v(xdut.xcore.xcol11.qb)=0
+.ic v(xdut.xcore.xcol12.q)={vdd} v(xdut.xcore.xcol12.qb)=0
+.ic v(xdut.xcore.xcol13.q)={vdd} v(xdut.xcore.xcol13.qb)=0
+.ic v(xdut.xcore.xcol14.q)={vdd} v(xdut.xcore.xcol14.qb)=0
 
 .save v(xdut.sae) v(xdut.bl15) v(xdut.blb15)
 .tran 0.05n 36n uic

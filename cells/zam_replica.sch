@@ -36,7 +36,7 @@ C {lab_pin.sym} 720 -30 0 1 {lab=rwl}
 C {lab_pin.sym} 680 0 0 0 {lab=HOLD}
 C {lab_pin.sym} 720 30 0 1 {lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {lab=VSS}
-T {k = 4 replica cells holding 0: pass gate and pull-down as in the bitcell} 40 100 0 0 0.3 0.3 {}
+T {k = 3 replica cells holding 0: pass gate and pull-down as in the bitcell. Each cell more fires SAE about 7 ps earlier at fs and -20 C} 40 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MRG0 W=0.42 L=0.2 nf=1}
 C {lab_pin.sym} 120 170 0 1 {lab=RBL}
 C {lab_pin.sym} 80 200 0 0 {lab=rwl}
@@ -67,17 +67,7 @@ C {lab_pin.sym} 720 370 0 1 {lab=rq2}
 C {lab_pin.sym} 680 400 0 0 {lab=VDD}
 C {lab_pin.sym} 720 430 0 1 {lab=VSS}
 C {lab_pin.sym} 720 400 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MRG3 W=0.42 L=0.2 nf=1}
-C {lab_pin.sym} 1020 170 0 1 {lab=RBL}
-C {lab_pin.sym} 980 200 0 0 {lab=rwl}
-C {lab_pin.sym} 1020 230 0 1 {lab=rq3}
-C {lab_pin.sym} 1020 200 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MRD3 W=1 L=0.15 nf=1}
-C {lab_pin.sym} 1020 370 0 1 {lab=rq3}
-C {lab_pin.sym} 980 400 0 0 {lab=VDD}
-C {lab_pin.sym} 1020 430 0 1 {lab=VSS}
-C {lab_pin.sym} 1020 400 0 1 {lab=VSS}
-T {12 idle cells: pass gates off, storing 1 on the RBL side} 40 500 0 0 0.3 0.3 {}
+T {13 idle cells: pass gates off, storing 1 on the RBL side} 40 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=MDG0 W=0.42 L=0.2 nf=1}
 C {lab_pin.sym} 120 570 0 1 {lab=RBL}
 C {lab_pin.sym} 80 600 0 0 {lab=VSS}
@@ -118,26 +108,31 @@ C {lab_pin.sym} 420 770 0 1 {lab=RBL}
 C {lab_pin.sym} 380 800 0 0 {lab=VSS}
 C {lab_pin.sym} 420 830 0 1 {lab=VDD}
 C {lab_pin.sym} 420 800 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=MDG8 W=0.42 L=0.2 nf=1}
-C {lab_pin.sym} 720 770 0 1 {lab=RBL}
-C {lab_pin.sym} 680 800 0 0 {lab=VSS}
-C {lab_pin.sym} 720 830 0 1 {lab=VDD}
-C {lab_pin.sym} 720 800 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MDG9 W=0.42 L=0.2 nf=1}
-C {lab_pin.sym} 1020 770 0 1 {lab=RBL}
-C {lab_pin.sym} 980 800 0 0 {lab=VSS}
-C {lab_pin.sym} 1020 830 0 1 {lab=VDD}
-C {lab_pin.sym} 1020 800 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MDG10 W=0.42 L=0.2 nf=1}
-C {lab_pin.sym} 1320 770 0 1 {lab=RBL}
-C {lab_pin.sym} 1280 800 0 0 {lab=VSS}
-C {lab_pin.sym} 1320 830 0 1 {lab=VDD}
-C {lab_pin.sym} 1320 800 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MDG11 W=0.42 L=0.2 nf=1}
-C {lab_pin.sym} 1620 770 0 1 {lab=RBL}
-C {lab_pin.sym} 1580 800 0 0 {lab=VSS}
-C {lab_pin.sym} 1620 830 0 1 {lab=VDD}
-C {lab_pin.sym} 1620 800 0 1 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 600 0 0 {name=MDG8 W=0.42 L=0.2 nf=1}
+C {lab_pin.sym} 2520 570 0 1 {lab=RBL}
+C {lab_pin.sym} 2480 600 0 0 {lab=VSS}
+C {lab_pin.sym} 2520 630 0 1 {lab=VDD}
+C {lab_pin.sym} 2520 600 0 1 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MDG9 W=0.42 L=0.2 nf=1}
+C {lab_pin.sym} 2820 570 0 1 {lab=RBL}
+C {lab_pin.sym} 2780 600 0 0 {lab=VSS}
+C {lab_pin.sym} 2820 630 0 1 {lab=VDD}
+C {lab_pin.sym} 2820 600 0 1 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 600 0 0 {name=MDG10 W=0.42 L=0.2 nf=1}
+C {lab_pin.sym} 3120 570 0 1 {lab=RBL}
+C {lab_pin.sym} 3080 600 0 0 {lab=VSS}
+C {lab_pin.sym} 3120 630 0 1 {lab=VDD}
+C {lab_pin.sym} 3120 600 0 1 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 600 0 0 {name=MDG11 W=0.42 L=0.2 nf=1}
+C {lab_pin.sym} 3420 570 0 1 {lab=RBL}
+C {lab_pin.sym} 3380 600 0 0 {lab=VSS}
+C {lab_pin.sym} 3420 630 0 1 {lab=VDD}
+C {lab_pin.sym} 3420 600 0 1 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 600 0 0 {name=MDG12 W=0.42 L=0.2 nf=1}
+C {lab_pin.sym} 3720 570 0 1 {lab=RBL}
+C {lab_pin.sym} 3680 600 0 0 {lab=VSS}
+C {lab_pin.sym} 3720 630 0 1 {lab=VDD}
+C {lab_pin.sym} 3720 600 0 1 {lab=VSS}
 T {replica precharge: as one bitline's} 40 900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MPRE W=1 L=0.15 nf=1}
 C {lab_pin.sym} 120 1030 0 1 {lab=RBL}
@@ -166,23 +161,39 @@ C {lab_pin.sym} 980 1200 0 0 {lab=HOLD}
 C {lab_pin.sym} 1020 1230 0 1 {lab=VSS}
 C {lab_pin.sym} 1020 1200 0 1 {lab=VSS}
 T {SAE buffer: 16 tails and 64 resets, about 120 fF} 40 1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1400 0 0 {name=MB1P W=2 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1400 0 0 {name=MB1P W=3 L=0.15 nf=1}
 C {lab_pin.sym} 120 1430 0 1 {lab=sen}
 C {lab_pin.sym} 80 1400 0 0 {lab=det}
 C {lab_pin.sym} 120 1370 0 1 {lab=VDDP}
 C {lab_pin.sym} 120 1400 0 1 {lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MB1N W=1 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MB1N W=1.5 L=0.15 nf=1}
 C {lab_pin.sym} 420 1370 0 1 {lab=sen}
 C {lab_pin.sym} 380 1400 0 0 {lab=det}
 C {lab_pin.sym} 420 1430 0 1 {lab=VSS}
 C {lab_pin.sym} 420 1400 0 1 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1400 0 0 {name=MB2P W=8 L=0.15 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1400 0 0 {name=MB2P W=12 L=0.15 nf=2}
 C {lab_pin.sym} 720 1430 0 1 {lab=SAE}
 C {lab_pin.sym} 680 1400 0 0 {lab=sen}
 C {lab_pin.sym} 720 1370 0 1 {lab=VDDP}
 C {lab_pin.sym} 720 1400 0 1 {lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MB2N W=4 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MB2N W=6 L=0.15 nf=2}
 C {lab_pin.sym} 1020 1370 0 1 {lab=SAE}
 C {lab_pin.sym} 980 1400 0 0 {lab=sen}
 C {lab_pin.sym} 1020 1430 0 1 {lab=VSS}
 C {lab_pin.sym} 1020 1400 0 1 {lab=VSS}
+T {data bitline load, off as in a read: equalize, write driver, amplifier input} 40 1500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1600 0 0 {name=MLEQ W=1 L=0.15 nf=1}
+C {lab_pin.sym} 120 1630 0 1 {lab=RBL}
+C {lab_pin.sym} 80 1600 0 0 {lab=VDDP}
+C {lab_pin.sym} 120 1570 0 1 {lab=VDDP}
+C {lab_pin.sym} 120 1600 0 1 {lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MLWD W=1.5 L=0.15 nf=1}
+C {lab_pin.sym} 420 1570 0 1 {lab=RBL}
+C {lab_pin.sym} 380 1600 0 0 {lab=VSS}
+C {lab_pin.sym} 420 1630 0 1 {lab=VSS}
+C {lab_pin.sym} 420 1600 0 1 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1600 0 0 {name=MLSA W=4 L=0.3 nf=1}
+C {lab_pin.sym} 720 1570 0 1 {lab=VDDP}
+C {lab_pin.sym} 680 1600 0 0 {lab=RBL}
+C {lab_pin.sym} 720 1630 0 1 {lab=VDDP}
+C {lab_pin.sym} 720 1600 0 1 {lab=VSS}

@@ -1,7 +1,7 @@
 * Macro control
 .subckt zam_ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SAE HOLD HOLDB AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
-+ WLEN RWLB PCHB WDEN VDDP VSS
++ WLEN RWLB PCHB RPCHB WDEN VDDP VSS
 
 * input flops, cleared while HOLD is high
 xfa0 CLK A0 HOLDB VSS VSS VDDP VDDP AQ0 sky130_fd_sc_hd__dfrtp_1
@@ -39,21 +39,25 @@ xwd3 actd2 VSS VSS VDDP VDDP actd3 sky130_fd_sc_hd__dlygate4sd3_1
 xwd4 actd3 VSS VSS VDDP VDDP actd4 sky130_fd_sc_hd__dlygate4sd3_1
 xwdone actd4 weq VSS VSS VDDP VDDP wdone sky130_fd_sc_hd__and2_1
 
-* wordline enable after the address flops settle
+* wordline enable after the address flops settle, ended by SAE
 xwlen1 act VSS VSS VDDP VDDP wlen1 sky130_fd_sc_hd__buf_1
-xwlen2 wlen1 VSS VSS VDDP VDDP WLEN sky130_fd_sc_hd__buf_4
+xwlen2 SAE wlen1 VSS VSS VDDP VDDP WLEN sky130_fd_sc_hd__and2b_4
 
-* precharge off with act, back on once the wordline has fallen
+* replica precharge off with act, back on once the wordline has fallen
+* It must not wait for SAE: SAE falls only when the replica bitline is restored.
 xpre1 wlen1 VSS VSS VDDP VDDP actlate sky130_fd_sc_hd__buf_1
-xpre2 act actlate VSS VSS VDDP VDDP pchbn sky130_fd_sc_hd__or2_2
+xrpre act actlate VSS VSS VDDP VDDP RPCHB sky130_fd_sc_hd__or2_1
+
+* data precharge held off until SAE falls, so the amplifier decides first
+xpre2 act actlate sae_local VSS VSS VDDP VDDP pchbn sky130_fd_sc_hd__or3_2
 xpre3 pchbn VSS VSS VDDP VDDP PCHB sky130_fd_sc_hd__buf_8
 
 * write enable
 xwden act weq VSS VSS VDDP VDDP WDEN sky130_fd_sc_hd__and2_4
 
-* replica wordline on reads, delayed as the row decoder
+* replica wordline on reads
+* It leads the data wordline by the predecoder's two stages, so SAE fires
+* soon after the data wordline instead of a detector delay later.
 xweb weq VSS VSS VDDP VDDP web sky130_fd_sc_hd__inv_1
-xrw1 WLEN VSS VSS VDDP VDDP rwen1 sky130_fd_sc_hd__buf_1
-xrw2 rwen1 VSS VSS VDDP VDDP rwen2 sky130_fd_sc_hd__buf_1
-xrwlb rwen2 web VSS VSS VDDP VDDP RWLB sky130_fd_sc_hd__nand2_2
+xrwlb WLEN web VSS VSS VDDP VDDP RWLB sky130_fd_sc_hd__nand2_2
 .ends

@@ -12,7 +12,7 @@ xheader PD vddp hold holdb VDD VSS zam_header
 * control
 xctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + sae hold holdb aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ wlen rwlb pchb wden vddp VSS zam_ctrl
++ wlen rwlb pchb rpchb wden vddp VSS zam_ctrl
 
 * row decoder and wordline drivers
 xrowdec aq0 aq1 aq2 aq3 wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
@@ -40,7 +40,7 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS zam_array
 
 * replica path and its bitline wire
-xreplica rwlb pchb hold sae rbl VDD vddp VSS zam_replica
+xreplica rwlb rpchb hold sae rbl VDD vddp VSS zam_replica
 crbl rbl VSS 5f
 
 * periphery slices

@@ -245,11 +245,32 @@ def test_missing_data_file_fails(tmp_path):
 ACCESS_READS = [(20, 15, "5555"), (40, 14, "AAAA"), (60, 15, "5555")]
 
 
-def access_folder(folder, delay, glitch=None):
+def sense_signals(reads, stop, splits=None):
+    """SAE, the farthest column, the rows read and the replica detector of each read, with mid-level crossings
+    after the edge at: wordline 0.7 ns, detector 0.8 ns (replica bitline at 0.6 V), SAE 1.0 ns, wordline fall
+    1.6 ns. The split at SAE is splits[read number], 0.3 V by default."""
+    splits = splits or {}
+    wordlines = {14: [], 15: []}
+    enable, bitline, replica, detector = [], [], [], []
+    for read in reads:
+        edge = read.edge
+        wordlines[read.address] += [(edge + 0.6e-9, VDD), (edge + 1.5e-9, 0.0)]
+        bitline += [(edge + 0.6e-9, VDD - splits.get(read.number, 0.3)), (edge + 3e-9, VDD)]
+        replica += [(edge + 0.5e-9, 0.6), (edge + 3e-9, VDD)]
+        detector += [(edge + 0.7e-9, VDD), (edge + 3.2e-9, 0.0)]
+        enable += [(edge + 0.9e-9, VDD), (edge + 3.5e-9, 0.0)]
+    signals = {"v(xdut.sae)": ramps(enable), "v(xdut.bl15)": ramps(bitline, VDD), "v(xdut.blb15)": [(0.0, VDD), (stop, VDD)],
+               "v(xdut.wl14)": ramps(wordlines[14]), "v(xdut.wl15)": ramps(wordlines[15]),
+               "v(xdut.rbl)": ramps(replica, VDD), "v(xdut.xreplica.det)": ramps(detector)}
+    return {name: points + [(stop, points[-1][1])] for name, points in signals.items()}
+
+
+def access_folder(folder, delay, glitch=None, splits=None):
     reads = write_reads(folder / "bench.reads", ACCESS_READS)
     signals = outputs(reads, delay, 80e-9, glitch)
     signals["v(clk)"] = clock([20e-9, 40e-9, 60e-9], 80e-9)
     write_wrdata(folder / "q.txt", signals)
+    write_wrdata(folder / "sense.txt", sense_signals(reads, 80e-9, splits))
     return folder
 
 
@@ -294,6 +315,32 @@ def test_access_fault_names_silent_bit(tmp_path):
     clock_wave = Wave("v(clk)", np.array([0, 40e-9, 40.1e-9, 80e-9]), np.array([0, 0, VDD, VDD]))
     with pytest.raises(CircuitFault, match="1 bits read back wrong"):
         access_times(waves, clock_wave, reads, VDD)
+
+
+def test_access_sense_timing(tmp_path):
+    # Bits switch 1.2 ns after the edge and cross vdd/2 at 1.3 ns; the clock crosses at 50 ps.
+    folder = access_folder(tmp_path, lambda read, bit: 1.2e-9, splits={2: 0.12})
+    done = run("zamsense.access", folder, folder / "bench.reads")
+    assert figure(done, "clk_to_wl_ns") == pytest.approx(0.65, abs=1e-3)
+    assert figure(done, "wl_to_sae_ns") == pytest.approx(0.30, abs=1e-3)
+    assert figure(done, "sae_to_q_ns") == pytest.approx(0.30, abs=1e-3)
+    assert figure(done, "wl_after_sae_ns") == pytest.approx(0.60, abs=1e-3)
+    assert figure(done, "rbl_trip_v") == pytest.approx(0.6, abs=1e-3)
+    # the smallest split of the three reads, in either order
+    assert figure(done, "split_mv") == pytest.approx(120.0, abs=0.1)
+
+
+def test_access_split_takes_smallest_in_either_order(tmp_path):
+    folder = access_folder(tmp_path, lambda read, bit: 1.2e-9, splits={1: 0.25, 3: 0.15})
+    done = run("zamsense.access", folder, folder / "bench.reads")
+    assert figure(done, "split_mv") == pytest.approx(150.0, abs=0.1)
+
+
+def test_access_needs_sense_waves(tmp_path):
+    folder = access_folder(tmp_path, lambda read, bit: 1.2e-9)
+    (folder / "sense.txt").unlink()
+    done = run("zamsense.access", folder, folder / "bench.reads")
+    assert done.returncode != 0 and "sense.txt" in done.stderr
 
 
 def test_access_needs_clock(tmp_path):

@@ -125,15 +125,43 @@ def test_duty_file_round_trip(tmp_path):
     assert aging.read_duty(tmp_path / "zam_sa.duty") == duties
 
 
-# The amplifier in its column
+# The amplifier on the read path
+
+def enable_waves(width_ns, period_ns=20.0):
+    """Waveforms of the cycle deck in which only SAE moves: high for width_ns from the measured edge."""
+    subckt = aging.read_subckt(CELLS / "zam_sa.spice")
+    start = duty.MEASURED_START * period_ns
+    time = np.linspace(0.0, start + period_ns, 4001)
+    enable = np.where((time >= start + 0.5) & (time < start + 0.5 + width_ns), VDD, 0.0)
+    waves = {"time": time * 1e-9, "v(vdd)": np.full_like(time, VDD)}
+    for instance, _ in duty.CYCLES.values():
+        for net in subckt.nets():
+            if name := duty._vector(instance, subckt, net):
+                waves[f"v({name})"] = np.full_like(time, VDD if net == subckt.ports[5] else 0.0)
+        waves[f"v({duty._vector(instance, subckt, subckt.ports[2])})"] = enable
+    return waves, subckt
+
+
+def test_longer_enable_stresses_the_tail_longer():
+    """The tail's gate is SAE, so its stressed fraction is SAE's width over the period."""
+    fractions = {}
+    for width in (1.0, 2.0):
+        print(f"SAE {width:g} ns wide")
+        waves, subckt = enable_waves(width)
+        tail = next(device for device in subckt.devices if device.kind == "nmos" and device.gate == subckt.ports[2])
+        fractions[width] = duty.cycle_fractions(waves, subckt, 20e-9)[tail.name]["read0"]
+    assert fractions[1.0] == pytest.approx(0.05, abs=0.002)
+    assert fractions[2.0] == pytest.approx(0.10, abs=0.002)
+
 
 def test_cycles_of_the_sense_amplifier(tmp_path):
     """Devices found by what they connect to, so a renamed device needs no change here."""
-    print("simulating the column at ss, 1.62 V, -20 C")
+    print("simulating the read path at ss, 1.62 V, -20 C")
     header = search.standalone_header(tmp_path, "ss", -20, 1.62)
-    netlist = search.join_netlists([CELLS / f"{cell}.spice" for cell in duty.CELLS], tmp_path / "cells.spice")
+    kit = Path(search.os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    netlist = search.join_netlists([*(CELLS / f"{cell}.spice" for cell in duty.CELLS), kit], tmp_path / "cells.spice")
     flag = workload.read_workload()
-    duties, fractions, delays = duty.measure(header, netlist, tmp_path, flag)
+    duties, fractions, delays, timing = duty.measure(header, netlist, tmp_path, flag)
     subckt = aging.read_subckt(netlist)
     ports = {port.upper(): port for port in subckt.ports}
 
@@ -142,21 +170,24 @@ def test_cycles_of_the_sense_amplifier(tmp_path):
         assert found, f"no {kind} with its gate on {gate}"
         return found
 
-    # sense enable is high from 0.6 ns to 10.05 ns of a 20 ns read cycle
-    enabled = (10.05 - 0.6) / 20
+    # the macro's SAE: soon after the wordline, and for a few ns of the 20 ns cycle
+    for data, (delay, width) in timing.items():
+        print(f"read {data}: SAE {delay * 1e12:.1f} ps after the wordline, {width * 1e9:.3f} ns wide")
+        assert 20e-12 < delay < 400e-12 and 0.3e-9 < width < 4e-9
+    enabled = {"read0": timing[0][1] / 20e-9, "read1": timing[1][1] / 20e-9}
     for name in devices("nmos", "SAE"):
-        assert fractions[name]["read0"] == pytest.approx(enabled, abs=0.02)
+        assert fractions[name]["read0"] == pytest.approx(enabled["read0"], abs=0.01)
         assert fractions[name]["idle"] == pytest.approx(0.0, abs=0.01)
     for name in devices("pmos", "SAE"):
-        assert fractions[name]["read1"] == pytest.approx(1 - enabled, abs=0.02)
+        assert fractions[name]["read1"] == pytest.approx(1 - enabled["read1"], abs=0.01)
         assert fractions[name]["idle"] == pytest.approx(1.0, abs=0.01)
     # the input on the bitline that stays high is stressed while the tail conducts
     # The stress outlasts sense enable by the tail node's recovery, under 1 ns.
     for name in devices("nmos", "BL"):
-        assert fractions[name]["read0"] < 0.05 and enabled - 0.01 < fractions[name]["read1"] < enabled + 0.05
-        assert duties[name][1] < 0.05
+        assert fractions[name]["read0"] < 0.02 and enabled["read1"] - 0.01 < fractions[name]["read1"] < enabled["read1"] + 0.05
+        assert duties[name][1] < 0.02
     for name in devices("nmos", "BLB"):
-        assert fractions[name]["read1"] < 0.05
+        assert fractions[name]["read1"] < 0.02
         assert duties[name][1] == pytest.approx(0.98 * fractions[name]["read0"], abs=0.01)
     assert set(duties) == {device.name for device in subckt.devices}
     for data in (0, 1):

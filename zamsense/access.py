@@ -8,6 +8,10 @@ from zamsense.bits import BITS, OUTPUTS, CircuitFault, count_correct, read_outpu
 from zamsense.waves import WaveError, run_folder, supply
 
 CLOCK = "v(clk)"
+# the farthest column and the wordlines of the rows that the access bench reads
+ENABLE, BITLINE, BITLINE_BAR = "v(xdut.sae)", "v(xdut.bl15)", "v(xdut.blb15)"
+WORDLINES = {14: "v(xdut.wl14)", 15: "v(xdut.wl15)"}
+REPLICA, DETECTOR = "v(xdut.rbl)", "v(xdut.xreplica.det)"
 
 
 def toggling_reads(reads):
@@ -41,6 +45,34 @@ def access_times(outputs, clock, reads, vdd):
     return times
 
 
+def sense_timing(clock, wordlines, enable, bitline, bitline_bar, reads, vdd, replica=None, detector=None):
+    """For each read: CLK to wordline, wordline to SAE, the wordline's fall after SAE, |BL - BLB| at SAE, and
+    the replica bitline's level where the detector's output rises through vdd/2."""
+    timing = []
+    for read in reads:
+        if read.address not in wordlines:
+            raise WaveError(f"read {read.number} is of word {read.address}, whose wordline was not saved")
+        edge = clock_edge(clock, read, vdd)
+        wordline = wordlines[read.address]
+        rise = wordline.crossings(vdd / 2, "rise", after=edge, before=read.strobe)
+        enable_rise = enable.crossings(vdd / 2, "rise", after=edge, before=read.strobe)
+        if not rise or not enable_rise:
+            raise CircuitFault(f"the wordline or SAE never rises in read {read.number}, so no sense timing is given.")
+        fall = wordline.crossings(vdd / 2, "fall", after=rise[0], before=read.strobe)
+        if not fall:
+            raise CircuitFault(f"the wordline never falls in read {read.number}, so no sense timing is given.")
+        split = abs(bitline.at(enable_rise[0]) - bitline_bar.at(enable_rise[0]))
+        entry = {"read": read, "clock_to_wordline": rise[0] - edge, "wordline_to_enable": enable_rise[0] - rise[0],
+                 "wordline_after_enable": fall[0] - enable_rise[0], "split": split, "enable": enable_rise[0] - edge}
+        if replica is not None:
+            trip = detector.crossings(vdd / 2, "rise", after=edge, before=enable_rise[0])
+            if not trip:
+                raise CircuitFault(f"the replica detector never rises before SAE in read {read.number}.")
+            entry["trip"] = replica.at(trip[0])
+        timing.append(entry)
+    return timing
+
+
 def main():
     parser = argparse.ArgumentParser(description="Worst CLK-to-Q delay over the reads that invert every bit.")
     parser.add_argument("reads", type=Path, help="the bench's .reads file")
@@ -51,6 +83,10 @@ def main():
         print(f"timing Q against CLK in {folder / 'q.txt'} at vdd/2 = {vdd / 2:.4g} V")
         *outputs, clock = read_outputs(folder, OUTPUTS + [CLOCK])
         times = access_times(outputs, clock, reads, vdd)
+        print(f"timing the farthest column in {folder / 'sense.txt'}")
+        names = [ENABLE, BITLINE, BITLINE_BAR, REPLICA, DETECTOR, *WORDLINES.values()]
+        enable, bitline, bitline_bar, replica, detector, *lines = read_outputs(folder, names, "sense.txt")
+        timing = sense_timing(clock, dict(zip(WORDLINES, lines)), enable, bitline, bitline_bar, reads, vdd, replica, detector)
     except WaveError as error:
         sys.exit(f"error: {error}")
     except CircuitFault as fault:
@@ -58,6 +94,17 @@ def main():
         return
     delay, read, bit = max(times, key=lambda item: item[0])
     print(f"{len(times)} bit transitions timed; the slowest is Q{bit} on read {read.number} of word {read.address}")
+    for entry in timing:
+        print(f"read {entry['read'].number}: CLK to wordline {entry['clock_to_wordline'] * 1e9:.3f} ns, "
+              f"wordline to SAE {entry['wordline_to_enable'] * 1e9:.3f} ns, wordline on {entry['wordline_after_enable'] * 1e9:.3f} ns "
+              f"after SAE, split {entry['split'] * 1e3:.1f} mV")
+    slowest = next(entry for entry in timing if entry["read"] is read)
+    print(f"clk_to_wl_ns = {slowest['clock_to_wordline'] * 1e9:.4f}")
+    print(f"wl_to_sae_ns = {slowest['wordline_to_enable'] * 1e9:.4f}")
+    print(f"sae_to_q_ns = {(delay - slowest['enable']) * 1e9:.4f}")
+    print(f"wl_after_sae_ns = {max(entry['wordline_after_enable'] for entry in timing) * 1e9:.4f}")
+    print(f"split_mv = {min(entry['split'] for entry in timing) * 1e3:.2f}")
+    print(f"rbl_trip_v = {min(entry['trip'] for entry in timing):.4f}")
     print(f"tacc_ns = {delay * 1e9:.4f}")
 
 

@@ -1,6 +1,7 @@
 """BTI duty factors of the sense amplifier."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -11,12 +12,21 @@ from . import aging, search, workload as workloads
 CYCLE_DECK = search.BENCHES / "cycle.sp"
 # cycle kind -> the cycle deck's column instance and the data read in its measured cycle
 CYCLES = {"read0": ("xread0", 0), "read1": ("xread1", 1), "idle": ("xidle", None)}
+# reads of each value with an input offset against the data
+WORST = {"worst0": ("xworst0", 0), "worst1": ("xworst1", 1)}
 # the cycle deck's nets at the amplifier's ports, in port order; None is ground
-PORT_NETS = ("{instance}.bl", "{instance}.blb", "{instance}.sae", "{instance}.q", "{instance}.qb", "vddp", None)
-# cells that the cycle deck instantiates
-CELLS = ("zam_sa", "zam_precharge", "zam_bitcell")
+PORT_NETS = ("{instance}.blsa", "{instance}.blbsa", "{instance}.sae", "{instance}.q", "{instance}.qb", "{instance}.vddp", None)
+# the read path's wordline of the farthest cell and its precharge, in the cycle deck
+WORDLINE = "{instance}.xcore.wl15"
+PRECHARGE = "{instance}.pchb"
+# cells that the cycle deck instantiates, and the levels above them
+CELLS = ("zam_sa", "zam_precharge", "zam_wdrv", "zam_bitcell", "zam_dout", "zam_header", "zam_rowdec", "zam_wldrv",
+         "zam_replica")
+LEVELS = (search.ROOT / "spice" / "zam_readpath.spice",)
+# The measured cycle starts at the second clock edge, one and a half periods in.
+MEASURED_START = 1.5
 # time step limit of the cycle runs
-MAX_STEP = "10p"
+MAX_STEP = "20p"
 
 
 def stress_fraction(time, gate, drain, source, kind, vdd, start, stop):
@@ -68,38 +78,54 @@ def _vector(instance, subckt, net):
     return f"{instance}.xsa.{net.lower()}"
 
 
-def _initial_state(workload):
-    """The .ic cards of the cycle deck: stored data and the SR latch's state before the first read."""
+def _instances(offset=None):
+    """Instance cards of the cycle deck, with the reads against an offset when one is given."""
+    cards = [f"{instance.upper()} vdd 0 zam_aging_cycle read={int(data is not None)}" for instance, data in CYCLES.values()]
+    if offset is not None:
+        # The offset raises the bitline that falls, which shrinks the differential that the amplifier sees.
+        cards += [f"{instance.upper()} vdd 0 zam_aging_cycle read=1 {'offsetbl' if data == 0 else 'offsetblb'}={offset:.6g}"
+                  for instance, data in WORST.values()]
+    return "\n".join(cards)
+
+
+def _initial_state(workload, offset=None):
+    """The .ic cards of the cycle deck: stored data and the SR latch's state before the measured cycle."""
     usual = workload.dominant_read()
     level = {0: "0", 1: "{vdd}"}
     cards = []
-    for kind, (instance, data) in CYCLES.items():
+    kinds = CYCLES | (WORST if offset is not None else {})
+    for kind, (instance, data) in kinds.items():
         measured = usual if data is None else data
-        rows = {row: 1 - measured for row in range(14)} | {14: usual, 15: measured}
+        cells = {f"xcol{row}": 1 - measured for row in range(15)} | {"xfar": measured}
         values = [f"v({instance}.q)={level[usual]} v({instance}.qb)={level[1 - usual]}"]
-        values += [f"v({instance}.xcol.xr{row}.q)={level[bit]} v({instance}.xcol.xr{row}.qb)={level[1 - bit]}"
-                   for row, bit in rows.items()]
+        values += [f"v({instance}.xcore.{cell}.q)={level[bit]} v({instance}.xcore.{cell}.qb)={level[1 - bit]}"
+                   for cell, bit in cells.items()]
         cards += [f"* {kind}"] + [f".ic {value}" for value in values]
     return "\n".join(cards)
 
 
-def simulate_cycles(header, netlist, folder, workload, sa_cell="zam_sa", includes=(), stem="cycles"):
-    """Run the cycle deck; return the waveforms by vector name and the amplifier's subcircuit."""
+def simulate_cycles(header, netlist, folder, workload, sa_cell="zam_sa", includes=(), stem="cycles", offset=None):
+    """Run the cycle deck; return the waveforms by vector name and the amplifier's subcircuit.
+
+    With an offset in volts, two more columns read 0 and 1 with that input offset against the data."""
     subckt = aging.read_subckt(includes[-1] if includes else netlist, sa_cell)
-    vectors = ["v(vddp)"]
-    for instance, _ in CYCLES.values():
+    vectors = ["v(vdd)"]
+    instances = [instance for instance, _ in CYCLES.values()] + [instance for instance, _ in WORST.values()] * (offset is not None)
+    for instance in instances:
         for net in subckt.nets():
             if (name := _vector(instance, subckt, net)) and f"v({name})" not in vectors:
                 vectors.append(f"v({name})")
+        vectors += [f"v({WORDLINE.format(instance=instance)})", f"v({PRECHARGE.format(instance=instance)})"]
     period = workload.period_ns * 1e-9
     waves_path = Path(folder) / f"{stem}.txt"
     deck = search.fill_template(CYCLE_DECK, {
         "HEADER": search.require_file(header, "header").resolve(),
         "NETLIST": search.require_file(netlist, "netlist").resolve(),
         "COLUMN": search.require_file(search.COLUMN, "column deck"),
-        "INCLUDES": "\n".join(f'.include "{Path(path).resolve()}"' for path in includes),
-        "SA": sa_cell, "PERIOD": f"{period:.6g}", "STOP": f"{2 * period:.6g}", "MAXSTEP": MAX_STEP,
-        "INITIAL": _initial_state(workload), "WAVES": waves_path.name, "VECTORS": " ".join(vectors)})
+        "INCLUDES": "\n".join(f'.include "{search.require_file(path, "netlist").resolve()}"' for path in (*LEVELS, *includes)),
+        "SA": sa_cell, "PERIOD": f"{period:.6g}", "STOP": f"{(MEASURED_START + 1) * period:.6g}", "MAXSTEP": MAX_STEP,
+        "INSTANCES": _instances(offset), "INITIAL": _initial_state(workload, offset), "WAVES": waves_path.name,
+        "VECTORS": " ".join(vectors)})
     waves_path.unlink(missing_ok=True)
     search.run_ngspice(deck, folder, stem)
     waves = search.read_wrdata(waves_path)
@@ -109,7 +135,7 @@ def simulate_cycles(header, netlist, folder, workload, sa_cell="zam_sa", include
 
 
 def supply(waves):
-    vdd = float(np.median(waves["v(vddp)"]))
+    vdd = float(np.median(waves["v(vdd)"]))
     if not vdd > 0:
         raise search.SimulationError(f"the supply in the waveforms is {vdd:g} V")
     return vdd
@@ -127,7 +153,7 @@ def cycle_fractions(waves, subckt, period):
     for device in subckt.devices:
         fractions[device.name] = {
             kind: stress_fraction(time, *(wave(waves, instance, subckt, net) for net in (device.gate, device.drain, device.source)),
-                                  device.kind, vdd, period, 2 * period)
+                                  device.kind, vdd, MEASURED_START * period, (MEASURED_START + 1) * period)
             for kind, (instance, _) in CYCLES.items()}
     return fractions
 
@@ -143,8 +169,57 @@ def read_delays(waves, subckt, period):
             enable, outn, outp = (wave(waves, instance, subckt, net) for net in (subckt.ports[2], "outn", "outp"))
         except KeyError as error:
             raise search.SimulationError(f"the waveforms lack {error}; the amplifier needs inner nets outn and outp") from None
-        delays[data] = search.sense_delay(time, enable, outn, outp, vdd, data, after=period)
+        delays[data] = search.sense_delay(time, enable, outn, outp, vdd, data, after=MEASURED_START * period)
     return delays
+
+
+def enable_timing(waves, subckt, period):
+    """SAE's rise after the wordline's and its width in each measured read: {data: (delay, width)} in seconds."""
+    vdd, time = supply(waves), waves["time"]
+    timing = {}
+    for instance, data in CYCLES.values():
+        if data is None:
+            continue
+        wordline = waves.get(f"v({WORDLINE.format(instance=instance)})")
+        if wordline is None:
+            raise search.SimulationError(f"the waveforms lack the wordline of {instance}")
+        enable = wave(waves, instance, subckt, subckt.ports[2])
+        start = MEASURED_START * period
+        rise = search.crossing_time(time, wordline, vdd / 2, falling=False, after=start)
+        enable_rise = search.crossing_time(time, enable, vdd / 2, falling=False, after=start)
+        enable_fall = search.crossing_time(time, enable, vdd / 2, falling=True, after=enable_rise or start)
+        if None in (rise, enable_rise, enable_fall):
+            raise search.SimulationError(f"reading {data}: the wordline or SAE did not switch in the measured cycle")
+        timing[data] = (enable_rise - rise, enable_fall - enable_rise)
+    return timing
+
+
+def worst_reads(waves, subckt, period):
+    """Reads against the offset: {data: (SAE to decision, SAE to precharge, read correctly)} in seconds."""
+    vdd, time = supply(waves), waves["time"]
+    start = MEASURED_START * period
+    results = {}
+    for instance, data in WORST.values():
+        try:
+            enable, outn, outp, output = (wave(waves, instance, subckt, net) for net in (subckt.ports[2], "outn", "outp", subckt.ports[3]))
+            precharge = waves[f"v({PRECHARGE.format(instance=instance)})"]
+        except KeyError as error:
+            raise search.SimulationError(f"the waveforms lack {error}") from None
+        enable_rise = search.crossing_time(time, enable, vdd / 2, falling=False, after=start)
+        if enable_rise is None:
+            raise search.SimulationError(f"reading {data} against the offset: SAE never rises")
+        restart = search.crossing_time(time, precharge, vdd / 2, falling=True, after=enable_rise)
+        if restart is None:
+            raise search.SimulationError(f"reading {data} against the offset: the precharge never returns")
+        try:
+            decision = search.sense_delay(time, enable, outn, outp, vdd, data, after=start)
+        except search.SimulationError as error:
+            print(f"reading {data} against the offset: {error}")
+            decision = None
+        stored = float(np.interp(time[-1], time, output)) > vdd / 2
+        correct = decision is not None and decision < restart - enable_rise and stored == bool(data)
+        results[data] = (decision, restart - enable_rise, correct)
+    return results
 
 
 def measure(header, netlist, folder, workload, sa_cell="zam_sa"):
@@ -153,7 +228,7 @@ def measure(header, netlist, folder, workload, sa_cell="zam_sa"):
     period = workload.period_ns * 1e-9
     fractions = cycle_fractions(waves, subckt, period)
     duties = {device.name: (device.kind, weighted_duty(fractions[device.name], workload.shares)) for device in subckt.devices}
-    return duties, fractions, read_delays(waves, subckt, period)
+    return duties, fractions, read_delays(waves, subckt, period), enable_timing(waves, subckt, period)
 
 
 def write_duty(path, duties, note=""):
@@ -180,9 +255,10 @@ def main(argv=None):
     try:
         load = workloads.read_workload(arguments.workload)
         header = search.standalone_header(folder, arguments.process, arguments.temp, arguments.vdd)
-        netlist = search.join_netlists(arguments.netlist, folder / "cells.spice")
+        kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        netlist = search.join_netlists([*arguments.netlist, kit_cells], folder / "cells.spice")
         print(f"simulating cycles at {arguments.process}, {arguments.vdd:g} V, {arguments.temp:g} C")
-        duties, _, _ = measure(header, netlist, folder, load)
+        duties, _, _, _ = measure(header, netlist, folder, load)
     except (workloads.WorkloadError, aging.NetlistError, search.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

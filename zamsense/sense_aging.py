@@ -4,6 +4,9 @@ import sys
 
 from . import aging, duty, search, workload as workloads
 
+# offset sigma of the amplifier, from the sa_offset row (ss, 100 samples)
+OFFSET_SIGMA_VOLTS = 9.46e-3
+
 
 def main():
     try:
@@ -12,7 +15,9 @@ def main():
 
         # duty factors and fresh delays
         print(f"simulating fresh cycles, workload {workloads.DEFAULT.name}")
-        duties, fractions, fresh = duty.measure(header, netlist, folder, load)
+        duties, fractions, fresh, timing = duty.measure(header, netlist, folder, load)
+        for data, (delay, width) in timing.items():
+            print(f"read {data}: SAE {delay * 1e12:.1f} ps after the wordline, {width * 1e9:.3f} ns wide")
         duty_path = folder / "zam_sa.duty"
         duty.write_duty(duty_path, duties, f"workload {workloads.DEFAULT.name}")
         for name, (kind, value) in duties.items():
@@ -26,8 +31,15 @@ def main():
 
         # aged delays
         print("simulating aged cycles")
-        waves, subckt = duty.simulate_cycles(header, netlist, folder, load, "zam_sa_aged", [aged_path], stem="aged_cycles")
+        offset = 6 * OFFSET_SIGMA_VOLTS
+        waves, subckt = duty.simulate_cycles(header, netlist, folder, load, "zam_sa_aged", [aged_path], stem="aged_cycles",
+                                             offset=offset)
         aged = duty.read_delays(waves, subckt, load.period_ns * 1e-9)
+        worst = duty.worst_reads(waves, subckt, load.period_ns * 1e-9)
+        for data, (decision, restart, correct) in worst.items():
+            decided = "undecided" if decision is None else f"decision {decision * 1e12:.1f} ps"
+            print(f"aged read {data} against {offset * 1e3:.1f} mV: {decided}, precharge {restart * 1e12:.1f} ps after SAE, "
+                  f"{'correct' if correct else 'wrong'}")
         rises = {}
         for data in (0, 1):
             rises[data] = 100 * (aged[data] / fresh[data] - 1)
@@ -49,6 +61,11 @@ def main():
     except (search.SimulationError, ValueError) as error:
         print(f"sense_aging: {error}", file=sys.stderr)
         return 1
+    print(f"sae_delay_ps = {max(delay for delay, _ in timing.values()) * 1e12:.1f}")
+    print(f"sae_width_ns = {max(width for _, width in timing.values()) * 1e9:.3f}")
+    print(f"aged_read_correct = {sum(correct for _, _, correct in worst.values())}")
+    if all(decision is not None for decision, _, _ in worst.values()):
+        print(f"aged_read_margin_ps = {min(restart - decision for decision, restart, _ in worst.values()) * 1e12:.1f}")
     print(f"delay_rise_pct = {max(rises.values()):.3f}")
     print(f"offset_aged_mv = {max(abs(value) for value in offsets.values()) * 1e3:.3f}")
     return 0
