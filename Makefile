@@ -39,3 +39,15 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Recorded sweeps outside CI
+# The sense margin over every corner and both temperature ends shows where the
+# row binds; the result is committed under doc/sweeps/.
+SWEEP_CORNERS := tt,ss,ff,sf,fs
+
+.PHONY: sweep-sense-margin
+sweep-sense-margin: all
+	mkdir -p build/sweep doc/sweeps
+	$(SIGNOFF) sim $(CONFIG) sense_margin --corner $(SWEEP_CORNERS) --at temp=-20,85 --out build/sweep/sense_margin | tee build/sweep/sense_margin.log
+	{ echo "# sense_margin over every corner, from make sweep-sense-margin on $$(date -u +%F) (schematic)"; \
+	  grep -E '^(sense_margin|row) ' build/sweep/sense_margin.log; } > doc/sweeps/sense_margin.txt

@@ -11,7 +11,7 @@ BTI aging of the sense amplifier under the flag workload. The bench `sense_aging
 | `period_ns` | Clock period in ns, above 0 |
 | `[shares]` `read0`, `read1`, `idle` | Fractions of clock cycles that read a '0', read a '1', or do nothing (precharge on, no wordline, no sense enable); each from 0 to 1, summing to 1 |
 
-All four keys are required and no other key is allowed. The data value with the larger share is the one read most often: it sets the SR latch before every measured cycle and offset search.
+All four keys are required and no other key is allowed. The data value with the larger share is the one read most often: it sets the output latch before every measured cycle and offset search.
 
 ## Duty-factor file
 
@@ -23,11 +23,13 @@ XMTAIL nmos 0.4726
 XMRON pmos 0.5277
 ```
 
-A duty factor is the workload-weighted fraction of time that the device's V_GS (NMOS, PBTI) or V_SG (PMOS, NBTI) is at least VDD/2, taken from one simulated cycle of each kind after a read of the value read most often. The source is the lower diffusion terminal of an NMOS and the higher one of a PMOS.
+A duty factor is the workload-weighted fraction of time that the device's V_GS (NMOS, PBTI) or V_SG (PMOS, NBTI) is at least VDD/2, taken from one simulated cycle of each kind, with the output latch holding the value read most often before it. The source is the lower diffusion terminal of an NMOS and the higher one of a PMOS.
 
 ## Sense timing of the cycles
 
-The cycles in `benches/aging/cycle.sp` raise sense enable 50 ps after the wordline, which leaves about 150 mV of bitline split at ss, -20 C, and hold it for half a period. The macro's replica path fires sense enable later, about 0.25 ns after the wordline at tt with far more split, and its self-timed pulse lasts about 1.3 ns. The small split makes the measured delay rise the pessimistic case. The long pulse gives the devices stressed while sense enable is high (the tail, and the input and latch devices of the side that stays high) a larger duty factor than in the macro, and the reset PMOS a smaller one.
+The cycles in `benches/aging/cycle.sp` run the amplifier on the farthest column of the read path (`zam_readcore` in `spice/zam_readpath.spice`), so the macro's own control, replica path and SAE time them. Each column powers up, takes an idle edge, and then the measured edge reads the farthest cell or stays idle. `sense_aging` prints the SAE delay after the wordline and the SAE width that its reads had (`sae_delay_ps`, `sae_width_ns`), and the sense delay is taken at the bitline split that this SAE leaves.
+
+The aged run adds two columns that read 0 and 1 with an input offset of six sigmas (6 x 9.46 mV, the sa_offset row at ss) against the data. They print whether the aged amplifier still reads right (`aged_read_correct`) and the time from its decision to the return of the precharge (`aged_read_margin_ps`).
 
 ## Aged netlist
 
@@ -43,4 +45,4 @@ python3 -m zamsense.aging NETLIST DUTY OUT                      # aged copy from
 python3 -m pytest tests/test_aging.py tests/test_duty.py tests/test_search.py
 ```
 
-The bench decks are in `benches/aging/`: `column.sp` (16 cells with the array's wire estimate), `cycle.sp` (read and idle cycles), `column_cap.sp` and `offset.sp` (offset search on the column's measured bitline capacitance). Each run leaves its decks, logs, waveforms, duty-factor file and aged netlist in the run's folder.
+The bench decks are in `benches/aging/`: `column.sp` (16 cells with the array's wire estimate), `cycle.sp` (read and idle cycles on the read path), `column_cap.sp` and `offset.sp` (offset search on the column's measured bitline capacitance). Each run leaves its decks, logs, waveforms, duty-factor file and aged netlist in the run's folder.

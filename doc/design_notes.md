@@ -29,3 +29,34 @@ Fix: every macro bench keeps the largest step at 0.1 ns.
 ## The replica wordline rose while HOLD was high
 In the wake bench, with the control preset to a write in flight, the replica wordline reached 0.43 V at tt (both temperatures) before the first access. The preset held RWLB low while VDDP ramped, and the 3 um driver PMOS fought the 1 um pull-down on HOLD. The row drivers had the same sizing and reached 0.18 V.
 Fix: each wordline driver, the replica one included, has a PMOS gated by HOLD in series with its pull-up, so HOLD cuts the driver off instead of fighting it. The series pair is 6 um each, which drives as the former 3 um device.
+
+## The replica path fired SAE a detector delay after the wordline
+On the read path at ss, 1.62 V and -20 C the replica bitline crossed its detector's trip 30 ps after the replica wordline rose, and SAE followed 370 ps later, with 1.26 V of bitline split. The replica bitline carried 5 fF beside its cells, lighter than a data bitline, and the wordline stayed on 1.6 ns after SAE because it ended only through the access flop's reset.
+Fix: the replica bitline carries a data bitline's load (the equalize device, the write driver's pull-down, the amplifier's input device and the same 6 fF wire), the replica wordline is driven from WLEN, so that it leads the data wordline by the predecoder's two stages, and SAE ends WLEN.
+
+## Ending the precharge with SAE would have locked the replica path
+SAE falls only once the replica bitline is precharged again. With the replica precharge on PCHB, and PCHB held until SAE falls, neither could ever release the other.
+Fix: the replica precharge has its own enable, RPCHB, which follows the access flop, while PCHB is held off until SAE falls.
+
+## A replica wordline one stage earlier cut the data wordline off
+Driving the replica wordline from the first WLEN buffer through a NAND3B saved two gate delays but fired SAE 65 ps before the data wordline at ss with four replica cells. Since SAE ends WLEN, the data wordline hardly rose, and the split at SAE was 13 mV with two cells and none with three or more.
+Fix: the replica wordline stays on WLEN, and the number of replica cells sets the timing.
+
+## More replica cells hardly moved SAE
+With the replica wordline on WLEN, 4, 8, 12 and 16 replica cells moved SAE by under 40 ps at fs and -20 C, because the detector and its SAE buffer took about 250 ps after the replica bitline crossed. The SAE stage alone took 132 ps into its 130 fF.
+Fix: the SAE buffer is 12/6 um in two fingers and its driver 3/1.5 um, which took 40 mV off the split at eight cells.
+
+## The split's sigma grows with its mean
+Over 20 samples the split at SAE had a sigma of about 20% of its mean (25 mV at 150 mV, 50 mV at 250 mV), so the mean minus 3 sigma is only about 0.4 times the mean. Four replica cells gave 101.5 mV at ss and -20 C, 18 mV short of the aged requirement (63.7 mV) plus the stated guard (55 mV).
+Fix: three replica cells, which give 186.2 mV at ss and -20 C.
+
+## Sizing passes of the sense timing
+Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -20 C, with the offset sigma of 9.46 mV (sa_offset row, 100 samples), on the schematic.
+
+| Pass | Sense timing | Aged offset | Requirement | Split at SAE, mean minus 3 sigma (ss, -20 C) |
+|---|---|---|---|---|
+| 0 | First landing: SAE 0.39 ns after the wordline, 1.3 ns wide | 27.95 mV | 84.7 mV | 899.9 mV |
+| 1 | SAE ends WLEN, four replica cells on WLEN, enlarged SAE buffer | 6.96 mV | 63.7 mV | 101.5 mV |
+| 2 | Three replica cells, final SAE buffer, SAE 1.84 ns wide | 6.96 mV | 63.7 mV | 186.2 mV |
+
+The requirement did not move from pass 1 to pass 2, because the aged offset follows SAE's width, which the access flop's reset sets, and not the number of replica cells.
