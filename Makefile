@@ -6,9 +6,9 @@ CONFIG := signoff/zamsense.toml
 CELLS := zam_bitcell zam_precharge zam_wdrv zam_sa zam_dout zam_wldrv zam_rowdec zam_replica zam_header
 SEQUENCES := $(wildcard benches/sequences/*.seq)
 
-.PHONY: all netlists stimulus proof test signoff clean
+.PHONY: all netlists stimulus layout proof test signoff clean
 
-all: netlists stimulus
+all: netlists stimulus layout
 
 # leaf cells from xschem
 netlists: $(CELLS:%=build/cells/%.spice) spice/zam_array.spice
@@ -26,6 +26,19 @@ stimulus: $(SEQUENCES:benches/sequences/%.seq=benches/stimulus/%.spice)
 
 benches/stimulus/%.spice: benches/sequences/%.seq scripts/make_stimulus.py
 	$(PYTHON) scripts/make_stimulus.py $<
+
+# slice layout in Magic, into build/layout/CELL.mag and CELL.gds
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := zam_precharge zam_wdrv zam_sa zam_slice4
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+$(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/zam_slice4.tcl
+	@command -v magic >/dev/null || { echo "make layout: Magic is not installed" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" -a -f "$(MAGICRC)" || { echo "make layout: no sky130A kit (PDK_ROOT is '$(PDK_ROOT)')" >&2; exit 1; }
+	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_slice4.tcl < /dev/null
+	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "make layout: Magic wrote no $$cell.gds" >&2; exit 1; }; done
 
 # typical pattern proof
 proof: all

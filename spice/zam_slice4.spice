@@ -12,8 +12,4 @@ xsa0 BL0 BLB0 SAE q0 QB0 VDDP VSS zam_sa
 xsa1 BL1 BLB1 SAE q1 QB1 VDDP VSS zam_sa
 xsa2 BL2 BLB2 SAE q2 QB2 VDDP VSS zam_sa
 xsa3 BL3 BLB3 SAE q3 QB3 VDDP VSS zam_sa
-* slice wiring estimate
-csae SAE VSS 4f
-cpchb PCHB VSS 4f
-cwden WDEN VSS 4f
 .ends
