@@ -6,7 +6,9 @@ CONFIG := signoff/zamsense.toml
 CELLS := zam_bitcell zam_precharge zam_wdrv zam_sa zam_dout zam_wldrv zam_rowdec zam_replica zam_header
 SEQUENCES := $(wildcard benches/sequences/*.seq)
 
-.PHONY: all netlists stimulus layout proof test signoff clean
+PYTHON_EXE ?= python3
+
+.PHONY: all netlists stimulus layout plot proof test signoff clean
 
 all: netlists stimulus layout
 
@@ -39,6 +41,12 @@ $(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/zam_slice4.tcl
 	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_slice4.tcl < /dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "make layout: Magic wrote no $$cell.gds" >&2; exit 1; }; done
+
+# layout plot for the documents
+plot: doc/slice_layout.png
+
+doc/slice_layout.png: build/layout/zam_slice4.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 # typical pattern proof
 proof: all
