@@ -7,6 +7,7 @@ CELLS := zam_bitcell zam_precharge zam_wdrv zam_sa zam_dout zam_wldrv zam_rowdec
 SEQUENCES := $(wildcard benches/sequences/*.seq)
 
 PYTHON_EXE ?= python3
+JOBS ?= 2
 
 .PHONY: all netlists stimulus layout plot proof test signoff clean
 
@@ -72,3 +73,25 @@ sweep-sense-margin: all
 	$(SIGNOFF) sim $(CONFIG) sense_margin --corner $(SWEEP_CORNERS) --at temp=-20,85 --out build/sweep/sense_margin | tee build/sweep/sense_margin.log
 	{ echo "# sense_margin over every corner, from make sweep-sense-margin on $$(date -u +%F) (schematic)"; \
 	  grep -E '^(sense_margin|row) ' build/sweep/sense_margin.log; } > doc/sweeps/sense_margin.txt
+
+# Each block's shortest bench at the crossings that the ranges allow: slow and
+# cold, fast and hot at low supply, fs hot, sf cold, and the passives against
+# the transistors. The log is committed as doc/sweeps/crossings.txt.
+CROSSING_CASES := "--corner ss" "--corner ff --at vdd=1.62" "--corner fs --at temp=85" \
+	"--corner sf --at temp=-20" "--corner ss_lowrc" "--corner ff_highrc"
+CROSSING_BENCHES := hold_trip snm sa_offset sense_margin access
+CROSSING_SLICE_BENCHES := sa_delay restore
+
+.PHONY: crossings
+crossings: all
+	mkdir -p build/crossings doc/sweeps
+	rm -f build/crossings/crossings.log
+	for case in $(CROSSING_CASES); do \
+	  echo "## signoff sim $$case" | tee -a build/crossings/crossings.log; \
+	  $(SIGNOFF) sim benches/crossings/zamsense.toml $(CROSSING_BENCHES) $$case --samples 4 -j $(JOBS) \
+	    --out build/crossings/zamsense | tee -a build/crossings/crossings.log; \
+	  $(SIGNOFF) sim benches/crossings/zam_slice4.toml $(CROSSING_SLICE_BENCHES) $$case -j $(JOBS) \
+	    --out build/crossings/zam_slice4 | tee -a build/crossings/crossings.log; \
+	done
+	{ echo "# crossings, from make crossings on $$(date -u +%F)"; \
+	  grep -E '^(##|[a-z_]+ [a-z_]+|row) ' build/crossings/crossings.log; } > doc/sweeps/crossings.txt

@@ -39,9 +39,11 @@ xwd3 actd2 VSS VSS VDDP VDDP actd3 sky130_fd_sc_hd__dlygate4sd3_1
 xwd4 actd3 VSS VSS VDDP VDDP actd4 sky130_fd_sc_hd__dlygate4sd3_1
 xwdone actd4 weq VSS VSS VDDP VDDP wdone sky130_fd_sc_hd__and2_1
 
-* wordline enable after the address flops settle, ended by SAE
+* wordline enable, ended by SAE
+* WLEN reaches the predecoder two stages after the access flop, one stage
+* after the complement addresses, so the old row cannot be selected again.
 xwlen1 act VSS VSS VDDP VDDP wlen1 sky130_fd_sc_hd__buf_1
-xwlen2 SAE wlen1 VSS VSS VDDP VDDP WLEN sky130_fd_sc_hd__and2b_4
+xwlen2 SAE act VSS VSS VDDP VDDP WLEN sky130_fd_sc_hd__and2b_4
 
 * replica precharge off with act, back on once the wordline has fallen
 * It must not wait for SAE: SAE falls only when the replica bitline is restored.
