@@ -256,17 +256,18 @@ foreach {xn xp yl} [list 0.995 0.565 $y2 -0.995 -0.565 $y1] {
     r m1 [expr {$xp - 0.115}] $yl [expr {$xp + 0.115}] [expr {$yP + 0.42}]
 }
 
-# reset PMOS: x1 | RX1 | VDDP | RON | outn  and  x2 | RX2 | VDDP | ROP | outp
-r pdiff -2.145 $yR -0.995 [expr {$yR + 0.42}]
-r pdiff 0.135 $yR 1.285 [expr {$yR + 0.42}]
-foreach x {-2.0 -1.57 -1.14 0.28 0.71 1.14} { dc pdc $x [expr {$yR + 0.06}] [expr {$yR + 0.36}] }
-foreach x {-1.785 -1.355 0.495 0.925} { r poly [expr {$x - 0.075}] [expr {$yR - 0.13}] [expr {$x + 0.075}] [expr {$yR + 0.7}] }
-r poly -1.86 [expr {$yR + 0.55}] 2.165 [expr {$yR + 0.7}]
-pcon 2.0 [expr {$yR + 0.745}]
-mc 2.0 [expr {$yR + 0.745}]
-v1 2.0 [expr {$yR + 0.745}]
-foreach x {-1.57 0.71} { r li [expr {$x - 0.085}] $yB [expr {$x + 0.085}] [expr {$yR + 0.1}] }
-foreach x {-2.0 -1.14 0.28 1.14} { mc $x [expr {$yR + 0.21}]; v1 $x [expr {$yR + 0.21}] }
+# reset PMOS: outn | RON | VDDP | RX1 | x1   x2 | RX2 | VDDP | ROP | outp
+rs pdiff 0.135 $yR 1.285 [expr {$yR + 0.42}]
+foreach x {0.28 0.71 1.14} {
+    foreach s {-1 1} { dc pdc [expr {$s * $x}] [expr {$yR + 0.06}] [expr {$yR + 0.36}] }
+}
+foreach x {0.495 0.925} { rs poly [expr {$x - 0.075}] [expr {$yR - 0.13}] [expr {$x + 0.075}] [expr {$yR + 0.7}] }
+r poly -1.0 [expr {$yR + 0.55}] 1.0 [expr {$yR + 0.7}]
+pcon 0 [expr {$yR + 0.745}]
+mc 0 [expr {$yR + 0.745}]
+v2 0 [expr {$yR + 0.745}]
+rs li 0.625 $yB 0.795 [expr {$yR + 0.1}]
+foreach x {-1.14 -0.28 0.28 1.14} { mc $x [expr {$yR + 0.21}]; v1 $x [expr {$yR + 0.21}] }
 
 # latch PMOS: VDDP | MPN | outn | outp | MPP | VDDP, four fingers of 0.5 um
 rs pdiff 1.275 $yL 2.145 [expr {$yL + 0.5}]
@@ -310,17 +311,26 @@ v1 -1.14 $yb
 w2 -1.14 $yb -1.14 0.79
 v1 1.14 $ya
 w2 1.14 $ya 1.14 0.79
-foreach x {-2.0 0.28} {
-    mc $x [expr {$yn + 0.5}]
-    v1 $x [expr {$yn + 0.5}]
-    w2 $x [expr {$yn + 0.5}] $x [expr {$yR + 0.21}]
+# x1 and x2 run down to the resets on metal2 at -0.5 and 0.5, mirror
+# images of each other and far from the bitline tracks. Each bitline's
+# coupling to an inner net then matches the other's to its mirror, so the
+# falling nodes at SAE kick both floating bitlines alike.
+mc 0.28 [expr {$yn + 0.75}]
+v1 0.28 [expr {$yn + 0.75}]
+w2 0.28 [expr {$yn + 0.75}] 0.5 [expr {$yn + 0.75}]
+# x1 of the latch ends joined on metal1 across the latch, not by li
+# beside the BL gates
+foreach s {-1 1} { mc [expr {2.0 * $s}] [expr {$yn + 0.2}] }
+v1 -0.5 [expr {$yn + 0.2}]
+r m1 -2.145 [expr {$yn + 0.055}] 2.145 [expr {$yn + 0.345}]
+v1 -0.5 [expr {$yI + 0.35}]
+foreach s {-1 1} {
+    w2 [expr {0.5 * $s}] [expr {$yI + 0.35}] [expr {0.5 * $s}] [expr {$yR + 0.21}]
+    w2 [expr {0.5 * $s}] [expr {$yR + 0.21}] [expr {0.28 * $s}] [expr {$yR + 0.21}]
 }
 
-# x1 and x2 from the latch up to the input pair
+# x2 from the latch up to the input pair
 set yj [expr {$yn + 1.36}]
-rs li 1.355 [expr {$yj - 0.085}] 1.525 $yI
-rs li 1.915 [expr {$yn + 0.9}] 2.085 [expr {$yj + 0.085}]
-rs li 1.355 [expr {$yj - 0.085}] 2.085 [expr {$yj + 0.085}]
 rs li 0.195 [expr {$yn + 0.9}] 0.365 [expr {$yI + 0.1}]
 r li -0.365 [expr {$yj - 0.085}] 0.365 [expr {$yj + 0.085}]
 
@@ -332,18 +342,19 @@ foreach x {0.28 0.86 1.44} {
 rs poly 1.0 [expr {$yn + 1.34}] 1.3 [expr {$yI + 2.13}]
 rs poly 0.42 [expr {$yI - 0.13}] 0.72 [expr {$yI + 2.28}]
 rs poly 2.14 [expr {$yI - 0.13}] 2.44 [expr {$yI + 2.13}]
-# A (BL) gates joined below, to the BL track
+# A (BL) gates joined below, to the BL track on metal2
 r poly -1.3 [expr {$yn + 1.34}] 1.3 [expr {$yn + 1.49}]
 pcon -1.05 [expr {$yn + 1.415}]
 mc -1.05 [expr {$yn + 1.415}]
-r m1 -2.81 [expr {$yn + 1.27}] -1.05 [expr {$yn + 1.56}]
-v1 -2.65 [expr {$yn + 1.415}]
-# B (BLB) gates joined above, to the BLB track
+v1 -1.05 [expr {$yn + 1.415}]
+w2 -2.65 [expr {$yn + 1.415}] -1.05 [expr {$yn + 1.415}]
+# B (BLB) gates joined above, to the BLB track on metal2; the contact
+# sits off the centre, clear of the SAE strap
 r poly -0.72 [expr {$yI + 2.13}] 0.72 [expr {$yI + 2.28}]
-pcon 0 [expr {$yI + 2.3}] 0.165 0.135 0.165 0.085
-mc 0 [expr {$yI + 2.3}]
-r m1 -0.145 [expr {$yI + 2.155}] 2.81 [expr {$yI + 2.445}]
-v1 2.65 [expr {$yI + 2.3}]
+pcon 0.2 [expr {$yI + 2.3}] 0.165 0.135 0.165 0.085
+mc 0.2 [expr {$yI + 2.3}]
+v1 0.2 [expr {$yI + 2.3}]
+w2 0.2 [expr {$yI + 2.3}] 2.65 [expr {$yI + 2.3}]
 # x1 of both halves joined
 foreach s {-1 1} { mc [expr {1.44 * $s}] [expr {$yI + 0.35}] }
 r m1 -1.44 [expr {$yI + 0.205}] 1.44 [expr {$yI + 0.495}]
@@ -364,8 +375,10 @@ r poly -1.15 [expr {$yT + 0.88}] 1.15 [expr {$yT + 1.03}]
 pcon 0 $yS 0.165 0.135 0.165 0.085
 mc 0 $yS
 pin SAE m1 -$edge [expr {$yS - 0.14}] $edge [expr {$yS + 0.14}]
-v1 2.0 $yS
-w2 2.0 $yS 2.0 [expr {$yR + 0.745}]
+# SAE runs down to the resets on metal3 near the centre: beside a bitline
+# track its rising edge would kick one bitline more than the other
+v2 0 $yS
+r m3 -0.2 [expr {$yR + 0.545}] 0.2 [expr {$yS + 0.2}]
 save zam_sa
 
 # ---------------------------------------------------------------
@@ -381,9 +394,9 @@ for {set col 0} {$col < 4} {incr col} {
         getcell $cell child 0 0
     }
     # VDDP of the amplifier to the write driver's rail, on metal3
-    v2 [expr {$x - 0.6}] $yA
-    v2 [expr {$x - 0.6}] [expr {$hsa + 4.02}]
-    r m3 [expr {$x - 0.8}] [expr {$yA - 0.2}] [expr {$x - 0.4}] [expr {$hsa + 4.22}]
+    v2 [expr {$x + 2.0}] $yA
+    v2 [expr {$x + 2.0}] [expr {$hsa + 4.02}]
+    r m3 [expr {$x + 1.8}] [expr {$yA - 0.2}] [expr {$x + 2.2}] [expr {$hsa + 4.22}]
     # column ports
     pin BL$col m2 [expr {$x - 2.78}] 0 [expr {$x - 2.52}] 0.5
     pin BLB$col m2 [expr {$x + 2.52}] 0 [expr {$x + 2.78}] 0.5
