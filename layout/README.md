@@ -96,3 +96,18 @@ It lists, for each column, the extracted coupling of BL to a net and of BLB to t
 What is left is in the structure of the amplifier: the BL gates join below the input pair, beside x1 and x2, and the BLB gates join above it, beside the tail and the SAE gates.
 
 In the extraction each bitline carries 4.7 to 5.8 fF of the slice's wiring, and SAE 17.3 fF across the four columns. Inside the amplifier x1 carries 3.56 fF and x2 2.38 fF, because x1 spans both halves of the input row and of the latch.
+
+## In the macro
+
+The macro's configuration, `signoff/zamsense.toml`, simulates the extracted amplifier, precharge and write driver. The figures below are at ss, 1.62 V, with 100 mismatch samples for the offset. The bitcells and the rest of the macro stay schematics.
+
+| Figure | Schematic | Extracted | Command |
+|---|---|---|---|
+| Offset sigma, -20 C | 9.46 mV | 13.84 mV | `signoff sim signoff/zamsense.toml sa_offset --corner ss -j 2` (add `--schematic`) |
+| Offset mean, -20 C | 0.70 mV | 1.40 mV | the same runs, the mean of the samples' `offset_mv` |
+| Aged systematic offset, -20 C and 85 C | | 6.71 mV, 8.18 mV | `signoff sim signoff/zamsense.toml sense_aging --corner ss -j 2` |
+| Aged sense delay rise, -20 C and 85 C | | 0.72 %, 0.54 % | the same run |
+| Aged reads against a 56.8 mV offset | | 2 of 2 correct at both temperatures, margin 2,709.5 ps and 2,412.3 ps | the same run |
+| SAE after the wordline, and its width | | 139.7 ps and 1.844 ns at -20 C, 147.5 ps and 1.660 ns at 85 C | the same run |
+
+The extraction raises the offset sigma by about half. The drawn fingers cause some of it: the kit's mismatch grows faster than the inverse square root of the area as a device narrows, and the layout splits each device into fingers of 0.5 to 2 um. The amplifier extracted without its wiring capacitance gave 11.80 mV on 100 samples of the same bench, so the fingers add about 2.3 mV and the wiring about 2.0 mV. The aged-read bench still applies six sigmas of the schematic's figure, 56.8 mV; six sigmas of the extracted figure are 83.0 mV.
