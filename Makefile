@@ -70,8 +70,8 @@ SWEEP_CORNERS := tt,ss,ff,sf,fs
 .PHONY: sweep-sense-margin
 sweep-sense-margin: all
 	mkdir -p build/sweep doc/sweeps
-	$(SIGNOFF) sim $(CONFIG) sense_margin --corner $(SWEEP_CORNERS) --at temp=-20,85 --out build/sweep/sense_margin | tee build/sweep/sense_margin.log
-	{ echo "# sense_margin over every corner, from make sweep-sense-margin on $$(date -u +%F) (schematic)"; \
+	$(SIGNOFF) sim $(CONFIG) sense_margin --corner $(SWEEP_CORNERS) --at temp=-20,85 -j $(JOBS) --out build/sweep/sense_margin | tee build/sweep/sense_margin.log
+	{ echo "# sense_margin over every corner, from make sweep-sense-margin on $$(date -u +%F), extracted slice"; \
 	  grep -E '^(sense_margin|row) ' build/sweep/sense_margin.log; } > doc/sweeps/sense_margin.txt
 
 # Each block's shortest bench at the crossings that the ranges allow: slow and

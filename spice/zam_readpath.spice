@@ -59,7 +59,9 @@ cblb15 BLB15 VSS 6f
 
 * replica path
 xreplica rwlb rpchb HOLD SAE rbl VDD VDDP VSS zam_replica
-crbl rbl VSS 6f
+* The replica bitline carries the array's 6 fF of wire and the 5.3 fF of wiring that
+* the extracted slice puts on the farthest column's bitlines.
+crbl rbl VSS 11.3f
 
 * gate loads of the 12 columns outside the slice: tails, resets and pull-downs of about 0.45 um2 each
 csaeload SAE VSS 60f

@@ -39,9 +39,11 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS zam_array
 
-* replica path and its bitline wire
+* replica path
 xreplica rwlb rpchb hold sae rbl VDD vddp VSS zam_replica
-crbl rbl VSS 5f
+* The replica bitline carries the array's 6 fF of wire and the 5.3 fF of wiring that
+* the extracted slice puts on the farthest column's bitlines.
+crbl rbl VSS 11.3f
 
 * periphery slices
 xslice0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dq0 dq1 dq2 dq3 qb0 qb1 qb2 qb3 pchb wden sae vddp VSS zam_slice4

@@ -29,7 +29,7 @@ A duty factor is the workload-weighted fraction of time that the device's V_GS (
 
 The cycles in `benches/aging/cycle.sp` run the amplifier on the farthest column of the read path (`zam_readcore` in `spice/zam_readpath.spice`), so the macro's own control, replica path and SAE time them. Each column powers up, takes an idle edge, and then the measured edge reads the farthest cell or stays idle. `sense_aging` prints the SAE delay after the wordline and the SAE width that its reads had (`sae_delay_ps`, `sae_width_ns`), and the sense delay is taken at the bitline split that this SAE leaves.
 
-The aged run adds two columns that read 0 and 1 with an input offset of six sigmas (6 x 9.46 mV, the sa_offset row at ss) against the data. They print whether the aged amplifier still reads right (`aged_read_correct`) and the time from its decision to the return of the precharge (`aged_read_margin_ps`).
+The aged run adds two columns that read 0 and 1 with an input offset of six sigmas (6 x 13.84 mV, the sa_offset row at ss on the extracted amplifier) against the data. They print whether the aged amplifier still reads right (`aged_read_correct`) and the time from its decision to the return of the precharge (`aged_read_margin_ps`).
 
 ## Aged netlist
 
