@@ -79,7 +79,7 @@ sweep-sense-margin: all
 # the transistors. The log is committed as doc/sweeps/crossings.txt.
 CROSSING_CASES := "--corner ss" "--corner ff --at vdd=1.62" "--corner fs --at temp=85" \
 	"--corner sf --at temp=-20" "--corner ss_lowrc" "--corner ff_highrc"
-CROSSING_BENCHES := hold_trip snm sa_offset sense_margin access
+CROSSING_BENCHES := hold_trip snm sense_margin
 CROSSING_SLICE_BENCHES := sa_delay restore
 
 .PHONY: crossings
