@@ -6,7 +6,7 @@ CONFIG := signoff/zamsense.toml
 CELLS := zam_bitcell zam_precharge zam_wdrv zam_sa zam_dout zam_wldrv zam_rowdec zam_replica zam_header
 SEQUENCES := $(wildcard benches/sequences/*.seq)
 
-.PHONY: all netlists stimulus proof test signoff clean
+.PHONY: all netlists stimulus proof test signoff sweep-power-up clean
 
 all: netlists stimulus
 
@@ -36,6 +36,10 @@ test: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# power-up at every corner and both temperature ends, outside CI (about 35 CPU minutes)
+sweep-power-up: all
+	$(PYTHON) scripts/sweep_power_up.py --output doc/sweeps/power_up.md
 
 clean:
 	rm -rf build

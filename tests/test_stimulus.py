@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "make_stimulus.py"
 SEQUENCES = ROOT / "benches" / "sequences"
 STIMULUS = ROOT / "benches" / "stimulus"
-NAMES = ["access", "pd_current", "proof", "read_current", "wake"]
-DECKS = {"proof": 1800, "access": 220, "pd_current": 940, "wake": 420, "read_current": 320}
+NAMES = ["access", "pd_current", "power_up", "proof", "read_current", "wake"]
+DECKS = {"proof": 1800, "access": 220, "pd_current": 940, "wake": 420, "read_current": 320, "power_up": 320}
 
 
 def generate(tmp_path, text=None, name="case"):
@@ -26,15 +26,20 @@ def generate(tmp_path, text=None, name="case"):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-def pwl(text, port):
-    """(time in ps, level) points of a port's source; {vdd} reads as 1."""
+def pwl(text, port, fractions=False):
+    """(time in ps, level) points of a port's source; {vdd} reads as 1, and {vdd*a/b} as a/b with fractions."""
     match = re.search(rf"(?ms)^v{port} {port}_src 0 PWL\((.*?)\)", text)
     assert match, f"no source for {port}"
     words = match[1].replace("+", " ").split()
     points = []
     for time, level in zip(words[::2], words[1::2]):
         picoseconds = 0 if time == "0" else round(float(time.rstrip("n")) * 1000)
-        points.append((picoseconds, 1 if level == "{vdd}" else 0))
+        share = re.fullmatch(r"\{vdd\*(\d+)/(\d+)\}", level)
+        if fractions and share:
+            points.append((picoseconds, int(share[1]) / int(share[2])))
+        else:
+            assert level in ("0", "{vdd}"), f"{port}: level {level}"
+            points.append((picoseconds, 1 if level == "{vdd}" else 0))
     return points
 
 
@@ -113,6 +118,45 @@ def test_start_asleep(tmp_path):
     assert all({level, inverse} == {"{vdd}", "0"} for _, _, level, inverse in ics)
 
 
+RAMPED = "period 20n\nsupply_ramp 50n\nidle\nidle\nidle\nidle\nidle\nwrite 7 8001\nread 7\n"
+
+
+def test_supply_ramp(tmp_path):
+    done = generate(tmp_path, RAMPED)
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "out" / "case.spice").read_text()
+    assert re.search(r"(?m)^vsupply vdd_src 0 PWL\(0 0 50n \{vdd\}\)$", text)
+    assert re.search(r"(?m)^rsupply vdd_src vdd 10$", text)
+    # the clock's high level follows VDD up to 50 ns, with a point added at the ramp's end
+    clock = pwl(text, "clk", fractions=True)
+    assert clock[:9] == [(0, 0), (20000, 0), (20100, 20100 / 50000), (30000, 30000 / 50000), (30100, 0),
+                         (40000, 0), (40100, 40100 / 50000), (50000, 1), (50100, 0)]
+    assert all(level == 1 for time, level in clock if time > 50000 and level)
+    # CE, A and D low through the ramp, then launched 2 ns after the edge before the write at 120 ns
+    assert pwl(text, "ce")[:2] == [(0, 0), (102000, 0)] and pwl(text, "a0")[:2] == [(0, 0), (102000, 0)]
+    assert pwl(text, "d15")[:2] == [(0, 0), (102000, 0)] and pwl(text, "pd") == [(0, 0)]
+    assert ".ic" not in text
+    assert reads((tmp_path / "out" / "case.reads").read_text()) == [(140.0, 7, "8001", 155.0)]
+
+
+def test_no_supply_ramp_by_default(tmp_path):
+    done = generate(tmp_path, "write 0 1234\nread 0\n")
+    assert done.returncode == 0, done.stderr
+    assert "vsupply" not in (tmp_path / "out" / "case.spice").read_text()
+
+
+def test_power_up_sequence():
+    text = (STIMULUS / "power_up.spice").read_text()
+    assert re.search(r"(?m)^vsupply vdd_src 0 PWL\(0 0 100n \{vdd\}\)$", text) and ".ic" not in text
+    assert pwl(text, "pd") == [(0, 0)]
+    # first access two periods after the ramp's end, then both values in every column of rows 15 and 0
+    assert changes(pwl(text, "ce"))[0] == (122000, 1)
+    found = reads((STIMULUS / "power_up.reads").read_text())
+    assert [(address, word) for _, address, word, _ in found] == [(15, "AAAA"), (0, "5555"), (15, "5555"), (0, "AAAA")]
+    deck = (ROOT / "benches" / "power_up.sp").read_text()
+    assert not re.search(r"(?mi)^v\w* vdd ", deck)
+
+
 def test_memory_model(tmp_path):
     done = generate(tmp_path, "preload 1 0F0F\nwrite 0 1111\nread 1\nwrite 1 2222\nread 0\nread 1\nwrite 0 3333\nread 0\n")
     assert done.returncode == 0, done.stderr
@@ -138,6 +182,11 @@ def test_memory_model(tmp_path):
     ("hold 12n\nidle\n", "must fit inside half a period"),
     ("idle\npreload 0 1234\n", "preload must come before the first cycle"),
     ("# nothing\n", "no cycles"),
+    ("supply_ramp 50n\nidle\nidle\nidle\nwrite 0 1234\n", "case.seq:5: 'write' at 80n, before two periods after the supply ramp ends (90n)"),
+    ("supply_ramp 50n\nidle\nidle\nsleep\n", "case.seq:4: 'sleep' at 60n"),
+    ("supply_ramp 50n\npreload 0 1234\nidle\n", "preload with a supply ramp"),
+    ("supply_ramp 40.05n\nidle\n", "spans the end of the supply ramp"),
+    ("idle\nsupply_ramp 50n\n", "must come before the first cycle"),
 ])
 def test_bad_sequences_fail(tmp_path, text, message):
     done = generate(tmp_path, text)

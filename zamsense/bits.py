@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+from zamsense.power_up import IDLE_LIMIT, check_idle, read_power_up
 from zamsense.waves import WaveError, pick, read_wrdata, run_folder, supply
 
 BITS = 16
@@ -103,6 +104,9 @@ def main():
     parser = argparse.ArgumentParser(description="Count the Q bits that read back as expected.")
     parser.add_argument("reads", type=Path, help="the bench's .reads file")
     parser.add_argument("--gate", metavar="NAME", help="print NAME from figures.txt only if every bit is correct")
+    parser.add_argument("--idle", action="store_true",
+                        help="withhold the figure if a wordline, the replica wordline, SAE or WDEN passes "
+                             f"{IDLE_LIMIT} V before the first access (wordlines.txt and control.txt)")
     options = parser.parse_args()
     try:
         folder, vdd = run_folder(), supply()
@@ -111,11 +115,24 @@ def main():
         outputs = read_outputs(folder)
         correct, wrong = count_correct(outputs, reads, vdd)
         figure = gated_figure(folder, options.gate) if options.gate else None
+        if options.idle:
+            name, peak, lead = check_idle(*read_power_up(folder), vdd)
     except WaveError as error:
         sys.exit(f"error: {error}")
     for line in wrong:
         print(line)
     total = len(reads) * BITS
+    name_printed = options.gate or "bits_correct"
+
+    # idle control before the first access
+    if options.idle:
+        print(f"idle_peak_mv = {peak * 1e3:.4f}")
+        if lead is not None:
+            print(f"hold_lead_ns = {lead * 1e9:.4f}")
+        if peak > IDLE_LIMIT:
+            print(f"{name_printed} is withheld because {name} reaches {peak:.3f} V before the first access, over {IDLE_LIMIT} V.")
+            return
+
     if options.gate is None:
         print(f"bits_correct = {correct}")
     elif correct == total:

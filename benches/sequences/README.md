@@ -17,6 +17,7 @@ Text after `#` is a comment, and blank lines are ignored. An optional header com
 | `hold 2n` | 2 ns | Delay from a rising CLK edge to the change of CE, WE, A and D |
 | `edge 100p` | 100 ps | Rise and fall time of every input |
 | `pd_delay 300p` | 300 ps | Delay from a rising CLK edge to the change of PD, which a flop on CLK launches |
+| `supply_ramp 100n` | none | VDD ramps from 0 V at time zero to `{vdd}` over this time, through 10 ohm. Without it the deck holds VDD at its level |
 
 Times take the suffixes f, p, n, u and m and must be whole picoseconds. Each cycle line is one of:
 
@@ -34,6 +35,10 @@ Times take the suffixes f, p, n, u and m and must be whole picoseconds. Each cyc
 
 The clock starts low and its first rising edge is at one period, so cycle *n* (from 0) has its edge at (*n* + 1) periods. CE, WE, A and D hold their values for cycle 0 from time zero and change one hold time after the edge of the cycle before. D keeps its last value through every cycle that is not a write, and A and WE keep theirs through every cycle without an access. PD changes `pd_delay` after the edge of its `sleep` or `wake` cycle. A sequence whose first cycle is `sleep` starts in power-down, with PD high from time zero. One spare idle period follows the last cycle, so the simulation stops at (cycles + 2) periods. Every input is a PWL source at 0 or `{vdd}` feeding its port net (`clk`, `ce`, `we`, `a0` to `a3`, `d0` to `d15`, `pd`) through 500 ohm.
 
+## Power-up
+
+With `supply_ramp`, the stimulus also holds the supply, `vsupply` feeding the net `vdd` through 10 ohm, so the deck has no VDD source of its own. The inputs come from always-on logic on the same rail, so a high input follows the ramp: a PWL point at time *t* before the ramp's end has the level `{vdd*t/ramp}`, and a point is added at the ramp's end where a high level spans it. The clock runs from its first edge, with its swing growing with VDD. Every cycle whose edge comes before two periods after the ramp's end must be `idle`, so PD and CE are low through the ramp and the wait. The array powers up from no preset state, so `preload` is refused.
+
 ## Rules
 
 The generator stops with an error for any of these:
@@ -41,6 +46,7 @@ The generator stops with an error for any of these:
 - a read of a word that no write or preload has set,
 - a read, write or idle cycle while PD is high, or a `wake` while PD is low,
 - an access at the first edge after `wake`, because the macro takes its first access at the second edge after PD falls,
+- with `supply_ramp`, a cycle other than `idle` before two periods after the ramp's end, a `preload`, or an input edge that spans the ramp's end,
 - an unknown keyword, a wrong argument count, an address outside 0 to 15 or data that are not four hexadecimal digits.
 
 ## Expected reads
@@ -54,8 +60,11 @@ The post scripts of the macro benches read what the deck's `.control` block writ
 | File | Written by | Contents | Read by |
 |---|---|---|---|
 | `q.txt` | `wrdata` | `v(q0)` to `v(q15)`, then `v(clk)` (access) or `v(pd)` (wake) | `zamsense.bits`, `zamsense.access`, `zamsense.wake` |
-| `wordlines.txt` | `wrdata` | `v(xdut.wl0)` to `v(xdut.wl15)` and `v(xdut.xreplica.rwl)`, 17 vectors | `zamsense.wake` |
+| `wordlines.txt` | `wrdata` | `v(xdut.wl0)` to `v(xdut.wl15)` and `v(xdut.xreplica.rwl)`, 17 vectors | `zamsense.wake`, `zamsense.bits --idle` |
+| `control.txt` | `wrdata` | `v(clk)`, `v(ce)`, `v(xdut.sae)`, `v(xdut.wden)`, `v(xdut.hold)` and `v(vdd)` | `zamsense.bits --idle` |
 | `figures.txt` | `print ... > figures.txt` | `NAME_raw = value` lines | `zamsense.bits --gate NAME` |
 | `measures.txt` | `meas ... > measures.txt` | the deck's own measures, kept out of the log | nobody |
 
 Measures and raw figures go to files instead of the log because signoff judges every `name = number` line of the log. A bit is 1 when Q is above `SIGNOFF_VDD / 2` at the strobe. `zamsense.access` times the reads whose word is the inverse of the read before, from CLK rising through vdd/2 to each Q bit's last crossing of vdd/2 before the strobe. `zamsense.wake` times from PD falling through vdd/2 to the last Q crossing of the first read after it, and withholds the figure if any wordline passes 0.3 V before that read's edge.
+
+`zamsense.bits --idle` takes the first access at the first rising CLK edge through vdd/2 that finds CE above vdd/2. It prints `idle_peak_mv`, the highest that any wordline, the replica wordline, SAE or WDEN reaches before that edge, and withholds its main figure if that passes 0.3 V, the limit that `zamsense.wake` puts on the wordlines. It also prints `hold_lead_ns`, the time from HOLD's last fall through half of the instantaneous VDD to the first access, once VDD has passed a quarter of its level. Where HOLD never rises above that, or is still above it at the first access, it says so and prints no `hold_lead_ns`.
