@@ -6,9 +6,11 @@ CONFIG := signoff/zamsense.toml
 CELLS := zam_bitcell zam_precharge zam_wdrv zam_sa zam_dout zam_wldrv zam_rowdec zam_replica zam_header
 SEQUENCES := $(wildcard benches/sequences/*.seq)
 
-.PHONY: all netlists stimulus proof test signoff sweep-power-up clean
+PYTHON_EXE ?= python3
 
-all: netlists stimulus
+.PHONY: all netlists stimulus layout plot proof test signoff clean
+
+all: netlists stimulus layout
 
 # leaf cells from xschem
 netlists: $(CELLS:%=build/cells/%.spice) spice/zam_array.spice
@@ -27,6 +29,25 @@ stimulus: $(SEQUENCES:benches/sequences/%.seq=benches/stimulus/%.spice)
 benches/stimulus/%.spice: benches/sequences/%.seq scripts/make_stimulus.py
 	$(PYTHON) scripts/make_stimulus.py $<
 
+# slice layout in Magic, into build/layout/CELL.mag and CELL.gds
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := zam_precharge zam_wdrv zam_sa zam_slice4
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+$(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/zam_slice4.tcl
+	@command -v magic >/dev/null || { echo "make layout: Magic is not installed" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" -a -f "$(MAGICRC)" || { echo "make layout: no sky130A kit (PDK_ROOT is '$(PDK_ROOT)')" >&2; exit 1; }
+	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_slice4.tcl < /dev/null
+	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "make layout: Magic wrote no $$cell.gds" >&2; exit 1; }; done
+
+# layout plot for the documents
+plot: doc/slice_layout.png
+
+doc/slice_layout.png: build/layout/zam_slice4.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
 # typical pattern proof
 proof: all
 	$(SIGNOFF) sim $(CONFIG) proof --corner tt
@@ -37,9 +58,23 @@ test: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-# power-up at every corner and both temperature ends, outside CI (about 35 CPU minutes)
-sweep-power-up: all
-	$(PYTHON) scripts/sweep_power_up.py --output doc/sweeps/power_up.md
-
 clean:
 	rm -rf build
+
+# Recorded sweeps outside CI
+# The sense margin over every corner and both temperature ends shows where the
+# row binds; the result is committed under doc/sweeps/.
+SWEEP_CORNERS := tt,ss,ff,sf,fs
+
+.PHONY: sweep-sense-margin
+sweep-sense-margin: all
+	mkdir -p build/sweep doc/sweeps
+	$(SIGNOFF) sim $(CONFIG) sense_margin --corner $(SWEEP_CORNERS) --at temp=-20,85 --out build/sweep/sense_margin | tee build/sweep/sense_margin.log
+	{ echo "# sense_margin over every corner, from make sweep-sense-margin on $$(date -u +%F) (schematic)"; \
+	  grep -E '^(sense_margin|row) ' build/sweep/sense_margin.log; } > doc/sweeps/sense_margin.txt
+
+# The power-up over every corner and both temperature ends shows where its row
+# binds; the result is committed under doc/sweeps/.
+.PHONY: sweep-power-up
+sweep-power-up: all
+	$(PYTHON) scripts/sweep_power_up.py --output doc/sweeps/power_up.md
