@@ -14,29 +14,31 @@ CONFIG = "signoff/zamsense.toml"
 BENCH = "power_up"
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPERATURES = [-20, 85]
-RUNS = ROOT / "build" / "signoff" / f"zamsense.sim.{BENCH}" / "spec" / BENCH
+RUNS = ROOT / "build" / "sweep" / BENCH
 OUTPUT = ROOT / "doc" / "sweeps" / "power_up.md"
 
 
 def command(corner):
-    return ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--at", "temp=" + ",".join(map(str, TEMPERATURES)), "-j", "2"]
+    return ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--at", "temp=" + ",".join(map(str, TEMPERATURES)), "-j", "2",
+            "--out", (RUNS / corner).relative_to(ROOT).as_posix()]
 
 
 def figures(text, corner):
-    """Figures by temperature from the lines that signoff sim prints, such as 'power_up tt temp=-20: a=1 b=2'."""
+    """Figures by temperature from the lines that signoff sim prints, such as 'power_up tt temp=-20.0: a=1 b=2'."""
     found = {}
     for line in text.split("\n"):
-        match = re.match(rf"\s*{BENCH} {corner} temp=(-?\d+): (.*)$", line)
+        match = re.match(rf"\s*{BENCH} {corner} temp=(-?[\d.]+): (.*)$", line)
         if match:
-            found[int(match[1])] = {name: float(value) for name, value in re.findall(r"(\w+)=(-?[\d.eE+-]+)", match[2])}
+            found[round(float(match[1]))] = {name: float(value) for name, value in re.findall(r"(\w+)=(-?[\d.eE+-]+)", match[2])}
     return found
 
 
-def notes(folder):
+def notes(corner, temperature):
     """What the post script said about the first access and HOLD, one line each."""
-    path = folder / "post.log"
-    if not path.is_file():
-        return [f"no post.log in {folder.relative_to(ROOT)}"]
+    found = sorted((RUNS / corner).glob(f"**/{BENCH}/{corner}_temp_{temperature}*/post.log"))
+    if len(found) != 1:
+        return [f"{len(found)} post.log files for {corner} at {temperature} C under {(RUNS / corner).relative_to(ROOT)}"]
+    path = found[0]
     lines = [line.strip() for line in path.read_text().split("\n")]
     return [line for line in lines if line.startswith(("first access", "HOLD", "read ")) or "withheld" in line or "error" in line]
 
@@ -55,7 +57,7 @@ def sweep():
         found = figures(done.stdout, corner)
         for temperature in TEMPERATURES:
             rows.append({"corner": corner, "temp": temperature, "figures": found.get(temperature, {}),
-                         "notes": notes(RUNS / f"{corner}_temp_{temperature}"), "cpu": seconds / len(TEMPERATURES)})
+                         "notes": notes(corner, temperature), "cpu": seconds / len(TEMPERATURES)})
     return rows, failures
 
 
@@ -65,11 +67,12 @@ def number(figures, name, digits):
 
 def report(rows, failures, date):
     lines = ["# Power-up sweep", "",
-             f"Run on {date} from the schematic, with `make sweep-power-up`, which runs for each corner:", "",
+             f"Run on {date} with `make sweep-power-up`, on the schematic with the drawn slice (precharge, write driver "
+             "and amplifier) from its extracted layout. It runs for each corner:", "",
              "```", " ".join(command("CORNER")), "```", "",
              "Each run ramps VDD from 0 V, writes and reads rows 15 and 0, and checks that no wordline, "
-             "the replica wordline, SAE or WDEN passes 0.3 V before the first access. CPU is the signoff and "
-             "ngspice time of the corner's call, shared evenly between its two runs.", "",
+             "the replica wordline, SAE or WDEN passes 0.3 V before the first access. CPU is the time of the "
+             "corner's call, signoff and both ngspice runs, halved.", "",
              "| Corner | Temperature | Bits correct | Highest line before the first access (mV) | HOLD lead on the first access (ns) | CPU (s) |",
              "|---|---|---|---|---|---|"]
     for row in rows:
@@ -105,6 +108,7 @@ def main():
     options.output.parent.mkdir(parents=True, exist_ok=True)
     options.output.write_text(report(rows, failures, datetime.date.today().isoformat()))
     print(f"sweep: results in {options.output}")
+    failures += [f"{row['corner']} at {row['temp']} C gave no bits_correct" for row in rows if "bits_correct" not in row["figures"]]
     if failures:
         sys.exit("sweep: " + "; ".join(failures))
 
