@@ -95,3 +95,9 @@ crossings: all
 	done
 	{ echo "# crossings, from make crossings on $$(date -u +%F)"; \
 	  grep -E '^(##|[a-z_]+ [a-z_]+|row) ' build/crossings/crossings.log; } > doc/sweeps/crossings.txt
+
+# The power-up over every corner and both temperature ends shows where its row
+# binds; the result is committed under doc/sweeps/.
+.PHONY: sweep-power-up
+sweep-power-up: all
+	$(PYTHON) scripts/sweep_power_up.py --output doc/sweeps/power_up.md
