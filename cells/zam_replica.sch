@@ -197,3 +197,9 @@ C {lab_pin.sym} 720 1570 0 1 {lab=VDDP}
 C {lab_pin.sym} 680 1600 0 0 {lab=RBL}
 C {lab_pin.sym} 720 1630 0 1 {lab=VDDP}
 C {lab_pin.sym} 720 1600 0 1 {lab=VSS}
+T {SAE held low by HOLD: the SAE buffer is unresolved while VDDP ramps. 2 um holds 120 fF under 0.1 V} 1240 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1400 0 0 {name=MSAEH W=2 L=0.15 nf=1}
+C {lab_pin.sym} 1320 1370 0 1 {lab=SAE}
+C {lab_pin.sym} 1280 1400 0 0 {lab=HOLD}
+C {lab_pin.sym} 1320 1430 0 1 {lab=VSS}
+C {lab_pin.sym} 1320 1400 0 1 {lab=VSS}

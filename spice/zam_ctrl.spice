@@ -56,6 +56,8 @@ xpre3 pchbn VSS VSS VDDP VDDP PCHB sky130_fd_sc_hd__buf_8
 
 * write enable
 xwden act weq VSS VSS VDDP VDDP WDEN sky130_fd_sc_hd__and2_4
+* HOLD holds WDEN low while VDDP ramps and the gates above are unresolved
+xmwdenhold WDEN HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica wordline on reads
 * It leads the data wordline by the predecoder's two stages, so SAE fires

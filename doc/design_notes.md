@@ -64,3 +64,7 @@ The requirement did not move from pass 1 to pass 2, because the aged offset foll
 ## The extracted slice made the access slower than the first landing
 With the extracted slice in the macro, the access at ss, 1.62 V and -20 C took 2.220 ns (`signoff sim signoff/zamsense.toml access --corner ss`), above the first landing's 2.217 ns. SAE to Q grew from 0.649 ns on the schematic to 0.780 ns, most of it in the amplifier's latch driving the output stage through the slice's wiring. The buffer between the access flop and the WLEN gate held WLEN four stages after the flop, two more than the predecoder needs to settle.
 Fix: the WLEN gate takes the access flop's output directly. WLEN rose 122 ps earlier on the read path, and the access time fell to 2.143 ns at ss and -20 C with the replica bitline's extracted load added. While the address changed between rows 14 and 15, the lower of the two wordlines stayed under 15 mV at ss and ff at both temperature ends.
+
+## WDEN and SAE rose during a power-up from VDD at 0 V
+In the power-up bench (`make sweep-power-up`), WDEN reached 317 mV at ss and -20 C and 312 mV at sf and -20 C before the first access, over the bench's 0.3 V bound. The header holds VDDP off until VDD nears 1 V, then VDDP rises within about 8 ns while every gate of the control sits unresolved near half of VDDP, and the flops' reset pull-ups do not conduct yet. HOLD, on VDD, clamped the wordlines but not WDEN or SAE.
+Fix: HOLD drives a 1 um NMOS pull-down on WDEN in the control and a 2 um one on SAE in the replica path, as it does on the wordlines.
