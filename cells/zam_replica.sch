@@ -36,7 +36,7 @@ C {lab_pin.sym} 720 -30 0 1 {lab=rwl}
 C {lab_pin.sym} 680 0 0 0 {lab=HOLD}
 C {lab_pin.sym} 720 30 0 1 {lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {lab=VSS}
-T {k = 3 replica cells holding 0: pass gate and pull-down as in the bitcell. Each cell more fires SAE about 7 ps earlier at fs and -20 C} 40 100 0 0 0.3 0.3 {}
+T {k = 5 replica cells holding 0: pass gate and pull-down as in the bitcell. Five leave the aged requirement and its guard at ss and -20 C} 40 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MRG0 W=0.42 L=0.2 nf=1}
 C {lab_pin.sym} 120 170 0 1 {lab=RBL}
 C {lab_pin.sym} 80 200 0 0 {lab=rwl}
@@ -67,7 +67,27 @@ C {lab_pin.sym} 720 370 0 1 {lab=rq2}
 C {lab_pin.sym} 680 400 0 0 {lab=VDD}
 C {lab_pin.sym} 720 430 0 1 {lab=VSS}
 C {lab_pin.sym} 720 400 0 1 {lab=VSS}
-T {13 idle cells: pass gates off, storing 1 on the RBL side} 40 500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MRG3 W=0.42 L=0.2 nf=1}
+C {lab_pin.sym} 1020 170 0 1 {lab=RBL}
+C {lab_pin.sym} 980 200 0 0 {lab=rwl}
+C {lab_pin.sym} 1020 230 0 1 {lab=rq3}
+C {lab_pin.sym} 1020 200 0 1 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MRD3 W=1 L=0.15 nf=1}
+C {lab_pin.sym} 1020 370 0 1 {lab=rq3}
+C {lab_pin.sym} 980 400 0 0 {lab=VDD}
+C {lab_pin.sym} 1020 430 0 1 {lab=VSS}
+C {lab_pin.sym} 1020 400 0 1 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MRG4 W=0.42 L=0.2 nf=1}
+C {lab_pin.sym} 1320 170 0 1 {lab=RBL}
+C {lab_pin.sym} 1280 200 0 0 {lab=rwl}
+C {lab_pin.sym} 1320 230 0 1 {lab=rq4}
+C {lab_pin.sym} 1320 200 0 1 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MRD4 W=1 L=0.15 nf=1}
+C {lab_pin.sym} 1320 370 0 1 {lab=rq4}
+C {lab_pin.sym} 1280 400 0 0 {lab=VDD}
+C {lab_pin.sym} 1320 430 0 1 {lab=VSS}
+C {lab_pin.sym} 1320 400 0 1 {lab=VSS}
+T {11 idle cells: pass gates off, storing 1 on the RBL side} 40 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=MDG0 W=0.42 L=0.2 nf=1}
 C {lab_pin.sym} 120 570 0 1 {lab=RBL}
 C {lab_pin.sym} 80 600 0 0 {lab=VSS}
@@ -123,16 +143,6 @@ C {lab_pin.sym} 3120 570 0 1 {lab=RBL}
 C {lab_pin.sym} 3080 600 0 0 {lab=VSS}
 C {lab_pin.sym} 3120 630 0 1 {lab=VDD}
 C {lab_pin.sym} 3120 600 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 600 0 0 {name=MDG11 W=0.42 L=0.2 nf=1}
-C {lab_pin.sym} 3420 570 0 1 {lab=RBL}
-C {lab_pin.sym} 3380 600 0 0 {lab=VSS}
-C {lab_pin.sym} 3420 630 0 1 {lab=VDD}
-C {lab_pin.sym} 3420 600 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 600 0 0 {name=MDG12 W=0.42 L=0.2 nf=1}
-C {lab_pin.sym} 3720 570 0 1 {lab=RBL}
-C {lab_pin.sym} 3680 600 0 0 {lab=VSS}
-C {lab_pin.sym} 3720 630 0 1 {lab=VDD}
-C {lab_pin.sym} 3720 600 0 1 {lab=VSS}
 T {replica precharge: as one bitline's} 40 900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MPRE W=1 L=0.15 nf=1}
 C {lab_pin.sym} 120 1030 0 1 {lab=RBL}

@@ -51,13 +51,15 @@ Over 20 samples the split at SAE had a sigma of about 20% of its mean (25 mV at 
 Fix: three replica cells, which give 186.2 mV at ss and -20 C.
 
 ## Sizing passes of the sense timing
-Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -20 C, with the offset sigma of 9.46 mV (sa_offset row, 100 samples), on the schematic.
+Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -20 C, with the offset sigma of the sa_offset row (ss, 100 samples). Passes 0 to 2 ran on the schematic, passes 3 and 4 on the extracted slice. The split comes from `make sweep-sense-margin` (20 samples at every corner and both temperature ends) in passes 3 and 4.
 
 | Pass | Sense timing | Aged offset | Requirement | Split at SAE, mean minus 3 sigma (ss, -20 C) |
 |---|---|---|---|---|
 | 0 | First landing: SAE 0.39 ns after the wordline, 1.3 ns wide | 27.95 mV | 84.7 mV | 899.9 mV |
 | 1 | SAE ends WLEN, four replica cells on WLEN, enlarged SAE buffer | 6.96 mV | 63.7 mV | 101.5 mV |
 | 2 | Three replica cells, final SAE buffer, SAE 1.84 ns wide | 6.96 mV | 63.7 mV | 186.2 mV |
+| 3 | Extracted slice and amplifier (offset sigma 13.84 mV), replica bitline with the slice's wiring, WLEN from the access flop | 6.71 mV | 89.8 mV | 250.8 mV (smallest: 230.6 mV at fs and 85 C) |
+| 4 | Five replica cells | see the README | 89.8 mV | 148.3 mV (the smallest of the sweep) |
 
 The requirement did not move from pass 1 to pass 2, because the aged offset follows SAE's width, which the access flop's reset sets, and not the number of replica cells.
 
@@ -68,3 +70,7 @@ Fix: the WLEN gate takes the access flop's output directly. WLEN rose 122 ps ear
 ## WDEN and SAE rose during a power-up from VDD at 0 V
 In the power-up bench (`make sweep-power-up`), WDEN reached 317 mV at ss and -20 C and 312 mV at sf and -20 C before the first access, over the bench's 0.3 V bound. The header holds VDDP off until VDD nears 1 V, then VDDP rises within about 8 ns while every gate of the control sits unresolved near half of VDDP, and the flops' reset pull-ups do not conduct yet. HOLD, on VDD, clamped the wordlines but not WDEN or SAE.
 Fix: HOLD drives a 1 um NMOS pull-down on WDEN in the control and a 2 um one on SAE in the replica path, as it does on the wordlines.
+
+## The extracted slice left 85 mV of split unused
+With the extracted amplifier, the replica bitline's extracted load and three replica cells, the smallest split of the sweep was 230.6 mV (fs, 85 C), against the aged requirement of 89.8 mV and a guard of 34 mV. The split's sigma fell to about 30 mV as the split fell, so the guard, two standard errors of the statistics, fell with it.
+Fix: five replica cells, which give 148.3 mV at ss and -20 C, the smallest of the sweep (four gave 191.5 mV at fs and 85 C).
