@@ -27,8 +27,9 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 
 * transient from the power-up of VDDP, one spare period after the last cycle
-* The largest step stays at 0.1 ns: at 0.5 ns ngspice flipped bitcells whose wordline never rose.
-.tran 0.1n 940n uic
+* The largest step is 2 ns. The stimulus paces it near 0.1 ns across each VDDP ramp,
+* where longer steps flipped bitcells whose wordline never rose.
+.tran 0.1n 940n 0 2n uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15) i(vdd) v(xdut.vddp)
 

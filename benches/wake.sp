@@ -37,8 +37,9 @@ cq15 q15 0 10f
 .ic v(xdut.wlen)={vdd} v(xdut.wden)={vdd}
 
 * transient from power-down levels, one spare period after the last cycle
-* The largest step stays at 0.1 ns: at 0.5 ns ngspice flipped bitcells whose wordline never rose.
-.tran 0.1n 420n uic
+* The largest step is 2 ns. The stimulus paces it near 0.1 ns across each VDDP ramp,
+* where longer steps flipped bitcells whose wordline never rose.
+.tran 0.1n 420n 0 2n uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15) v(pd) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)
 + v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13)

@@ -20,6 +20,14 @@ SOURCE_OHMS = 500
 UNITS = {"f": 1e-3, "p": 1, "n": 1e3, "u": 1e6, "m": 1e9, "": 1e12}
 HEADER_DEFAULTS = {"period": 20000, "hold": 2000, "edge": 100, "pd_delay": 300}
 
+# Step pacing across the VDDP ramps (design notes, "A long time step flipped
+# bitcells in the wake bench"): a breakpoint every PACE_SPACING for PACE_WINDOW
+# after time zero and after each change of PD keeps ngspice's steps near 0.1 ns
+# there, while the decks let the step grow elsewhere. The window is twice the
+# slowest ramp seen, HOLD falling 7.1 ns after PD at ss and -20 C.
+PACE_SPACING = 250
+PACE_WINDOW = 16000
+
 
 class SequenceError(Exception):
     pass
@@ -246,6 +254,8 @@ def stimulus_text(sequence):
             points = waveform(levels[port][0], changes, edge)
         lines += source_lines(port, points)
 
+    lines += pace_lines(sequence, levels["pd"])
+
     # preloaded words
     if sequence.preloads:
         lines.append("* preloaded words")
@@ -256,6 +266,32 @@ def stimulus_text(sequence):
                 lines.append(f".ic v({cell}.q)={level_text(value)} v({cell}.qb)={level_text(1 - value)}")
         lines.append("")
     return "\n".join(lines)
+
+
+def ramp_starts(sequence, power_down):
+    """Times at which VDDP starts to move: power-up at time zero, then each change of PD."""
+    starts = [] if power_down[0] else [0]
+    for index, level in enumerate(power_down):
+        before = power_down[index - 1] if index else power_down[0]
+        if level != before:
+            starts.append(sequence.edge(index) + sequence.timing["pd_delay"])
+    return starts
+
+
+def pace_lines(sequence, power_down):
+    """A source whose PWL corners put a breakpoint every PACE_SPACING across each VDDP ramp."""
+    times = {0}
+    for start in ramp_starts(sequence, power_down):
+        stop = min(start + PACE_WINDOW, sequence.stop)
+        times.update(range(start, stop + 1, PACE_SPACING))
+    points = [(time, 0) for time in sorted(times)]
+    pairs = [f"{format_time(time)} 0" for time, _ in points]
+    lines = [f"* step pacing: a breakpoint every {format_time(PACE_SPACING)} for {format_time(PACE_WINDOW)} "
+             "after power-up and each change of PD", "vpace pace 0 PWL("]
+    for start in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[start:start + 8]))
+    lines[-1] += ")"
+    return lines + ["rpace pace 0 1meg", ""]
 
 
 def reads_text(sequence):

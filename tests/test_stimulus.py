@@ -183,9 +183,43 @@ def test_wake_sequence():
 def test_decks_match_their_sequences(name, stop):
     deck = (ROOT / "benches" / f"{name}.sp").read_text()
     assert f".include stimulus/{name}.spice" in deck
-    assert re.search(rf"(?m)^\.tran 0\.1n {stop}n uic$", deck)
+    assert re.search(rf"(?m)^\.tran 0\.1n {stop}n 0 2n uic$", deck)
     assert f"stop time {stop}n" in (STIMULUS / f"{name}.spice").read_text()
     assert all(f"cq{bit} q{bit} 0 10f" in deck for bit in range(16))
+
+
+def pace(text):
+    """Breakpoint times in ps of the step pacing source."""
+    match = re.search(r"(?ms)^vpace pace 0 PWL\((.*?)\)", text)
+    assert match, "no step pacing source"
+    words = match[1].replace("+", " ").split()
+    assert set(words[1::2]) == {"0"}
+    return [0 if time == "0" else round(float(time.rstrip("n")) * 1000) for time in words[::2]]
+
+
+def test_step_pacing_across_ramps(tmp_path):
+    done = generate(tmp_path, "write 0 1234\nidle\nsleep\nsleep\nwake\nidle\nread 0\n")
+    assert done.returncode == 0, done.stderr
+    times = pace((tmp_path / "out" / "case.spice").read_text())
+    # 250 ps apart for 16 ns after power-up, PD rising at 60.3 ns and PD falling at 100.3 ns
+    windows = [range(start, start + 16001, 250) for start in (0, 60300, 100300)]
+    assert times == [time for window in windows for time in window]
+    assert re.search(r"(?m)^rpace pace 0 1meg$", (tmp_path / "out" / "case.spice").read_text())
+
+
+def test_step_pacing_starting_asleep(tmp_path):
+    done = generate(tmp_path, "preload 2 BEEF\nsleep\nwake\nidle\nread 2\n")
+    assert done.returncode == 0, done.stderr
+    times = pace((tmp_path / "out" / "case.spice").read_text())
+    # no ramp at time zero, one from PD falling at 40.3 ns
+    assert times == [0, *range(40300, 56301, 250)]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_committed_stimuli_pace_their_ramps(name):
+    times = pace((STIMULUS / f"{name}.spice").read_text())
+    assert times[0] == 0 and len(times) > 64
+    assert all(later - earlier <= 250 for earlier, later in zip(times, times[1:]) if later - earlier < 1000)
 
 
 def test_power_down_current_window():

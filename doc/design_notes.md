@@ -23,8 +23,9 @@ Once the latch no longer favoured one side, the bisection's first step (0 V, exa
 Fix: an input that leaves the latch undecided for the whole 3.5 ns window is taken as the offset. The window also grew from 1.5 ns to 3.5 ns, since the larger latch pair resolves small inputs more slowly.
 
 ## A long time step flipped bitcells in the wake bench
-With a largest step of 0.5 ns, the wake bench at tt and ss (-20 C) read back words that had changed during the wake, and the proof passed. The changed cells' wordlines never rose above 5 mV, and a rerun at a largest step of 0.1 ns kept every cell, with the highest wordline at 0.18 V. ngspice had jumped the bistable cells to their other state inside one long step, while VDDP ramped.
-Fix: every macro bench keeps the largest step at 0.1 ns.
+With a largest step of 0.5 ns, the wake bench at tt and ss (-20 C) read back words that had changed during the wake, while the cells' wordlines stayed under 5 mV; at 0.1 ns every cell kept its data. That was before HOLD cut the wordline drivers off. On the extracted slice with HOLD-gated drivers (the wake deck at tt and -20 C, with every cell's q saved), 0.5 ns kept every cell at tt and -20 C, and the flips came back with a largest step of 20 ns: in one accepted step of 0.625 ns, from 43.64 to 44.27 ns, while VDDP rose from 1.03 to 1.48 V and HOLD was still high, 36 cells of rows 0 to 2 took their other state (q from 0 to 1.56 V, then 1.95 V, above VDD, at the next point), with their wordlines at 3 mV. The wake bench gave no wake time, 36 bits read back wrong. At ss and -20 C the same 20 ns step kept every cell.
+Cause: ngspice's trapezoidal rule over a step of several cell time constants, taken while VDDP and the bitlines move. The latch has two solutions at the new point, and the solver settled on the other one; the overshoot above VDD at the next point is the trapezoidal rule's ringing. Gear integration (`method=gear`) at the same 20 ns largest step kept every cell, and so did the trapezoidal rule with a breakpoint every 250 ps across the ramp, both at tt and -20 C. Gear took 2,044 points and 211 s of CPU against 1,806 points and 222 s for the paced trapezoidal run (the wake deck at tt and -20 C on the extracted slice, with every cell's q saved, run by ngspice alone).
+Fix: the macro decks take a largest step of 2 ns (`.tran 0.1n STOP 0 2n uic`), and each generated stimulus carries a source `vpace` whose PWL corners put a breakpoint every 250 ps for 16 ns after time zero and after each change of PD. ngspice restarts its step at a tenth of the gap after each breakpoint, so the steps stay under 0.1 ns across every VDDP ramp, twice as long as the slowest ramp seen (HOLD falls 7.1 ns after PD at ss and -20 C). Outside the ramps the truncation error sets the step, near 0.07 ns around each clock edge. A cell that flips still fails the bench: it reads back wrong, so the proof counts fewer than 768 bits and the wake bench gives no figure.
 
 ## The replica wordline rose while HOLD was high
 In the wake bench, with the control preset to a write in flight, the replica wordline reached 0.43 V at tt (both temperatures) before the first access. The preset held RWLB low while VDDP ramped, and the 3 um driver PMOS fought the 1 um pull-down on HOLD. The row drivers had the same sizing and reached 0.18 V.

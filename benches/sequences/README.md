@@ -34,6 +34,10 @@ Times take the suffixes f, p, n, u and m and must be whole picoseconds. Each cyc
 
 The clock starts low and its first rising edge is at one period, so cycle *n* (from 0) has its edge at (*n* + 1) periods. CE, WE, A and D hold their values for cycle 0 from time zero and change one hold time after the edge of the cycle before. D keeps its last value through every cycle that is not a write, and A and WE keep theirs through every cycle without an access. PD changes `pd_delay` after the edge of its `sleep` or `wake` cycle. A sequence whose first cycle is `sleep` starts in power-down, with PD high from time zero. One spare idle period follows the last cycle, so the simulation stops at (cycles + 2) periods. Every input is a PWL source at 0 or `{vdd}` feeding its port net (`clk`, `ce`, `we`, `a0` to `a3`, `d0` to `d15`, `pd`) through 500 ohm.
 
+## Step pacing
+
+Each stimulus also holds `vpace`, a source at 0 V into 1 Mohm whose PWL corners put a breakpoint every 250 ps for 16 ns after time zero (unless the sequence starts asleep) and after each change of PD. It keeps ngspice's steps under 0.1 ns while VDDP ramps, where longer steps flipped bitcells (design notes, "A long time step flipped bitcells in the wake bench"), and lets the decks take a largest step of 2 ns elsewhere.
+
 ## Rules
 
 The generator stops with an error for any of these:
