@@ -222,6 +222,18 @@ def test_committed_stimuli_pace_their_ramps(name):
     assert all(later - earlier <= 250 for earlier, later in zip(times, times[1:]) if later - earlier < 1000)
 
 
+def test_access_deck_paces_each_sense():
+    deck = (ROOT / "benches" / "access.sp").read_text()
+    match = re.search(r"(?ms)^vsense sense 0 PWL\((.*?)\)", deck)
+    assert match, "no sense pacing source in the access deck"
+    words = match[1].replace("+", " ").split()
+    times = {0 if time == "0" else round(float(time.rstrip("n")) * 1000) for time in words[::2]}
+    # every 50 ps for 2.8 ns after each read's CLK edge
+    for edge, _, _, _ in reads((STIMULUS / "access.reads").read_text()):
+        start = round(edge * 1000)
+        assert set(range(start, start + 2801, 50)) <= times, f"read at {edge} ns is not paced"
+
+
 def test_power_down_current_window():
     deck = (ROOT / "benches" / "pd_current.sp").read_text()
     window = re.search(r"(?m)^meas tran ipd_average avg i\(vdd\) from=([\d.]+)n to=([\d.]+)n", deck)

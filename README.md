@@ -73,7 +73,27 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (about 33 minutes on 8 cores), and `.ci/run` does all three after installing what it needs.
+`make signoff` runs the whole sign-off (about 151 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs.
+
+## Run time
+
+The table gives the CPU time (user plus system) of each bench on the extracted slice, the drawn cells simulated from their extraction as in every run of `signoff/zamsense.toml`. One run at tt is the ngspice run of `signoff sim signoff/zamsense.toml BENCH --corner tt -j 2` (the mean over the row's temperatures where it has two); for the benches of many short runs it is the command's total under `/usr/bin/time -v` divided by its runs. The runs in the whole sign-off are the corners, temperatures and samples of the bench's rows in `signoff/zamsense.toml` and `signoff/zamsense.limits.toml`, where rows on the same bench share their runs. The sign-off minutes are those runs times the run at tt. Each was measured once, on 8 shared cores, so take them to about 10%.
+
+| Bench | Runs in the whole sign-off | CPU seconds of one run at tt | CPU minutes in the whole sign-off |
+|---|---|---|---|
+| proof | 5 (every corner) | 661 | 55 |
+| access | 10 (every corner, -20 and 85 C) | 146 | 24 |
+| wake | 10 (every corner, -20 and 85 C) | 150 | 25 |
+| pd_current | 1 (ff) | 325 | 5.4 |
+| read_current | 1 (tt) | 123 | 2.1 |
+| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.76 | 5.1 |
+| sense_margin | 20 (ss, 20 samples) | 20.9 | 7.0 |
+| sa_offset | 100 (ss, 100 samples) | 1.5 | 2.6 |
+| sense_aging | 4 (ss and fs, -20 and 85 C) | 372 | 25 |
+| hold_trip | 10 (every corner, -20 and 85 C) | 1.4 | 0.2 |
+| total | | | 151 |
+
+The macro benches take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp and, in the access bench, every 50 ps through each read (design notes, "A long time step flipped bitcells in the wake bench"). With the former largest step of 0.1 ns throughout, one run at tt took 1,294 s (proof), 163 s (access), 297 s (wake), 636 s (pd_current) and 226 s (read_current), and the macro benches together took about 199 CPU minutes of the sign-off, where they now take about 112.
 
 ## Layout of the sources
 

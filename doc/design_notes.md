@@ -27,6 +27,10 @@ With a largest step of 0.5 ns, the wake bench at tt and ss (-20 C) read back wor
 Cause: ngspice's trapezoidal rule over a step of several cell time constants, taken while VDDP and the bitlines move. The latch has two solutions at the new point, and the solver settled on the other one; the overshoot above VDD at the next point is the trapezoidal rule's ringing. Gear integration (`method=gear`) at the same 20 ns largest step kept every cell, and so did the trapezoidal rule with a breakpoint every 250 ps across the ramp, both at tt and -20 C. Gear took 2,044 points and 211 s of CPU against 1,806 points and 222 s for the paced trapezoidal run (the wake deck at tt and -20 C on the extracted slice, with every cell's q saved, run by ngspice alone).
 Fix: the macro decks take a largest step of 2 ns (`.tran 0.1n STOP 0 2n uic`), and each generated stimulus carries a source `vpace` whose PWL corners put a breakpoint every 250 ps for 16 ns after time zero and after each change of PD. ngspice restarts its step at a tenth of the gap after each breakpoint, so the steps stay under 0.1 ns across every VDDP ramp, twice as long as the slowest ramp seen (HOLD falls 7.1 ns after PD at ss and -20 C). Outside the ramps the truncation error sets the step, near 0.07 ns around each clock edge. A cell that flips still fails the bench: it reads back wrong, so the proof counts fewer than 768 bits and the wake bench gives no figure.
 
+## The access bench's sense timing followed the time step
+At tt and -20 C on the extracted slice, the replica bitline falls, the detector trips and SAE rises within about 0.3 ns of the wordline, and ngspice's truncation error let it take that in steps of 75 to 150 ps. With a largest step of 0.1 ns the bench gave a split at SAE of 621 mV and an access time of 1.485 ns; with 0.15 to 2 ns it gave 408 mV and 1.508 ns, and the split moved from read to read by 450 mV. A run with a breakpoint every 10 ps for 1.5 ns after each read's CLK edge, which holds the steps under 4 ps, gave 506 mV, 0.137 ns from wordline to SAE and 1.374 ns, and 25 ps gave 502 mV and 1.376 ns (ngspice alone on the bench's deck).
+Fix: the access deck carries a source `vsense` with a breakpoint every 50 ps for 2.8 ns after each read's CLK edge. It gave 519 mV, 0.140 ns and 1.380 ns at tt and -20 C, within 3% of the 10 ps run. Figures of the access bench from before this change were up to a quarter off in the split and 8% in the access time.
+
 ## The replica wordline rose while HOLD was high
 In the wake bench, with the control preset to a write in flight, the replica wordline reached 0.43 V at tt (both temperatures) before the first access. The preset held RWLB low while VDDP ramped, and the 3 um driver PMOS fought the 1 um pull-down on HOLD. The row drivers had the same sizing and reached 0.18 V.
 Fix: each wordline driver, the replica one included, has a PMOS gated by HOLD in series with its pull-up, so HOLD cuts the driver off instead of fighting it. The series pair is 6 um each, which drives as the former 3 um device.
