@@ -25,7 +25,7 @@ Fix: an input that leaves the latch undecided for the whole 3.5 ns window is tak
 ## A long time step flipped bitcells in the wake bench
 With a largest step of 0.5 ns, the wake bench at tt and ss (-20 C) read back words that had changed during the wake, while the cells' wordlines stayed under 5 mV; at 0.1 ns every cell kept its data. That was before HOLD cut the wordline drivers off. On the extracted slice with HOLD-gated drivers (the wake deck at tt and -20 C, with every cell's q saved), 0.5 ns kept every cell at tt and -20 C, and the flips came back with a largest step of 20 ns: in one accepted step of 0.625 ns, from 43.64 to 44.27 ns, while VDDP rose from 1.03 to 1.48 V and HOLD was still high, 36 cells of rows 0 to 2 took their other state (q from 0 to 1.56 V, then 1.95 V, above VDD, at the next point), with their wordlines at 3 mV. The wake bench gave no wake time, 36 bits read back wrong. At ss and -20 C the same 20 ns step kept every cell.
 Cause: ngspice's trapezoidal rule over a step of several cell time constants, taken while VDDP and the bitlines move. The latch has two solutions at the new point, and the solver settled on the other one; the overshoot above VDD at the next point is the trapezoidal rule's ringing. Gear integration (`method=gear`) at the same 20 ns largest step kept every cell, and so did the trapezoidal rule with a breakpoint every 250 ps across the ramp, both at tt and -20 C. Gear took 2,044 points and 211 s of CPU against 1,806 points and 222 s for the paced trapezoidal run (the wake deck at tt and -20 C on the extracted slice, with every cell's q saved, run by ngspice alone).
-Fix: the macro decks take a largest step of 2 ns (`.tran 0.1n STOP 0 2n uic`), and each generated stimulus carries a source `vpace` whose PWL corners put a breakpoint every 250 ps for 16 ns after time zero and after each change of PD. ngspice restarts its step at a tenth of the gap after each breakpoint, so the steps stay under 0.1 ns across every VDDP ramp, twice as long as the slowest ramp seen (HOLD falls 7.1 ns after PD at ss and -20 C). Outside the ramps the truncation error sets the step, near 0.07 ns around each clock edge. A cell that flips still fails the bench: it reads back wrong, so the proof counts fewer than 768 bits and the wake bench gives no figure.
+Fix: the macro decks take a largest step of 2 ns (`.tran 0.1n STOP 0 2n uic`), and each generated stimulus carries a source `vpace` whose PWL corners put a breakpoint every 250 ps for 16 ns after time zero and after each change of PD. ngspice restarts its step at a tenth of the gap after each breakpoint, so the steps stay under 0.1 ns across every VDDP ramp, twice as long as the slowest ramp seen (HOLD falls 7.1 ns after PD at ss and -20 C). Outside the ramps the truncation error sets the step, near 0.07 ns around each clock edge. A cell that flips still fails the bench: it reads back wrong, so the proof counts fewer than 768 bits and the wake bench gives no figure. On the extracted slice the proof still read 768 bits at tt and ss, in 661 s and 718 s of CPU against 1,294 s and 1,274 s, and the wake time moved from 41.10 to 41.13 ns at tt and from 41.75 to 41.92 ns at ss, both at -20 C.
 
 ## The access bench's sense timing followed the time step
 At tt and -20 C on the extracted slice, the replica bitline falls, the detector trips and SAE rises within about 0.3 ns of the wordline, and ngspice's truncation error let it take that in steps of 75 to 150 ps. With a largest step of 0.1 ns the bench gave a split at SAE of 621 mV and an access time of 1.485 ns; with 0.15 to 2 ns it gave 408 mV and 1.508 ns, and the split moved from read to read by 450 mV. A run with a breakpoint every 10 ps for 1.5 ns after each read's CLK edge, which holds the steps under 4 ps, gave 506 mV, 0.137 ns from wordline to SAE and 1.374 ns, and 25 ps gave 502 mV and 1.376 ns (ngspice alone on the bench's deck).
