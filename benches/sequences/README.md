@@ -39,6 +39,10 @@ The clock starts low and its first rising edge is at one period, so cycle *n* (f
 
 With `supply_ramp`, the stimulus also holds the supply, `vsupply` feeding the net `vdd` through 10 ohm, so the deck has no VDD source of its own. The inputs come from always-on logic on the same rail, so a high input follows the ramp: a PWL point at time *t* before the ramp's end has the level `{vdd*t/ramp}`, and a point is added at the ramp's end where a high level spans it. The clock runs from its first edge, with its swing growing with VDD. Every cycle whose edge comes before two periods after the ramp's end must be `idle`, so PD and CE are low through the ramp and the wait. The array powers up from no preset state, so `preload` is refused.
 
+## Step pacing
+
+Each stimulus also holds `vpace`, a source at 0 V into 1 Mohm whose PWL corners put a breakpoint every 250 ps for 16 ns after time zero (unless the sequence starts asleep) and after each change of PD. It keeps ngspice's steps under 0.1 ns while VDDP ramps, where longer steps flipped bitcells (design notes, "A long time step flipped bitcells in the wake bench"), and lets the decks take a largest step of 2 ns elsewhere.
+
 ## Rules
 
 The generator stops with an error for any of these:
