@@ -364,7 +364,7 @@ def test_access_needs_toggling_read(tmp_path):
 WAKE_READS = [(140, 0, "AAAA"), (160, 1, "5555"), (180, 2, "AAAA")]
 
 
-def wake_folder(folder, delay=lambda read, bit: 1.5e-9, peaks=None, wordlines=17):
+def wake_folder(folder, delay=lambda read, bit: 1.5e-9, peaks=None, wordlines=19):
     reads = write_reads(folder / "bench.reads", WAKE_READS)
     signals = outputs(reads, delay, 200e-9)
     signals["v(pd)"] = [(0.0, VDD), (100.3e-9, VDD), (100.4e-9, 0.0), (200e-9, 0.0)]
@@ -393,7 +393,8 @@ def test_wake_waits_for_last_bit(tmp_path, slow_bit):
     assert figure(done, "twake_ns") == pytest.approx(43.25, abs=1e-3)
 
 
-@pytest.mark.parametrize("row", [3, 16])
+# rows 16, 17 and 18 stand for the replica wordline, SAE and WDEN
+@pytest.mark.parametrize("row", [3, 16, 17, 18])
 def test_wake_withheld_for_wordline(tmp_path, row):
     folder = wake_folder(tmp_path, peaks={row: 0.35})
     done = run("zamsense.wake", folder, folder / "bench.reads")
@@ -414,9 +415,9 @@ def test_wake_withheld_for_wrong_bit(tmp_path):
 
 
 def test_wake_needs_every_wordline(tmp_path):
-    folder = wake_folder(tmp_path, wordlines=16)
+    folder = wake_folder(tmp_path, wordlines=18)
     done = run("zamsense.wake", folder, folder / "bench.reads")
-    assert done.returncode != 0 and "16 wordline vectors" in done.stderr
+    assert done.returncode != 0 and "18 wordline vectors" in done.stderr
 
 
 def test_wake_needs_power_down(tmp_path):

@@ -8,7 +8,8 @@ from zamsense.bits import BITS, OUTPUTS, CircuitFault, count_correct, read_outpu
 from zamsense.waves import WaveError, read_wrdata, run_folder, supply
 
 POWER_DOWN = "v(pd)"
-WORDLINES = 17
+# the 16 rows, the replica wordline, SAE and WDEN
+WORDLINES = 19
 WORDLINE_LIMIT = 0.3
 
 
@@ -20,14 +21,14 @@ def power_down_fall(power_down, vdd):
 
 
 def check_wordlines(wordlines, until):
-    """Every wordline stays under the limit from the start to the first access."""
+    """Every wordline, SAE and WDEN stay under the limit from the start to the first access."""
     if len(wordlines) != WORDLINES:
-        raise WaveError(f"{len(wordlines)} wordline vectors where the 16 rows and the replica make {WORDLINES}")
+        raise WaveError(f"{len(wordlines)} wordline vectors where the 16 rows, the replica, SAE and WDEN make {WORDLINES}")
     peaks = {wave.name: wave.maximum(before=until) for wave in wordlines}
     name = max(peaks, key=peaks.get)
     if peaks[name] > WORDLINE_LIMIT:
         raise CircuitFault(f"{name} reaches {peaks[name]:.3f} V before the first access, over {WORDLINE_LIMIT} V, so no wake time is given.")
-    print(f"highest wordline before the first access: {name} at {peaks[name]:.4f} V")
+    print(f"highest of the wordlines, SAE and WDEN before the first access: {name} at {peaks[name]:.4f} V")
 
 
 def wake_time(outputs, power_down, wordlines, reads, vdd):
