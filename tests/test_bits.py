@@ -364,7 +364,7 @@ def test_access_needs_toggling_read(tmp_path):
 WAKE_READS = [(140, 0, "AAAA"), (160, 1, "5555"), (180, 2, "AAAA")]
 
 
-def wake_folder(folder, delay=lambda read, bit: 1.5e-9, peaks=None, wordlines=19):
+def wake_folder(folder, delay=lambda read, bit: 1.5e-9, peaks=None, wordlines=19, preset=None):
     reads = write_reads(folder / "bench.reads", WAKE_READS)
     signals = outputs(reads, delay, 200e-9)
     signals["v(pd)"] = [(0.0, VDD), (100.3e-9, VDD), (100.4e-9, 0.0), (200e-9, 0.0)]
@@ -375,6 +375,7 @@ def wake_folder(folder, delay=lambda read, bit: 1.5e-9, peaks=None, wordlines=19
         lines[f"v(xdut.wl{row})"] = [(0.0, 0.0), (110e-9, 0.0), (111e-9, peak), (112e-9, 0.0), (200e-9, 0.0)]
     # Row 0 rises for its own read after the first access edge, which is allowed.
     lines["v(xdut.wl0)"] = [(0.0, 0.0), (140.5e-9, 0.0), (141e-9, VDD), (142e-9, 0.0), (200e-9, 0.0)]
+    lines.update(preset or {})
     write_wrdata(folder / "wordlines.txt", lines)
     return folder
 
@@ -400,6 +401,12 @@ def test_wake_withheld_for_wordline(tmp_path, row):
     done = run("zamsense.wake", folder, folder / "bench.reads")
     no_figure(done, "twake_ns")
     assert f"wl{row}) reaches 0.350 V" in done.stdout
+
+
+def test_wake_allows_preset_write_cleared_before_the_wake(tmp_path):
+    # WDEN, the last vector, starts high and falls long before PD does
+    folder = wake_folder(tmp_path, preset={"v(xdut.wl18)": [(0.0, VDD), (1e-9, 0.0), (200e-9, 0.0)]})
+    assert figure(run("zamsense.wake", folder, folder / "bench.reads"), "twake_ns") == pytest.approx(41.25, abs=1e-3)
 
 
 def test_wake_allows_low_wordline_bump(tmp_path):

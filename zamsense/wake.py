@@ -8,8 +8,9 @@ from zamsense.bits import BITS, OUTPUTS, CircuitFault, count_correct, read_outpu
 from zamsense.waves import WaveError, read_wrdata, run_folder, supply
 
 POWER_DOWN = "v(pd)"
-# the 16 rows, the replica wordline, SAE and WDEN
+# the 16 rows, the replica wordline, SAE and WDEN, the last two being controls
 WORDLINES = 19
+CONTROLS = 2
 WORDLINE_LIMIT = 0.3
 
 
@@ -20,11 +21,16 @@ def power_down_fall(power_down, vdd):
     return falling[0]
 
 
-def check_wordlines(wordlines, until):
-    """Every wordline, SAE and WDEN stay under the limit from the start to the first access."""
+def check_wordlines(wordlines, until, wake):
+    """Every wordline stays under the limit from the start to the first access, and SAE and WDEN from the fall of PD."""
     if len(wordlines) != WORDLINES:
         raise WaveError(f"{len(wordlines)} wordline vectors where the 16 rows, the replica, SAE and WDEN make {WORDLINES}")
-    peaks = {wave.name: wave.maximum(before=until) for wave in wordlines}
+    # The bench presets a write in flight at the start, which HOLD clears, so
+    # SAE and WDEN are judged only through the wake.
+    peaks = {}
+    for index, wave in enumerate(wordlines):
+        after = wake if index >= WORDLINES - CONTROLS else None
+        peaks[wave.name] = wave.maximum(after=after, before=until)
     name = max(peaks, key=peaks.get)
     if peaks[name] > WORDLINE_LIMIT:
         raise CircuitFault(f"{name} reaches {peaks[name]:.3f} V before the first access, over {WORDLINE_LIMIT} V, so no wake time is given.")
@@ -41,7 +47,7 @@ def wake_time(outputs, power_down, wordlines, reads, vdd):
     if not after:
         raise WaveError(f"no read follows the fall of PD at {fall * 1e9:g} ns")
     first = after[0]
-    check_wordlines(wordlines, first.edge)
+    check_wordlines(wordlines, first.edge, fall)
 
     # Q is clamped low in power-down, so bits that read 0 may never move.
     last = [wave.crossings(vdd / 2, "both", after=fall, before=first.strobe) for wave in outputs]
