@@ -26,7 +26,8 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 
 * transient from every node at 0 V, one spare period after the last cycle
-* The largest step stays at 0.1 ns, as in the other macro benches.
+* The largest step stays at 0.1 ns throughout: the VDDP ramp lies inside the
+* VDD ramp, past the window that the stimulus paces after time zero.
 .tran 0.1n 320n uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)

@@ -232,7 +232,10 @@ def test_wake_sequence():
 def test_decks_match_their_sequences(name, stop):
     deck = (ROOT / "benches" / f"{name}.sp").read_text()
     assert f".include stimulus/{name}.spice" in deck
-    assert re.search(rf"(?m)^\.tran 0\.1n {stop}n 0 2n uic$", deck)
+    # The power-up's VDDP ramp lies inside its VDD ramp, past the pacing window,
+    # so that bench keeps the 0.1 ns step throughout.
+    largest = "" if name == "power_up" else " 0 2n"
+    assert re.search(rf"(?m)^\.tran 0\.1n {stop}n{largest} uic$", deck)
     assert f"stop time {stop}n" in (STIMULUS / f"{name}.spice").read_text()
     assert all(f"cq{bit} q{bit} 0 10f" in deck for bit in range(16))
 
