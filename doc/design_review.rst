@@ -55,7 +55,7 @@ The plan of the macro was reviewed against its specification before design work,
    * - R7
      - SAE fired with 899.9 mV of bitline differential where the aged amplifier needed 84.7 mV, so the access time and the read current paid for a split that nothing used.
      - High
-     - The replica bitline carries a data bitline's load with five replica cells, the wordline ends at SAE, and the timing was iterated with the duty factors until the aged requirement (aged offset plus six offset sigmas) stopped moving. The guard of 34 mV covers two standard errors of the fixed-seed statistics.
+     - The replica bitline carries a data bitline's load with five replica cells, the wordline ends at SAE, and the timing was iterated with the duty factors until the aged requirement (aged offset plus six offset sigmas) stopped moving. The guard of 38 mV covers two standard errors of the fixed-seed statistics.
      - Rows ``sense_bl_diff``, ``sense_bl_diff_required``, ``macro_split_at_sae``, ``aged_read_correct`` and ``aged_read_margin``, and the goals ``sense_margin_mv`` and ``sense_margin_guarded_mv``. The sizing passes are in the design notes.
    * - R8
      - The whole sign-off took 1,944 s on 8 cores on schematics, because every macro bench held its largest step to 0.1 ns over the whole run.

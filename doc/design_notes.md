@@ -64,7 +64,7 @@ Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -
 | 1 | SAE ends WLEN, four replica cells on WLEN, enlarged SAE buffer | 6.96 mV | 63.7 mV | 101.5 mV |
 | 2 | Three replica cells, final SAE buffer, SAE 1.84 ns wide | 6.96 mV | 63.7 mV | 186.2 mV |
 | 3 | Extracted slice and amplifier (offset sigma 13.84 mV), replica bitline with the slice's wiring, WLEN from the access flop | 6.71 mV | 89.8 mV | 250.8 mV (smallest: 230.6 mV at fs and 85 C) |
-| 4 | Five replica cells | see the README | 89.8 mV | 148.3 mV (the smallest of the sweep) |
+| 4 | Five replica cells | see the README | 89.8 mV | 159.6 mV (smallest: 156.4 mV at fs and 85 C) |
 
 The requirement did not move from pass 1 to pass 2, because the aged offset follows SAE's width, which the access flop's reset sets, and not the number of replica cells.
 
@@ -77,5 +77,5 @@ In the power-up bench (`make sweep-power-up`), WDEN reached 317 mV at ss and -20
 Fix: HOLD drives a 1 um NMOS pull-down on WDEN in the control and a 2 um one on SAE in the replica path, as it does on the wordlines.
 
 ## The extracted slice left 85 mV of split unused
-With the extracted amplifier, the replica bitline's extracted load and three replica cells, the smallest split of the sweep was 230.6 mV (fs, 85 C), against the aged requirement of 89.8 mV and a guard of 34 mV. The split's sigma fell to about 30 mV as the split fell, so the guard, two standard errors of the statistics, fell with it.
-Fix: five replica cells, which give 148.3 mV at ss and -20 C, the smallest of the sweep (four gave 191.5 mV at fs and 85 C).
+With the extracted amplifier, the replica bitline's extracted load and three replica cells, the smallest split of the sweep was 230.6 mV (fs, 85 C), against the aged requirement of 89.8 mV. The split's sigma fell to 21 to 34 mV as the split fell, so the guard, two standard errors of the statistics, fell to 38 mV with it.
+Fix: five replica cells, which give 156.4 mV at fs and 85 C, the smallest of the sweep, with ss and sf at -20 C within 5 mV of it (four gave 191.5 mV at fs and 85 C).
