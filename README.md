@@ -73,7 +73,7 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (about 151 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs.
+`make signoff` runs the whole sign-off (about 166 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs.
 
 ## Run time
 
@@ -87,11 +87,12 @@ The table gives the CPU time (user plus system) of each bench on the extracted s
 | pd_current | 1 (ff) | 325 | 5.4 |
 | read_current | 1 (tt) | 123 | 2.1 |
 | snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.76 | 5.1 |
-| sense_margin | 20 (ss, 20 samples) | 20.9 | 7.0 |
+| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 20.9 | 14 |
 | sa_offset | 100 (ss, 100 samples) | 1.5 | 2.6 |
 | sense_aging | 4 (ss and fs, -20 and 85 C) | 372 | 25 |
 | hold_trip | 10 (every corner, -20 and 85 C) | 1.4 | 0.2 |
-| total | | | 151 |
+| power_up | 2 (fs at 85 C, sf at -20 C) | 235 | 7.8 |
+| total | | | 166 |
 
 The macro benches take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp and, in the access bench, every 50 ps through each read (design notes, "A long time step flipped bitcells in the wake bench" and "The access bench's sense timing followed the time step"). With the former largest step of 0.1 ns throughout, one run at tt took 1,294 s (proof), 163 s (access), 297 s (wake), 636 s (pd_current) and 226 s (read_current), and the macro benches together took about 199 CPU minutes of the sign-off, where they now take about 112.
 
