@@ -154,8 +154,10 @@ def test_longer_enable_stresses_the_tail_longer():
     assert fractions[2.0] == pytest.approx(0.10, abs=0.002)
 
 
-def test_cycles_of_the_sense_amplifier(tmp_path):
+def test_cycles_of_the_sense_amplifier(tmp_path, monkeypatch):
     """Devices found by what they connect to, so a renamed device needs no change here."""
+    # A 50 ps step moves the read delays by a few percent and keeps the test short.
+    monkeypatch.setattr(duty, "MAX_STEP", "50p")
     print("simulating the read path at ss, 1.62 V, -20 C")
     header = search.standalone_header(tmp_path, "ss", -20, 1.62)
     kit = Path(search.os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

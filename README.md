@@ -17,30 +17,64 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the whole `signoff run signoff/zamsense.toml` that `.ci/run` made on a clean clone. That run took 1,944 s of wall time on 8 cores and ended SIGNOFF OPEN, with the open items of `signoff/pending`. The worst value over the row's corners is given.
+The figures below come from the whole `signoff run signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the commit before the one that wrote them here. That sign-off took 1,560 s of wall time on 8 cores (the whole of `.ci/run` 1,801 s), and ended SIGNOFF OPEN, with only the open items of `signoff/pending`. Every bench that holds the slice's devices simulates the extracted slice (amplifier, precharge and write driver drawn and extracted, capacitance only), and the other cells (bitcell, decoder, wordline drivers, control, replica path, header, output drivers) their schematics. The worst value over the row's corners is given.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Pattern proof, bits read back (typical) | at least 768 bits | 768 bits | tt |
-| Pattern proof, bits read back | at least 768 bits | 768 bits | tt, ss, ff, sf and fs |
-| Read access time, CLK to Q, 10 fF on each output | at most 5 ns | 2.217 ns | ss, 1.62 V, -20 C |
-| Bitline differential at sense enable, mean minus 3 sigma | at least 0 mV | 899.9 mV | ss, 20 samples |
-| Sense amplifier offset sigma, untrimmed | (term of the margin) | 9.46 mV | ss, 100 samples |
-| Aged systematic offset of the sense amplifier | (term of the margin) | 27.95 mV | ss, -20 C |
-| Sense margin, differential minus aged offset minus 6 sigma | at least 0 mV | 815.2 mV | goal of the three rows above |
-| Read SNM at 1.62 V, mean | at least 40 mV | 346.0 mV | sf, 85 C, 40 samples |
-| Read SNM at 1.62 V, sigma | at most 192.5 mV | 14.44 mV | fs, -20 C, 40 samples |
-| Read SNM, mean minus 4 sigma | at least 40 mV | 288.2 mV | goal over every corner |
-| Aged sense delay rise | at most 15 % (stretch 8 %) | 2.61 % | ss, -20 C |
-| Wake-up, PD falling to first valid data | at most 60 ns | 41.79 ns | ss, -20 C |
-| Power-down current, data retained | at most 5 uA (stretch 2 uA) | 0.997 uA | ff, 1.98 V, 85 C |
-| Average supply current, continuous reads at 50 MHz | at most 200 uA | 160.5 uA | tt |
-| HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C |
-| HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C |
-| Model against transistors, access time | at most 10 % | not built yet | |
-| Sequencer bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack of at least 0 ns | not built yet | |
+| Row | Limit | Result | Where | Netlist |
+|---|---|---|---|---|
+| Pattern proof, bits read back (typical) | at least 768 bits | 768 bits | tt | extracted slice |
+| Pattern proof, bits read back | at least 768 bits | 768 bits | tt, ss, ff, sf and fs | extracted slice |
+| Read access time, CLK to Q, 10 fF on each output | at most 5 ns | 2.029 ns | ss, 1.62 V, -20 C | extracted slice |
+| Bitline differential at sense enable, mean minus 3 sigma | at least 0 mV | 159.6 mV | ss, -20 C, 20 samples | extracted slice |
+| The same, at the smallest split of the sweep | at least 91.5 mV (aged requirement) | 156.4 mV | fs, 85 C, 20 samples | extracted slice |
+| Split at SAE in the macro, farthest column | at least 91.5 mV | 303.3 mV | fs, 85 C | extracted slice |
+| Sense amplifier offset sigma, untrimmed | (term of the margin) | 13.84 mV | ss, 100 samples | extracted amplifier |
+| Aged systematic offset of the sense amplifier | (term of the margin) | 6.96 mV | ss, -20 C | extracted amplifier |
+| Sense margin, differential minus aged offset minus 6 sigma | at least 0 mV | 69.6 mV | goal of the three rows above | |
+| The same less the guard of 38 mV, at the smallest split | at least 0 mV | 28.4 mV | goal | |
+| Aged 6-sigma read of the farthest cell, both data values | 2 reads | 2 reads | ss and fs, -20 and 85 C | extracted slice |
+| Aged read, SAE to decision against SAE to precharge | at least 100 ps apart | 1,786.8 ps | fs, 85 C | extracted slice |
+| Read SNM at 1.62 V, mean | at least 40 mV | 346.0 mV | sf, 85 C, 40 samples | schematic |
+| Read SNM at 1.62 V, sigma | at most 192.5 mV | 14.44 mV | fs, -20 C, 40 samples | schematic |
+| Read SNM, mean minus 4 sigma | at least 40 mV | 288.2 mV | goal over every corner | schematic |
+| Aged sense delay rise | at most 15 % (stretch 8 %) | 0.746 % | ss, -20 C | extracted amplifier |
+| Wake-up, PD falling to first valid data | at most 60 ns | 41.79 ns | ss, -20 C | extracted slice |
+| Power-down current, data retained | at most 5 uA (stretch 2 uA) | 0.996 uA | ff, 1.98 V, 85 C | extracted slice |
+| Average supply current, continuous reads at 50 MHz | at most 200 uA | 167.7 uA | tt | extracted slice |
+| Power-up from VDD at 0 V, bits read back | at least 64 bits | 64 bits | fs, 85 C and sf, -20 C | extracted slice |
+| HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C | schematic |
+| HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C | schematic |
+| Model against transistors, access time | at most 10 % | not built yet | | |
+| Sequencer bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack of at least 0 ns | not built yet | | |
 
-What was not run: the slice layout with its DRC, LVS and extraction, the behavioural model, the wake-up sequencer, the planted faults, and the crossing runs outside CI (fs at 85 C, sf at -20 C, ss at 85 C). Each stands in `signoff/pending` with its reason.
+The slice's own sign-off, `signoff run signoff/zam_slice4.toml` in the same CI run, ended SIGNOFF PASS in 9 s: zero DRC errors and an LVS match in all four drawn cells, the planted layout fault caught, a sense delay of 0.176 ns at ss (at most 0.3 ns) and a precharge restore of 0.798 ns at ss (at most 2 ns), both on the extraction.
+
+The planted circuit fault, the header's sense NMOS at a tenth of its length, made `hold_release_level` fail in the same run. What was not run: the behavioural model, the wake-up sequencer and the two faults that come with them. Each stands in `signoff/pending` with its reason.
+
+### Sense timing before and after the re-timing
+
+The sense timing now follows from the aging analysis: SAE fires when the farthest cell's split covers the aged amplifier's requirement (aged offset plus six offset sigmas) and a guard, the wordline ends at SAE, and the precharge stays off until SAE falls. The design notes give the sizing passes.
+
+| At ss, 1.62 V, -20 C unless named | First landing (schematic) | Now (extracted slice) |
+|---|---|---|
+| CLK to wordline | 1.13 ns | 1.063 ns |
+| Wordline to SAE | 0.42 ns | 0.185 ns |
+| SAE to Q | 0.66 ns | 0.781 ns |
+| Access time | 2.217 ns | 2.029 ns |
+| Split at SAE in the macro, farthest column | 1.37 V | 380.4 mV |
+| Wordline on after SAE | 1.6 ns | 0.964 ns |
+| Split at SAE on the read path, mean minus 3 sigma | 899.9 mV | 159.6 mV |
+| Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV |
+| Average read current, tt | 160.5 uA | 167.7 uA |
+
+The first landing's access time, split on the read path and read current come from its CI run, and its parts of the access time, split in the macro and wordline time from the review of the first working macro, all on the schematic. The access bench of that run took steps of up to 0.1 ns through each read, which read the split up to a quarter high and the access time up to 8% high (design notes, "The access bench's sense timing followed the time step"). The new figures come from this CI run's `access`, `sense_margin` and `read_current` benches.
+
+The read current rose by 7.2 uA, although the bitlines of the farthest column now split about a quarter as far at SAE. Its parts have not been broken down yet.
+
+## Slice layout
+
+![Slice layout](doc/slice_layout.png)
+
+`layout/zam_slice4.tcl` draws the four-column periphery slice in Magic at a 6.0 um column pitch: in each column the precharge and equalize, the write driver and the StrongARM amplifier, whose input pair and latch pair are common-centroid quads. Each bitline's coupling to SAE and to the amplifier's inner nets equals the other bitline's coupling to the mirror net within 0.1 fF. `make layout` builds it, `make plot` draws the picture, and `layout/README.md` gives its design, ports and figures. The replica bitline carries the extracted wiring of the farthest column's bitlines (5.3 fF) beside the array's 6 fF.
 
 ## Ports
 
@@ -59,7 +93,7 @@ VDDP and HOLD are internal. Benches probe them as `xdut.vddp` and `xdut.hold`.
 
 ## Running it
 
-You need ngspice, xschem, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until then the open items stand in `signoff/pending`, each with its reason.
+You need ngspice, xschem, Magic, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until then the open items stand in `signoff/pending`, each with its reason.
 
 The main job writes and reads the checkerboard and its inverse across one power-down and wake, at the typical corner:
 
@@ -75,9 +109,17 @@ make test
 
 `make signoff` runs the whole sign-off (about 166 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs.
 
+The records that CI does not make are `make` targets, and their results are committed under `doc/sweeps/`:
+
+| Target | What it runs |
+|---|---|
+| `make sweep-sense-margin` | The split at SAE on the read path, 20 samples at every corner and both temperature ends |
+| `make sweep-power-up` | The power-up from VDD at 0 V at every corner and both temperature ends |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges (see `doc/crossings.md`) |
+
 ## Run time
 
-The table gives the CPU time (user plus system) of each bench on the extracted slice, the drawn cells simulated from their extraction as in every run of `signoff/zamsense.toml`. One run at tt is the ngspice run of `signoff sim signoff/zamsense.toml BENCH --corner tt -j 2` (the mean over the row's temperatures where it has two); for the benches of many short runs it is the command's total under `/usr/bin/time -v` divided by its runs. The runs in the whole sign-off are the corners, temperatures and samples of the bench's rows in `signoff/zamsense.toml` and `signoff/zamsense.limits.toml`, where rows on the same bench share their runs. The sign-off minutes are those runs times the run at tt. Each was measured once, on 8 shared cores, so take them to about 10%.
+The table gives the CPU time (user plus system) of each bench on the extracted slice, the drawn cells simulated from their extraction as in every run of `signoff/zamsense.toml`. One run at tt is the ngspice run of `signoff sim signoff/zamsense.toml BENCH --corner tt -j 2` (the mean over the row's temperatures where it has two); for the benches of many short runs it is the command's total under `/usr/bin/time -v` divided by its runs. The runs in the whole sign-off are the corners, temperatures and samples of the bench's rows in `signoff/zamsense.toml` and `signoff/zamsense.limits.toml`, where rows on the same bench share their runs. The sign-off minutes are those runs times the run at tt. Each was measured once, on 8 shared cores, so take them to about 10%. The power-up's figure comes from `make sweep-power-up`, which records the CPU time of each corner.
 
 | Bench | Runs in the whole sign-off | CPU seconds of one run at tt | CPU minutes in the whole sign-off |
 |---|---|---|---|
@@ -96,14 +138,18 @@ The table gives the CPU time (user plus system) of each bench on the extracted s
 
 The macro benches take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp and, in the access bench, every 50 ps through each read (design notes, "A long time step flipped bitcells in the wake bench" and "The access bench's sense timing followed the time step"). With the former largest step of 0.1 ns throughout, one run at tt took 1,294 s (proof), 163 s (access), 297 s (wake), 636 s (pd_current) and 226 s (read_current), and the macro benches together took about 199 CPU minutes of the sign-off, where they now take about 112.
 
+In the CI run of 2026-12-24 the macro's sign-off took 1,560 s of wall time on 8 cores and the slice's 9 s. The tests took 217 s, most of it one read-path simulation of the duty-factor cycles, which now takes a 50 ps step and about 110 s.
+
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells and their symbols, each size with its reason |
 | `spice/` | The levels above the cells: array (written by `scripts/make_array.py`), control, slice, read path and macro top |
-| `benches/` | ngspice decks of the benches, their cycle sequences and generated stimuli, and the aging decks |
+| `layout/` | The Magic script of the slice and its guide |
+| `benches/` | ngspice decks of the benches, their cycle sequences and generated stimuli, the aging decks, the slice's decks and the crossing configurations |
 | `aging/` | The flag workload |
 | `zamsense/` | Measurements, the duty-factor measurement and the aged-netlist generator |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review and the design notes |
+| `scripts/` | Generators of the array netlist and the stimuli, the sweeps, the layout plot and the bitline coupling table |
+| `signoff/` | The sign-off configurations of the macro and the slice, the locked limits and the pending list |
+| `doc/` | The design review, the design notes, the crossing runs, the recorded sweeps and the layout plot |

@@ -31,7 +31,7 @@ This runs the benches below at each case with 4 mismatch samples where a row has
 
 | Limit | Split at SAE | Read SNM mean | HOLD margin, level | SA delay | Restore |
 |---|---|---|---|---|---|
-| | at least 89.8 mV (aged requirement) | at least 40 mV | at least 150 mV, at most 0.85 VDD | at most 0.3 ns | at most 2 ns |
+| | at least 91.5 mV (aged requirement; the run's rows held the earlier 89.8 mV) | at least 40 mV | at least 150 mV, at most 0.85 VDD | at most 0.3 ns | at most 2 ns |
 
 Every block works and meets its rows at every crossing, so no case was added as a row. The macro uses none of the kit's resistors or capacitors (its wire loads are estimates or extraction), so the passive corners move only the split, by 4% against ss, within the spread of 4 samples.
 

@@ -64,7 +64,7 @@ Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -
 | 1 | SAE ends WLEN, four replica cells on WLEN, enlarged SAE buffer | 6.96 mV | 63.7 mV | 101.5 mV |
 | 2 | Three replica cells, final SAE buffer, SAE 1.84 ns wide | 6.96 mV | 63.7 mV | 186.2 mV |
 | 3 | Extracted slice and amplifier (offset sigma 13.84 mV), replica bitline with the slice's wiring, WLEN from the access flop | 6.71 mV | 89.8 mV | 250.8 mV (smallest: 230.6 mV at fs and 85 C) |
-| 4 | Five replica cells | see the README | 89.8 mV | 159.6 mV (smallest: 156.4 mV at fs and 85 C) |
+| 4 | Five replica cells | 6.96 mV (8.42 mV at 85 C) | 91.5 mV (from the 85 C offset) | 159.6 mV (smallest: 156.4 mV at fs and 85 C) |
 
 The requirement did not move from pass 1 to pass 2, because the aged offset follows SAE's width, which the access flop's reset sets, and not the number of replica cells.
 
@@ -79,3 +79,5 @@ Fix: HOLD drives a 1 um NMOS pull-down on WDEN in the control and a 2 um one on 
 ## The extracted slice left 85 mV of split unused
 With the extracted amplifier, the replica bitline's extracted load and three replica cells, the smallest split of the sweep was 230.6 mV (fs, 85 C), against the aged requirement of 89.8 mV. The split's sigma fell to 21 to 34 mV as the split fell, so the guard, two standard errors of the statistics, fell to 38 mV with it.
 Fix: five replica cells, which give 156.4 mV at fs and 85 C, the smallest of the sweep, with ss and sf at -20 C within 5 mV of it (four gave 191.5 mV at fs and 85 C).
+
+The requirement moved by 1.7 mV from pass 3 to pass 4, because at 85 C the aged offset (8.42 mV) exceeds the one at -20 C, so the requirement now takes the larger. The smallest split leaves 27 mV above the requirement and the guard of 38 mV.
