@@ -60,13 +60,13 @@ The plan of the macro was reviewed against its specification before design work,
    * - R8
      - The whole sign-off took 1,944 s on 8 cores on schematics, because every macro bench held its largest step to 0.1 ns over the whole run.
      - Medium
-     - See the run-time section of the README for the cause of the bitcell flips at a long step and the step that the macro benches now use.
-     - The README's table of CPU time by bench, and the wall time of the CI run.
+     - Steps of 0.6 ns while VDDP ramped let the trapezoidal rule settle 36 cells of the wake bench in their other state. The macro benches now take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp, and the access bench every 50 ps through each read. A flip still withholds the bench's figure.
+     - The README's table of CPU time by bench (about 166 CPU minutes), and the CI run with the extracted slice, whose sign-off took 1,560 s on 8 cores.
    * - R9
      - No bench powered the macro up from VDD at 0 V, so nothing showed that the control leaves reset idle.
      - Medium
-     - A power-up bench ramps VDD from 0 V with PD and CE low, checks that no wordline, SAE or WDEN rises before the first access, and then writes and reads.
-     - Bench ``power_up`` and its project row, with the recorded sweep ``make sweep-power-up``.
+     - A power-up bench ramps VDD from 0 V with PD and CE low, checks that no wordline, SAE or WDEN rises before the first access, and then writes and reads. It found WDEN at 317 mV at ss and -20 C, so HOLD now holds WDEN and SAE low as it does the wordlines.
+     - Bench ``power_up`` and its rows ``power_up_bits_correct`` (fs, 85 C) and ``power_up_bits_correct_late_hold`` (sf, -20 C), placed by the recorded sweep ``make sweep-power-up`` over every corner and both temperature ends. The ``wake`` bench also withholds its figure if SAE or WDEN rises during the wake.
    * - R10
      - The split at SAE was estimated to be smallest at fs and -20 C, where the detector's trip is highest.
      - High
@@ -85,5 +85,5 @@ The plan of the macro was reviewed against its specification before design work,
    * - R14
      - Monte Carlo and power-up rows at every corner would have pushed the sign-off far past 30 minutes.
      - High
-     - Each bench's CPU time was measured first. Rows that bind at some corners only run there in CI, shown by recorded sweeps kept as make targets, and the planted circuit fault is aimed at ``hold_trip``, a DC sweep.
+     - Each bench's CPU time was measured first. The sense-margin and power-up rows run in CI only where they bind, shown by ``make sweep-sense-margin`` and ``make sweep-power-up``, and the planted circuit fault is aimed at ``hold_trip``, a DC sweep.
      - The README's table of CPU time by bench and the wall time of the CI run.
