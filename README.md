@@ -17,7 +17,7 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the commit before the one that wrote them here. That sign-off took 1,560 s of wall time on 8 cores (the whole of `.ci/run` 1,801 s), and ended SIGNOFF OPEN, with only the open items of `signoff/pending`. Every bench that holds the slice's devices simulates the extracted slice (amplifier, precharge and write driver drawn and extracted, capacitance only), and the other cells (bitcell, decoder, wordline drivers, control, replica path, header, output drivers) their schematics. The worst value over the row's corners is given.
+The figures below come from the whole `signoff run signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the commit before the one that wrote them here. That sign-off took 1,397 s of wall time on 8 cores (the whole of `.ci/run` 1,531 s), and ended SIGNOFF OPEN, with only the open items of `signoff/pending`. Every bench that holds the slice's devices simulates the extracted slice (amplifier, precharge and write driver drawn and extracted, capacitance only), and the other cells (bitcell, decoder, wordline drivers, control, replica path, header, output drivers) their schematics. The worst value over the row's corners is given.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ The table gives the CPU time (user plus system) of each bench on the extracted s
 
 The macro benches take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp and, in the access bench, every 50 ps through each read (design notes, "A long time step flipped bitcells in the wake bench" and "The access bench's sense timing followed the time step"). With the former largest step of 0.1 ns throughout, one run at tt took 1,294 s (proof), 163 s (access), 297 s (wake), 636 s (pd_current) and 226 s (read_current), and the macro benches together took about 199 CPU minutes of the sign-off, where they now take about 112.
 
-In the CI run of 2026-12-24 the macro's sign-off took 1,560 s of wall time on 8 cores and the slice's 9 s. The tests took 217 s, most of it one read-path simulation of the duty-factor cycles, which now takes a 50 ps step and about 110 s.
+In the CI run of 2026-12-24 the macro's sign-off took 1,397 s of wall time on 8 cores, the slice's 9 s and the tests 110 s, most of it one read-path simulation of the duty-factor cycles at a 50 ps step. The aged reads and the power-up stand first among the project's rows, so that their long runs start early. In an earlier run of the same benches, with those rows last, the long aged reads at fs started after 22 minutes and the sign-off took 1,747 s.
 
 ## Layout of the sources
 
