@@ -81,3 +81,7 @@ With the extracted amplifier, the replica bitline's extracted load and three rep
 Fix: five replica cells, which give 156.4 mV at fs and 85 C, the smallest of the sweep, with ss and sf at -20 C within 5 mV of it (four gave 191.5 mV at fs and 85 C).
 
 The requirement moved by 1.7 mV from pass 3 to pass 4, because at 85 C the aged offset (8.42 mV) exceeds the one at -20 C, so the requirement now takes the larger. The smallest split leaves 27 mV above the requirement and the guard of 38 mV.
+
+## The extracted amplifier's offset sigma rose by half
+On the extraction the amplifier's offset sigma at ss was 13.84 mV against 9.46 mV on the schematic (`signoff sim signoff/zamsense.toml sa_offset --corner ss`, with and without `--schematic`, 100 samples). The same bench on the extraction with its wiring capacitors removed gave 11.80 mV, so the narrow fingers of the common-centroid quads (the kit's mismatch grows faster than the Pelgrom law at narrow widths) and the inner wiring each add about 2 mV.
+Fix: none yet. The aged requirement takes the extracted sigma (91.5 mV), and five replica cells still leave the split 27 mV above it and its guard. Wider fingers or less wiring on the inner nets would take the sigma back down.
