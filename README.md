@@ -63,10 +63,11 @@ The sense timing now follows from the aging analysis: SAE fires when the farthes
 | Split at SAE in the macro, farthest column | 1.37 V | 380.4 mV |
 | Wordline on after SAE | 1.6 ns | 0.964 ns |
 | Split at SAE on the read path, mean minus 3 sigma | 899.9 mV | 159.6 mV |
+| Amplifier offset sigma, 100 samples | 9.46 mV | 13.84 mV |
 | Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV |
 | Average read current, tt | 160.5 uA | 167.7 uA |
 
-The first landing's access time, split on the read path and read current come from its CI run, and its parts of the access time, split in the macro and wordline time from the review of the first working macro, all on the schematic. The access bench of that run took steps of up to 0.1 ns through each read, which read the split up to a quarter high and the access time up to 8% high (design notes, "The access bench's sense timing followed the time step"). The new figures come from this CI run's `access`, `sense_margin` and `read_current` benches.
+The first landing's access time, split on the read path and read current come from its CI run, and its parts of the access time, split in the macro and wordline time from the review of the first working macro, all on the schematic. The access bench of that run took steps of up to 0.1 ns through each read, which read the split up to a quarter high and the access time up to 8% high (design notes, "The access bench's sense timing followed the time step"). The new figures come from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches. The design notes give why the offset sigma rose on the extraction.
 
 The read current rose by 7.2 uA, although the bitlines of the farthest column now split about a quarter as far at SAE. Its parts have not been broken down yet.
 
