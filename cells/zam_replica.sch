@@ -36,7 +36,7 @@ C {lab_pin.sym} 720 -30 0 1 {lab=rwl}
 C {lab_pin.sym} 680 0 0 0 {lab=HOLD}
 C {lab_pin.sym} 720 30 0 1 {lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {lab=VSS}
-T {k = 5 replica cells holding 0: pass gate and pull-down as in the bitcell. Five leave the aged requirement and its guard at ss and -20 C} 40 100 0 0 0.3 0.3 {}
+T {k = 5 replica cells holding 0: pass gate and pull-down as in the bitcell. Five leave the aged requirement and its guard at the smallest split (fs, 85 C)} 40 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MRG0 W=0.42 L=0.2 nf=1}
 C {lab_pin.sym} 120 170 0 1 {lab=RBL}
 C {lab_pin.sym} 80 200 0 0 {lab=rwl}

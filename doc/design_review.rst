@@ -61,7 +61,7 @@ The plan of the macro was reviewed against its specification before design work,
      - The whole sign-off took 1,944 s on 8 cores on schematics, because every macro bench held its largest step to 0.1 ns over the whole run.
      - Medium
      - Steps of 0.6 ns while VDDP ramped let the trapezoidal rule settle 36 cells of the wake bench in their other state. The macro benches now take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp, and the access bench every 50 ps through each read. A flip still withholds the bench's figure.
-     - The README's table of CPU time by bench (about 166 CPU minutes), and the CI run with the extracted slice, whose sign-off took 1,397 s on 8 cores (the whole CI 1,531 s).
+     - The README's table of CPU time by bench from the CI run (163 CPU minutes), and the CI run with the extracted slice, whose sign-off took 1,397 s on 8 cores (the whole CI 1,531 s).
    * - R9
      - No bench powered the macro up from VDD at 0 V, so nothing showed that the control leaves reset idle.
      - Medium

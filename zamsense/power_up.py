@@ -30,11 +30,11 @@ def first_access(clock, enable, vdd):
     raise WaveError("no rising CLK edge finds CE high, so the bench makes no access")
 
 
-def idle_peak(lines, until):
-    """The line that rises highest from the start to a time, and its peak."""
+def idle_peak(lines, until, after=None):
+    """The line that rises highest from the start (or a given time) to a time, and its peak."""
     if not lines:
         raise WaveError("no lines to check for the idle control")
-    peaks = {wave.name: wave.maximum(before=until) for wave in lines}
+    peaks = {wave.name: wave.maximum(after=after, before=until) for wave in lines}
     name = max(peaks, key=peaks.get)
     return name, peaks[name]
 

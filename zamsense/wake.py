@@ -5,13 +5,13 @@ import sys
 from pathlib import Path
 
 from zamsense.bits import BITS, OUTPUTS, CircuitFault, count_correct, read_outputs, read_reads
+from zamsense.power_up import IDLE_LIMIT, idle_peak
 from zamsense.waves import WaveError, read_wrdata, run_folder, supply
 
 POWER_DOWN = "v(pd)"
 # the 16 rows, the replica wordline, SAE and WDEN, the last two being controls
 WORDLINES = 19
 CONTROLS = 2
-WORDLINE_LIMIT = 0.3
 
 
 def power_down_fall(power_down, vdd):
@@ -27,14 +27,12 @@ def check_wordlines(wordlines, until, wake):
         raise WaveError(f"{len(wordlines)} wordline vectors where the 16 rows, the replica, SAE and WDEN make {WORDLINES}")
     # The bench presets a write in flight at the start, which HOLD clears, so
     # SAE and WDEN are judged only through the wake.
-    peaks = {}
-    for index, wave in enumerate(wordlines):
-        after = wake if index >= WORDLINES - CONTROLS else None
-        peaks[wave.name] = wave.maximum(after=after, before=until)
-    name = max(peaks, key=peaks.get)
-    if peaks[name] > WORDLINE_LIMIT:
-        raise CircuitFault(f"{name} reaches {peaks[name]:.3f} V before the first access, over {WORDLINE_LIMIT} V, so no wake time is given.")
-    print(f"highest of the wordlines, SAE and WDEN before the first access: {name} at {peaks[name]:.4f} V")
+    rows = idle_peak(wordlines[:-CONTROLS], until)
+    controls = idle_peak(wordlines[-CONTROLS:], until, after=wake)
+    name, peak = max(rows, controls, key=lambda pair: pair[1])
+    if peak > IDLE_LIMIT:
+        raise CircuitFault(f"{name} reaches {peak:.3f} V before the first access, over {IDLE_LIMIT} V, so no wake time is given.")
+    print(f"highest of the wordlines, SAE and WDEN before the first access: {name} at {peak:.4f} V")
 
 
 def wake_time(outputs, power_down, wordlines, reads, vdd):

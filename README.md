@@ -108,7 +108,7 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (about 166 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs.
+`make signoff` runs the whole sign-off (about 163 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs.
 
 The records that CI does not make are `make` targets, and their results are committed under `doc/sweeps/`:
 
@@ -120,22 +120,24 @@ The records that CI does not make are `make` targets, and their results are comm
 
 ## Run time
 
-The table gives the CPU time (user plus system) of each bench on the extracted slice, the drawn cells simulated from their extraction as in every run of `signoff/zamsense.toml`. One run at tt is the ngspice run of `signoff sim signoff/zamsense.toml BENCH --corner tt -j 2` (the mean over the row's temperatures where it has two); for the benches of many short runs it is the command's total under `/usr/bin/time -v` divided by its runs. The runs in the whole sign-off are the corners, temperatures and samples of the bench's rows in `signoff/zamsense.toml` and `signoff/zamsense.limits.toml`, where rows on the same bench share their runs. The sign-off minutes are those runs times the run at tt. Each was measured once, on 8 shared cores, so take them to about 10%. The power-up's figure comes from `make sweep-power-up`, which records the CPU time of each corner.
+The table gives the time of each bench's runs in the CI run of 2026-12-24, on the extracted slice. Each ngspice run is single-threaded on one of the 8 cores, so its elapsed time, from the writing of its deck to the last line of its log, stands for its CPU time. The seconds per run are the mean over the bench's runs in the sign-off, at all their corners, temperatures and samples.
 
-| Bench | Runs in the whole sign-off | CPU seconds of one run at tt | CPU minutes in the whole sign-off |
+| Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off |
 |---|---|---|---|
-| proof | 5 (every corner) | 661 | 55 |
-| access | 10 (every corner, -20 and 85 C) | 146 | 24 |
-| wake | 10 (every corner, -20 and 85 C) | 150 | 25 |
-| pd_current | 1 (ff) | 325 | 5.4 |
-| read_current | 1 (tt) | 123 | 2.1 |
-| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.76 | 5.1 |
-| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 20.9 | 14 |
-| sa_offset | 100 (ss, 100 samples) | 1.5 | 2.6 |
-| sense_aging | 4 (ss and fs, -20 and 85 C) | 372 | 25 |
-| hold_trip | 10 (every corner, -20 and 85 C) | 1.4 | 0.2 |
-| power_up | 2 (fs at 85 C, sf at -20 C) | 235 | 7.8 |
-| total | | | 166 |
+| proof | 5 (every corner) | 640 | 53.3 |
+| wake | 10 (every corner, -20 and 85 C) | 169 | 28.1 |
+| sense_aging | 4 (ss and fs, -20 and 85 C) | 405 | 27.0 |
+| access | 10 (every corner, -20 and 85 C) | 143 | 23.9 |
+| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 16.3 | 10.8 |
+| power_up | 2 (fs at 85 C, sf at -20 C) | 214 | 7.1 |
+| pd_current | 1 (ff) | 308 | 5.1 |
+| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.5 | 3.2 |
+| sa_offset | 100 (ss, 100 samples) | 1.6 | 2.6 |
+| read_current | 1 (tt) | 125 | 2.1 |
+| hold_trip | 10 (every corner, -20 and 85 C) | 0.8 | 0.1 |
+| total | | | 163 |
+
+Before this table was built, each bench was timed alone at tt with `/usr/bin/time -v signoff sim signoff/zamsense.toml BENCH --corner tt -j 2`, which gave 661 s for proof, 146 s for access, 150 s for wake, 372 s for sense_aging and 166 CPU minutes for the whole sign-off.
 
 The macro benches take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp and, in the access bench, every 50 ps through each read (design notes, "A long time step flipped bitcells in the wake bench" and "The access bench's sense timing followed the time step"). With the former largest step of 0.1 ns throughout, one run at tt took 1,294 s (proof), 163 s (access), 297 s (wake), 636 s (pd_current) and 226 s (read_current), and the macro benches together took about 199 CPU minutes of the sign-off, where they now take about 112.
 

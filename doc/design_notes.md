@@ -85,3 +85,11 @@ The requirement moved by 1.7 mV from pass 3 to pass 4, because at 85 C the aged 
 ## The extracted amplifier's offset sigma rose by half
 On the extraction the amplifier's offset sigma at ss was 13.84 mV against 9.46 mV on the schematic (`signoff sim signoff/zamsense.toml sa_offset --corner ss`, with and without `--schematic`, 100 samples). The same bench on the extraction with its wiring capacitors removed gave 11.80 mV, so the narrow fingers of the common-centroid quads (the kit's mismatch grows faster than the Pelgrom law at narrow widths) and the inner wiring each add about 2 mV.
 Fix: none yet. The aged requirement takes the extracted sigma (91.5 mV), and five replica cells still leave the split 27 mV above it and its guard. Wider fingers or less wiring on the inner nets would take the sigma back down.
+
+## The first drawn amplifier kicked its bitlines unequally
+The first extraction of the slice put 0.84 fF between BLB and SAE against 0.16 fF for BL, because SAE ran on metal2 0.36 um from the BLB track, and 0.56 fF between BL and x1 against 0.10 fF between BLB and x2, from the x1 drop beside the BL track. While the bitlines float, SAE's edge and the inner nets' swing then kick one bitline more than the other, a systematic offset. At ss the two read directions' sense delays differed by 24 ps.
+Fix: SAE runs down to the resets on metal3 at the column's centre, the resets are a mirrored pair, x1 and x2 run down on mirrored metal2 tracks at -0.5 and 0.5 um, and the two x1 ends of the latch join on metal1 across the latch. Each bitline's coupling now equals the other's to the mirror net within 0.1 fF (`scripts/coupling.py` on `signoff extract signoff/zam_slice4.toml`), and the read directions differ by 2.5 ps.
+
+## Moving the drops broke metal2 and poly spacing
+A first move of the x1 drop to x = -1.7 um left a 0.01 um metal2 notch beside its via pads (6 DRC errors in zam_sa, 24 in the slice), and moving the BLB gate contact to x = 0.4 um broke poly spacing to the tail's SAE gate ends.
+Fix: the drops moved to the mirrored tracks above, and the BLB gate contact sits at x = 0.2 um. The planted layout fault's patch, written against the old contact line, was written again against the new one and is still caught by LVS.
