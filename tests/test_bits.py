@@ -364,8 +364,20 @@ def test_access_needs_toggling_read(tmp_path):
 WAKE_READS = [(140, 0, "AAAA"), (160, 1, "5555"), (180, 2, "AAAA")]
 
 
-def wake_folder(folder, delay=lambda read, bit: 1.5e-9, peaks=None, wordlines=19, preset=None):
+# PD falls through vdd/2 at 100.35 ns: VDDP ramps from it to VDD in 6 ns, HOLD falls
+# 7 ns after it, and the bitlines follow VDDP 2 ns later.
+def settle_signals(vddp_done=106.35e-9, hold_fall=107.35e-9, bitline_done=108.35e-9):
+    return {
+        "v(xdut.vddp)": [(0.0, 0.0), (100.35e-9, 0.0), (vddp_done, VDD), (200e-9, VDD)],
+        "v(xdut.hold)": [(0.0, VDD), (hold_fall - 0.1e-9, VDD), (hold_fall + 0.1e-9, 0.0), (200e-9, 0.0)],
+        "v(xdut.bl15)": [(0.0, 0.0), (102.35e-9, 0.0), (bitline_done, VDD), (200e-9, VDD)],
+        "v(xdut.blb15)": [(0.0, 0.0), (102.35e-9, 0.0), (bitline_done - 1e-9, VDD), (200e-9, VDD)],
+    }
+
+
+def wake_folder(folder, delay=lambda read, bit: 1.5e-9, peaks=None, wordlines=19, preset=None, settle=None):
     reads = write_reads(folder / "bench.reads", WAKE_READS)
+    write_wrdata(folder / "settle.txt", settle or settle_signals())
     signals = outputs(reads, delay, 200e-9)
     signals["v(pd)"] = [(0.0, VDD), (100.3e-9, VDD), (100.4e-9, 0.0), (200e-9, 0.0)]
     write_wrdata(folder / "q.txt", signals)
@@ -385,6 +397,42 @@ def test_wake_time(tmp_path):
     folder = wake_folder(tmp_path)
     done = run("zamsense.wake", folder, folder / "bench.reads")
     assert figure(done, "twake_ns") == pytest.approx(41.25, abs=1e-3)
+
+
+# BL15 enters the 2% band 98% of the way up its 6 ns ramp from 102.35 ns
+@pytest.mark.parametrize("settle, expected", [
+    ({}, 2 + 0.98 * 6),
+    ({"hold_fall": 112.35e-9}, 12.0),
+    ({"vddp_done": 120.35e-9}, 0.98 * 20),
+    ({"bitline_done": 103.35e-9, "hold_fall": 101.35e-9}, 0.98 * 6),
+])
+def test_wake_settling_takes_the_latest(tmp_path, settle, expected):
+    folder = wake_folder(tmp_path, settle=settle_signals(**settle))
+    done = run("zamsense.wake", folder, folder / "bench.reads")
+    assert figure(done, "settle_ns") == pytest.approx(expected, abs=2e-3)
+
+
+def test_wake_settling_withheld_when_hold_stays(tmp_path):
+    folder = wake_folder(tmp_path, settle=settle_signals(hold_fall=150e-9))
+    done = run("zamsense.wake", folder, folder / "bench.reads")
+    no_figure(done, "settle_ns")
+    assert "HOLD is at" in done.stdout
+
+
+def test_wake_settling_withheld_when_bitline_low(tmp_path):
+    signals = settle_signals()
+    signals["v(xdut.bl15)"] = [(0.0, 0.0), (200e-9, 0.5)]
+    folder = wake_folder(tmp_path, settle=signals)
+    done = run("zamsense.wake", folder, folder / "bench.reads")
+    no_figure(done, "settle_ns")
+    assert "v(xdut.bl15) is at" in done.stdout
+
+
+def test_wake_settling_needs_its_file(tmp_path):
+    folder = wake_folder(tmp_path)
+    (folder / "settle.txt").unlink()
+    done = run("zamsense.wake", folder, folder / "bench.reads")
+    assert done.returncode != 0 and "settle.txt" in done.stderr
 
 
 @pytest.mark.parametrize("slow_bit", [1, 15])

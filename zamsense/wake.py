@@ -12,6 +12,10 @@ POWER_DOWN = "v(pd)"
 # the 16 rows, the replica wordline, SAE and WDEN, the last two being controls
 WORDLINES = 19
 CONTROLS = 2
+# VDDP, HOLD and the farthest column's bitlines, for the settling after the wake
+SETTLE = ["v(xdut.vddp)", "v(xdut.hold)", "v(xdut.bl15)", "v(xdut.blb15)"]
+# A rail has settled once it stays within 2% of VDD.
+SETTLE_BAND = 0.02
 
 
 def power_down_fall(power_down, vdd):
@@ -35,6 +39,28 @@ def check_wordlines(wordlines, until, wake):
     print(f"highest of the wordlines, SAE and WDEN before the first access: {name} at {peak:.4f} V")
 
 
+def last_entry(wave, level, after, until):
+    """The time at which a rising wave last comes up through a level before a time; fails if it is below it then."""
+    if wave.at(until) < level:
+        raise CircuitFault(f"{wave.name} is at {wave.at(until):.3f} V at the first access, under {level:.3f} V, so no settling time is given.")
+    rises = wave.crossings(level, "rise", after=after, before=until)
+    return rises[-1] if rises else after
+
+
+def settling(waves, fall, until, vdd):
+    """Seconds from PD falling to the last of: VDDP and both bitlines within SETTLE_BAND of VDD, HOLD below vdd/2."""
+    vddp, hold, bitline, bitline_bar = waves
+    if hold.at(until) > vdd / 2:
+        raise CircuitFault(f"HOLD is at {hold.at(until):.3f} V at the first access, so no settling time is given.")
+    hold_falls = hold.crossings(vdd / 2, "fall", after=fall, before=until)
+    parts = {"HOLD": hold_falls[-1] if hold_falls else fall}
+    for name, wave in (("VDDP", vddp), ("BL15", bitline), ("BLB15", bitline_bar)):
+        parts[name] = last_entry(wave, (1 - SETTLE_BAND) * vdd, fall, until)
+    for name, time in parts.items():
+        print(f"settled: {name} {(time - fall) * 1e9:.3f} ns after PD falls")
+    return max(parts.values()) - fall
+
+
 def wake_time(outputs, power_down, wordlines, reads, vdd):
     """Seconds from PD falling through vdd/2 to the last Q crossing of the first read after it."""
     correct, wrong = count_correct(outputs, reads, vdd)
@@ -52,7 +78,7 @@ def wake_time(outputs, power_down, wordlines, reads, vdd):
     moved = [crossings[-1] for crossings in last if crossings]
     if not moved:
         raise CircuitFault(f"no Q bit moves between the fall of PD and the strobe of read {first.number}, so no wake time is given.")
-    return max(moved) - fall
+    return max(moved) - fall, fall, first.edge
 
 
 def main():
@@ -65,13 +91,16 @@ def main():
         print(f"timing the wake in {folder / 'q.txt'} and {folder / 'wordlines.txt'} at vdd/2 = {vdd / 2:.4g} V")
         *outputs, power_down = read_outputs(folder, OUTPUTS + [POWER_DOWN])
         wordlines = list(read_wrdata(folder / "wordlines.txt").values())
-        seconds = wake_time(outputs, power_down, wordlines, reads, vdd)
+        seconds, fall, first_edge = wake_time(outputs, power_down, wordlines, reads, vdd)
+        print(f"timing the settling in {folder / 'settle.txt'}, within {SETTLE_BAND:.0%} of VDD")
+        settle = settling(read_outputs(folder, SETTLE, "settle.txt"), fall, first_edge, vdd)
     except WaveError as error:
         sys.exit(f"error: {error}")
     except CircuitFault as fault:
         print(fault)
         return
     print(f"twake_ns = {seconds * 1e9:.4f}")
+    print(f"settle_ns = {settle * 1e9:.4f}")
 
 
 if __name__ == "__main__":
