@@ -148,6 +148,7 @@ def check_reads(strobes, reads):
         matching = sum(bit == want for bit, want in zip(bits, expected))
         if matching < BITS:
             word = bits[::-1].upper()
+            word = f"{int(word, 2):04X}" if re.fullmatch(r"[01]+", word) else f"{word} (bit 15 first)"
             raise ModelError(f"read {read.number} of word {read.address} gave {word}, expected {read.expected:04X} "
                              f"({BITS - matching} bits wrong)")
         correct += matching
