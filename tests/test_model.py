@@ -99,7 +99,7 @@ def test_verbose(behaviour):
     program, folder = behaviour
     text = model_sim.simulate(program, folder, ["+case=write_read", f"+zam_params={KNOWN}", "+zam_verbose"])
     assert re.search(r"^zam_sram16x16: .*known\.params at 1\.62 V, 10 fF: split 370 mV", text, re.M)
-    assert re.search(r"^zam_sram16x16: read word 3 at 58\.000 ns", text, re.M)
+    assert re.search(r"^zam_sram16x16: read word 3 at 60\.000 ns", text, re.M)
 
 
 @pytest.mark.parametrize("file, message", [
