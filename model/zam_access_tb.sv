@@ -67,8 +67,9 @@ module zam_access_tb #(
         dut.memory[word_address] = word;
       end else if (keyword == "cycle") begin
         count = $sscanf(line, "cycle %d %d %d %h %d", ce_level, we_level, word_address, word, pd_level);
-        if (count != 5 || cycles >= MAX_CYCLES)
-          $fatal(1, "zam_access_tb: %s:%0d: bad cycle line", vectors_path, line_number);
+        if (count != 5) $fatal(1, "zam_access_tb: %s:%0d: bad cycle line", vectors_path, line_number);
+        if (cycles >= MAX_CYCLES)
+          $fatal(1, "zam_access_tb: %s:%0d: more than %0d cycles", vectors_path, line_number, MAX_CYCLES);
         cycle_ce[cycles] = ce_level[0];
         cycle_we[cycles] = we_level[0];
         cycle_address[cycles] = word_address[3:0];
@@ -77,8 +78,9 @@ module zam_access_tb #(
         cycles++;
       end else if (keyword == "read") begin
         count = $sscanf(line, "read %d %d", number, strobe_ps);
-        if (count != 2 || reads >= MAX_READS)
-          $fatal(1, "zam_access_tb: %s:%0d: bad read line", vectors_path, line_number);
+        if (count != 2) $fatal(1, "zam_access_tb: %s:%0d: bad read line", vectors_path, line_number);
+        if (reads >= MAX_READS)
+          $fatal(1, "zam_access_tb: %s:%0d: more than %0d reads", vectors_path, line_number, MAX_READS);
         read_number[reads] = number;
         read_strobe[reads] = strobe_ps / 1000.0;
         reads++;

@@ -183,6 +183,13 @@ def test_non_zero_exit(tmp_path):
         model_sim.simulate(tmp_path / "absent.vvp", tmp_path)
 
 
+def test_vvp_fault(tmp_path):
+    print("running a testbench that vvp faults on with exit 0")
+    program = model_sim.compile_bench(tmp_path, [CASES / "vvp_error_tb.sv"], "vvp_error_tb")
+    with pytest.raises(ModelError, match="vvp failed: VVP ERROR"):
+        model_sim.simulate(program, tmp_path)
+
+
 class Read:
     def __init__(self, number, edge, expected):
         self.number, self.edge, self.expected, self.address = number, edge, expected, 0

@@ -107,6 +107,10 @@ def simulate(program, folder, plusargs=()):
     fatal = re.search(r"^(FATAL|ERROR): .*(?:\n\s+.*)?", text, re.M)
     if fatal:
         raise ModelError(f"the model stopped: {' '.join(fatal[0].split())}")
+    # vvp reports some run-time faults without a non-zero exit
+    fault = re.search(r"^VVP ERROR: .*", text, re.M)
+    if fault:
+        raise ModelError(f"vvp failed: {fault[0]}")
     if done.returncode != 0:
         raise ModelError(f"vvp exited with {done.returncode}: {text.strip()[-500:] or 'no output'}")
     return text
