@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import search
+from . import model_sim, search
 from .search import SimulationError, crossing_time
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -313,16 +313,10 @@ def main():
             print(f"read path Q15 {direction}: {seconds * 1e9:.4f} ns after CLK")
 
         print("model in Icarus on the access bench's reads")
-        from . import model_sim
         model = model_sim.run_access(path, ACCESS_SEQUENCE, folder / "icarus", load_ff=LOAD_FF)
-    except (SimulationError, ModelBenchError, ValueError) as error:
+    except (SimulationError, ModelBenchError, model_sim.ModelError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    except Exception as error:
-        if type(error).__name__ == "ModelError":
-            print(f"model: {error}", file=sys.stderr)
-            return 1
-        raise
     transistor = max(path_times.values()) * 1e9
     print(f"model_tacc_ns = {model['tacc_ns']:.4f}")
     print(f"path_tacc_ns = {transistor:.4f}")
