@@ -77,12 +77,14 @@ def figure(output, name, where):
     return int(values[0])
 
 
-def run(folder, params, extra_sources=(), model=MODEL):
+def run(folder, params, extra_sources=(), model=MODEL, design=SEQUENCER):
     """Run the bench and the reset test in folder; return (failures, unknown_outputs)."""
+    tool("iverilog")
+    tool("vvp")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params = existing(params, "model parameter file")
-    sequencer = existing(SEQUENCER, "sequencer")
+    sequencer = existing(design, "sequencer")
     extras = [existing(path, "extra source") for path in extra_sources]
 
     # self-checking bench around the model
@@ -102,6 +104,7 @@ def run(folder, params, extra_sources=(), model=MODEL):
 def main():
     parser = argparse.ArgumentParser(description="Run the wake-up sequencer's bench and reset test in Icarus.")
     parser.add_argument("--params", type=Path, default=PARAMS, help="the model's parameter file")
+    parser.add_argument("--sequencer", type=Path, default=SEQUENCER, help="the sequencer's source")
     parser.add_argument("--model", type=Path, default=MODEL, help="the macro's behavioural model")
     parser.add_argument("--source", type=Path, action="append", default=[],
                         help="a further source compiled with both benches, such as a parameter override")
@@ -109,7 +112,7 @@ def main():
     options = parser.parse_args()
     folder = options.folder or Path(os.environ.get("SIGNOFF_DIR") or DEFAULT_FOLDER)
     try:
-        failures, unknowns = run(folder, options.params, options.source, options.model)
+        failures, unknowns = run(folder, options.params, options.source, options.model, options.sequencer)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"sequencer_bench: {error}", file=sys.stderr)
         return 1
