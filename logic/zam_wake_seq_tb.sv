@@ -91,7 +91,7 @@ module zam_wake_seq_tb;
     endtask
 
     // power-down state and wake-up edges as the macro sees them
-    realtime pd_rise = -1.0, pd_fall = -1.0, last_edge = -1.0;
+    realtime pd_fall = -1.0, last_edge = -1.0;
     logic    ce_at_last_edge = 1'b0;
     int      edges_after_fall = 0;
     bit      awaiting_first = 1'b0;
@@ -109,10 +109,9 @@ module zam_wake_seq_tb;
                 fail($sformatf("PD changes %0.3f ns after the last rising edge, not at an edge", $realtime - last_edge));
             else if (ce_at_last_edge !== 1'b0)
                 fail("PD changes after an edge at which CE to the macro was high");
-            if (macro_pd === 1'b1) begin
-                pd_rise = $realtime;
+            if (macro_pd === 1'b1)
                 $display("sleep: PD rose at %0.3f ns", $realtime);
-            end else if (macro_pd === 1'b0) begin
+            else if (macro_pd === 1'b0) begin
                 pd_fall = $realtime;
                 edges_after_fall = 0;
                 awaiting_first = 1'b1;
