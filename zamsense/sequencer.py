@@ -13,7 +13,7 @@ SEQUENCER = ROOT / "logic" / "zam_wake_seq.sv"
 BENCH = ROOT / "logic" / "zam_wake_seq_tb.sv"
 RESET_TEST = ROOT / "logic" / "zam_wake_seq_reset_tb.sv"
 MODEL = ROOT / "model" / "zam_sram16x16.sv"
-PARAMS = ROOT / "tests" / "cases" / "sequencer" / "ss_stand_in.params"
+PARAMS = ROOT / "model" / "zam_sram16x16_ss.params"
 DEFAULT_FOLDER = ROOT / "build" / "logic" / "sequencer_bench"
 
 # A hang guard only: the bench stops itself at its own watchdog in simulated time.

@@ -77,12 +77,12 @@ Run both in Icarus with:
 python3 -m zamsense.sequencer
 ```
 
-It works in `$SIGNOFF_DIR` or, by hand, in `build/logic/sequencer_bench`, and takes the model's parameters from `--params` (default `tests/cases/sequencer/ss_stand_in.params`, values near the extracted slice's access and HOLD release at ss, 1.62 V and -20 C). It exits non-zero if Icarus is missing, a source does not compile, the model refuses its parameter file or a figure line is missing.
+It works in `$SIGNOFF_DIR` or, by hand, in `build/logic/sequencer_bench`, and takes the model's parameters from `--params` (default `model/zam_sram16x16_ss.params`, the file that the `model` bench wrote at ss, 1.62 V and -20 C on the extracted slice, committed with the command that made it). It exits non-zero if Icarus is missing, a source does not compile, the model refuses its parameter file or a figure line is missing.
 
 | Figure | Result | Run |
 |---|---|---|
-| Bench failures | 0 | `signoff sim signoff/zamsense.toml sequencer_bench --corner tt`, behavioural model |
-| First read's data after PD falls | 41.728 ns (at most 60 ns) | the same run, behavioural model with the stand-in parameters |
+| Bench failures | 0 | `python3 -m zamsense.sequencer` on 2026-12-24, behavioural model with the ss parameters |
+| First read's data after PD falls | 41.628 ns (at most 60 ns) | the same run, behavioural model with the ss parameters |
 | Unknown outputs after reset | 0 | the same run, RTL |
 
 ## Flow
