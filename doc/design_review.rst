@@ -26,7 +26,7 @@ The plan of the macro was reviewed against its specification before design work,
      - PD was not tied to the clock, so the second edge after PD fell could come 21 ns later, before VDDP and the precharge had settled.
      - High
      - PD is launched by a rising-edge flop on CLK and changes only at an edge where CE is low. The first access is taken at the second edge.
-     - Stimuli of ``wake``, ``proof`` and ``pd_current`` drive PD from a clock edge with CE low. The sequencer bench is not built yet.
+     - Stimuli of ``wake``, ``proof`` and ``pd_current`` drive PD from a clock edge with CE low; the ``wake`` sequence is written from the sequencer's trace by ``scripts/wake_trace.py``. The bench ``sequencer_bench`` checks that the sequencer changes PD only at edges with CE low to the macro, and the row ``wake_settle`` holds VDDP, HOLD and the farthest column's bitlines settled within a third of the wait to the second edge, at every corner and both temperature ends.
    * - R4
      - No bench carried data through a real power-down. VDDP fell about 1 mV per microsecond by leakage, so wake and retention were never exercised.
      - Medium
@@ -82,8 +82,13 @@ The plan of the macro was reviewed against its specification before design work,
      - High
      - WLEN is gated by SAE, so the wordline ends at SAE, and the data precharge stays off until SAE falls. The replica precharge follows the access flop alone, so that it cannot wait on SAE.
      - ``sense_aging`` prints the time from SAE to the precharge and from SAE to the decision for each data value, and the row ``aged_read_margin`` holds them at least 100 ps apart at ss and fs at both temperature ends.
+   * - R13
+     - A sequencer busy for WAKE_CYCLES edges takes the first read at the third edge, 59.7 ns after PD falls, and its data come after 60 ns. The ``wake`` bench stayed green because its sequence read at the second edge, and the model accepted any later access.
+     - High
+     - ``logic/zam_wake_seq.sv`` loads its busy count with WAKE_CYCLES - 1 when PD falls, so CE to the macro is low only at the edges before edge WAKE_CYCLES = 2 and the first access is taken at that edge. The model gives X on Q for an access at the first edge after PD falls.
+     - ``sequencer_bench`` (row ``sequencer_bench_failures``) checks the first access at exactly the second edge and its data within 60 ns of PD falling in the model, and fails a sequencer built with WAKE_CYCLES of 1 or 3 (``tests/test_sequencer.py``). The planted fault ``tests/faults/wake_count_one_edge_long.patch``, R13's count, fails that row.
    * - R14
      - Monte Carlo and power-up rows at every corner would have pushed the sign-off far past 30 minutes.
      - High
-     - Each bench's CPU time was measured first. The sense-margin and power-up rows run in CI only where they bind, shown by ``make sweep-sense-margin`` and ``make sweep-power-up``, and the planted circuit fault is aimed at ``hold_trip``, a DC sweep.
+     - Each bench's CPU time was measured first. The sense-margin and power-up rows run in CI only where they bind, shown by ``make sweep-sense-margin`` and ``make sweep-power-up``, the planted circuit faults are aimed at ``hold_trip``, a DC sweep, and at the read path's ``sense_margin``, and the model bench takes its transistor access from the read path (about 2 CPU minutes a corner with its block benches) instead of the macro.
      - The README's table of CPU time by bench and the wall time of the CI run.
