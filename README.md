@@ -94,7 +94,7 @@ VDDP and HOLD are internal. Benches probe them as `xdut.vddp` and `xdut.hold`.
 
 ## Running it
 
-You need ngspice, xschem, Magic, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until then the open items stand in `signoff/pending`, each with its reason.
+You need ngspice, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), the OpenROAD flow scripts under `FLOW_HOME` with their Yosys and OpenROAD, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for the plots), and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. An item not met stands in `signoff/pending` with its reason.
 
 The main job writes and reads the checkerboard and its inverse across one power-down and wake, at the typical corner:
 
@@ -152,7 +152,10 @@ In the CI run of 2026-12-24 the macro's sign-off took 1,397 s of wall time on 8 
 | `layout/` | The Magic script of the slice and its guide |
 | `benches/` | ngspice decks of the benches, their cycle sequences and generated stimuli, the aging decks, the slice's decks and the crossing configurations |
 | `aging/` | The flag workload |
-| `zamsense/` | Measurements, the duty-factor measurement and the aged-netlist generator |
+| `model/` | The behavioural SystemVerilog model of the macro, its access testbench, the slow corner's parameter file and its guide |
+| `logic/` | The wake-up sequencer, its self-checking bench, its reset test, the trace bench of the `wake` sequence and its guide |
+| `flow/` | The sequencer's setup for the kit's stock OpenROAD flow (sky130hd) and its slack script |
+| `zamsense/` | Measurements, the duty-factor measurement, the aged-netlist generator, the model bench and the sequencer's command benches |
 | `scripts/` | Generators of the array netlist and the stimuli, the sweeps, the layout plot and the bitline coupling table |
 | `signoff/` | The sign-off configurations of the macro and the slice, the locked limits and the pending list |
-| `doc/` | The design review, the design notes, the crossing runs, the recorded sweeps and the layout plot |
+| `doc/` | The datasheet, the design review, the design notes, the crossing runs, the recorded sweeps and the plots |

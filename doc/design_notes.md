@@ -93,3 +93,15 @@ Fix: SAE runs down to the resets on metal3 at the column's centre, the resets ar
 ## Moving the drops broke metal2 and poly spacing
 A first move of the x1 drop to x = -1.7 um left a 0.01 um metal2 notch beside its via pads (6 DRC errors in zam_sa, 24 in the slice), and moving the BLB gate contact to x = 0.4 um broke poly spacing to the tail's SAE gate ends.
 Fix: the drops moved to the mirrored tracks above, and the BLB gate contact sits at x = 0.2 um. The planted layout fault's patch, written against the old contact line, was written again against the new one and is still caught by LVS.
+
+## The first model summed the slower halves of two different reads
+The first parameter set of the model took the slower sense delay of the two data values (reading a 0, QB rising, 0.359 ns at tt) and the slower output driver edge (Q rising, 0.083 ns plus 6.2 ps/fF), which belong to different reads, since QB rising drives Q low. The model's access at tt was 1.324 ns against 1.279 ns on the transistor read path, 3.5% high, all of it from that mix (`signoff sim signoff/zamsense.toml model --corner tt`).
+Fix: the model bench times the output driver in each direction and takes the read whose sense delay and output edge together are slower, a read of 0 at every corner. The model then gave 1.2635 ns at tt, 1.2% under the read path.
+
+## The amplifier's delay hardly follows the split at SAE
+With the split at SAE between 140 and 920 mV, the column block's sense delay moved by 2 ps at most between the two SAE times, so the fit's `sense_tau_ns` lies within a few ps of 0 and can come out negative (-1.0 ps at ss). The amplifier's latch regenerates from a split many times its offset, and its delay is set by the latch and the output buffer.
+Fix: none needed. The model keeps the equation, which matters below about 100 mV, and the bench still fits it from two splits at each corner.
+
+## A pass gate at the pull-down's size left the read margin intact
+A first choice of the circuit fault for the model gave one pass gate of the bitcell the pull-down's size (1 um by 0.15 um). The read SNM still came to 198 mV at sf and 85 C (40 samples), against the limit of 40 mV, so no row caught it, and the cell's read current rose as a figure of the model.
+Fix: the planted fault is the replica cells' pass gates at that size instead. The replica bitline then falls faster, SAE comes earlier, and the split at SAE fell to 76.1 mV, mean minus three sigma at fs and 85 C (20 samples), under the aged requirement of 91.5 mV; at ss the model's wordline-to-SAE delay fell from 0.137 to 0.108 ns.
