@@ -101,3 +101,66 @@ crossings: all
 .PHONY: sweep-power-up
 sweep-power-up: all
 	$(PYTHON) scripts/sweep_power_up.py --output doc/sweeps/power_up.md
+
+# Access time over supply and temperature at the slow and fast corners, for
+# the datasheet's plot. The log's figure and failure lines are committed as
+# doc/sweeps/access.txt, which scripts/plot_access.py reads.
+ACCESS_SWEEP := --corner ss,ff --at vdd=1.62,1.8,1.98 --at temp=-20,27,85
+
+.PHONY: sweep-access
+sweep-access: all
+	mkdir -p build/plots doc/sweeps
+	rm -f build/plots/access.status
+	{ $(SIGNOFF) sim $(CONFIG) access $(ACCESS_SWEEP) -j $(JOBS) --out build/plots/access 2>&1; \
+	  echo $$? > build/plots/access.status; } | tee build/plots/access.log
+	{ echo "# access at ss and ff over supply and temperature, from make sweep-access on $$(date -u +%F), extracted slice"; \
+	  echo "# $(SIGNOFF) sim $(CONFIG) access $(ACCESS_SWEEP) -j $(JOBS) --out build/plots/access"; \
+	  grep -E '^(access|row) |error|fail|withheld' build/plots/access.log; \
+	  echo "# exit status $$(cat build/plots/access.status)"; } > doc/sweeps/access.txt
+	test "$$(cat build/plots/access.status)" = 0
+
+# Setup and hold of CE, WE, A and D against CLK, and the hold of PD after an
+# access edge, at ss, tt and ff. The bench's figure lines and each corner's
+# bisection results are committed as doc/sweeps/setup_hold.txt.
+SETUP_HOLD_CORNERS := ss,tt,ff
+
+.PHONY: setup-hold
+setup-hold: all
+	mkdir -p build/plots doc/sweeps
+	rm -f build/plots/setup_hold.status
+	{ $(SIGNOFF) sim benches/timing/zamsense.toml setup_hold --corner $(SETUP_HOLD_CORNERS) -j $(JOBS) \
+	    --out build/plots/setup_hold 2>&1; echo $$? > build/plots/setup_hold.status; } | tee build/plots/setup_hold.log
+	{ echo "# setup_hold at $(SETUP_HOLD_CORNERS), from make setup-hold on $$(date -u +%F); control and read path on the kit's models, extracted slice"; \
+	  echo "# $(SIGNOFF) sim benches/timing/zamsense.toml setup_hold --corner $(SETUP_HOLD_CORNERS) -j $(JOBS) --out build/plots/setup_hold"; \
+	  grep -E '^setup_hold |error|fail' build/plots/setup_hold.log; \
+	  for corner in $$(echo $(SETUP_HOLD_CORNERS) | tr , ' '); do \
+	    echo "## $$corner"; \
+	    cat build/plots/setup_hold/spec/setup_hold/$$corner*/command.log 2>/dev/null \
+	      | grep -E '^(settled|read [01] with PD low|setup of|hold of|PD after|setup_hold:)' \
+	      || echo "no command.log for $$corner"; \
+	  done; \
+	  echo "# exit status $$(cat build/plots/setup_hold.status)"; } > doc/sweeps/setup_hold.txt
+	test "$$(cat build/plots/setup_hold.status)" = 0
+
+# Datasheet plots from the committed records under doc/sweeps/ and doc/plots/
+# They need matplotlib (requirements.txt).
+.PHONY: plots
+plots:
+	$(PYTHON) scripts/plot_access.py doc/sweeps/access.txt doc/plots/access.png
+	$(PYTHON) scripts/plot_snm.py plot doc/plots/snm.csv doc/plots/snm.png
+	$(PYTHON) scripts/plot_duty.py plot doc/plots/duty.txt doc/plots/duty.png
+	$(PYTHON) scripts/plot_sense_delay.py plot doc/plots/sense_delay.csv doc/plots/sense_delay.png
+	$(PYTHON) scripts/plot_wake.py plot doc/plots/wake.csv doc/plots/wake.png
+
+# The runs behind the plots' records, outside CI, and the records they give
+# (the access record comes from make sweep-access)
+.PHONY: plot-runs
+plot-runs: all
+	$(SIGNOFF) sim $(CONFIG) snm --corner tt --samples 20 --at temp=27 --at vdd=1.62 -j 1 --out build/plots/snm
+	$(SIGNOFF) sim $(CONFIG) snm --corner tt --samples 0 --at temp=27 --at vdd=1.62 -j 1 --out build/plots/snm_nominal
+	$(SIGNOFF) sim $(CONFIG) sense_aging --corner ss --at temp=-20 -j 1 --out build/plots/sense_aging
+	$(SIGNOFF) sim $(CONFIG) wake --corner ss --at temp=-20 -j 1 --out build/plots/wake
+	$(PYTHON) scripts/plot_snm.py record build/plots/snm/spec/snm build/plots/snm_nominal/spec/snm doc/plots/snm.csv
+	$(PYTHON) scripts/plot_duty.py record build/plots/sense_aging/spec/sense_aging/ss_temp_-20.0 doc/plots/duty.txt
+	$(PYTHON) scripts/plot_sense_delay.py record build/plots/sense_aging/spec/sense_aging/ss_temp_-20.0 doc/plots/sense_delay.csv
+	$(PYTHON) scripts/plot_wake.py record build/plots/wake/spec/wake/ss_temp_-20.0 doc/plots/wake.csv

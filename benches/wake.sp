@@ -43,7 +43,7 @@ cq15 q15 0 10f
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15) v(pd) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)
 + v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13)
-+ v(xdut.wl14) v(xdut.wl15) v(xdut.xreplica.rwl) v(xdut.sae) v(xdut.wden)
++ v(xdut.wl14) v(xdut.wl15) v(xdut.xreplica.rwl) v(xdut.sae) v(xdut.wden) v(xdut.vddp) v(xdut.hold)
 
 .control
 set wr_vecnames
@@ -55,5 +55,8 @@ wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) 
 wrdata wordlines.txt v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5)
 + v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12)
 + v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xreplica.rwl) v(xdut.sae) v(xdut.wden)
+
+* PD, VDDP and HOLD for the wake-up plot
+wrdata settle.txt v(pd) v(xdut.vddp) v(xdut.hold)
 .endc
 .end
