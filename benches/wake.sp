@@ -57,7 +57,7 @@ wrdata wordlines.txt v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4)
 + v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12)
 + v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xreplica.rwl) v(xdut.sae) v(xdut.wden)
 
-* VDDP, HOLD and the farthest column's bitlines, for the settling after the wake
-wrdata settle.txt v(xdut.vddp) v(xdut.hold) v(xdut.bl15) v(xdut.blb15)
+* PD, VDDP, HOLD and the farthest column's bitlines, for the settling after the wake and the wake-up plot
+wrdata settle.txt v(pd) v(xdut.vddp) v(xdut.hold) v(xdut.bl15) v(xdut.blb15)
 .endc
 .end
