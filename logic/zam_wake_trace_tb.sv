@@ -9,49 +9,7 @@ module zam_wake_trace_tb;
     localparam real FLOP_NS = 0.3;
     localparam real WATCHDOG_NS = 10000.0;
 
-    logic        clk = 1'b0;
-    logic        reset_n;
-    logic        user_ce = 1'b0;
-    logic        user_we = 1'b0;
-    logic [3:0]  user_a = '0;
-    logic [15:0] user_d = '0;
-    logic        user_pd = 1'b0;
-
-    wire         ce, we, pd, busy;
-    wire  [3:0]  a;
-    wire  [15:0] d;
-    wire  [15:0] q;
-
-    initial begin
-        #(PERIOD_NS);
-        forever begin
-            clk = 1'b1;
-            #(PERIOD_NS / 2);
-            clk = 1'b0;
-            #(PERIOD_NS / 2);
-        end
-    end
-
-    zam_wake_seq sequencer (
-        .clk, .reset_n,
-        .user_ce, .user_we, .user_a, .user_d, .user_pd,
-        .ce, .we, .a, .d, .pd, .busy
-    );
-
-    // the macro's inputs a flop's clock-to-Q after the edge
-    wire         macro_ce, macro_we, macro_pd;
-    wire  [3:0]  macro_a;
-    wire  [15:0] macro_d;
-    assign #(FLOP_NS) macro_ce = ce;
-    assign #(FLOP_NS) macro_we = we;
-    assign #(FLOP_NS) macro_a  = a;
-    assign #(FLOP_NS) macro_d  = d;
-    assign #(FLOP_NS) macro_pd = pd;
-
-    zam_sram16x16 macro (
-        .CLK(clk), .CE(macro_ce), .WE(macro_we), .A(macro_a), .D(macro_d),
-        .PD(macro_pd), .Q(q)
-    );
+    `include "zam_wake_harness.svh"
 
     // One line for each edge from the sleep on: the macro's inputs at the
     // edge, PD before and after it, and Q at the strobe.

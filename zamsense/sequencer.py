@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SEQUENCER = ROOT / "logic" / "zam_wake_seq.sv"
+LOGIC = ROOT / "logic"
+SEQUENCER = LOGIC / "zam_wake_seq.sv"
 BENCH = ROOT / "logic" / "zam_wake_seq_tb.sv"
 RESET_TEST = ROOT / "logic" / "zam_wake_seq_reset_tb.sv"
 MODEL = ROOT / "model" / "zam_sram16x16.sv"
@@ -42,7 +43,7 @@ def compile_sources(folder, name, sources):
     """Compile the sources into folder/name.vvp, with the compiler's messages in folder/name_compile.log."""
     image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)
-    command = [tool("iverilog"), "-g2012", "-o", str(image), *map(str, sources)]
+    command = [tool("iverilog"), "-g2012", "-I", str(LOGIC), "-o", str(image), *map(str, sources)]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS)
     (folder / f"{name}_compile.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0 or not image.is_file():
