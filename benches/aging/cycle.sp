@@ -42,6 +42,9 @@ VDD vdd 0 {vdd}
 * read, so their leakage works against the read.
 @INITIAL@
 
+* only the vectors that the duty-factor measurement reads
+.save @VECTORS@
+
 .control
 tran 10p @STOP@ 0 @MAXSTEP@ uic
 set wr_singlescale
