@@ -38,6 +38,8 @@ PINS = {"ce": ["ce"], "we": ["we"], "a": [f"a{bit}" for bit in range(4)], "d": [
 OUTPUTS = {"ce": ["xctrl.act"], "we": ["xctrl.weq"], "a": [f"aq{bit}" for bit in range(4)], "d": [f"dq{bit}" for bit in range(16)]}
 COPY_GROUPS = {"access": ["ce"], "inputs": ["we", "a", "d"]}
 CIRCUITS = {"access": "zam_timing_access", "inputs": "zam_timing_inputs"}
+# One ngspice run of a step's eight copies took 4.3 GB, so a step runs its copies in parts.
+COPIES_PER_RUN = 2
 ORDER = ["clk", "ce", "we", *PINS["a"], *PINS["d"]]
 
 # read path runs: edges at 10 (idle), 30 (read), 50 (write) and 70 ns (read, then PD)
@@ -50,10 +52,6 @@ INPUT_DELAY = 2e-9
 # the read path's farthest cell, its column's other cells, and its nets
 FARTHEST = "xcore.xfar"
 COLUMN_CELLS = [f"xcore.xcol{row}" for row in range(15)]
-
-
-class BisectionError(RuntimeError):
-    """A search whose boundary lies outside its range."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -252,7 +250,15 @@ def simulate_flops(header, netlist, folder, stem, tests, vdd):
     """Run the tests in copies of the control; returns {key: (delays of its outputs, time measured at the pins)}.
 
     The time is the setup (CLK less the earliest pin's change) or the hold (the latest pin's change less CLK)."""
-    groups = copies_of(tests)
+    groups, results = copies_of(tests), {}
+    for start in range(0, len(groups), COPIES_PER_RUN):
+        part = groups[start:start + COPIES_PER_RUN]
+        name = stem if len(groups) <= COPIES_PER_RUN else f"{stem}_{start // COPIES_PER_RUN + 1}"
+        results |= judge_flops(header, netlist, folder, name, part, vdd)
+    return results
+
+
+def judge_flops(header, netlist, folder, stem, groups, vdd):
     cards = [flop_copy(number, group) for number, group in enumerate(groups)]
     vectors = [name for number, group in enumerate(groups) for name in flop_vectors(number, group)]
     waves = run_copies(header, netlist, folder, stem, FLOP_DECK, [CONTROL], cards, vectors, FLOP_STOP, FLOP_PACING)
@@ -379,7 +385,7 @@ def flop_searches(header, netlist, folder, vdd):
         for key, (delays, measured) in results.items():
             judged[key] = (passes(delays, limits[key[:2]]), measured)
         print(f"step {step} of {STEPS}: " + ", ".join(
-            f"{kind} {group.upper()}{value} {points[(group, value, kind)] * 1e12:+.0f} {'pass' if passed else 'fail'}"
+            f"{kind} {group.upper()}{value} {round(points[(group, value, kind)] * 1e12):+d} {'pass' if passed else 'fail'}"
             for (group, value, kind), (passed, _) in judged.items()))
         return judged
 
