@@ -17,7 +17,7 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the commit before the one that wrote them here. That sign-off took 1,397 s of wall time on 8 cores (the whole of `.ci/run` 1,531 s), and ended SIGNOFF OPEN, with only the open items of `signoff/pending`. Every bench that holds the slice's devices simulates the extracted slice (amplifier, precharge and write driver drawn and extracted, capacitance only), and the other cells (bitcell, decoder, wordline drivers, control, replica path, header, output drivers) their schematics. The worst value over the row's corners is given.
+The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the commit before the one that wrote them here. That sign-off took @SIGNOFF_S@ s of wall time on 8 cores (the whole of `.ci/run` @TOTAL_S@ s), and ended @VERDICT@. Every bench that holds the slice's devices simulates the extracted slice (amplifier, precharge and write driver drawn and extracted, capacitance only), and the other cells (bitcell, decoder, wordline drivers, control, replica path, header, output drivers) their schematics. The worst value over the row's corners is given. The datasheet, `doc/datasheet.md`, gives the same figures with the macro's timing and its plots.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -38,17 +38,39 @@ The figures below come from the whole `signoff run signoff/zamsense.toml` that `
 | Read SNM, mean minus 4 sigma | at least 40 mV | 288.2 mV | goal over every corner | schematic |
 | Aged sense delay rise | at most 15 % (stretch 8 %) | 0.746 % | ss, -20 C | extracted amplifier |
 | Wake-up, PD falling to first valid data | at most 60 ns | 41.79 ns | ss, -20 C | extracted slice |
+| Settling after PD falls, a third of the wait to the second edge | at most 13.2 ns | 8.98 ns | ss, 85 C | extracted slice |
 | Power-down current, data retained | at most 5 uA (stretch 2 uA) | 0.996 uA | ff, 1.98 V, 85 C | extracted slice |
 | Average supply current, continuous reads at 50 MHz | at most 200 uA | 167.7 uA | tt | extracted slice |
 | Power-up from VDD at 0 V, bits read back | at least 64 bits | 64 bits | fs, 85 C and sf, -20 C | extracted slice |
 | HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C | schematic |
 | HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C | schematic |
-| Model against transistors, access time | at most 10 % | not built yet | | |
-| Sequencer bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack of at least 0 ns | not built yet | | |
+| Model against transistors, access time error | at most 10 % | 3.55 % | ss (every corner, 0.11 to 3.55 %) | model against the read path with the extracted slice |
+| Sequencer bench around the model, failed checks | 0 | 0 | Icarus, model at ss | model |
+| Sequencer reset test, unknown outputs | 0 | 0 | Icarus | RTL |
+| Sequencer through the stock flow, routing violations | 0 | 0 | sky130hd, routed | routed layout |
+| Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1355 ns | hold at the fast corner | routed layout |
 
-The slice's own sign-off, `signoff run signoff/zam_slice4.toml` in the same CI run, ended SIGNOFF PASS in 9 s: zero DRC errors and an LVS match in all four drawn cells, the planted layout fault caught, a sense delay of 0.176 ns at ss (at most 0.3 ns) and a precharge restore of 0.798 ns at ss (at most 2 ns), both on the extraction.
+The slice's own sign-off, `signoff run signoff/zam_slice4.toml` in the same CI run, ended @SLICE_VERDICT@: zero DRC errors and an LVS match in all four drawn cells, the planted layout fault caught, a sense delay of 0.176 ns at ss (at most 0.3 ns) and a precharge restore of 0.798 ns at ss (at most 2 ns), both on the extraction.
 
-The planted circuit fault, the header's sense NMOS at a tenth of its length, made `hold_release_level` fail in the same run. What was not run: the behavioural model, the wake-up sequencer and the two faults that come with them. Each stands in `signoff/pending` with its reason.
+The three planted faults of the macro's configuration were caught in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the replica cells' pass gates at the pull-down's size fire SAE early, which moves the model's wordline-to-SAE delay (0.137 to 0.108 ns at ss, from its control block bench) and fails `sense_bl_diff_required` (76.1 mV against 91.5 mV at fs and 85 C, in a run of the bench on a patched copy); and the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`.
+
+### Behavioural model against the transistors
+
+`model/zam_sram16x16.sv` is a real-number SystemVerilog model (`model/README.md`). The `model` bench simulates its block benches at each corner (the control block for CLK to the wordline and the wordline to SAE, the farthest column with the extracted slice for the bitline split and the amplifier's delay, the output driver into 10 and 30 fF, and the header), writes the parameter file, runs the model in Icarus on the access bench's reads, and times the transistor read path with the extracted slice reading the farthest cell with Q moving both ways. The read path has the macro's control, decoder, row 15, the farthest column, the replica path, one slice and one output driver; it is about 2% faster than the whole macro, whose 16 outputs switch together on the header's VDDP.
+
+| Corner | Model | Read path (transistors) | Error | Macro, `access` bench at the same temperature |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.264 ns | 1.279 ns | 1.23 % | 1.298 ns at -20 C, 1.317 ns at 85 C (no run at 27 C) |
+| ss, 1.62 V, -20 C | 1.928 ns | 1.999 ns | 3.55 % | 2.029 ns |
+| ff, 1.98 V, 85 C | 0.955 ns | 0.956 ns | 0.11 % | 0.977 ns |
+| sf, 1.62 V, 85 C | 1.517 ns | 1.556 ns | 2.50 % | 1.592 ns |
+| fs, 1.62 V, -20 C | 1.577 ns | 1.601 ns | 1.48 % | 1.646 ns |
+
+The model, the read path and the macro come from the same CI run. The slower read is a read of 0 (Q falling) at every corner, in the model and on the read path. The sequencer bench reads the model's parameter file of ss, `model/zam_sram16x16_ss.params`, which the `model` bench wrote and which is committed with the command that made it.
+
+### Wake-up sequencer
+
+`logic/zam_wake_seq.sv` (`logic/README.md`) launches PD from a rising-edge flop, moves PD only at an edge where CE to the macro is low, and holds CE low with BUSY high at the edges before the second edge after PD falls, so that the first access is taken at that edge. WAKE_CYCLES = 2 comes from the settling row above: at 50 MHz the second edge comes 39.65 ns after PD falls, 4.4 times the slowest settling of 8.98 ns (ss, 85 C), and the first edge would come at 19.65 ns, 2.2 times it, under the margin of three times that the row holds. The `wake` bench's sequence is written from the sequencer's trace by `scripts/wake_trace.py`, and a test checks that the committed sequence matches it.
 
 ### Sense timing before and after the re-timing
 
@@ -108,7 +130,7 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (about 163 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs.
+`make signoff` runs the whole sign-off (about @CPU_MIN@ CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
 
 The records that CI does not make are `make` targets, and their results are committed under `doc/sweeps/`:
 
@@ -117,6 +139,10 @@ The records that CI does not make are `make` targets, and their results are comm
 | `make sweep-sense-margin` | The split at SAE on the read path, 20 samples at every corner and both temperature ends |
 | `make sweep-power-up` | The power-up from VDD at 0 V at every corner and both temperature ends |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges (see `doc/crossings.md`) |
+| `make sweep-access` | The macro's access time at ss and ff over 1.62, 1.8 and 1.98 V and -20, 27 and 85 C |
+| `make setup-hold` | The setup and hold of CE, WE, A and D, and PD's hold after an access edge, at ss, tt and ff |
+| `make plot-runs` | The runs behind the datasheet's plots (SNM samples, the aging bench at ss, the wake at ss), recorded under `doc/plots/` |
+| `make plots` | The datasheet's plots from the records (`doc/plots/README.md`) |
 
 ## Run time
 
