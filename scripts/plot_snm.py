@@ -117,7 +117,7 @@ def plot(path, png):
     found, margins = read_record(path)
     samples = np.array([margins[number] for number in range(1, SAMPLES + 1)])
     mean, sigma = float(np.mean(samples)), float(np.std(samples, ddof=1))
-    figure, axes = plt.subplots(figsize=(6.4, 5.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(5.8, 5.0), dpi=100)
     for number in range(1, SAMPLES + 1):
         for curve in ("q", "qb"):
             x, y = np.array(found[number][curve]).T

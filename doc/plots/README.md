@@ -54,3 +54,28 @@ The sense delay runs from SAE rising through VDD/2 to the deciding output (OUTP 
 ![Wake-up](wake.png)
 
 The macro starts in power-down with a write in flight preset. PD falls at 40.35 ns, VDDP rises through the header's soft start, HOLD releases, and the first read, of word 0 at the second rising edge after PD falls, puts its data on Q 41.79 ns after PD fell (limit 60 ns).
+
+## Input timing
+
+The macro captures CE, WE, A and D in the kit's sky130_fd_sc_hd dfrtp flops on VDDP, on the rising edge of CLK. `make setup-hold` runs the `setup_hold` bench of `benches/timing/zamsense.toml` (outside CI) at ss, tt and ff and writes `doc/sweeps/setup_hold.txt`. The bench drives copies of the control with its header, the rows' decoder on AQ and the write drivers on DQ, each pin through 500 ohm with 100 ps edges. SAE is held low, so the access flop keeps what the first edge loads. For each input and each data value it loads the other value at one edge, then moves the input near the next edge. The flop passes when it takes the new value with its CLK-to-Q at most 10% over its value with the input settled long before. Eight bisection steps give each time to 7.8 ps, and the table gives the passing end, from CLK crossing VDD/2 at its pin to the input crossing VDD/2 at its pin. All four A bits and all 16 D bits move together, and the worst bit counts.
+
+A positive setup is a change before CLK. A negative hold means that the input may change that long before CLK and the flop still takes its old value. The worse of the two data values is given, in ps.
+
+| Input | Setup ss | Setup tt | Setup ff | Hold ss | Hold tt | Hold ff |
+|---|---|---|---|---|---|---|
+| CE | 175.2 | 91.5 | 62.3 | -42.4 | -29.0 | -15.3 |
+| WE | 182.9 | 91.3 | 70.2 | -43.1 | -29.8 | -15.9 |
+| A[3:0] | 182.9 | 91.3 | 70.2 | -43.1 | -29.8 | -15.9 |
+| D[15:0] | 182.9 | 91.3 | 70.2 | -43.1 | -29.8 | -15.9 |
+
+A 0 needs the longer setup at every corner, by 94 ps at ss, 46 to 47 ps at tt and 31 to 39 ps at ff. WE, A and D sit on the same flop cell and come out the same within the bisection's step.
+
+PD may rise after a rising edge that starts a read no sooner than the time below, measured on the read path with the extracted slice. The read path reads the farthest cell's other value, writes the value and reads it back with PD rising after that edge. The read passes when the amplifier decides and Q15 crosses VDD/2 within 10% of their times with PD low, Q15 comes within a tenth of VDD of its value before HOLD clamps it, and the cell keeps its data. Eight steps give it to 15.6 ps.
+
+| Corner | Read of 0 | Read of 1 | PD hold |
+|---|---|---|---|
+| ss | 0.615 ns | 1.552 ns | 1.552 ns |
+| tt | 0.332 ns | 0.988 ns | 0.988 ns |
+| ff | 0.236 ns | 0.767 ns | 0.767 ns |
+
+A read of 1 binds, because Q must rise before HOLD clamps it low. A PD flop on CLK changes about 300 ps after its edge (as in the benches' sequences), well under these times, so PD must not rise at an edge that starts a read, as the port table of the macro says. The lead of PD's fall before the first access comes from the wake bench.
