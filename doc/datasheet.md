@@ -69,7 +69,16 @@ Q         ==X___0 (clamped)__X=== unknown ===X< first read >
 | Wake-up, PD falling to the first read's data | 41.79 ns at most (limit 60 ns) | ss, 1.62 V, -20 C, first read at the second edge | CI run of 2026-12-24, `wake` | extracted slice |
 | Settling after PD falls (VDDP and the farthest column's bitlines within 2% of VDD, HOLD low) | 8.98 ns at most (row: 13.2 ns) | ss, 1.62 V, 85 C | CI run of 2026-12-24, `wake` | extracted slice |
 | First access after PD falls | at the second rising edge (WAKE_CYCLES = 2) | 39.65 ns after PD falls at 50 MHz, three times the slowest settling or more | | |
-@SETUP_HOLD@
+
+Setup and hold at the pins, against CLK rising through VDD/2, from `make setup-hold` (`signoff sim benches/timing/zamsense.toml setup_hold --corner ss,tt,ff`, 2026-12-24, record `doc/sweeps/setup_hold.txt`): the control's input flops on VDDP with their header, every pin through 500 ohm with 100 ps edges, the worse of the two data values, an 8-step bisection of 7.8 ps resolution. An input passes where its flop takes the right value with CLK-to-Q at most 10% over its settled value. A negative hold means the input may change that long before the edge. Schematic control (the kit's flops); PD's hold on the read path with the extracted slice.
+
+| Input | Setup ss | Setup tt | Setup ff | Hold ss | Hold tt | Hold ff |
+|---|---|---|---|---|---|---|
+| CE | 175.2 ps | 91.5 ps | 62.3 ps | -42.4 ps | -29.0 ps | -15.3 ps |
+| WE, A, D | 182.9 ps | 91.3 ps | 70.2 ps | -43.1 ps | -29.8 ps | -15.9 ps |
+| PD, after an edge that starts a read | | | | 1.552 ns | 0.988 ns | 0.767 ns |
+
+Keep each input stable from 0.2 ns before the edge to the edge at every corner. PD must stay low for at least 1.6 ns after an edge that starts a read (writes were not measured); a sequencer that moves PD only after an edge with CE low, as `logic/zam_wake_seq.sv` does, never comes near it. PD's lead before the first access is the settling above.
 
 ## Results
 
