@@ -17,7 +17,7 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the commit before the one that wrote them here. That sign-off took @SIGNOFF_S@ s of wall time on 8 cores (the whole of `.ci/run` @TOTAL_S@ s), and ended @VERDICT@. Every bench that holds the slice's devices simulates the extracted slice (amplifier, precharge and write driver drawn and extracted, capacitance only), and the other cells (bitcell, decoder, wordline drivers, control, replica path, header, output drivers) their schematics. The worst value over the row's corners is given. The datasheet, `doc/datasheet.md`, gives the same figures with the macro's timing and its plots.
+The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the commit before the one that wrote them here. That sign-off took 1,530 s of wall time on 8 cores (the whole of `.ci/run` 1,666 s), and ended SIGNOFF PASS, with no open item in `signoff/pending`. Every bench that holds the slice's devices simulates the extracted slice (amplifier, precharge and write driver drawn and extracted, capacitance only), and the other cells (bitcell, decoder, wordline drivers, control, replica path, header, output drivers) their schematics. The worst value over the row's corners is given. The datasheet, `doc/datasheet.md`, gives the same figures with the macro's timing and its plots.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -50,9 +50,9 @@ The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` t
 | Sequencer through the stock flow, routing violations | 0 | 0 | sky130hd, routed | routed layout |
 | Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1355 ns | hold at the fast corner | routed layout |
 
-The slice's own sign-off, `signoff run signoff/zam_slice4.toml` in the same CI run, ended @SLICE_VERDICT@: zero DRC errors and an LVS match in all four drawn cells, the planted layout fault caught, a sense delay of 0.176 ns at ss (at most 0.3 ns) and a precharge restore of 0.798 ns at ss (at most 2 ns), both on the extraction.
+The slice's own sign-off, `signoff run signoff/zam_slice4.toml` in the same CI run, ended SIGNOFF PASS in 8 s: zero DRC errors and an LVS match in all four drawn cells, the planted layout fault caught, a sense delay of 0.176 ns at ss (at most 0.3 ns) and a precharge restore of 0.798 ns at ss (at most 2 ns), both on the extraction.
 
-The three planted faults of the macro's configuration were caught in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the replica cells' pass gates at the pull-down's size fire SAE early, which moves the model's wordline-to-SAE delay (0.137 to 0.108 ns at ss, from its control block bench) and fails `sense_bl_diff_required` (76.1 mV against 91.5 mV at fs and 85 C, in a run of the bench on a patched copy); and the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`.
+The three planted faults of the macro's configuration were caught in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the replica cells' pass gates at the pull-down's size fire SAE early, which moves the model's wordline-to-SAE delay (0.137 to 0.108 ns at ss, from its control block bench) and fails `sense_bl_diff_required` (76.1 mV against 91.5 mV at fs and 85 C); and the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`.
 
 ### Behavioural model against the transistors
 
@@ -130,7 +130,7 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (about @CPU_MIN@ CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
+`make signoff` runs the whole sign-off (about 152 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
 
 The records that CI does not make are `make` targets, and their results are committed under `doc/sweeps/`:
 
@@ -146,28 +146,31 @@ The records that CI does not make are `make` targets, and their results are comm
 
 ## Run time
 
-The table gives the time of each bench's runs in the CI run of 2026-12-24, on the extracted slice. Each ngspice run is single-threaded on one of the 8 cores, so its elapsed time, from the writing of its deck to the last line of its log, stands for its CPU time. The seconds per run are the mean over the bench's runs in the sign-off, at all their corners, temperatures and samples.
+The table gives the time of each bench's runs in the CI run of 2026-12-24 that made the figures above, on the extracted slice. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from the writing of its deck (or the command's start) to the last line of its log, stands for its CPU time. The seconds per run are the mean over the bench's runs in the sign-off, at all their corners, temperatures and samples.
 
 | Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off |
 |---|---|---|---|
-| proof | 5 (every corner) | 640 | 53.3 |
-| wake | 10 (every corner, -20 and 85 C) | 169 | 28.1 |
-| sense_aging | 4 (ss and fs, -20 and 85 C) | 405 | 27.0 |
-| access | 10 (every corner, -20 and 85 C) | 143 | 23.9 |
-| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 16.3 | 10.8 |
-| power_up | 2 (fs at 85 C, sf at -20 C) | 214 | 7.1 |
-| pd_current | 1 (ff) | 308 | 5.1 |
-| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.5 | 3.2 |
-| sa_offset | 100 (ss, 100 samples) | 1.6 | 2.6 |
-| read_current | 1 (tt) | 125 | 2.1 |
-| hold_trip | 10 (every corner, -20 and 85 C) | 0.8 | 0.1 |
-| total | | | 163 |
+| proof | 5 (every corner) | 628 | 52.3 |
+| wake | 10 (every corner, -20 and 85 C) | 137 | 22.8 |
+| access | 10 (every corner, -20 and 85 C) | 134 | 22.3 |
+| sense_aging | 4 (ss and fs, -20 and 85 C) | 309 | 20.6 |
+| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 14.0 | 9.3 |
+| power_up | 2 (fs at 85 C, sf at -20 C) | 167 | 5.6 |
+| model | 5 (every corner) | 58.7 | 4.9 |
+| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.7 | 4.5 |
+| pd_current | 1 (ff) | 235 | 3.9 |
+| sa_offset | 100 (ss, 100 samples) | 2.0 | 3.3 |
+| read_current | 1 (tt) | 106 | 1.8 |
+| sequencer_flow | 1 (the flow on 2 cores) | 61 | 1.0 |
+| hold_trip | 10 (every corner, -20 and 85 C) | 0.6 | 0.1 |
+| sequencer_bench | 1 (Icarus) | 0.1 | 0.0 |
+| total | | | 152 |
 
-Before this table was built, each bench was timed alone at tt with `/usr/bin/time -v signoff sim signoff/zamsense.toml BENCH --corner tt -j 2`, which gave 661 s for proof, 146 s for access, 150 s for wake, 372 s for sense_aging and 166 CPU minutes for the whole sign-off.
+The planted faults add 128 s of wall time: the header fault reruns `hold_trip`, the replica fault `sense_margin` at fs and 85 C (20 samples), and the sequencer fault its bench.
 
-The macro benches take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp and, in the access bench, every 50 ps through each read (design notes, "A long time step flipped bitcells in the wake bench" and "The access bench's sense timing followed the time step"). With the former largest step of 0.1 ns throughout, one run at tt took 1,294 s (proof), 163 s (access), 297 s (wake), 636 s (pd_current) and 226 s (read_current), and the macro benches together took about 199 CPU minutes of the sign-off, where they now take about 112.
+The macro benches take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp and, in the access bench, every 50 ps through each read (design notes, "A long time step flipped bitcells in the wake bench" and "The access bench's sense timing followed the time step"). With the former largest step of 0.1 ns throughout, one run at tt took 1,294 s (proof), 163 s (access), 297 s (wake), 636 s (pd_current) and 226 s (read_current).
 
-In the CI run of 2026-12-24 the macro's sign-off took 1,397 s of wall time on 8 cores, the slice's 9 s and the tests 110 s, most of it one read-path simulation of the duty-factor cycles at a 50 ps step. The aged reads and the power-up stand first among the project's rows, so that their long runs start early. In an earlier run of the same benches, with those rows last, the long aged reads at fs started after 22 minutes and the sign-off took 1,747 s.
+`.ci/run` signs off seven runs at once on the 8 cores. Each ngspice run holds the kit's models, 1.2 GB for a block and 2.4 GB for the macro, and the aged cycles of `sense_aging`, five read paths in one deck, hold 3.9 GB; eight runs at once overran the machine's 24 GB in a CI run that shared it with a setup-and-hold sweep, and the kernel killed an aged-cycles run. With seven, the CI run above peaked at 20.1 GB in use (sampled every 15 s). It took 1,530 s for the macro's sign-off, 8 s for the slice's and 111 s for the tests, 1,666 s in all.
 
 ## Layout of the sources
 
