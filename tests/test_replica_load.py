@@ -42,5 +42,5 @@ def test_replica_bitline_carries_the_extracted_wiring():
     wiring = [net_total(couplings, net) for net in ("BL3", "BLB3")]
     print(f"slice wiring BL3 {wiring[0] * 1e15:.2f} fF, BLB3 {wiring[1] * 1e15:.2f} fF")
     expected = ARRAY_WIRE + sum(wiring) / 2
-    for path in ("spice/zam_readpath.spice", "spice/zam_sram16x16.spice", "benches/model/control.sp"):
+    for path in ("spice/zam_readpath.spice", "spice/zam_sram16x16.spice"):
         assert replica_capacitance(path) == pytest.approx(expected, abs=0.5e-15), path

@@ -15,6 +15,7 @@ import numpy as np
 
 from . import model_sim, search
 from .search import SimulationError, crossing_time
+from .waves import WaveError, supply
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -80,20 +81,21 @@ def edge_time(waves, name, vsupply, falling, after, before=math.inf):
 
 def control_timing(header, netlist, folder, vsupply, stem):
     """CLK to the wordline, SAE and PCHB edges of a read, and the wordline's and SAE's rise times."""
-    waves = simulate("control.sp", fields(header, netlist, vsupply), folder, stem)
+    initial = "\n".join(f".ic v(xcore.xcol{row}.q)={{vsupply}} v(xcore.xcol{row}.qb)=0" for row in range(ROWS_HOLDING_ONE))
+    waves = simulate("control.sp", dict(fields(header, netlist, vsupply), INITIAL=initial), folder, stem)
     half = vsupply / 2
     edge = crossing(waves, "v(clk)", half, False, CONTROL_EDGE - 1e-9, CONTROL_EDGE + 1e-9)
     end = edge + PERIOD / 2
     timing = {
-        "wordline_rise": crossing(waves, "v(wl15)", half, False, edge, end),
+        "wordline_rise": crossing(waves, "v(xcore.wl15)", half, False, edge, end),
         "enable_rise": crossing(waves, "v(sae)", half, False, edge, end),
         "precharge_off": crossing(waves, "v(pchb)", half, False, edge, end),
     }
-    timing["wordline_fall"] = crossing(waves, "v(wl15)", half, True, timing["wordline_rise"], end)
+    timing["wordline_fall"] = crossing(waves, "v(xcore.wl15)", half, True, timing["wordline_rise"], end)
     timing["enable_fall"] = crossing(waves, "v(sae)", half, True, timing["enable_rise"], end)
     timing["precharge_on"] = crossing(waves, "v(pchb)", half, True, timing["precharge_off"], end)
     timing = {name: moment - edge for name, moment in timing.items()}
-    timing["wordline_edge"] = edge_time(waves, "v(wl15)", vsupply, False, edge, end)
+    timing["wordline_edge"] = edge_time(waves, "v(xcore.wl15)", vsupply, False, edge, end)
     timing["enable_edge"] = edge_time(waves, "v(sae)", vsupply, False, edge, end)
     timing["precharge_edge"] = edge_time(waves, "v(pchb)", vsupply, False, edge, end)
     if not timing["wordline_rise"] < timing["enable_rise"] < timing["enable_fall"]:
@@ -105,11 +107,6 @@ def ramp(points, middle, edge, start_level, end_level):
     """PWL points of a linear edge centred on a time, with a 10-90% time."""
     full = edge / 0.8
     points += [(middle - full / 2, start_level), (middle + full / 2, end_level)]
-
-
-def pwl(name, points):
-    text = " ".join(f"{time * 1e9:.4f}n {level}" for time, level in points)
-    return f"{name} {name}_src 0 pwl(0 {points[0][1] if points and points[0][0] <= 0 else 0} {text})"
 
 
 def column_reads(header, netlist, folder, vsupply, control, stem):
@@ -250,13 +247,6 @@ def parameters(header, netlist, folder, vdd):
     }
 
 
-def equation_access_ns(values, load_ff=LOAD_FF):
-    """The model's access time from its parameters, for the log beside the model's own figure."""
-    split = values["bitline_rate_mv_per_ns"] * values["wl_to_sae_ns"]
-    return (values["clk_to_wl_ns"] + values["wl_to_sae_ns"] + values["sense_base_ns"]
-            + values["sense_tau_ns"] * math.log(1000.0 / split) + values["out_base_ns"] + values["out_ns_per_ff"] * load_ff)
-
-
 def write_parameters(path, values, corner):
     lines = [f"# Model parameters of zam_sram16x16, written by zamsense.model from its block benches", f"# {corner}"]
     lines += [f"{name} = {value:.6g}" for name, value in values.items()]
@@ -294,9 +284,7 @@ def transistor_access(header, netlist, folder, vdd):
 def main():
     try:
         header, netlist, folder = search.bench_inputs()
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not 0 < vdd < 10:
-            raise ModelBenchError("SIGNOFF_VDD is not a supply voltage")
+        vdd = supply()
         corner = " ".join(f"{name.lower()} {os.environ.get(f'SIGNOFF_{name}', '?')}" for name in ("CORNER", "PROCESS", "VDD", "TEMP"))
 
         values = parameters(header, netlist, folder, vdd)
@@ -305,7 +293,6 @@ def main():
         print(f"wrote {path}")
         for name, value in values.items():
             print(f"parameter {name} = {value:.6g}")
-        print(f"equation access {equation_access_ns(values):.4f} ns")
 
         print("transistor access on the read path")
         path_times = transistor_access(header, netlist, folder, vdd)
@@ -314,7 +301,7 @@ def main():
 
         print("model in Icarus on the access bench's reads")
         model = model_sim.run_access(path, ACCESS_SEQUENCE, folder / "icarus", load_ff=LOAD_FF)
-    except (SimulationError, ModelBenchError, model_sim.ModelError, ValueError) as error:
+    except (SimulationError, ModelBenchError, WaveError, model_sim.ModelError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     transistor = max(path_times.values()) * 1e9
