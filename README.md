@@ -17,7 +17,7 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the commit before the one that wrote them here. That sign-off took 1,530 s of wall time on 8 cores (the whole of `.ci/run` 1,666 s), and ended SIGNOFF PASS, with no open item in `signoff/pending`. Every bench that holds the slice's devices simulates the extracted slice (amplifier, precharge and write driver drawn and extracted, capacitance only), and the other cells (bitcell, decoder, wordline drivers, control, replica path, header, output drivers) their schematics. The worst value over the row's corners is given. The datasheet, `doc/datasheet.md`, gives the same figures with the macro's timing and its plots.
+The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the commit before the one that wrote them here. That sign-off took 1,882 s of wall time on 8 cores (the whole of `.ci/run` 2,004 s, over the 30-minute aim; see Run time), and ended SIGNOFF PASS, with no open item in `signoff/pending`. Every bench that holds the slice's devices simulates the extracted slice (amplifier, precharge and write driver drawn and extracted, capacitance only), and the other cells (bitcell, decoder, wordline drivers, control, replica path, header, output drivers) their schematics. The worst value over the row's corners is given. The datasheet, `doc/datasheet.md`, gives the same figures with the macro's timing and its plots.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` t
 | Power-up from VDD at 0 V, bits read back | at least 64 bits | 64 bits | fs, 85 C and sf, -20 C | extracted slice |
 | HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C | schematic |
 | HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C | schematic |
-| Model against transistors, access time error | at most 10 % | 3.55 % | ss (every corner, 0.11 to 3.55 %) | model against the read path with the extracted slice |
+| Model against transistors, access time error | at most 10 % | 3.63 % | ss (every corner, 0.15 to 3.63 %) | model against the read path with the extracted slice |
 | Sequencer bench around the model, failed checks | 0 | 0 | Icarus, model at ss | model |
 | Sequencer reset test, unknown outputs | 0 | 0 | Icarus | RTL |
 | Sequencer through the stock flow, routing violations | 0 | 0 | sky130hd, routed | routed layout |
@@ -56,15 +56,15 @@ The three planted faults of the macro's configuration were caught in the same ru
 
 ### Behavioural model against the transistors
 
-`model/zam_sram16x16.sv` is a real-number SystemVerilog model (`model/README.md`). The `model` bench simulates its block benches at each corner (the control block for CLK to the wordline and the wordline to SAE, the farthest column with the extracted slice for the bitline split and the amplifier's delay, the output driver into 10 and 30 fF, and the header), writes the parameter file, runs the model in Icarus on the access bench's reads, and times the transistor read path with the extracted slice reading the farthest cell with Q moving both ways. The read path has the macro's control, decoder, row 15, the farthest column, the replica path, one slice and one output driver; it is about 2% faster than the whole macro, whose 16 outputs switch together on the header's VDDP.
+`model/zam_sram16x16.sv` is a real-number SystemVerilog model (`model/README.md`). The `model` bench simulates its block benches at each corner (the control block, the read path's core with its slice and no output driver, for CLK to the wordline and the wordline to SAE, the farthest column with the extracted slice for the bitline split and the amplifier's delay, the output driver into 10 and 30 fF, and the header), writes the parameter file, runs the model in Icarus on the access bench's reads, and times the transistor read path with the extracted slice reading the farthest cell with Q moving both ways. The read path has the macro's control, decoder, row 15, the farthest column, the replica path, one slice and one output driver; it is about 2% faster than the whole macro, whose 16 outputs switch together on the header's VDDP.
 
 | Corner | Model | Read path (transistors) | Error | Macro, `access` bench at the same temperature |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.264 ns | 1.279 ns | 1.23 % | 1.298 ns at -20 C, 1.317 ns at 85 C (no run at 27 C) |
-| ss, 1.62 V, -20 C | 1.928 ns | 1.999 ns | 3.55 % | 2.029 ns |
-| ff, 1.98 V, 85 C | 0.955 ns | 0.956 ns | 0.11 % | 0.977 ns |
-| sf, 1.62 V, 85 C | 1.517 ns | 1.556 ns | 2.50 % | 1.592 ns |
-| fs, 1.62 V, -20 C | 1.577 ns | 1.601 ns | 1.48 % | 1.646 ns |
+| tt, 1.8 V, 27 C | 1.263 ns | 1.279 ns | 1.26 % | 1.298 ns at -20 C, 1.317 ns at 85 C (no run at 27 C) |
+| ss, 1.62 V, -20 C | 1.926 ns | 1.999 ns | 3.63 % | 2.029 ns |
+| ff, 1.98 V, 85 C | 0.954 ns | 0.956 ns | 0.15 % | 0.977 ns |
+| sf, 1.62 V, 85 C | 1.516 ns | 1.556 ns | 2.55 % | 1.592 ns |
+| fs, 1.62 V, -20 C | 1.575 ns | 1.601 ns | 1.59 % | 1.646 ns |
 
 The model, the read path and the macro come from the same CI run. The slower read is a read of 0 (Q falling) at every corner, in the model and on the read path. The sequencer bench reads the model's parameter file of ss, `model/zam_sram16x16_ss.params`, which the `model` bench wrote and which is committed with the command that made it.
 
@@ -130,7 +130,7 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (about 152 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
+`make signoff` runs the whole sign-off (150 to 190 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
 
 The records that CI does not make are `make` targets, and their results are committed under `doc/sweeps/`:
 
@@ -150,27 +150,27 @@ The table gives the time of each bench's runs in the CI run of 2026-12-24 that m
 
 | Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off |
 |---|---|---|---|
-| proof | 5 (every corner) | 628 | 52.3 |
-| wake | 10 (every corner, -20 and 85 C) | 137 | 22.8 |
-| access | 10 (every corner, -20 and 85 C) | 134 | 22.3 |
-| sense_aging | 4 (ss and fs, -20 and 85 C) | 309 | 20.6 |
-| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 14.0 | 9.3 |
-| power_up | 2 (fs at 85 C, sf at -20 C) | 167 | 5.6 |
-| model | 5 (every corner) | 58.7 | 4.9 |
-| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.7 | 4.5 |
-| pd_current | 1 (ff) | 235 | 3.9 |
-| sa_offset | 100 (ss, 100 samples) | 2.0 | 3.3 |
-| read_current | 1 (tt) | 106 | 1.8 |
-| sequencer_flow | 1 (the flow on 2 cores) | 61 | 1.0 |
-| hold_trip | 10 (every corner, -20 and 85 C) | 0.6 | 0.1 |
+| proof | 5 (every corner) | 674 | 56.1 |
+| wake | 10 (every corner, -20 and 85 C) | 194 | 32.3 |
+| sense_aging | 4 (ss and fs, -20 and 85 C) | 415 | 27.7 |
+| access | 10 (every corner, -20 and 85 C) | 146 | 24.4 |
+| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 18.3 | 12.2 |
+| model | 5 (every corner) | 99 | 8.3 |
+| power_up | 2 (fs at 85 C, sf at -20 C) | 229 | 7.6 |
+| pd_current | 1 (ff) | 321 | 5.4 |
+| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.8 | 5.2 |
+| sa_offset | 100 (ss, 100 samples) | 2.0 | 3.4 |
+| read_current | 1 (tt) | 136 | 2.3 |
+| sequencer_flow | 1 (the flow on 2 cores) | 83 | 1.4 |
+| hold_trip | 10 (every corner, -20 and 85 C) | 0.9 | 0.2 |
 | sequencer_bench | 1 (Icarus) | 0.1 | 0.0 |
-| total | | | 152 |
+| total | | | 186 |
 
-The planted faults add 128 s of wall time: the header fault reruns `hold_trip`, the replica fault `sense_margin` at fs and 85 C (20 samples), and the sequencer fault its bench.
+The planted faults add 180 s of wall time: the header fault reruns `hold_trip`, the replica fault `sense_margin` at fs and 85 C (20 samples), and the sequencer fault its bench.
 
 The macro benches take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp and, in the access bench, every 50 ps through each read (design notes, "A long time step flipped bitcells in the wake bench" and "The access bench's sense timing followed the time step"). With the former largest step of 0.1 ns throughout, one run at tt took 1,294 s (proof), 163 s (access), 297 s (wake), 636 s (pd_current) and 226 s (read_current).
 
-`.ci/run` signs off seven runs at once on the 8 cores. Each ngspice run holds the kit's models, 1.2 GB for a block and 2.4 GB for the macro, and the aged cycles of `sense_aging`, five read paths in one deck, hold 3.9 GB; eight runs at once overran the machine's 24 GB in a CI run that shared it with a setup-and-hold sweep, and the kernel killed an aged-cycles run. With seven, the CI run above peaked at 20.1 GB in use (sampled every 15 s). It took 1,530 s for the macro's sign-off, 8 s for the slice's and 111 s for the tests, 1,666 s in all.
+`.ci/run` signs off seven runs at once on the 8 cores. Each ngspice run holds the kit's models, 1.2 GB for a block and 2.4 GB for the macro, and the aged cycles of `sense_aging`, five read paths in one deck, hold 3.9 GB; eight runs at once overran the machine's 24 GB in a CI run that shared it with a setup-and-hold sweep, and the kernel killed an aged-cycles run. With seven, the CI run above peaked at 20.1 GB in use (sampled every 15 s). It took 1,882 s for the macro's sign-off, 7 s for the slice's and 98 s for the tests, 2,004 s in all: over the 30-minute aim. The run before it, on the same benches except a smaller control block in the `model` bench (58.7 s a run), took 1,530 s for the macro's sign-off and 1,666 s in all, with 152 CPU minutes against 186 here; every bench's runs took 20 to 40% longer in the later run, on the same machine with nothing else of the project running. The aged reads and the power-up start only after the locked rows' runs (sense_aging from 13 minutes in), so the sign-off ends on their tail; starting them first, or splitting the aged cycles' five read paths into shorter runs, is the next step to bring the CI back under 30 minutes with margin.
 
 ## Layout of the sources
 

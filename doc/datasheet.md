@@ -108,7 +108,7 @@ The rows of the specification and the project's own rows, from the whole `signof
 | Power-up from VDD at 0 V, bits read back | at least 64 bits | 64 bits | fs, 85 C and sf, -20 C | `power_up` | extracted slice |
 | HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C | `hold_trip` | schematic |
 | HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C | `hold_trip` | schematic |
-| Model against transistors, access time | at most 10 % | 3.55 % | ss | `model` | model against the read path with the extracted slice |
+| Model against transistors, access time | at most 10 % | 3.63 % | ss | `model` | model against the read path with the extracted slice |
 | Sequencer bench, failed checks | 0 | 0 | Icarus | `sequencer_bench` | model at ss |
 | Sequencer reset test, unknown outputs | 0 | 0 | Icarus | `sequencer_bench` | RTL |
 | Sequencer routing violations | 0 | 0 | sky130hd | `sequencer_flow` | routed layout |
@@ -134,17 +134,17 @@ The sense timing follows from these figures. The aged requirement on the split a
 
 ## Behavioural model
 
-`model/zam_sram16x16.sv` is a real-number SystemVerilog model for Icarus (`model/README.md`). Its access time is the sum of the read path's stages, each from a block bench that the `model` bench simulates at the row's corner: CLK to the wordline and the wordline to SAE from the control block (header, control, decoder, row 15's driver and cells, the replica path and the slice's gates), the bitline split and the amplifier's delay at two splits from the column block (the farthest column, the extracted slice and the output driver, driven at the control block's edges), the output driver into 10 fF and 30 fF, and HOLD's release from the header. The same bench then times the transistor read path, with the extracted slice, reading the farthest cell with Q moving both ways.
+`model/zam_sram16x16.sv` is a real-number SystemVerilog model for Icarus (`model/README.md`). Its access time is the sum of the read path's stages, each from a block bench that the `model` bench simulates at the row's corner: CLK to the wordline and the wordline to SAE from the control block (the read path's core: header, control, decoder, row 15, the farthest column and the replica path, loaded by the slice), the bitline split and the amplifier's delay at two splits from the column block (the farthest column, the extracted slice and the output driver, driven at the control block's edges), the output driver into 10 fF and 30 fF, and HOLD's release from the header. The same bench then times the transistor read path, with the extracted slice, reading the farthest cell with Q moving both ways.
 
 | Corner | Model | Read path | Error | Macro (`access`) |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.264 ns | 1.279 ns | 1.23 % | 1.298 ns at -20 C, 1.317 ns at 85 C |
-| ss, 1.62 V, -20 C | 1.928 ns | 1.999 ns | 3.55 % | 2.029 ns |
-| ff, 1.98 V, 85 C | 0.955 ns | 0.956 ns | 0.11 % | 0.977 ns |
-| sf, 1.62 V, 85 C | 1.517 ns | 1.556 ns | 2.50 % | 1.592 ns |
-| fs, 1.62 V, -20 C | 1.577 ns | 1.601 ns | 1.48 % | 1.646 ns |
+| tt, 1.8 V, 27 C | 1.263 ns | 1.279 ns | 1.26 % | 1.298 ns at -20 C, 1.317 ns at 85 C |
+| ss, 1.62 V, -20 C | 1.926 ns | 1.999 ns | 3.63 % | 2.029 ns |
+| ff, 1.98 V, 85 C | 0.954 ns | 0.956 ns | 0.15 % | 0.977 ns |
+| sf, 1.62 V, 85 C | 1.516 ns | 1.556 ns | 2.55 % | 1.592 ns |
+| fs, 1.62 V, -20 C | 1.575 ns | 1.601 ns | 1.59 % | 1.646 ns |
 
-From the `model` and `access` benches of the CI run. The model's stages at ss, 1.62 V, -20 C (`model/zam_sram16x16_ss.params`): CLK to wordline 1.087 ns, wordline to SAE 0.137 ns, a split of 226 mV at SAE, SAE to the slice's output 0.565 ns and the output driver 0.140 ns into 10 fF. The model is for benches around the macro; every figure it gives is a model figure.
+From the `model` and `access` benches of the CI run. The model's stages at ss, 1.62 V, -20 C (`model/zam_sram16x16_ss.params`): CLK to wordline 1.087 ns, wordline to SAE 0.137 ns, a split of 227 mV at SAE, SAE to the slice's output 0.563 ns and the output driver 0.140 ns into 10 fF. The model is for benches around the macro; every figure it gives is a model figure.
 
 ## Wake-up sequencer
 

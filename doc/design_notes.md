@@ -104,4 +104,4 @@ Fix: none needed. The model keeps the equation, which matters below about 100 mV
 
 ## A pass gate at the pull-down's size left the read margin intact
 A first choice of the circuit fault for the model gave one pass gate of the bitcell the pull-down's size (1 um by 0.15 um). The read SNM still came to 198 mV at sf and 85 C (40 samples), against the limit of 40 mV, so no row caught it, and the cell's read current rose as a figure of the model.
-Fix: the planted fault is the replica cells' pass gates at that size instead. The replica bitline then falls faster, SAE comes earlier, and the split at SAE fell to 76.1 mV, mean minus three sigma at fs and 85 C (20 samples), under the aged requirement of 91.5 mV; at ss the model's wordline-to-SAE delay fell from 0.137 to 0.108 ns.
+Fix: the planted fault is the replica cells' pass gates at that size instead. The replica bitline then falls faster, SAE comes earlier, and the split at SAE fell to 76.1 mV, mean minus three sigma at fs and 85 C (20 samples), under the aged requirement of 91.5 mV; at ss the model's wordline-to-SAE delay fell from 0.137 to 0.108 ns (`signoff sim signoff/zamsense.toml model --corner ss` on a patched copy, with the control block bench of that day).
