@@ -105,3 +105,7 @@ Fix: none needed. The model keeps the equation, which matters below about 100 mV
 ## A pass gate at the pull-down's size left the read margin intact
 A first choice of the circuit fault for the model gave one pass gate of the bitcell the pull-down's size (1 um by 0.15 um). The read SNM still came to 198 mV at sf and 85 C (40 samples), against the limit of 40 mV, so no row caught it, and the cell's read current rose as a figure of the model.
 Fix: the planted fault is the replica cells' pass gates at that size instead. The replica bitline then falls faster, SAE comes earlier, and the split at SAE fell to 76.1 mV, mean minus three sigma at fs and 85 C (20 samples), under the aged requirement of 91.5 mV; at ss the model's wordline-to-SAE delay fell from 0.137 to 0.108 ns (`signoff sim signoff/zamsense.toml model --corner ss` on a patched copy, with the control block bench of that day).
+
+## Eight sign-off runs at once ran out of memory
+A CI run of the macro's sign-off lost an aged-cycles run of `sense_aging` (ss, -20 C) to the kernel's out-of-memory killer, and with it three rows and both sense-margin goals. Each ngspice run holds the kit's models: 1.2 GB for a block, 2.4 GB for the macro, and 3.9 to 4.3 GB for the aged cycles, whose deck holds five read paths and saved every node. Eight such runs, with a setup-and-hold sweep beside them, overran the machine's 24 GB.
+Fix: `.ci/run` signs off seven runs at once, and the aging cycles save only the vectors that the duty-factor measurement reads (the same figures at ss and -20 C). The next CI run peaked at 20.1 GB in use.
