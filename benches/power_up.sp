@@ -32,7 +32,7 @@ cq15 q15 0 10f
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)
 + v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13)
-+ v(xdut.wl14) v(xdut.wl15) v(xdut.xreplica.rwl) v(clk) v(ce) v(xdut.sae) v(xdut.wden) v(xdut.hold)
++ v(xdut.wl14) v(xdut.wl15) v(xdut.xcore.rwl) v(clk) v(ce) v(xdut.sae) v(xdut.wden) v(xdut.hold)
 + v(vdd) v(xdut.vddp)
 
 .control
@@ -44,7 +44,7 @@ wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) 
 + v(q14) v(q15)
 wrdata wordlines.txt v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5)
 + v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12)
-+ v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xreplica.rwl)
++ v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xcore.rwl)
 wrdata control.txt v(clk) v(ce) v(xdut.sae) v(xdut.wden) v(xdut.hold) v(vdd) v(xdut.vddp)
 .endc
 .end

@@ -39,12 +39,12 @@ cq15 q15 0 10f
 * transient from power-down levels, one spare period after the last cycle
 * The largest step is 2 ns. The stimulus paces it near 0.1 ns across each VDDP ramp,
 * where longer steps flipped bitcells whose wordline never rose.
-.tran 0.1n 420n 0 2n uic
+.tran 0.1n 140n 0 2n uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15) v(pd) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)
 + v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13)
-+ v(xdut.wl14) v(xdut.wl15) v(xdut.xreplica.rwl) v(xdut.sae) v(xdut.wden) v(xdut.vddp) v(xdut.hold)
-+ v(xdut.bl15) v(xdut.blb15)
++ v(xdut.wl14) v(xdut.wl15) v(xdut.xcore.rwl) v(xdut.sae) v(xdut.wden) v(xdut.vddp) v(xdut.hold)
++ v(xdut.xcore.bl15) v(xdut.xcore.blb15)
 
 .control
 set wr_vecnames
@@ -55,9 +55,9 @@ wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) 
 + v(q14) v(q15) v(pd)
 wrdata wordlines.txt v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5)
 + v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12)
-+ v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xreplica.rwl) v(xdut.sae) v(xdut.wden)
++ v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xcore.rwl) v(xdut.sae) v(xdut.wden)
 
 * PD, VDDP, HOLD and the farthest column's bitlines, for the settling after the wake and the wake-up plot
-wrdata settle.txt v(pd) v(xdut.vddp) v(xdut.hold) v(xdut.bl15) v(xdut.blb15)
+wrdata settle.txt v(pd) v(xdut.vddp) v(xdut.hold) v(xdut.xcore.bl15) v(xdut.xcore.blb15)
 .endc
 .end

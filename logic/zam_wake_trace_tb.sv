@@ -75,10 +75,11 @@ module zam_wake_trace_tb;
         recording = 1'b1;
         launch();
 
-        // a wake request with the 16 reads requested from then on
+        // a wake request with reads of the farthest and nearest rows
+        // requested from then on; the proof reads every word after its wake
         user_pd = 1'b0;
-        for (int word = 0; word < 16; word++)
-            access(1'b0, word, user_d);
+        access(1'b0, 4'd15, user_d);
+        access(1'b0, 4'd0, user_d);
         recording = 1'b0;
         #(PERIOD_NS);
         $display("trace done");

@@ -311,10 +311,19 @@ def stimulus_text(sequence):
         for address, word in sorted(sequence.preloads.items()):
             for bit in range(BITS):
                 value = word >> bit & 1
-                cell = f"xdut.xarray.xr{address}c{bit}"
-                lines.append(f".ic v({cell}.q)={level_text(value)} v({cell}.qb)={level_text(1 - value)}")
+                storage = bitcell_nodes(address, bit)
+                lines.append(f".ic v({storage[0]})={level_text(value)} v({storage[1]})={level_text(1 - value)}")
         lines.append("")
     return "\n".join(lines)
+
+
+def bitcell_nodes(row, column):
+    """The storage nodes q and qb of one bitcell in the macro, as the core's extraction names them.
+
+    Strip k holds columns 4k to 4k + 3. The core is simulated from its flat
+    extraction, which joins the hierarchical names of its schematic with '_'."""
+    cell = f"xdut.xcore.xstrip{column // 4}_xr{row}c{column % 4}"
+    return f"{cell}_q", f"{cell}_qb"
 
 
 def ramp_starts(sequence, power_down):

@@ -15,6 +15,8 @@ TRACE_BENCH = ROOT / "logic" / "zam_wake_trace_tb.sv"
 OUTPUT = ROOT / "benches" / "sequences" / "wake.seq"
 DEFAULT_FOLDER = ROOT / "build" / "logic" / "wake_trace"
 WORDS = 16
+# rows read after the wake, farthest first
+READ_ROWS = [15, 0]
 EDGE = "100p"
 
 TRACE_LINE = re.compile(r"^trace (\d+) ce ([01]) we ([01]) a (\d+) d ([0-9a-f]{4}) pd ([01]) ([01]) q ([0-9a-fxz]{4})$")
@@ -76,8 +78,8 @@ def cycles_from_trace(output):
             cycles.append("idle")
     if cycles[0] != "sleep" or "wake" not in cycles:
         raise sequencer.BenchError("the trace does not start asleep and wake")
-    if reads != list(range(WORDS)):
-        raise sequencer.BenchError(f"the trace reads words {reads}, not 0 to {WORDS - 1} in order")
+    if reads != READ_ROWS:
+        raise sequencer.BenchError(f"the trace reads words {reads}, not {READ_ROWS}")
     period, hold, pd_delay = (time_text(value) for value in timing[0].groups())
     return {"period": period, "hold": hold, "pd_delay": pd_delay}, cycles
 
@@ -94,8 +96,8 @@ def sequence_text(timing, cycles):
     lines += [f"preload {word} {checkerboard(word):04X}" for word in range(WORDS)]
     lines += ["",
               "# the macro's inputs at each edge of the trace: asleep, the wake request,",
-              "# and the 16 reads requested from then on, held by the sequencer until its",
-              "# first access at the second edge after PD falls"]
+              "# and the reads of rows 15 and 0 requested from then on, held by the sequencer",
+              "# until its first access at the second edge after PD falls"]
     return "\n".join(lines + cycles) + "\n"
 
 

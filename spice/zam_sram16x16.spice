@@ -1,7 +1,6 @@
 * ZamSenseMacro top
-.include zam_array.spice
+.include zam_core.spice
 .include zam_ctrl.spice
-.include zam_slice4.spice
 
 .subckt zam_sram16x16 CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PD VDD VSS
@@ -34,22 +33,10 @@ xwl13 wlb13 wl13 hold vddp VSS zam_wldrv
 xwl14 wlb14 wl14 hold vddp VSS zam_wldrv
 xwl15 wlb15 wl15 hold vddp VSS zam_wldrv
 
-* array
-xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS zam_array
-
-* replica path
-xreplica rwlb rpchb hold sae rbl VDD vddp VSS zam_replica
-* The replica bitline carries the array's 6 fF of wire and the 5.3 fF of wiring that
-* the extracted slice puts on the farthest column's bitlines.
-crbl rbl VSS 11.3f
-
-* periphery slices
-xslice0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dq0 dq1 dq2 dq3 qb0 qb1 qb2 qb3 pchb wden sae vddp VSS zam_slice4
-xslice1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 dq4 dq5 dq6 dq7 qb4 qb5 qb6 qb7 pchb wden sae vddp VSS zam_slice4
-xslice2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 dq8 dq9 dq10 dq11 qb8 qb9 qb10 qb11 pchb wden sae vddp VSS zam_slice4
-xslice3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 dq12 dq13 dq14 dq15 qb12 qb13 qb14 qb15 pchb wden sae vddp VSS zam_slice4
+* core: replica, array and slices
+xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwlb rpchb pchb wden sae hold dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 VDD vddp VSS zam_core
 
 * output drivers
 xdout0 qb0 Q0 hold vddp VSS zam_dout
@@ -69,9 +56,6 @@ xdout13 qb13 Q13 hold vddp VSS zam_dout
 xdout14 qb14 Q14 hold vddp VSS zam_dout
 xdout15 qb15 Q15 hold vddp VSS zam_dout
 
-* global wire estimates across 16 columns
-csaew sae VSS 8f
-cpchbw pchb VSS 8f
-cwdenw wden VSS 8f
+* wire from the control to the row decoder, which are not drawn yet
 cwlenw wlen VSS 4f
 .ends

@@ -246,27 +246,30 @@ ACCESS_READS = [(20, 15, "5555"), (40, 14, "AAAA"), (60, 15, "5555")]
 
 
 def sense_signals(reads, stop, splits=None):
-    """SAE, the farthest column, the rows read and the replica detector of each read, with mid-level crossings
-    after the edge at: wordline 0.7 ns, detector 0.8 ns (replica bitline at 0.6 V), SAE 1.0 ns, wordline fall
-    1.6 ns. The split at SAE is splits[read number], 0.3 V by default."""
+    """SAE, the farthest column, the rows read, the replica wordline and the replica detector of each read, with
+    mid-level crossings after the edge at: wordline 0.7 ns, replica wordline 0.75 ns, detector 0.8 ns (replica
+    bitline at 0.6 V), SAE 1.0 ns, wordline fall 1.6 ns. The split at SAE is splits[read number], 0.3 V by default."""
     splits = splits or {}
-    wordlines = {14: [], 15: []}
-    enable, bitline, replica, detector = [], [], [], []
+    wordlines = {12: [], 13: [], 14: [], 15: []}
+    enable, bitline, replica, detector, replica_wordline = [], [], [], [], []
     for read in reads:
         edge = read.edge
         wordlines[read.address] += [(edge + 0.6e-9, VDD), (edge + 1.5e-9, 0.0)]
+        replica_wordline += [(edge + 0.65e-9, VDD), (edge + 1.5e-9, 0.0)]
         bitline += [(edge + 0.6e-9, VDD - splits.get(read.number, 0.3)), (edge + 3e-9, VDD)]
         replica += [(edge + 0.5e-9, 0.6), (edge + 3e-9, VDD)]
         detector += [(edge + 0.7e-9, VDD), (edge + 3.2e-9, 0.0)]
         enable += [(edge + 0.9e-9, VDD), (edge + 3.5e-9, 0.0)]
-    signals = {"v(xdut.sae)": ramps(enable), "v(xdut.bl15)": ramps(bitline, VDD), "v(xdut.blb15)": [(0.0, VDD), (stop, VDD)],
-               "v(xdut.wl14)": ramps(wordlines[14]), "v(xdut.wl15)": ramps(wordlines[15]),
-               "v(xdut.rbl)": ramps(replica, VDD), "v(xdut.xreplica.det)": ramps(detector)}
+    signals = {"v(xdut.sae)": ramps(enable), "v(xdut.xcore.bl15)": ramps(bitline, VDD),
+               "v(xdut.xcore.blb15)": [(0.0, VDD), (stop, VDD)],
+               **{f"v(xdut.wl{row})": ramps(points) if points else [(0.0, 0.0)] for row, points in wordlines.items()},
+               "v(xdut.xcore.rwl)": ramps(replica_wordline), "v(xdut.xcore.rbl)": ramps(replica, VDD),
+               "v(xdut.xcore.xreplica_det)": ramps(detector)}
     return {name: points + [(stop, points[-1][1])] for name, points in signals.items()}
 
 
-def access_folder(folder, delay, glitch=None, splits=None):
-    reads = write_reads(folder / "bench.reads", ACCESS_READS)
+def access_folder(folder, delay, glitch=None, splits=None, chosen=ACCESS_READS):
+    reads = write_reads(folder / "bench.reads", chosen)
     signals = outputs(reads, delay, 80e-9, glitch)
     signals["v(clk)"] = clock([20e-9, 40e-9, 60e-9], 80e-9)
     write_wrdata(folder / "q.txt", signals)
@@ -328,6 +331,18 @@ def test_access_sense_timing(tmp_path):
     assert figure(done, "rbl_trip_v") == pytest.approx(0.6, abs=1e-3)
     # the smallest split of the three reads, in either order
     assert figure(done, "split_mv") == pytest.approx(120.0, abs=0.1)
+    assert figure(done, "wl15_to_rwl_ns") == pytest.approx(0.05, abs=1e-3)
+    assert figure(done, "wl15_to_sae_ns") == pytest.approx(0.30, abs=1e-3)
+
+
+def test_access_split_of_each_kind(tmp_path):
+    # read 2 is of a solid word, reads 1 and 3 of alternating ones
+    reads = [(20, 15, "5555"), (40, 13, "0000"), (60, 12, "FFFF")]
+    folder = access_folder(tmp_path, lambda read, bit: 1.2e-9, splits={2: 0.10, 3: 0.2}, chosen=reads)
+    done = run("zamsense.access", folder, folder / "bench.reads")
+    assert figure(done, "split_solid_mv") == pytest.approx(100.0, abs=0.1)
+    assert figure(done, "split_alternating_mv") == pytest.approx(300.0, abs=0.1)
+    assert figure(done, "split_mv") == pytest.approx(100.0, abs=0.1)
 
 
 def test_access_split_takes_smallest_in_either_order(tmp_path):
@@ -370,8 +385,8 @@ def settle_signals(vddp_done=106.35e-9, hold_fall=107.35e-9, bitline_done=108.35
     return {
         "v(xdut.vddp)": [(0.0, 0.0), (100.35e-9, 0.0), (vddp_done, VDD), (200e-9, VDD)],
         "v(xdut.hold)": [(0.0, VDD), (hold_fall - 0.1e-9, VDD), (hold_fall + 0.1e-9, 0.0), (200e-9, 0.0)],
-        "v(xdut.bl15)": [(0.0, 0.0), (102.35e-9, 0.0), (bitline_done, VDD), (200e-9, VDD)],
-        "v(xdut.blb15)": [(0.0, 0.0), (102.35e-9, 0.0), (bitline_done - 1e-9, VDD), (200e-9, VDD)],
+        "v(xdut.xcore.bl15)": [(0.0, 0.0), (102.35e-9, 0.0), (bitline_done, VDD), (200e-9, VDD)],
+        "v(xdut.xcore.blb15)": [(0.0, 0.0), (102.35e-9, 0.0), (bitline_done - 1e-9, VDD), (200e-9, VDD)],
     }
 
 
@@ -421,11 +436,11 @@ def test_wake_settling_withheld_when_hold_stays(tmp_path):
 
 def test_wake_settling_withheld_when_bitline_low(tmp_path):
     signals = settle_signals()
-    signals["v(xdut.bl15)"] = [(0.0, 0.0), (200e-9, 0.5)]
+    signals["v(xdut.xcore.bl15)"] = [(0.0, 0.0), (200e-9, 0.5)]
     folder = wake_folder(tmp_path, settle=signals)
     done = run("zamsense.wake", folder, folder / "bench.reads")
     no_figure(done, "settle_ns")
-    assert "v(xdut.bl15) is at" in done.stdout
+    assert "v(xdut.xcore.bl15) is at" in done.stdout
 
 
 def test_wake_settling_needs_its_file(tmp_path):

@@ -133,13 +133,14 @@ def enable_waves(width_ns, period_ns=20.0):
     start = duty.MEASURED_START * period_ns
     time = np.linspace(0.0, start + period_ns, 4001)
     enable = np.where((time >= start + 0.5) & (time < start + 0.5 + width_ns), VDD, 0.0)
-    waves = {"time": time * 1e-9, "v(vdd)": np.full_like(time, VDD)}
+    runs = {}
     for instance, _ in duty.CYCLES.values():
+        waves = runs[instance] = {"time": time * 1e-9, "v(vdd)": np.full_like(time, VDD)}
         for net in subckt.nets():
             if name := duty._vector(instance, subckt, net):
                 waves[f"v({name})"] = np.full_like(time, VDD if net == subckt.ports[5] else 0.0)
         waves[f"v({duty._vector(instance, subckt, subckt.ports[2])})"] = enable
-    return waves, subckt
+    return runs, subckt
 
 
 def test_longer_enable_stresses_the_tail_longer():
@@ -161,7 +162,8 @@ def test_cycles_of_the_sense_amplifier(tmp_path, monkeypatch):
     print("simulating the read path at ss, 1.62 V, -20 C")
     header = search.standalone_header(tmp_path, "ss", -20, 1.62)
     kit = Path(search.os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    netlist = search.join_netlists([*(CELLS / f"{cell}.spice" for cell in duty.CELLS), kit], tmp_path / "cells.spice")
+    netlist = search.join_netlists([*(CELLS / f"{cell}.spice" for cell in duty.CELLS), *duty.STRIP_SCHEMATICS, kit],
+                                   tmp_path / "cells.spice")
     flag = workload.read_workload()
     duties, fractions, delays, timing = duty.measure(header, netlist, tmp_path, flag)
     subckt = aging.read_subckt(netlist)

@@ -46,8 +46,8 @@ def test_known_access_time(tmp_path):
     figures = model_sim.run_access(KNOWN, ACCESS, tmp_path)
     print(figures)
     assert figures["tacc_ns"] == pytest.approx(expected, abs=1e-5)
-    assert figures["reads"] == 5
-    assert figures["bits_correct"] == 16 * 5
+    assert figures["reads"] == 8
+    assert figures["bits_correct"] == 16 * 8
 
 
 def test_load_and_supply(tmp_path):

@@ -21,7 +21,7 @@ def power_up_folder(folder, peaks=None, hold=((40e-9, 0.0), (50e-9, 0.9), (68e-9
     write_wrdata(folder / "q.txt", outputs(reads, lambda read, bit: 2e-9, STOP))
 
     # every guarded line sits at 10 mV, with the bumps asked for
-    names = [f"v(xdut.wl{row})" for row in range(16)] + ["v(xdut.xreplica.rwl)", "v(xdut.sae)", "v(xdut.wden)"]
+    names = [f"v(xdut.wl{row})" for row in range(16)] + ["v(xdut.xcore.rwl)", "v(xdut.sae)", "v(xdut.wden)"]
     lines = {}
     for name in names:
         points = [(0.0, 0.0), (10e-9, 0.01)]
@@ -66,7 +66,7 @@ def test_clean_power_up(tmp_path):
     assert "first access at 140.05 ns" in done.stdout
 
 
-@pytest.mark.parametrize("name", ["v(xdut.wl15)", "v(xdut.wl0)", "v(xdut.xreplica.rwl)", "v(xdut.sae)", "v(xdut.wden)"])
+@pytest.mark.parametrize("name", ["v(xdut.wl15)", "v(xdut.wl0)", "v(xdut.xcore.rwl)", "v(xdut.sae)", "v(xdut.wden)"])
 def test_rising_line_withholds_bits(tmp_path, name):
     done = check(power_up_folder(tmp_path, peaks={name: (60e-9, 0.35)}))
     no_figure(done, "bits_correct")

@@ -12,7 +12,7 @@ SCRIPT = ROOT / "scripts" / "make_stimulus.py"
 SEQUENCES = ROOT / "benches" / "sequences"
 STIMULUS = ROOT / "benches" / "stimulus"
 NAMES = ["access", "pd_current", "power_up", "proof", "read_current", "wake"]
-DECKS = {"proof": 1800, "access": 220, "pd_current": 940, "wake": 420, "read_current": 320, "power_up": 320}
+DECKS = {"proof": 1800, "access": 280, "pd_current": 940, "wake": 140, "read_current": 320, "power_up": 320}
 
 
 def generate(tmp_path, text=None, name="case"):
@@ -111,11 +111,13 @@ def test_start_asleep(tmp_path):
     text = (tmp_path / "out" / "case.spice").read_text()
     assert pwl(text, "pd")[0] == (0, 1) and changes(pwl(text, "pd")) == [(40300, 0)]
     assert pwl(text, "ce")[0] == (0, 0)
-    ics = re.findall(r"(?m)^\.ic v\(xdut\.xarray\.xr(\d+)c(\d+)\.q\)=(\S+) v\(xdut\.xarray\.xr\1c\2\.qb\)=(\S+)$", text)
+    ics = re.findall(r"(?m)^\.ic v\(xdut\.xcore\.xstrip(\d)_xr(\d+)c(\d)_q\)=(\S+) "
+                     r"v\(xdut\.xcore\.xstrip\1_xr\2c\3_qb\)=(\S+)$", text)
     assert len(ics) == 16
-    word = sum((level == "{vdd}") << int(column) for row, column, level, _ in ics if row == "2")
+    # strip k holds columns 4k to 4k + 3
+    word = sum((level == "{vdd}") << 4 * int(strip) + int(column) for strip, row, column, level, _ in ics if row == "2")
     assert word == 0xBEEF
-    assert all({level, inverse} == {"{vdd}", "0"} for _, _, level, inverse in ics)
+    assert all({level, inverse} == {"{vdd}", "0"} for _, _, _, level, inverse in ics)
 
 
 RAMPED = "period 20n\nsupply_ramp 50n\nidle\nidle\nidle\nidle\nidle\nwrite 7 8001\nread 7\n"
@@ -214,15 +216,19 @@ def test_proof_pattern():
 def test_access_reads_toggle_every_bit():
     found = reads((STIMULUS / "access.reads").read_text())
     words = [int(word, 16) for _, _, word, _ in found]
-    assert all(after == before ^ 0xFFFF for before, after in zip(words, words[1:]))
-    assert [address for _, address, _, _ in found[1:]] == [14, 15, 15, 14]
+    # every read but the first of a solid word inverts the read before it
+    toggling = [after == before ^ 0xFFFF for before, after in zip(words, words[1:])]
+    assert toggling == [True, True, True, True, False, True, True]
+    # the far rows, with alternating and solid words
+    assert [address for _, address, _, _ in found] == [15, 14, 15, 15, 14, 13, 12, 13]
+    assert {0x0000, 0xFFFF, 0x5555, 0xAAAA} == set(words)
 
 
 def test_wake_sequence():
     text = (STIMULUS / "wake.spice").read_text()
     assert len(re.findall(r"(?m)^\.ic ", text)) == 256
-    assert ".ic v(xdut.xarray.xr0c1.q)={vdd} v(xdut.xarray.xr0c1.qb)=0" in text
-    assert ".ic v(xdut.xarray.xr1c1.q)=0 v(xdut.xarray.xr1c1.qb)={vdd}" in text
+    assert ".ic v(xdut.xcore.xstrip0_xr0c1_q)={vdd} v(xdut.xcore.xstrip0_xr0c1_qb)=0" in text
+    assert ".ic v(xdut.xcore.xstrip3_xr1c1_q)=0 v(xdut.xcore.xstrip3_xr1c1_qb)={vdd}" in text
     assert pwl(text, "pd")[0] == (0, 1) and changes(pwl(text, "pd")) == [(40300, 0)]
     # first access at the second edge after PD falls
     assert reads((STIMULUS / "wake.reads").read_text())[0][0] == 80.0

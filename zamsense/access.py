@@ -8,10 +8,12 @@ from zamsense.bits import BITS, OUTPUTS, CircuitFault, count_correct, read_outpu
 from zamsense.waves import WaveError, run_folder, supply
 
 CLOCK = "v(clk)"
-# the farthest column and the wordlines of the rows that the access bench reads
-ENABLE, BITLINE, BITLINE_BAR = "v(xdut.sae)", "v(xdut.bl15)", "v(xdut.blb15)"
-WORDLINES = {14: "v(xdut.wl14)", 15: "v(xdut.wl15)"}
-REPLICA, DETECTOR = "v(xdut.rbl)", "v(xdut.xreplica.det)"
+# the farthest column and the wordlines of the rows that the access bench reads, in the core's extraction
+ENABLE, BITLINE, BITLINE_BAR = "v(xdut.sae)", "v(xdut.xcore.bl15)", "v(xdut.xcore.blb15)"
+WORDLINES = {row: f"v(xdut.wl{row})" for row in (12, 13, 14, 15)}
+REPLICA_WORDLINE, REPLICA, DETECTOR = "v(xdut.xcore.rwl)", "v(xdut.xcore.rbl)", "v(xdut.xcore.xreplica_det)"
+# words whose bits all match: every column's same bitline falls beside its neighbour's
+SOLID = (0x0000, 0xFFFF)
 
 
 def toggling_reads(reads):
@@ -45,9 +47,11 @@ def access_times(outputs, clock, reads, vdd):
     return times
 
 
-def sense_timing(clock, wordlines, enable, bitline, bitline_bar, reads, vdd, replica=None, detector=None):
-    """For each read: CLK to wordline, wordline to SAE, the wordline's fall after SAE, |BL - BLB| at SAE, and
-    the replica bitline's level where the detector's output rises through vdd/2."""
+def sense_timing(clock, wordlines, enable, bitline, bitline_bar, reads, vdd, replica=None, detector=None,
+                 replica_wordline=None):
+    """For each read: CLK to wordline, wordline to SAE, the wordline's fall after SAE, |BL - BLB| at SAE, the
+    replica bitline's level where the detector's output rises through vdd/2, and the wordline to the replica
+    wordline."""
     timing = []
     for read in reads:
         if read.address not in wordlines:
@@ -69,8 +73,20 @@ def sense_timing(clock, wordlines, enable, bitline, bitline_bar, reads, vdd, rep
             if not trip:
                 raise CircuitFault(f"the replica detector never rises before SAE in read {read.number}.")
             entry["trip"] = replica.at(trip[0])
+        if replica_wordline is not None:
+            replica_rise = replica_wordline.crossings(vdd / 2, "rise", after=edge, before=read.strobe)
+            if not replica_rise:
+                raise CircuitFault(f"the replica wordline never rises in read {read.number}, so no sense timing is given.")
+            entry["wordline_to_replica"] = replica_rise[0] - rise[0]
         timing.append(entry)
     return timing
+
+
+def split_by_kind(timing):
+    """The reads of solid words and of the others, each kind present: {'solid': [...], 'alternating': [...]}."""
+    kinds = {"solid": [entry for entry in timing if entry["read"].expected in SOLID],
+             "alternating": [entry for entry in timing if entry["read"].expected not in SOLID]}
+    return {kind: chosen for kind, chosen in kinds.items() if chosen}
 
 
 def main():
@@ -84,9 +100,10 @@ def main():
         *outputs, clock = read_outputs(folder, OUTPUTS + [CLOCK])
         times = access_times(outputs, clock, reads, vdd)
         print(f"timing the farthest column in {folder / 'sense.txt'}")
-        names = [ENABLE, BITLINE, BITLINE_BAR, REPLICA, DETECTOR, *WORDLINES.values()]
-        enable, bitline, bitline_bar, replica, detector, *lines = read_outputs(folder, names, "sense.txt")
-        timing = sense_timing(clock, dict(zip(WORDLINES, lines)), enable, bitline, bitline_bar, reads, vdd, replica, detector)
+        names = [ENABLE, BITLINE, BITLINE_BAR, REPLICA_WORDLINE, REPLICA, DETECTOR, *WORDLINES.values()]
+        enable, bitline, bitline_bar, replica_wordline, replica, detector, *lines = read_outputs(folder, names, "sense.txt")
+        timing = sense_timing(clock, dict(zip(WORDLINES, lines)), enable, bitline, bitline_bar, reads, vdd, replica, detector,
+                              replica_wordline)
     except WaveError as error:
         sys.exit(f"error: {error}")
     except CircuitFault as fault:
@@ -96,14 +113,21 @@ def main():
     print(f"{len(times)} bit transitions timed; the slowest is Q{bit} on read {read.number} of word {read.address}")
     for entry in timing:
         print(f"read {entry['read'].number}: CLK to wordline {entry['clock_to_wordline'] * 1e9:.3f} ns, "
-              f"wordline to SAE {entry['wordline_to_enable'] * 1e9:.3f} ns, wordline on {entry['wordline_after_enable'] * 1e9:.3f} ns "
-              f"after SAE, split {entry['split'] * 1e3:.1f} mV")
+              f"wordline to SAE {entry['wordline_to_enable'] * 1e9:.3f} ns, wordline to replica wordline "
+              f"{entry['wordline_to_replica'] * 1e9:.3f} ns, wordline on {entry['wordline_after_enable'] * 1e9:.3f} ns "
+              f"after SAE, split {entry['split'] * 1e3:.1f} mV (word {entry['read'].expected:04X})")
     slowest = next(entry for entry in timing if entry["read"] is read)
     print(f"clk_to_wl_ns = {slowest['clock_to_wordline'] * 1e9:.4f}")
     print(f"wl_to_sae_ns = {slowest['wordline_to_enable'] * 1e9:.4f}")
     print(f"sae_to_q_ns = {(delay - slowest['enable']) * 1e9:.4f}")
     print(f"wl_after_sae_ns = {max(entry['wordline_after_enable'] for entry in timing) * 1e9:.4f}")
     print(f"split_mv = {min(entry['split'] for entry in timing) * 1e3:.2f}")
+    for kind, chosen in split_by_kind(timing).items():
+        print(f"split_{kind}_mv = {min(entry['split'] for entry in chosen) * 1e3:.2f}")
+    farthest = [entry for entry in timing if entry["read"].address == 15]
+    if farthest:
+        print(f"wl15_to_rwl_ns = {max(entry['wordline_to_replica'] for entry in farthest) * 1e9:.4f}")
+        print(f"wl15_to_sae_ns = {max(entry['wordline_to_enable'] for entry in farthest) * 1e9:.4f}")
     print(f"rbl_trip_v = {min(entry['trip'] for entry in timing):.4f}")
     print(f"tacc_ns = {delay * 1e9:.4f}")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aging, search, workload as workloads
+from . import aging, search, strip, workload as workloads
 
 CYCLE_DECK = search.BENCHES / "cycle.sp"
 # cycle kind -> the cycle deck's column instance and the data read in its measured cycle
@@ -22,6 +22,8 @@ PRECHARGE = "{instance}.pchb"
 # cells that the cycle deck instantiates, and the levels above them
 CELLS = ("zam_sa", "zam_precharge", "zam_wdrv", "zam_bitcell", "zam_dout", "zam_header", "zam_rowdec", "zam_wldrv",
          "zam_replica")
+# schematics of the drawn strip and replica column, which the command reads when run outside signoff
+STRIP_SCHEMATICS = (search.ROOT / "spice" / "zam_strip4.spice", search.ROOT / "spice" / "zam_replica_column.spice")
 LEVELS = (search.ROOT / "spice" / "zam_readpath.spice",)
 # The measured cycle starts at the second clock edge, one and a half periods in.
 MEASURED_START = 1.5
@@ -78,60 +80,61 @@ def _vector(instance, subckt, net):
     return f"{instance}.xsa.{net.lower()}"
 
 
-def _instances(offset=None):
-    """Instance cards of the cycle deck, with the reads against an offset when one is given."""
-    cards = [f"{instance.upper()} vdd 0 zam_aging_cycle read={int(data is not None)}" for instance, data in CYCLES.values()]
+def _instance_card(instance, data, offset=None):
+    """The cycle deck's instance card of one read path; with an offset, it is held against the data read."""
+    card = f"{instance.upper()} vdd 0 zam_aging_cycle read={int(data is not None)}"
     if offset is not None:
         # The offset raises the bitline that falls, which shrinks the differential that the amplifier sees.
-        cards += [f"{instance.upper()} vdd 0 zam_aging_cycle read=1 {'offsetbl' if data == 0 else 'offsetblb'}={offset:.6g}"
-                  for instance, data in WORST.values()]
-    return "\n".join(cards)
+        card += f" {'offsetbl' if data == 0 else 'offsetblb'}={offset:.6g}"
+    return card
 
 
-def _initial_state(workload, offset=None):
-    """The .ic cards of the cycle deck: stored data and the SR latch's state before the measured cycle."""
+def _initial_state(workload, instance, data):
+    """The .ic cards of one read path: stored data and the SR latch's state before the measured cycle."""
     usual = workload.dominant_read()
     level = {0: "0", 1: "{vdd}"}
-    cards = []
-    kinds = CYCLES | (WORST if offset is not None else {})
-    for kind, (instance, data) in kinds.items():
-        measured = usual if data is None else data
-        cells = {f"xcol{row}": 1 - measured for row in range(15)} | {"xfar": measured}
-        values = [f"v({instance}.q)={level[usual]} v({instance}.qb)={level[1 - usual]}"]
-        values += [f"v({instance}.xcore.{cell}.q)={level[bit]} v({instance}.xcore.{cell}.qb)={level[1 - bit]}"
-                   for cell, bit in cells.items()]
-        cards += [f"* {kind}"] + [f".ic {value}" for value in values]
-    return "\n".join(cards)
+    measured = usual if data is None else data
+    latch = f".ic v({instance}.q)={level[usual]} v({instance}.qb)={level[1 - usual]}"
+    return latch + "\n" + strip.initial_cards(f"{instance}.xcore.xstrip", {strip.FARTHEST_ROW: measured}, 1 - measured)
 
 
-def simulate_cycles(header, netlist, folder, workload, sa_cell="zam_sa", includes=(), stem="cycles", offset=None):
-    """Run the cycle deck; return the waveforms by vector name and the amplifier's subcircuit.
+def simulate_cycles(header, netlist, folder, workload, sa_cell="zam_sa", includes=(), stem="cycles", offset=None,
+                    kinds=None):
+    """Run one cycle deck for each read path; return {instance: waveforms by vector name} and the amplifier's subcircuit.
 
-    With an offset in volts, two more columns read 0 and 1 with that input offset against the data."""
+    Each read path is its own run, so that each takes its own time steps and the runs stay small. kinds names
+    the cycle kinds of CYCLES and WORST to run (default: CYCLES, and WORST too with an offset in volts, under
+    which the WORST paths read 0 and 1 with that input offset against the data)."""
     subckt = aging.read_subckt(includes[-1] if includes else netlist, sa_cell)
-    vectors = ["v(vdd)"]
-    instances = [instance for instance, _ in CYCLES.values()] + [instance for instance, _ in WORST.values()] * (offset is not None)
-    for instance in instances:
+    if kinds is None:
+        kinds = list(CYCLES) + list(WORST) * (offset is not None)
+    paths = {kind: CYCLES.get(kind) or WORST[kind] for kind in kinds}
+    period = workload.period_ns * 1e-9
+    runs = {}
+    for kind, (instance, data) in paths.items():
+        vectors = ["v(vdd)"]
         for net in subckt.nets():
             if (name := _vector(instance, subckt, net)) and f"v({name})" not in vectors:
                 vectors.append(f"v({name})")
         vectors += [f"v({WORDLINE.format(instance=instance)})", f"v({PRECHARGE.format(instance=instance)})"]
-    period = workload.period_ns * 1e-9
-    waves_path = Path(folder) / f"{stem}.txt"
-    deck = search.fill_template(CYCLE_DECK, {
-        "HEADER": search.require_file(header, "header").resolve(),
-        "NETLIST": search.require_file(netlist, "netlist").resolve(),
-        "COLUMN": search.require_file(search.COLUMN, "column deck"),
-        "INCLUDES": "\n".join(f'.include "{search.require_file(path, "netlist").resolve()}"' for path in (*LEVELS, *includes)),
-        "SA": sa_cell, "PERIOD": f"{period:.6g}", "STOP": f"{(MEASURED_START + 1) * period:.6g}", "MAXSTEP": MAX_STEP,
-        "INSTANCES": _instances(offset), "INITIAL": _initial_state(workload, offset), "WAVES": waves_path.name,
-        "VECTORS": " ".join(vectors)})
-    waves_path.unlink(missing_ok=True)
-    search.run_ngspice(deck, folder, stem)
-    waves = search.read_wrdata(waves_path)
-    if lost := [name for name in ["time", *vectors] if name not in waves]:
-        raise search.SimulationError(f"{waves_path} lacks {', '.join(lost)}")
-    return waves, subckt
+        waves_path = Path(folder) / f"{stem}_{kind}.txt"
+        print(f"cycle run {stem}_{kind}")
+        deck = search.fill_template(CYCLE_DECK, {
+            "HEADER": search.require_file(header, "header").resolve(),
+            "NETLIST": search.require_file(netlist, "netlist").resolve(),
+            "COLUMN": search.require_file(search.COLUMN, "column deck"),
+            "INCLUDES": "\n".join(f'.include "{search.require_file(path, "netlist").resolve()}"' for path in (*LEVELS, *includes)),
+            "SA": sa_cell, "PERIOD": f"{period:.6g}", "STOP": f"{(MEASURED_START + 1) * period:.6g}", "MAXSTEP": MAX_STEP,
+            "INSTANCES": _instance_card(instance, data, offset if kind in WORST else None),
+            "INITIAL": _initial_state(workload, instance, data), "WAVES": waves_path.name,
+            "VECTORS": " ".join(vectors)})
+        waves_path.unlink(missing_ok=True)
+        search.run_ngspice(deck, folder, f"{stem}_{kind}")
+        waves = search.read_wrdata(waves_path)
+        if lost := [name for name in ["time", *vectors] if name not in waves]:
+            raise search.SimulationError(f"{waves_path} lacks {', '.join(lost)}")
+        runs[instance] = waves
+    return runs, subckt
 
 
 def supply(waves):
@@ -146,25 +149,33 @@ def wave(waves, instance, subckt, net):
     return np.zeros_like(waves["time"]) if name is None else waves[f"v({name})"]
 
 
-def cycle_fractions(waves, subckt, period):
+def _run(runs, instance):
+    """One read path's waveforms, with its supply and time axis."""
+    if instance not in runs:
+        raise search.SimulationError(f"no cycle run of {instance}")
+    waves = runs[instance]
+    return waves, supply(waves), waves["time"]
+
+
+def cycle_fractions(runs, subckt, period):
     """Stressed fraction of each device in each cycle kind's measured cycle: {device: {kind: fraction}}."""
-    vdd, time = supply(waves), waves["time"]
-    fractions = {}
-    for device in subckt.devices:
-        fractions[device.name] = {
-            kind: stress_fraction(time, *(wave(waves, instance, subckt, net) for net in (device.gate, device.drain, device.source)),
-                                  device.kind, vdd, MEASURED_START * period, (MEASURED_START + 1) * period)
-            for kind, (instance, _) in CYCLES.items()}
+    fractions = {device.name: {} for device in subckt.devices}
+    for kind, (instance, _) in CYCLES.items():
+        waves, vdd, time = _run(runs, instance)
+        for device in subckt.devices:
+            fractions[device.name][kind] = stress_fraction(
+                time, *(wave(waves, instance, subckt, net) for net in (device.gate, device.drain, device.source)),
+                device.kind, vdd, MEASURED_START * period, (MEASURED_START + 1) * period)
     return fractions
 
 
-def read_delays(waves, subckt, period):
+def read_delays(runs, subckt, period):
     """Sense delay of the measured read of each data value: {0: seconds, 1: seconds}."""
-    vdd, time = supply(waves), waves["time"]
     delays = {}
     for instance, data in CYCLES.values():
         if data is None:
             continue
+        waves, vdd, time = _run(runs, instance)
         try:
             enable, outn, outp = (wave(waves, instance, subckt, net) for net in (subckt.ports[2], "outn", "outp"))
         except KeyError as error:
@@ -173,13 +184,13 @@ def read_delays(waves, subckt, period):
     return delays
 
 
-def enable_timing(waves, subckt, period):
+def enable_timing(runs, subckt, period):
     """SAE's rise after the wordline's and its width in each measured read: {data: (delay, width)} in seconds."""
-    vdd, time = supply(waves), waves["time"]
     timing = {}
     for instance, data in CYCLES.values():
         if data is None:
             continue
+        waves, vdd, time = _run(runs, instance)
         wordline = waves.get(f"v({WORDLINE.format(instance=instance)})")
         if wordline is None:
             raise search.SimulationError(f"the waveforms lack the wordline of {instance}")
@@ -194,12 +205,12 @@ def enable_timing(waves, subckt, period):
     return timing
 
 
-def worst_reads(waves, subckt, period):
+def worst_reads(runs, subckt, period):
     """Reads against the offset: {data: (SAE to decision, SAE to precharge, read correctly)} in seconds."""
-    vdd, time = supply(waves), waves["time"]
     start = MEASURED_START * period
     results = {}
     for instance, data in WORST.values():
+        waves, vdd, time = _run(runs, instance)
         try:
             enable, outn, outp, output = (wave(waves, instance, subckt, net) for net in (subckt.ports[2], "outn", "outp", subckt.ports[3]))
             precharge = waves[f"v({PRECHARGE.format(instance=instance)})"]
@@ -224,11 +235,11 @@ def worst_reads(waves, subckt, period):
 
 def measure(header, netlist, folder, workload, sa_cell="zam_sa"):
     """Duty factors {device: (type, duty)}, per-kind fractions, and the fresh read delays."""
-    waves, subckt = simulate_cycles(header, netlist, folder, workload, sa_cell)
+    runs, subckt = simulate_cycles(header, netlist, folder, workload, sa_cell)
     period = workload.period_ns * 1e-9
-    fractions = cycle_fractions(waves, subckt, period)
+    fractions = cycle_fractions(runs, subckt, period)
     duties = {device.name: (device.kind, weighted_duty(fractions[device.name], workload.shares)) for device in subckt.devices}
-    return duties, fractions, read_delays(waves, subckt, period), enable_timing(waves, subckt, period)
+    return duties, fractions, read_delays(runs, subckt, period), enable_timing(runs, subckt, period)
 
 
 def write_duty(path, duties, note=""):
@@ -242,7 +253,8 @@ def write_duty(path, duties, note=""):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the sense amplifier's BTI duty factors outside signoff.")
-    parser.add_argument("--netlist", nargs="+", default=[str(search.ROOT / "build" / "cells" / f"{cell}.spice") for cell in CELLS],
+    parser.add_argument("--netlist", nargs="+", default=[str(search.ROOT / "build" / "cells" / f"{cell}.spice") for cell in CELLS]
+                        + [str(path) for path in STRIP_SCHEMATICS],
                         help="files that hold the cells " + ", ".join(CELLS))
     parser.add_argument("--workload", default=str(workloads.DEFAULT))
     parser.add_argument("--process", default="ss")

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model_sim, search
+from . import model_sim, search, strip
 from .search import SimulationError, crossing_time
 from .waves import WaveError, supply
 
@@ -36,7 +36,6 @@ LATE_FACTOR = 2.0
 # the read path's two timed reads and the levels its reads leave on Q
 PATH_READS = {"rise": 70e-9, "fall": 110e-9}
 PATH_LEVELS = {45e-9: 0, 85e-9: 1, 119e-9: 0}
-ROWS_HOLDING_ONE = 15
 
 
 class ModelBenchError(Exception):
@@ -81,7 +80,7 @@ def edge_time(waves, name, vsupply, falling, after, before=math.inf):
 
 def control_timing(header, netlist, folder, vsupply, stem):
     """CLK to the wordline, SAE and PCHB edges of a read, and the wordline's and SAE's rise times."""
-    initial = "\n".join(f".ic v(xcore.xcol{row}.q)={{vsupply}} v(xcore.xcol{row}.qb)=0" for row in range(ROWS_HOLDING_ONE))
+    initial = strip.initial_cards("xcore.xstrip", {strip.FARTHEST_ROW: 0}, 1, "{vsupply}")
     waves = simulate("control.sp", dict(fields(header, netlist, vsupply), INITIAL=initial), folder, stem)
     half = vsupply / 2
     edge = crossing(waves, "v(clk)", half, False, CONTROL_EDGE - 1e-9, CONTROL_EDGE + 1e-9)
@@ -127,7 +126,7 @@ def column_reads(header, netlist, folder, vsupply, control, stem):
         ramp(sources["sae"], edge + control["enable_fall"] + shift, control["enable_edge"], high, 0)
     lines = [f"v{name} {name}_src 0 pwl(0 0 " + " ".join(f"{time * 1e9:.4f}n {level}" for time, level in points) + ")"
              for name, points in sources.items()]
-    initial = "\n".join(f".ic v(xcol{row}.q)={high} v(xcol{row}.qb)=0" for row in range(14))
+    initial = strip.initial_cards("xstrip", {strip.FARTHEST_ROW: 0, strip.FARTHEST_ROW - 1: 1}, 1, high)
     stop = COLUMN_FIRST_EDGE + len(reads) * PERIOD
     values = dict(fields(header, netlist, vsupply), SOURCES="\n".join(lines), INITIAL=initial,
                   STEP="5p", STOP=f"{stop * 1e9:g}n", MAXSTEP="20p")
@@ -266,7 +265,7 @@ def pace_source():
 
 def transistor_access(header, netlist, folder, vdd):
     """CLK to Q15 on the read path, rising and falling."""
-    initial = "\n".join(f".ic v(xdut.xcore.xcol{row}.q)={{vdd}} v(xdut.xcore.xcol{row}.qb)=0" for row in range(ROWS_HOLDING_ONE))
+    initial = strip.initial_cards("xdut.xcore.xstrip", {strip.FARTHEST_ROW: 0}, 1)
     values = dict(fields(header, netlist), INITIAL=initial, PACE=pace_source())
     waves = simulate("readpath_access.sp", values, folder, "readpath")
     half = vdd / 2

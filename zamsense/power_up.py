@@ -4,7 +4,7 @@ import numpy as np
 
 from zamsense.waves import Wave, WaveError, pick, read_wrdata
 
-WORDLINES = [f"v(xdut.wl{row})" for row in range(16)] + ["v(xdut.xreplica.rwl)"]
+WORDLINES = [f"v(xdut.wl{row})" for row in range(16)] + ["v(xdut.xcore.rwl)"]
 CONTROL = ["v(clk)", "v(ce)", "v(xdut.sae)", "v(xdut.wden)", "v(xdut.hold)", "v(vdd)"]
 ENABLES = ["v(xdut.sae)", "v(xdut.wden)"]
 IDLE_LIMIT = 0.3

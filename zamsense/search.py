@@ -111,7 +111,8 @@ def checkerboard(prefix, card=".ic"):
     values = []
     for row in range(ROWS):
         high, low = ("{vdd}", "0") if row % 2 else ("0", "{vdd}")
-        values.append(f"v({prefix}.xr{row}.q)={high} v({prefix}.xr{row}.qb)={low}")
+        cell = f"{prefix}.xstrip.xr{row}c3"
+        values.append(f"v({cell}_q)={high} v({cell}_qb)={low}")
     return "\n".join(f"{card} {value}" for value in values)
 
 

@@ -32,10 +32,11 @@ def main():
         # aged delays
         print("simulating aged cycles")
         offset = 6 * OFFSET_SIGMA_VOLTS
-        waves, subckt = duty.simulate_cycles(header, netlist, folder, load, "zam_sa_aged", [aged_path], stem="aged_cycles",
-                                             offset=offset)
-        aged = duty.read_delays(waves, subckt, load.period_ns * 1e-9)
-        worst = duty.worst_reads(waves, subckt, load.period_ns * 1e-9)
+        # the aged idle cycle is not needed: the duty factors come from the fresh cycles
+        runs, subckt = duty.simulate_cycles(header, netlist, folder, load, "zam_sa_aged", [aged_path], stem="aged_cycles",
+                                            offset=offset, kinds=["read0", "read1", *duty.WORST])
+        aged = duty.read_delays(runs, subckt, load.period_ns * 1e-9)
+        worst = duty.worst_reads(runs, subckt, load.period_ns * 1e-9)
         for data, (decision, restart, correct) in worst.items():
             decided = "undecided" if decision is None else f"decision {decision * 1e12:.1f} ps"
             print(f"aged read {data} against {offset * 1e3:.1f} mV: {decided}, precharge {restart * 1e12:.1f} ps after SAE, "

@@ -13,7 +13,7 @@ POWER_DOWN = "v(pd)"
 WORDLINES = 19
 CONTROLS = 2
 # VDDP, HOLD and the farthest column's bitlines, for the settling after the wake
-SETTLE = ["v(xdut.vddp)", "v(xdut.hold)", "v(xdut.bl15)", "v(xdut.blb15)"]
+SETTLE = ["v(xdut.vddp)", "v(xdut.hold)", "v(xdut.xcore.bl15)", "v(xdut.xcore.blb15)"]
 # A rail has settled once it stays within 2% of VDD.
 SETTLE_BAND = 0.02
 

@@ -13,7 +13,12 @@
 * one read path with the amplifier on its farthest column; read=0 makes the measured cycle idle
 * The offset sources add a stated input offset of the amplifier to BL or BLB.
 .subckt zam_aging_cycle VDD VSS params: read=1 offsetbl=0 offsetblb=0
-xcore CLK CE WE A A A A VSS PD VDD VSS BL BLB PCHB WDEN SAE DQ HOLD VDDP zam_readcore
+xcore CLK CE WE A A A A VSS PD VDD VSS BL12 BL13 BL14 BL BLB12 BLB13 BLB14 BLB PCHB WDEN SAE DQ HOLD VDDP
++ zam_readcore
+* the strip's other three columns, precharged as in the slice
+XPRE12 BL12 BLB12 PCHB VDDP zam_precharge
+XPRE13 BL13 BLB13 PCHB VDDP zam_precharge
+XPRE14 BL14 BLB14 PCHB VDDP zam_precharge
 XPRE BL BLB PCHB VDDP zam_precharge
 XWD BL BLB WDEN DQ VDDP VSS zam_wdrv
 VOSBL BLSA BL {offsetbl}
@@ -38,8 +43,8 @@ VDD vdd 0 {vdd}
 
 * initial state
 * Without it the output latch and the bitcells would start at their
-* metastable points. The column's other cells hold the inverse of the cell
-* read, so their leakage works against the read.
+* metastable points. Row 15 holds the data read in all four columns of the
+* strip; the other rows hold its inverse, so their leakage works against the read.
 @INITIAL@
 
 * only the vectors that the duty-factor measurement reads

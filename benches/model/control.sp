@@ -25,21 +25,15 @@ rwe vss we 500
 rd15 vss d15 500
 rpd vss pd 500
 
-* the read path's core: header, control, decoder, row 15 with its cells, the
-* farthest column and the replica path, with the global wires and gate loads
-xcore clk ce we a0 a1 a2 a3 d15 pd vdd vss bl15 blb15 pchb wden sae dq15 hold vddp zam_readcore
+* the read path's core: header, control, decoder, row 15, the last strip and
+* the replica path, with the other strips' and slices' wiring and gate loads
+xcore clk ce we a0 a1 a2 a3 d15 pd vdd vss bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 pchb wden sae dq15 hold vddp
++ zam_readcore
 
 * the core's next stage: the slice on the bitlines, as in the read path
 xslice bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 vss vss vss dq15 qb12 qb13 qb14 qb15 pchb wden sae vddp vss zam_slice4
-cbl12 bl12 vss 6f
-cbl13 bl13 vss 6f
-cbl14 bl14 vss 6f
-cblb12 blb12 vss 6f
-cblb13 blb13 vss 6f
-cblb14 blb14 vss 6f
 
-* farthest cell holds 0 and the column's other cells 1, as in the read path's benches
-.ic v(xcore.xfar.q)=0 v(xcore.xfar.qb)={vsupply}
+* row 15 holds 0 and the strip's other rows 1, as in the read path's benches
 @INITIAL@
 
 .save v(clk) v(xcore.wl15) v(sae) v(pchb)

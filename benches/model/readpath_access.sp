@@ -31,8 +31,7 @@ rpd vss pd 500
 xdut clk ce we a0 a1 a2 a3 d15 q15 pd vdd vss zam_readpath
 cq15 q15 0 10f
 
-* farthest cell holds 0; the other 15 cells hold 1 and leak into BLB against it
-.ic v(xdut.xcore.xfar.q)=0 v(xdut.xcore.xfar.qb)={vdd}
+* row 15 holds 0 in the strip's four columns; the other rows hold 1 and leak into BLB against it
 @INITIAL@
 
 * step pacing: every 250 ps while VDDP ramps, every 50 ps through each access

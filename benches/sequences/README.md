@@ -29,7 +29,7 @@ Times take the suffixes f, p, n, u and m and must be whole picoseconds. Each cyc
 | `sleep` | CE low, PD high from this cycle's edge on |
 | `wake` | CE low, PD falls at this cycle's edge |
 
-`preload ADDR HEX` lines, before the first cycle, set array words by `.ic` on the bitcell nodes `xdut.xarray.xr{row}c{col}.q` and `.qb` instead of by writes.
+`preload ADDR HEX` lines, before the first cycle, set array words by `.ic` on the bitcell nodes instead of by writes. The macro's core is simulated from its flat extraction, so column *c* of row *r* is `xdut.xcore.xstrip{c/4}_xr{r}c{c%4}_q` and `_qb` (strip *k* holds columns 4*k* to 4*k*+3).
 
 ## Timing
 
@@ -64,7 +64,7 @@ The post scripts of the macro benches read what the deck's `.control` block writ
 | File | Written by | Contents | Read by |
 |---|---|---|---|
 | `q.txt` | `wrdata` | `v(q0)` to `v(q15)`, then `v(clk)` (access) or `v(pd)` (wake) | `zamsense.bits`, `zamsense.access`, `zamsense.wake` |
-| `wordlines.txt` | `wrdata` | `v(xdut.wl0)` to `v(xdut.wl15)` and `v(xdut.xreplica.rwl)`, 17 vectors | `zamsense.wake`, `zamsense.bits --idle` |
+| `wordlines.txt` | `wrdata` | `v(xdut.wl0)` to `v(xdut.wl15)` and `v(xdut.xcore.rwl)`, 17 vectors | `zamsense.wake`, `zamsense.bits --idle` |
 | `control.txt` | `wrdata` | `v(clk)`, `v(ce)`, `v(xdut.sae)`, `v(xdut.wden)`, `v(xdut.hold)` and `v(vdd)` | `zamsense.bits --idle` |
 | `figures.txt` | `print ... > figures.txt` | `NAME_raw = value` lines | `zamsense.bits --gate NAME` |
 | `measures.txt` | `meas ... > measures.txt` | the deck's own measures, kept out of the log | nobody |
