@@ -34,7 +34,7 @@ benches/stimulus/%.spice: benches/sequences/%.seq scripts/make_stimulus.py
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := zam_precharge zam_wdrv zam_sa zam_slice4
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/zam_replica.gds
 
 $(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/zam_slice4.tcl
 	@command -v magic >/dev/null || { echo "make layout: Magic is not installed" >&2; exit 1; }
@@ -42,6 +42,12 @@ $(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/zam_slice4.tcl
 	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_slice4.tcl < /dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "make layout: Magic wrote no $$cell.gds" >&2; exit 1; }; done
+
+# replica periphery, placing the slice's drawn cells
+build/layout/zam_replica.gds: layout/zam_replica.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_replica.tcl < /dev/null
+	@test -s $@ || { echo "make layout: Magic wrote no zam_replica.gds" >&2; exit 1; }
 
 # layout plot for the documents
 plot: doc/slice_layout.png

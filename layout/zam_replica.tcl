@@ -1,0 +1,318 @@
+# Replica periphery
+#
+# Draws zam_replica into build/layout/zam_replica.mag and .gds: a dummy slice
+# column of the slice's own cells (zam_precharge, zam_wdrv, zam_sa) under the
+# replica bitline, and to its left the detector, the SAE buffer and the
+# replica wordline driver. Run after layout/zam_slice4.tcl, from the project
+# root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/zam_replica.tcl
+#
+# The frame is the core's: data slice 0 starts at x = 0, the dummy column
+# spans x = -6.6 to -0.6 (centre -3.6) and y = 0 to 20.93, with the
+# precharge on top, as in a data column. The 0.6 um gap keeps its metal1
+# control lines, tied to VSS or to PCHB, off the slices' lines. Coordinates
+# are um.
+
+set pitch 6.0
+set edge [expr {$pitch / 2}]
+set xc -3.6                   ;# dummy column centre
+set xe -6.6                   ;# dummy column's left edge
+set hsa 14.07                 ;# amplifier height
+set hwd 4.26                  ;# write driver height
+set top [expr {$hsa + $hwd + 2.6}]
+
+cd build/layout
+foreach old [glob -nocomplain zam_replica.*] { file delete $old }
+drc off
+
+# Painting helpers, as in zam_slice4.tcl
+proc r {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+proc dc {type x y0 y1} {
+    r $type [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    r li [expr {$x - 0.085}] [expr {$y0 - 0.08}] [expr {$x + 0.085}] [expr {$y1 + 0.08}]
+}
+proc pcon {x y {px 0.165} {py 0.135} {lx 0.165} {ly 0.085}} {
+    r poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    r pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    r li [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
+}
+proc mc {x y} {
+    r li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    r m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+proc v1 {x y} {
+    r m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    r m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+# via1 inside a 0.28 um metal1 line: the metal1 overhang only along the line
+proc v1line {x y} {
+    r m1 [expr {$x - 0.16}] [expr {$y - 0.14}] [expr {$x + 0.16}] [expr {$y + 0.14}]
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    r m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+proc v2 {x y} {
+    v1 $x $y
+    r m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+# metal1 up to metal4
+proc v3 {x y} {
+    v2 $x $y
+    r m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    r m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+proc w2 {x0 y0 x1 y1} {
+    r m2 [expr {min($x0, $x1) - 0.13}] [expr {min($y0, $y1) - 0.13}] [expr {max($x0, $x1) + 0.13}] [expr {max($y0, $y1) + 0.13}]
+}
+# metal1 line 0.28 wide between two x at y
+proc h1 {x0 x1 y} {
+    r m1 [expr {min($x0, $x1) - 0.145}] [expr {$y - 0.145}] [expr {max($x0, $x1) + 0.145}] [expr {$y + 0.145}]
+}
+proc pin {name layer x0 y0 x1 y1} {
+    r $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# A strip of n gates, L 0.15, W w, from (x0, y0): contact columns at cx,
+# gates at gx, every contact shared by its two neighbours
+proc cx {x0 i} { expr {$x0 + 0.145 + 0.43 * $i} }
+proc gx {x0 i} { expr {$x0 + 0.36 + 0.43 * $i} }
+proc strip {type x0 y0 w n} {
+    set diff [expr {$type eq "ndc" ? "ndiff" : "pdiff"}]
+    r $diff $x0 $y0 [expr {$x0 + 0.29 + 0.43 * $n}] [expr {$y0 + $w}]
+    for {set i 0} {$i <= $n} {incr i} { dc $type [cx $x0 $i] [expr {$y0 + 0.06}] [expr {$y0 + $w - 0.06}] }
+    for {set i 0} {$i < $n} {incr i} {
+        set x [gx $x0 $i]
+        r poly [expr {$x - 0.075}] [expr {$y0 - 0.13}] [expr {$x + 0.075}] [expr {$y0 + $w + 0.13}]
+    }
+}
+# vertical poly 0.15 wide at x
+proc gpoly {x y0 y1} { r poly [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1 }
+# gates i0..i1 of a strip joined by a poly bar from y0 to y1
+proc gbar {x0 i0 i1 y0 y1} {
+    r poly [expr {[gx $x0 $i0] - 0.075}] $y0 [expr {[gx $x0 $i1] + 0.075}] $y1
+}
+
+load zam_replica
+
+# ---------------------------------------------------------------
+# Dummy slice column: the slice's cells stacked as in a data column
+# ---------------------------------------------------------------
+foreach {cell y} [list zam_sa 0 zam_wdrv $hsa zam_precharge [expr {$hsa + $hwd}]] {
+    box values ${xc}um ${y}um ${xc}um ${y}um
+    getcell $cell child 0 0
+}
+# VDDP of the amplifier to the write driver's rail, on metal3, as in the slice
+set yA 5.70
+v2 [expr {$xc + 2.0}] $yA
+v2 [expr {$xc + 2.0}] [expr {$hsa + 4.02}]
+r m3 [expr {$xc + 1.8}] [expr {$yA - 0.2}] [expr {$xc + 2.2}] [expr {$hsa + 4.22}]
+# SAE line to the VSS rail above it: the amplifier's tail stays off
+r m1 $xe [expr {$hsa - 0.66}] [expr {$xe + 0.2}] [expr {$hsa - 0.48}]
+# WDEN and D to VSS on metal2, clear of the bitline's stub to the driver
+set xt [expr {$xc - 0.35}]
+v1line $xt [expr {$hsa + 0.26}]
+v1line $xt [expr {$hsa + 3.5}]
+w2 $xt [expr {$hsa + 0.26}] $xt [expr {$hsa + 3.5}]
+# bitlines leave the top edge for the replica column
+pin RBL m2 [expr {$xc - 2.78}] [expr {$top - 0.5}] [expr {$xc - 2.52}] $top
+pin RBLB m2 [expr {$xc + 2.52}] [expr {$top - 0.5}] [expr {$xc + 2.78}] $top
+
+# ---------------------------------------------------------------
+# Periphery left of the column: devices in strips between metal2
+# buses on the left and the supply straps on the right
+# ---------------------------------------------------------------
+set xl -12.85                 ;# left edge
+set x0 -9.76                  ;# strips of four gates
+set xh -8.74                  ;# HOLD pull-down of RWL
+set xb -10.02                 ;# first SAE buffer stage
+set xd -8.90                  ;# detector
+set xs -7.3                   ;# supply strap
+set yr 9.08                   ;# RBL tap, on the amplifier's BL stub
+array set bus {RWL -10.55 SAE -11.05 sen -11.55 RWLB -12.05 HOLD -12.55}
+
+# supplies: VSS rail along the bottom, joining the column's; straps with
+# their taps; the n-well over the PMOS half, joining the column's
+r m1 $xl 0 $xe 0.48
+r li [expr {$xl + 0.3}] 0.155 [expr {$xs + 0.165}] 0.325
+r psd [expr {$xl + 0.28}] 0.035 [expr {$xs + 0.125}] 0.445
+r psc [expr {$xl + 0.4}] 0.155 [expr {$xs + 0.085}] 0.325
+for {set x [expr {$xl + 0.6}]} {$x < $xs} {set x [expr {$x + 0.5}]} {
+    r mcon [expr {$x - 0.085}] 0.155 [expr {$x + 0.085}] 0.325
+}
+r m1 [expr {$xs - 0.15}] 0 [expr {$xs + 0.15}] 7.765
+r psd [expr {$xs - 0.125}] 0.115 [expr {$xs + 0.125}] 7.62
+r psc [expr {$xs - 0.085}] 0.155 [expr {$xs + 0.085}] 7.5
+r li [expr {$xs - 0.085}] 0.075 [expr {$xs + 0.085}] 7.58
+for {set y 0.7} {$y < 7.5} {set y [expr {$y + 0.5}]} { mc $xs $y }
+set ynw 9.2
+r nwell $xl $ynw $xe $top
+r m1 [expr {$xs - 0.15}] 10.85 [expr {$xs + 0.15}] 20.1
+r nsd [expr {$xs - 0.125}] 9.58 [expr {$xs + 0.125}] 19.92
+r nsc [expr {$xs - 0.085}] 9.7 [expr {$xs + 0.085}] 19.8
+r li [expr {$xs - 0.085}] 9.62 [expr {$xs + 0.085}] 19.88
+for {set y 11.0} {$y < 19.8} {set y [expr {$y + 0.5}]} { mc $xs $y }
+r m1 [expr {$xs + 0.15}] 17.85 $xe 18.85
+# VDDP on metal3 for the core, at the top left
+v2 $xs 19.8
+pin VDDP m3 $xl 19.6 [expr {$xs + 0.2}] 20.0
+pin VSS m1 $xl 0 [expr {$xl + 0.5}] 0.48
+
+# SAE buffer, second stage NMOS and SAE clamp:
+# VSS | HOLD | SAE | sen | VSS | sen | SAE | sen | VSS, W 2
+set y 0.9
+strip ndc $x0 $y 2.0 4
+foreach i {0 2 4} { r li [expr {[cx $x0 $i] - 0.085}] 0.24 [expr {[cx $x0 $i] + 0.085}] $y }
+foreach i {1 3} { mc [cx $x0 $i] 1.9 }
+h1 $bus(SAE) [cx $x0 3] 1.9
+gbar $x0 1 3 3.0 3.2
+pcon [gx $x0 2] 3.27
+mc [gx $x0 2] 3.27
+h1 $bus(sen) [gx $x0 2] 3.27
+gpoly [gx $x0 0] 2.9 3.75
+pcon [gx $x0 0] 3.75
+mc [gx $x0 0] 3.75
+h1 $xl [gx $x0 0] 3.75
+
+# RWL pull-downs: MWN VSS | RWLB | RWL, W 1.5, and MWHOLD RWL | HOLD | VSS, W 1
+set y 4.5
+strip ndc $x0 $y 1.5 1
+strip ndc $xh $y 1.0 1
+foreach x [list [cx $x0 1] [cx $xh 0]] { mc $x 4.75 }
+h1 $bus(RWL) [cx $xh 0] 4.75
+foreach x [list [cx $x0 0] [cx $xh 1]] { mc $x 5.25 }
+h1 [cx $x0 0] $xs 5.25
+gpoly [gx $xh 0] 5.5 5.87
+pcon [gx $xh 0] 5.87
+mc [gx $xh 0] 5.87
+h1 $bus(HOLD) [gx $xh 0] 5.87
+gpoly [gx $x0 0] 6.0 6.37
+pcon [gx $x0 0] 6.37
+mc [gx $x0 0] 6.37
+h1 $xl [gx $x0 0] 6.37
+
+# first SAE buffer stage, NMOS: sen | det | VSS, W 1.5; detector NMOS
+# VSS | HOLD | det | RBL | VSS, W 0.42 (MDN2, MDN1)
+strip ndc $xb 7.28 1.5 1
+strip ndc $xd 8.36 0.42 2
+foreach x [list [cx $xb 1] [cx $xd 0] [cx $xd 2]] { mc $x 7.62 }
+foreach i {0 2} { r li [expr {[cx $xd $i] - 0.085}] 7.54 [expr {[cx $xd $i] + 0.085}] 8.4 }
+h1 [cx $xb 1] $xs 7.62
+mc [cx $xb 0] 8.4
+h1 $bus(sen) [cx $xb 0] 8.4
+r li [expr {[cx $xd 1] - 0.085}] 8.065 [expr {[cx $xd 1] + 0.085}] 8.4
+mc [cx $xd 1] 8.15
+
+# det: the buffer's gate, the detector's drains, on metal1 beside the RBL tap
+set xdet [expr {$xd + 0.2}]
+r m1 [expr {$xdet - 0.14}] 8.005 [expr {$xdet + 0.14}] 9.995
+h1 $xdet [cx $xd 1] 8.15
+gpoly [gx $xb 0] 8.9 9.42
+pcon [gx $xb 0] $yr
+mc [gx $xb 0] $yr
+h1 [gx $xb 0] $xdet $yr
+
+# RBL from the column's track on metal2 to the detector's gates
+gpoly [gx $xd 0] 8.9 11.9
+gpoly [gx $xd 1] 8.9 9.42
+pcon [gx $xd 1] $yr 0.135 0.165
+mc [gx $xd 1] $yr
+v1 [gx $xd 1] $yr
+w2 [gx $xd 1] $yr [expr {$xc - 2.65}] $yr
+
+# first SAE buffer stage, PMOS: sen | det | VDDP, W 3; detector PMOS
+# VDDP | HOLD | dn1 | RBL | det, W 2 (MDP1, MDP2)
+strip pdc $xb 9.42 3.0 1
+strip pdc $xd 9.42 2.0 2
+mc [cx $xb 0] 10.4
+h1 $bus(sen) [cx $xb 0] 10.4
+foreach x [list [cx $xb 1] [cx $xd 0]] { mc $x 11.0 }
+h1 [cx $xb 1] $xs 11.0
+mc [cx $xd 2] 9.85
+h1 $xdet [cx $xd 2] 9.85
+pcon [gx $xd 0] 11.8 0.135 0.165 0.085 0.17
+mc [gx $xd 0] 11.8
+h1 $bus(HOLD) [gx $xd 0] 11.8
+
+# RWL driver PMOS, MWPH and MWP in series, W 3:
+# VDDP | HOLD | rd | RWLB | RWL | RWLB | rd | HOLD | VDDP
+set y 13.14
+strip pdc $x0 $y 3.0 4
+foreach i {0 4} { mc [cx $x0 $i] 13.6 }
+h1 [cx $x0 0] $xs 13.6
+foreach i {1 3} { mc [cx $x0 $i] 14.6 }
+h1 [cx $x0 1] [cx $x0 3] 14.6
+mc [cx $x0 2] 15.6
+h1 $bus(RWL) [cx $x0 2] 15.6
+gbar $x0 1 2 12.84 13.04
+pcon [cx $x0 2] 12.77
+mc [cx $x0 2] 12.77
+h1 $bus(RWLB) [cx $x0 2] 12.77
+foreach i {0 3} { gpoly [gx $x0 $i] 16.2 16.6 }
+gbar $x0 0 3 16.5 16.7
+pcon [cx $x0 2] 16.64
+mc [cx $x0 2] 16.64
+h1 $bus(HOLD) [cx $x0 2] 16.64
+
+# SAE buffer, second stage PMOS in four fingers, W 3:
+# VDDP | sen | SAE | sen | VDDP | sen | SAE | sen | VDDP
+set y 17.45
+strip pdc $x0 $y 3.0 4
+foreach i {0 2 4} { mc [cx $x0 $i] 17.9; mc [cx $x0 $i] 19.95 }
+h1 [cx $x0 0] $xs 17.9
+h1 [cx $x0 0] $xs 19.95
+foreach i {1 3} { mc [cx $x0 $i] 18.95 }
+h1 $bus(SAE) [cx $x0 3] 18.95
+gbar $x0 0 3 17.15 17.35
+pcon [cx $x0 2] 17.13
+mc [cx $x0 2] 17.13
+h1 $bus(sen) [cx $x0 2] 17.13
+
+# buses
+foreach {net y0 y1} [list HOLD 3.75 16.64 RWLB 6.37 12.77 sen 3.27 17.13 SAE 1.9 18.95 RWL 4.75 $top] {
+    w2 $bus($net) $y0 $bus($net) $y1
+}
+foreach {net ys} {HOLD {3.75 5.87 11.8 16.64} RWLB {6.37 12.77} sen {3.27 8.4 10.4 17.13} SAE {1.9 18.95} RWL {4.75 15.6}} {
+    foreach y $ys { v1 $bus($net) $y }
+}
+
+# SAE over the dummy column on metal4, down at the gap to slice 0's SAE line
+set yS [expr {$hsa - 0.8}]
+v3 $bus(SAE) $yS
+v3 -0.3 $yS
+r m4 [expr {$bus(SAE) - 0.2}] [expr {$yS - 0.2}] -0.1 [expr {$yS + 0.2}]
+pin SAE m1 -0.46 [expr {$yS - 0.14}] 0 [expr {$yS + 0.14}]
+
+# ports on the left edge and the top
+pin PCHB m1 $xl [expr {$top - 0.47}] $xe [expr {$top - 0.19}]
+pin HOLD m1 $xl 3.61 [expr {$xl + 0.5}] 3.89
+pin RWLB m1 $xl 6.23 [expr {$xl + 0.5}] 6.51
+pin RWL m2 [expr {$bus(RWL) - 0.13}] [expr {$top - 0.5}] [expr {$bus(RWL) + 0.13}] $top
+save zam_replica
+
+proc drcreport {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0
+    foreach {k v} [drc listall why] {
+        incr n [llength $v]
+        puts "  $k :: [llength $v] [lrange $v 0 2]"
+    }
+    puts "DRC $cell: $n"
+}
+drc on
+drcreport zam_replica
+load zam_replica
+gds write zam_replica
+quit -noprompt
