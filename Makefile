@@ -14,7 +14,7 @@ JOBS ?= 2
 all: netlists stimulus layout
 
 # leaf cells from xschem
-netlists: $(CELLS:%=build/cells/%.spice) spice/zam_array.spice
+netlists: $(CELLS:%=build/cells/%.spice) spice/zam_array.spice spice/zam_strip4.spice
 
 build/cells/%.spice: cells/%.sch cells/%.sym scripts/netlist_cells.sh
 	scripts/netlist_cells.sh $*
@@ -25,16 +25,20 @@ build/cells/zam_rowdec.spice: cells/zam_inv.sch cells/zam_nand2.sch cells/zam_na
 spice/zam_array.spice: scripts/make_array.py
 	$(PYTHON) scripts/make_array.py $@
 
+spice/zam_strip4.spice: scripts/make_array.py
+	$(PYTHON) scripts/make_array.py --strip $@
+
 stimulus: $(SEQUENCES:benches/sequences/%.seq=benches/stimulus/%.spice)
 
 benches/stimulus/%.spice: benches/sequences/%.seq scripts/make_stimulus.py
 	$(PYTHON) scripts/make_stimulus.py $<
 
-# slice layout in Magic, into build/layout/CELL.mag and CELL.gds
+# slice and array layouts in Magic, into build/layout/CELL.mag and CELL.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := zam_precharge zam_wdrv zam_sa zam_slice4
+ARRAY_CELLS := zam_bitcell zam_strip4 zam_replica_column
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(ARRAY_CELLS:%=build/layout/%.gds)
 
 $(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/zam_slice4.tcl
 	@command -v magic >/dev/null || { echo "make layout: Magic is not installed" >&2; exit 1; }
@@ -42,6 +46,14 @@ $(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/zam_slice4.tcl
 	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_slice4.tcl < /dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "make layout: Magic wrote no $$cell.gds" >&2; exit 1; }; done
+
+# after the slice, whose script empties build/layout
+$(ARRAY_CELLS:%=build/layout/%.gds) &: layout/zam_array.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
+	@command -v magic >/dev/null || { echo "make layout: Magic is not installed" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" -a -f "$(MAGICRC)" || { echo "make layout: no sky130A kit (PDK_ROOT is '$(PDK_ROOT)')" >&2; exit 1; }
+	rm -f $(ARRAY_CELLS:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_array.tcl < /dev/null
+	@for cell in $(ARRAY_CELLS); do test -s build/layout/$$cell.gds || { echo "make layout: Magic wrote no $$cell.gds" >&2; exit 1; }; done
 
 # layout plot for the documents
 plot: doc/slice_layout.png
