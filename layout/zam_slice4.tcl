@@ -83,10 +83,30 @@ proc rail {name type y} {
     r li [expr {0.34 - $edge}] [expr {$y - 0.085}] [expr {$edge - 0.34}] [expr {$y + 0.085}]
     r mcon [expr {0.42 - $edge}] [expr {$y - 0.085}] [expr {$edge - 0.42}] [expr {$y + 0.085}]
 }
-# bitline tracks through a cell of height h
+# bitline tracks through a cell of height h, with the VSS shields of the
+# column boundaries (each half in the neighbour, which draws the same shape).
+# A shield of 0.14 um takes no via; the array's well-break row ties it.
 proc bitlines {h} {
     pin BL m2 -2.78 0 -2.52 $h
     pin BLB m2 2.52 0 2.78 $h
+    rs m2 2.93 0 3.07 $h
+    foreach x {-3.0 3.0} {
+        box values ${x}um [expr {$h / 2}]um ${x}um [expr {$h / 2}]um
+        label VSS c m2
+    }
+}
+# The same, with the shields tied to a VSS rail at y by vias that the
+# bitlines step 0.08 um inward around, from the cell's bottom edge to 0.66 um.
+proc bitlines_tied {h y} {
+    pin BL m2 -2.78 0.6 -2.52 $h
+    pin BLB m2 2.52 0.6 2.78 $h
+    rs m2 2.44 0 2.70 0.66
+    rs m2 2.93 0 3.07 $h
+    foreach x {-3.0 3.0} {
+        r m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        r m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
 }
 
 # ---------------------------------------------------------------
@@ -111,8 +131,9 @@ pin PCHB m1 -$edge 2.13 $edge 2.41
 bitlines 2.6
 foreach s {-1 1} {
     mc [expr {0.215 * $s}] 1.4
-    r m1 [expr {min(2.8 * $s, 0.07 * $s)}] 1.26 [expr {max(2.8 * $s, 0.07 * $s)}] 1.54
-    v1 [expr {2.65 * $s}] 1.4
+    # the via sits inside the track, clear of the shield
+    r m1 [expr {min(2.61 * $s, 0.07 * $s)}] 1.26 [expr {max(2.61 * $s, 0.07 * $s)}] 1.54
+    v1 [expr {2.45 * $s}] 1.4
 }
 save zam_precharge
 
@@ -165,8 +186,8 @@ mc [expr {$xi + 0.215}] 1.71
 mc [expr {$xi + 0.215}] 2.8
 r m1 [expr {$xi + 0.1}] 0.81 [expr {$xi + 0.33}] 2.94
 r m1 [expr {$xi + 0.1}] 0.81 -0.405 1.09
-# BL and BLB on metal2 to their tracks
-bitlines 4.26
+# BL and BLB on metal2 to their tracks; the shields tied to the VSS rail
+bitlines_tied 4.26 0.3
 foreach s {-1 1} {
     mc [expr {0.79 * $s}] 2.75
     v1 [expr {0.79 * $s}] 2.75

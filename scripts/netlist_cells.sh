@@ -81,8 +81,15 @@ for cell in "${cells[@]}"; do
     fail "$cell: xschem reported a problem (lines above)"
   fi
 
-  # Publish
-  cp "$netlist" "$out_dir/$cell.spice"
+  # Publish, without the copies that xschem embeds of other leaf cells: each
+  # leaf has its own netlist, or its extraction once drawn, and a second
+  # definition would stand in for it
+  others=" ${all_cells[*]} "
+  awk -v cell="$cell" -v others="$others" '
+    tolower($1) == ".subckt" && tolower($2) != cell && index(others, " " tolower($2) " ") { skip = 1 }
+    !skip { print }
+    skip && tolower($1) == ".ends" { skip = 0 }
+  ' "$netlist" > "$out_dir/$cell.spice"
   ports=$(grep -i "^\.subckt $cell " "$netlist" | cut -d' ' -f3- | wc -w)
   devices=$(grep -c '^[Xx]' "$netlist")
   echo "netlist_cells: $cell: $ports ports, $devices instances -> $out_dir/$cell.spice"
