@@ -180,7 +180,7 @@ h1 $bus(sen) [gx $x0 2] 3.27
 gpoly [gx $x0 0] 2.9 3.75
 pcon [gx $x0 0] 3.75
 mc [gx $x0 0] 3.75
-h1 $xl [gx $x0 0] 3.75
+h1 [expr {$xl + 0.145}] [gx $x0 0] 3.75
 
 # RWL pull-downs: MWN VSS | RWLB | RWL, W 1.5, and MWHOLD RWL | HOLD | VSS, W 1
 set y 4.5
@@ -197,7 +197,7 @@ h1 $bus(HOLD) [gx $xh 0] 5.87
 gpoly [gx $x0 0] 6.0 6.37
 pcon [gx $x0 0] 6.37
 mc [gx $x0 0] 6.37
-h1 $xl [gx $x0 0] 6.37
+h1 [expr {$xl + 0.145}] [gx $x0 0] 6.37
 
 # first SAE buffer stage, NMOS: sen | det | VSS, W 1.5; detector NMOS
 # VSS | HOLD | det | RBL | VSS, W 0.42 (MDN2, MDN1)
@@ -277,7 +277,7 @@ mc [cx $x0 2] 17.13
 h1 $bus(sen) [cx $x0 2] 17.13
 
 # buses
-foreach {net y0 y1} [list HOLD 3.75 16.64 RWLB 6.37 12.77 sen 3.27 17.13 SAE 1.9 18.95 RWL 4.75 $top] {
+foreach {net y0 y1} [list HOLD 3.75 16.64 RWLB 6.37 12.77 sen 3.27 17.13 SAE 1.9 18.95 RWL 4.75 [expr {$top - 0.13}]] {
     w2 $bus($net) $y0 $bus($net) $y1
 }
 foreach {net ys} {HOLD {3.75 5.87 11.8 16.64} RWLB {6.37 12.77} sen {3.27 8.4 10.4 17.13} SAE {1.9 18.95} RWL {4.75 15.6}} {
