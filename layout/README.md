@@ -111,3 +111,62 @@ The macro's configuration, `signoff/zamsense.toml`, simulates the extracted ampl
 | SAE after the wordline, and its width | | 139.7 ps and 1.844 ns at -20 C, 147.5 ps and 1.660 ns at 85 C | the same run |
 
 The extraction raises the offset sigma by about half. The drawn fingers cause some of it: the kit's mismatch grows faster than the inverse square root of the area as a device narrows, and the layout splits each device into fingers of 0.5 to 2 um. The amplifier extracted without its wiring capacitance gave 11.80 mV on 100 samples of the same bench, so the fingers add about 2.3 mV and the wiring about 2.0 mV. The aged-read bench still applies six sigmas of the schematic's figure, 56.8 mV; six sigmas of the extracted figure are 83.0 mV.
+
+# Replica periphery
+
+`zam_replica.tcl` draws `zam_replica`, the periphery under the replica column, into `build/layout/zam_replica.mag` and `.gds`. It places the slice's drawn cells, so run it after `zam_slice4.tcl`; `make layout` does both.
+
+## The design
+
+The cell is 12.85 by 20.93 um, in the core's frame: data slice 0 starts at x = 0 and the cell spans x = -12.85 to 0, y = 0 to 20.93.
+
+- **Dummy slice column**, x = -6.6 to -0.6 (centre -3.6): `zam_sa`, `zam_wdrv` and `zam_precharge` stacked as in a data column, with the same metal3 strap from the amplifier's VDDP to the write driver's. RBL and RBLB run on the column's BL and BLB tracks. So RBL sees a data bitline's periphery, and the replica precharge is this column's precharge.
+  - The column's PCHB line is the replica's PCHB. Its SAE line is tied to the VSS rail above it (tail off), and its WDEN line and D to the write driver's VSS rail on a metal2 strap at x = -3.95 (driver off). Its Q and QB are left open.
+  - The 0.6 um gap keeps its metal1 lines, tied to VSS or to PCHB, off the slices' PCHB, WDEN and SAE lines.
+- **Left of the column** (x = -12.85 to -6.6) are the detector, the SAE buffer and the replica wordline driver, in strips of vertical gates. Five metal2 buses (RWL, SAE, sen, RWLB, HOLD, from x = -10.55 to -12.55) run on the left. The supply straps are on the right, at x = -7.3, with their taps under them. The n-well covers y = 9.2 to 20.93 and merges with the column's precharge and write-driver wells, all on VDDP.
+  - The detector taps RBL at y = 9.08 from the amplifier's BL stub, on 1.9 um of metal2. Its NMOS (MDN1, MDN2) and PMOS (MDP1, MDP2) share their RBL and HOLD gate lines, like an inverter.
+  - The SAE buffer's second stage is four 3 um PMOS fingers (MB2P, 12 um) and three 2 um NMOS fingers (MB2N, 6 um), the latter in one strip with the HOLD clamp MSAEH.
+  - The wordline driver's series PMOS (MWPH, MWP) share one strip of four 3 um fingers.
+- **SAE** leaves on metal4 at y = 13.27, over the dummy column, and drops in the gap to a metal1 stub that ends at x = 0. There it abuts slice 0's SAE line.
+
+## Ports
+
+| Port | Layer | Where |
+|---|---|---|
+| RBL, RBLB | metal2 | top edge, on the column's tracks at x = -6.25 and -0.95; the replica column continues them |
+| RWL | metal2 | top edge at x = -10.55; the core draws the riser to the replica column's dummy row |
+| SAE | metal1 | x = -0.46 to 0, y = 13.13 to 13.41, abutting slice 0's SAE line |
+| PCHB | metal1 | line along the top, y = 20.46 to 20.74, from the left edge |
+| HOLD, RWLB | metal1 | left edge, y = 3.75 and 6.37 |
+| VDDP | metal3 | y = 19.6 to 20.0, from the left edge to x = -7.1 |
+| VSS | metal1 | rail along the bottom edge, y = 0 to 0.48, joining the column's |
+
+## Results
+
+Every figure below is from `signoff run signoff/zam_replica.toml -j 2`, which ended SIGNOFF PASS (58 s of wall time). The figures come from the extracted layouts, with capacitance only.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation in zam_replica or the seven cells it is judged with |
+| LVS | zam_replica 45 devices (13 of the periphery, 32 of the dummy column), all ports matching |
+| Area | 270.1 um2 |
+| Planted fault (the dummy slice column left out of the schematic and the layout) | caught by `replica_bitline_wiring`: 0.654 |
+
+| Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
+|---|---|---|---|---|
+| SAE delay, RWL at vdd/2 to SAE at vdd/2 | at most 1.0 ns | 0.375 ns | 0.569 ns | 0.285 ns |
+| Replica bitline's extracted capacitance over a data bitline's | 0.95 to 1.05 | 0.979 | 0.979 | 0.979 |
+| Replica bitline's extracted capacitance | 8 to 14 fF | 12.21 fF | 12.21 fF | 12.21 fF |
+| Whole load (devices and wiring), VDD to VDD/2, replica over data (stretch) | 0.95 to 1.05 | 1.093 | 1.092 | 1.120 |
+
+The SAE delay bench (`benches/replica/sae_delay.sp`) puts the extracted replica column on RBL and the four extracted slices' amplifiers on SAE. On RWL it puts a stand-in for the strips' dummy row: 16 cells' pass gates and 35.5 fF, four times the RWL wiring of `zam_strip4`'s extraction. The 1.0 ns limit is the architecture's share of the wordline to SAE in the read access budget.
+
+The capacitance rows compare the replica bitline (`zam_replica_column` RBL and `zam_replica` RBL) with a data bitline (`zam_strip4` BL3 and `zam_slice4` BL3). `python3 -m zamsense.bitline_cap` sums the extraction's capacitors on each piece:
+
+| Piece | Replica bitline | Data bitline |
+|---|---|---|
+| Array | 6.53 fF (replica column) | 6.66 fF (strip column 3) |
+| Periphery | 5.68 fF (dummy slice column and detector tap) | 5.81 fF (slice column 3) |
+| Line | 12.21 fF | 12.47 fF |
+
+`benches/replica/bitline_cap.sp` drives both lines from VDD to VDD/2 and takes the charge, devices included: at ss 23.43 fF against 21.46 fF. The 1.97 fF more on the replica bitline is the detector's input gates (MDP2, 2 um, and MDN1, 0.42 um). The dummy slice column alone carries 13.22 fF against slice column 3's 11.30 fF, and the replica column 10.01 fF against the strip column's 10.34 fF. With HOLD high, so that the detector does not switch, the replica bitline carries 23.27 fF: the detector's switching adds only 0.17 fF. The stretch row stays open until the detector's input load is settled.
