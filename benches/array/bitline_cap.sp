@@ -1,0 +1,81 @@
+* Bitline and wordline capacitance of the strip
+
+* Every bitline sits at vdd, the precharged level, and every wordline at 0;
+* a capacitance is the imaginary part of a net's admittance at 100 MHz, with
+* every other net held at AC ground. BL3 and BLB3 are the column that the
+* slice's column 3 sees at the strip's bottom edge.
+xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl vdd vss zam_strip4
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VBL0 bl0 0 {vdd}
+VBL1 bl1 0 {vdd}
+VBL2 bl2 0 {vdd}
+VBL3 bl3 0 dc {vdd} ac 1
+VBLB0 blb0 0 {vdd}
+VBLB1 blb1 0 {vdd}
+VBLB2 blb2 0 {vdd}
+VBLB3 blb3 0 dc {vdd} ac 0
+VWL0 wl0 0 0
+VWL1 wl1 0 0
+VWL2 wl2 0 0
+VWL3 wl3 0 0
+VWL4 wl4 0 0
+VWL5 wl5 0 0
+VWL6 wl6 0 0
+VWL7 wl7 0 0
+VWL8 wl8 0 0
+VWL9 wl9 0 0
+VWL10 wl10 0 0
+VWL11 wl11 0 0
+VWL12 wl12 0 0
+VWL13 wl13 0 0
+VWL14 wl14 0 0
+VWL15 wl15 0 dc 0 ac 0
+VRWL rwl 0 dc 0 ac 0
+
+* cells in a checkerboard, so that no cell starts at its metastable point;
+* 1.6 V is a guess under the lowest supply, which the operating point replaces
+.nodeset v(xdut.xr0c0.q)=0 v(xdut.xr0c0.qb)=1.6 v(xdut.xr0c1.q)=1.6 v(xdut.xr0c1.qb)=0 v(xdut.xr0c2.q)=0 v(xdut.xr0c2.qb)=1.6 v(xdut.xr0c3.q)=1.6 v(xdut.xr0c3.qb)=0
+.nodeset v(xdut.xr1c0.q)=1.6 v(xdut.xr1c0.qb)=0 v(xdut.xr1c1.q)=0 v(xdut.xr1c1.qb)=1.6 v(xdut.xr1c2.q)=1.6 v(xdut.xr1c2.qb)=0 v(xdut.xr1c3.q)=0 v(xdut.xr1c3.qb)=1.6
+.nodeset v(xdut.xr2c0.q)=0 v(xdut.xr2c0.qb)=1.6 v(xdut.xr2c1.q)=1.6 v(xdut.xr2c1.qb)=0 v(xdut.xr2c2.q)=0 v(xdut.xr2c2.qb)=1.6 v(xdut.xr2c3.q)=1.6 v(xdut.xr2c3.qb)=0
+.nodeset v(xdut.xr3c0.q)=1.6 v(xdut.xr3c0.qb)=0 v(xdut.xr3c1.q)=0 v(xdut.xr3c1.qb)=1.6 v(xdut.xr3c2.q)=1.6 v(xdut.xr3c2.qb)=0 v(xdut.xr3c3.q)=0 v(xdut.xr3c3.qb)=1.6
+.nodeset v(xdut.xr4c0.q)=0 v(xdut.xr4c0.qb)=1.6 v(xdut.xr4c1.q)=1.6 v(xdut.xr4c1.qb)=0 v(xdut.xr4c2.q)=0 v(xdut.xr4c2.qb)=1.6 v(xdut.xr4c3.q)=1.6 v(xdut.xr4c3.qb)=0
+.nodeset v(xdut.xr5c0.q)=1.6 v(xdut.xr5c0.qb)=0 v(xdut.xr5c1.q)=0 v(xdut.xr5c1.qb)=1.6 v(xdut.xr5c2.q)=1.6 v(xdut.xr5c2.qb)=0 v(xdut.xr5c3.q)=0 v(xdut.xr5c3.qb)=1.6
+.nodeset v(xdut.xr6c0.q)=0 v(xdut.xr6c0.qb)=1.6 v(xdut.xr6c1.q)=1.6 v(xdut.xr6c1.qb)=0 v(xdut.xr6c2.q)=0 v(xdut.xr6c2.qb)=1.6 v(xdut.xr6c3.q)=1.6 v(xdut.xr6c3.qb)=0
+.nodeset v(xdut.xr7c0.q)=1.6 v(xdut.xr7c0.qb)=0 v(xdut.xr7c1.q)=0 v(xdut.xr7c1.qb)=1.6 v(xdut.xr7c2.q)=1.6 v(xdut.xr7c2.qb)=0 v(xdut.xr7c3.q)=0 v(xdut.xr7c3.qb)=1.6
+.nodeset v(xdut.xr8c0.q)=0 v(xdut.xr8c0.qb)=1.6 v(xdut.xr8c1.q)=1.6 v(xdut.xr8c1.qb)=0 v(xdut.xr8c2.q)=0 v(xdut.xr8c2.qb)=1.6 v(xdut.xr8c3.q)=1.6 v(xdut.xr8c3.qb)=0
+.nodeset v(xdut.xr9c0.q)=1.6 v(xdut.xr9c0.qb)=0 v(xdut.xr9c1.q)=0 v(xdut.xr9c1.qb)=1.6 v(xdut.xr9c2.q)=1.6 v(xdut.xr9c2.qb)=0 v(xdut.xr9c3.q)=0 v(xdut.xr9c3.qb)=1.6
+.nodeset v(xdut.xr10c0.q)=0 v(xdut.xr10c0.qb)=1.6 v(xdut.xr10c1.q)=1.6 v(xdut.xr10c1.qb)=0 v(xdut.xr10c2.q)=0 v(xdut.xr10c2.qb)=1.6 v(xdut.xr10c3.q)=1.6 v(xdut.xr10c3.qb)=0
+.nodeset v(xdut.xr11c0.q)=1.6 v(xdut.xr11c0.qb)=0 v(xdut.xr11c1.q)=0 v(xdut.xr11c1.qb)=1.6 v(xdut.xr11c2.q)=1.6 v(xdut.xr11c2.qb)=0 v(xdut.xr11c3.q)=0 v(xdut.xr11c3.qb)=1.6
+.nodeset v(xdut.xr12c0.q)=0 v(xdut.xr12c0.qb)=1.6 v(xdut.xr12c1.q)=1.6 v(xdut.xr12c1.qb)=0 v(xdut.xr12c2.q)=0 v(xdut.xr12c2.qb)=1.6 v(xdut.xr12c3.q)=1.6 v(xdut.xr12c3.qb)=0
+.nodeset v(xdut.xr13c0.q)=1.6 v(xdut.xr13c0.qb)=0 v(xdut.xr13c1.q)=0 v(xdut.xr13c1.qb)=1.6 v(xdut.xr13c2.q)=1.6 v(xdut.xr13c2.qb)=0 v(xdut.xr13c3.q)=0 v(xdut.xr13c3.qb)=1.6
+.nodeset v(xdut.xr14c0.q)=0 v(xdut.xr14c0.qb)=1.6 v(xdut.xr14c1.q)=1.6 v(xdut.xr14c1.qb)=0 v(xdut.xr14c2.q)=0 v(xdut.xr14c2.qb)=1.6 v(xdut.xr14c3.q)=1.6 v(xdut.xr14c3.qb)=0
+.nodeset v(xdut.xr15c0.q)=1.6 v(xdut.xr15c0.qb)=0 v(xdut.xr15c1.q)=0 v(xdut.xr15c1.qb)=1.6 v(xdut.xr15c2.q)=1.6 v(xdut.xr15c2.qb)=0 v(xdut.xr15c3.q)=0 v(xdut.xr15c3.qb)=1.6
+.nodeset v(xdut.xd0.q)=0 v(xdut.xd0.qb)=1.6 v(xdut.xd1.q)=0 v(xdut.xd1.qb)=1.6 v(xdut.xd2.q)=0 v(xdut.xd2.qb)=1.6 v(xdut.xd3.q)=0 v(xdut.xd3.qb)=1.6
+
+.control
+ac lin 1 100meg 100meg
+let c = -imag(i(vbl3)) / (2 * pi * 100e6)
+let bl3_ff = c * 1e15
+echo bl3_ff = $&bl3_ff
+alter vbl3 ac = 0
+alter vblb3 ac = 1
+ac lin 1 100meg 100meg
+let c = -imag(i(vblb3)) / (2 * pi * 100e6)
+let blb3_ff = c * 1e15
+echo blb3_ff = $&blb3_ff
+alter vblb3 ac = 0
+alter vwl15 ac = 1
+ac lin 1 100meg 100meg
+let c = -imag(i(vwl15)) / (2 * pi * 100e6)
+let wl15_ff = c * 1e15
+echo wl15_ff = $&wl15_ff
+alter vwl15 ac = 0
+alter vrwl ac = 1
+ac lin 1 100meg 100meg
+let c = -imag(i(vrwl)) / (2 * pi * 100e6)
+let rwl_ff = c * 1e15
+echo rwl_ff = $&rwl_ff
+.endc
+.end
