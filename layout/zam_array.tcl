@@ -326,6 +326,15 @@ column 3 $cells $names
 set ylow [expr {$Hw + 11 * $H - 0.16}]
 set ytop [expr {$Hw + 17 * $H + 0.16}]
 r m2 [expr {3 - 0.93}] $ylow [expr {3 - 0.67}] $ytop
+# The idle cells are alike and so are the replica cells, so the LVS match
+# cannot name their nodes: labels in the top cell name the node that each
+# holds against its tie (qb of an idle cell, q of a replica cell).
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$Hw + $row * $H + ($row % 2 == 0 ? $H - 0.76 : 0.76)}]
+    set x [expr {$row < 11 ? 3 + 1.6 : 3 - 1.6}]
+    r li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    label [expr {$row < 11 ? "xr${row}_qb" : "xr${row}_q"}] c li
+}
 pin RBL m2 [expr {3 - 2.78}] 0 [expr {3 - 2.52}] 0.14
 pin RBLB m2 [expr {3 + 2.52}] 0 [expr {3 + 2.78}] 0.14
 for {set row 0} {$row <= $rows} {incr row} {
