@@ -11,6 +11,14 @@ with its mirror in BLB's half, so a balanced layout gives equal columns.
 
 With --limit-ff and --limit-share it exits 1 when a pair differs by more than
 both.
+
+With --neighbours it prints instead, for each bitline of an extracted array
+strip, its coupling to each bitline of the neighbouring columns against its
+own capacitance (the sum of its capacitor cards: the wiring, without the
+devices' junctions, so the share is an upper bound), and exits 1 when a
+share exceeds --limit-neighbour:
+
+    python3 scripts/coupling.py build/extracted/zam_strip4.spice --neighbours --limit-neighbour 0.05
 """
 
 import argparse
@@ -96,6 +104,29 @@ def table(coupling):
     return rows
 
 
+def total(coupling, net):
+    """Farads of every capacitor card on a net."""
+    return sum(value for nets, value in coupling.items() if net in nets)
+
+
+def neighbour_table(coupling):
+    """Rows of (column, bitline, neighbour's bitline, coupling fF, bitline's total fF)."""
+    found = sorted(int(column) for column in columns(coupling) if column != "")
+    if not found:
+        raise ValueError("no numbered columns (BL0, BL1, ...) in the netlist")
+    rows = []
+    for column in found:
+        for line in (f"BL{column}", f"BLB{column}"):
+            line_total = total(coupling, line) * 1e15
+            for other in (column - 1, column + 1):
+                if other not in found:
+                    continue
+                for neighbour in (f"BL{other}", f"BLB{other}"):
+                    c_pair = coupling.get(frozenset((line, neighbour)), 0.0) * 1e15
+                    rows.append((column, line, neighbour, c_pair, line_total))
+    return rows
+
+
 def balanced(c_bl, c_blb, limit_ff, limit_share):
     difference = abs(c_bl - c_blb)
     return difference <= limit_ff or difference <= limit_share * max(c_bl, c_blb)
@@ -106,8 +137,12 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--limit-ff", type=float)
     parser.add_argument("--limit-share", type=float)
+    parser.add_argument("--neighbours", action="store_true", help="coupling between neighbouring columns' bitlines")
+    parser.add_argument("--limit-neighbour", type=float, help="largest share of a bitline's capacitance, as a fraction")
     args = parser.parse_args(argv)
     print(f"reading {args.netlist}")
+    if args.neighbours:
+        return neighbours(args.netlist, args.limit_neighbour)
     rows = table(read_couplings(args.netlist))
     print(f"{'column':<7}{'BL to':<7}{'fF':>7}   {'BLB to':<7}{'fF':>7}{'diff fF':>9}")
     failures = 0
@@ -120,6 +155,25 @@ def main(argv=None):
         print(f"{column or '-':<7}{net_bl:<7}{c_bl:7.3f}   {net_blb:<7}{c_blb:7.3f}{c_bl - c_blb:9.3f}{mark}")
     if failures:
         print(f"{failures} unbalanced pairs")
+        return 1
+    return 0
+
+
+def neighbours(netlist, limit):
+    rows = neighbour_table(read_couplings(netlist))
+    print(f"{'column':<7}{'bitline':<9}{'to':<8}{'fF':>8}{'total fF':>10}{'share':>8}")
+    failures = 0
+    for column, line, neighbour, c_pair, line_total in rows:
+        share = c_pair / line_total if line_total else 0.0
+        mark = ""
+        if limit is not None and share > limit:
+            mark = "  over"
+            failures += 1
+        print(f"{column:<7}{line:<9}{neighbour:<8}{c_pair:8.3f}{line_total:10.3f}{share * 100:7.2f}%{mark}")
+    worst = max(rows, key=lambda row: row[3] / row[4] if row[4] else 0.0)
+    print(f"largest share: {worst[1]} to {worst[2]}, {worst[3] / worst[4] * 100:.2f}%")
+    if failures:
+        print(f"{failures} couplings over {limit * 100:g}%")
         return 1
     return 0
 

@@ -65,3 +65,30 @@ def test_bad_netlists(name, message):
 def test_missing_file():
     with pytest.raises(OSError):
         coupling.read_couplings(CASES / "absent.spice")
+
+
+def test_neighbour_couplings_of_a_strip():
+    print("reading the hand-written strip")
+    rows = {(line, neighbour): (c_pair, line_total)
+            for _, line, neighbour, c_pair, line_total in coupling.neighbour_table(coupling.read_couplings(CASES / "strip.spice"))}
+    # two cards between BLB0 and BL1 add up; a bitline's own pair is no neighbour
+    assert rows[("BLB0", "BL1")] == pytest.approx((0.4, 10.002), abs=1e-9)
+    assert rows[("BL1", "BLB0")] == pytest.approx((0.4, 9.91), abs=1e-9)
+    assert rows[("BLB1", "BL2")] == pytest.approx((0.6, 9.6), abs=1e-9)
+    assert ("BL0", "BLB0") not in rows
+    # the outer columns have a neighbour on one side only
+    assert {neighbour for line, neighbour in rows if line == "BL0"} == {"BL1", "BLB1"}
+    assert {neighbour for line, neighbour in rows if line == "BL1"} == {"BL0", "BLB0", "BL2", "BLB2"}
+
+
+def test_neighbour_limit(capsys):
+    print("judging the neighbours' shares")
+    assert coupling.main([str(CASES / "strip.spice"), "--neighbours", "--limit-neighbour", "0.05"]) == 1
+    assert "2 couplings over 5%" in capsys.readouterr().out
+    assert coupling.main([str(CASES / "strip.spice"), "--neighbours", "--limit-neighbour", "0.07"]) == 0
+    assert "largest share: BLB1 to BL2, 6.25%" in capsys.readouterr().out
+
+
+def test_neighbours_need_numbered_columns():
+    with pytest.raises(ValueError, match="no numbered columns"):
+        coupling.neighbour_table(coupling.read_couplings(CASES / "amplifier.spice"))

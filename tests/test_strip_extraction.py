@@ -1,5 +1,6 @@
 """Names in the extracted strip and replica column."""
 
+import importlib.util
 import re
 import subprocess
 from pathlib import Path
@@ -52,3 +53,11 @@ def test_replica_column_keeps_its_cell_nodes():
     missing = [name for name in wanted if name not in nodes]
     print(f"{len(wanted) - len(missing)} of {len(wanted)} replica-column nodes found")
     assert not missing, f"cell nodes lost in the extraction: {missing}"
+
+
+def test_neighbouring_bitlines_couple_under_five_percent():
+    extract("zam_strip4")
+    spec = importlib.util.spec_from_file_location("coupling", ROOT / "scripts" / "coupling.py")
+    coupling = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(coupling)
+    assert coupling.main([str(EXTRACTED / "zam_strip4.spice"), "--neighbours", "--limit-neighbour", "0.05"]) == 0
