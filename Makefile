@@ -55,11 +55,15 @@ $(ARRAY_CELLS:%=build/layout/%.gds) &: layout/zam_array.tcl $(LAYOUT_CELLS:%=bui
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_array.tcl < /dev/null
 	@for cell in $(ARRAY_CELLS); do test -s build/layout/$$cell.gds || { echo "make layout: Magic wrote no $$cell.gds" >&2; exit 1; }; done
 
-# layout plot for the documents
-plot: doc/slice_layout.png
+# layout plots for the documents; the array's is the strip's lower left
+# corner: the well-break row and rows 0 to 2 of columns 0 and 1
+plot: doc/slice_layout.png doc/array_layout.png
 
 doc/slice_layout.png: build/layout/zam_slice4.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+doc/array_layout.png: build/layout/zam_strip4.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ -0.3 -0.1 12.3 5.75
 
 # typical pattern proof
 proof: all

@@ -111,3 +111,124 @@ The macro's configuration, `signoff/zamsense.toml`, simulates the extracted ampl
 | SAE after the wordline, and its width | | 139.7 ps and 1.844 ns at -20 C, 147.5 ps and 1.660 ns at 85 C | the same run |
 
 The extraction raises the offset sigma by about half. The drawn fingers cause some of it: the kit's mismatch grows faster than the inverse square root of the area as a device narrows, and the layout splits each device into fingers of 0.5 to 2 um. The amplifier extracted without its wiring capacitance gave 11.80 mV on 100 samples of the same bench, so the fingers add about 2.3 mV and the wiring about 2.0 mV. The aged-read bench still applies six sigmas of the schematic's figure, 56.8 mV; six sigmas of the extracted figure are 83.0 mV.
+
+# Array layout
+
+`zam_array.tcl` draws the array in Magic: the 6T bitcell `zam_bitcell` of `cells/zam_bitcell.sch`, the strip `zam_strip4` of four columns that sits directly on one `zam_slice4`, and the replica column `zam_replica_column`. You get them as `.mag` and `.gds` in `build/layout/`, with the variant cells they are built from (`zam_bitcell_dummy`, `zam_bitcell_replica`, `zam_bitcell_idle`, `zam_bitcell_replica_dummy`, `zam_wellbreak`).
+
+![Array layout](../doc/array_layout.png)
+
+The picture is the strip's lower left corner: the well-break row and rows 0 to 2 of columns 0 and 1.
+
+## The design
+
+The bitcell is a thin cell, 6.0 um wide (the slice's column pitch) and 1.35 um tall, with x = 0 at the column's centre. Gates run across the cell on poly and diffusions along the column, so the devices sit side by side: the BL pass gate and the left pull-down on one n-diffusion under the BL track, the two pull-ups in an n-well at the centre, the right pull-down and the BLB pass gate under the BLB track. The devices are the schematic's, one each: pull-downs 1/0.15 um, pass gates 0.42/0.2 um, pull-ups 0.42/0.15 um.
+
+- **Rows mirrored in pairs.** The edge at y = 0 carries the bitline contacts, the substrate taps and a VSS strap; the edge at y = 1.35 the VSS and VDD contacts and the n-well tap. Each shape on an edge is centred on it and shared with the mirrored row.
+- **Wordline.** Poly runs across the whole cell (it abuts the next column's) and is contacted once at the centre to the WL line, metal1 0.23 um wide across the cell.
+- **Cross-coupling.** q reaches the right inverter's gate on li at the centre, from below; qb reaches the left inverter's gate over a metal1 bridge above the WL line, to a contact between the left devices. The devices are mirror images of each other; the bridge is not.
+- **Supplies.** VDD is metal2 at x = 0, VSS metal2 at x = -1.8 and 1.8, joined by the VSS strap of each row pair. Metal3 and above are free.
+- **Shields.** A VSS shield of 0.14 um on metal2 lies on each column edge, half in each neighbour. With 0.15 um to each bitline, it can take no via, so the well-break row ties the shields: there each bitline steps 0.08 um inward around the shield's via.
+
+What sets the height is the left gate's contact: its poly pad lies above the gate line, clear of the q li, and it must keep the poly spacing (0.21 um) to its mirror image in the next row.
+
+The strip stacks, from y = 0 (the slice's top edge): the well-break row (1.6 um), rows 0 to 15, and the dummy row 16, 24.55 um in all. Even rows are flipped, so the dummy row has its bitline edge at the strip's top.
+
+- **Well break.** Row 0's n-wells end 1.29 um above y = 0, over the kit's n-well spacing (1.27 um) from the slice's VDDP well, which reaches y = 0. The row carries a substrate tap under a VSS strap and a VDD strap on metal1, and the vias of the shields, the VSS lines and the VDD lines.
+- **Dummy row.** Its cells are bitcells on RWL whose outer pass-gate terminals are diffusion, licon and li only, with no via to the bitlines above them (`dl` and `dr` in the schematic). RWL so carries a data wordline's length and pass-gate load, and the dummy row draws no current when RWL fires.
+- **Names.** The bitcells are the schematic's instances (`xr{row}c{column}`, `xd{column}`), and q and qb are labels in the cell, so the extraction keeps `xr15c3_q` and so on.
+
+The replica column is one pitch, x from 0 to 6 with its centre at x = 3 (the strip's column 0 in its own coordinates), on the strip's rows. Rows 0 to 10 are idle cells (pass gates at VSS, q tied to VDD on li), rows 11 to 15 the five replica cells (pass gates on RWL, qb tied to VDD on li), and the dummy row is the strip's. RBL runs on the BL track and RBLB on the BLB track. The data wordlines cross on their metal1 at the strip's heights and touch no gate here. The replica cells' gates reach RWL over a metal2 line at x = 2.2, which the dummy cell joins to the RWL metal1 line; the idle cells' gates reach the VSS pad beside them on metal1. Since the idle cells are alike, and so are the replica cells, the LVS match cannot name their nodes: labels in the column's top cell name `xr0_qb` to `xr10_qb` and `xr11_q` to `xr15_q`.
+
+In the core, the replica column sits at x from -6.6 to -0.6, 0.6 um left of strip 0; the core draws the wordline and rail pieces across that gap. A check of the strip on a `zam_slice4` at y = -20.93, with the replica column at x = -6.6, gave no error in Magic's full rules, and its extraction kept the array's PMOS bodies on VDD and the slice's on VDDP.
+
+## Sizes
+
+| Cell | Width | Height | Area |
+|---|---|---|---|
+| zam_bitcell | 6.0 um | 1.35 um | 8.1 um2 (Magic's box 11.85 um2, with the shared shapes past the edges) |
+| zam_strip4 | 24.0 um | 24.55 um | 589.2 um2 |
+| zam_replica_column | 6.0 um | 24.55 um | 147.3 um2 |
+| Array: four strips, the 0.6 um gap and the replica column | 102.6 um | 24.55 um | 2,518.8 um2, against the budget of 4,500 um2 |
+
+## Lines
+
+| Line | Layer | Width | Where |
+|---|---|---|---|
+| BL, BLB | metal2 | 0.26 um | x = -2.65 and 2.65 from the column's centre, the whole strip |
+| Shields (VSS) | metal2 | 0.14 um | each column edge |
+| VSS lines | metal2 | 0.26 um | x = -1.8 and 1.8 |
+| VDD line | metal2 | 0.26 um | x = 0 |
+| WL0..15, RWL | metal1 over poly | 0.23 um (poly 0.2 um) | one per row, a poly contact in each cell |
+| VSS strap | metal1 | 0.26 um | each row pair's bitline edge, x from -1.96 to 1.96 |
+| Well-break straps | metal1 | VSS 0.48 um, VDD 0.3 um | y = 0.2 to 0.68 and 0.85 to 1.15 |
+| RWL to the replica cells | metal2 | 0.26 um | x = 2.2 in the replica column, rows 11 to 16 |
+
+## Ports
+
+| Cell | Ports | Where |
+|---|---|---|
+| zam_bitcell | BL, BLB | metal2 tracks, the whole height |
+| | WL | metal1 across the cell, y = 0.27 to 0.5 |
+| | VDD | metal2 at x = 0 |
+| | VSS | metal2 at x = -1.8 and 1.8; the shields are VSS pieces that the strip ties (`joined` in `signoff/zam_array.toml`) |
+| zam_strip4 | BL0..3, BLB0..3 | metal2 at the bottom edge, on the slice's tracks (x = 3 + 6c -/+ 2.65) |
+| | WL0..15, RWL | metal1 from x = 0 to 24, at y = 1.6 + 1.35 r + 0.965 for even rows r and + 0.385 for odd ones |
+| | VDD, VSS | the well-break row's metal1 straps |
+| zam_replica_column | RBL, RBLB | metal2 at the bottom edge, x = 0.35 and 5.65 |
+| | WL0..15, RWL | metal1 from x = 0 to 6, at the strip's heights |
+| | VDD, VSS | as in the strip |
+
+`spice/zam_strip4.spice` is written by `scripts/make_array.py --strip` (`make netlists`); `spice/zam_replica_column.spice` is written by hand, with the reason of each tie. Its WL ports reach no device, and LVS takes them as they are.
+
+## Building it
+
+```
+make layout        # the slice, then the array; Magic's DRC count for each cell
+make plot          # doc/array_layout.png
+signoff run signoff/zam_array.toml -j 2
+```
+
+## Results
+
+Every figure below is from the extracted layout, with capacitance only. `signoff run signoff/zam_array.toml -j 2` ended SIGNOFF PASS (10 s of wall time): DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matching for all three cells (6 devices, 408 and 102), and the rows below. The other figures are from `signoff sim signoff/zam_array.toml read_current bitline_cap replica_cap wordline_rise --corner tt,ss,ff -j 2`, and the schematic's read current from the same command for `read_current` with `--schematic`. `wordline_rise` has no row, so the sign-off leaves it out.
+
+| Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
+|---|---|---|---|---|
+| Read current, wordline and bitline at VDD, q at 0 | at least 88 uA | 136.6 uA | 95.0 uA | 179.9 uA |
+| BL3 of the strip, every cell off | 8 to 14 fF | 9.89 fF | 10.13 fF | 9.66 fF |
+| RBL of the replica column alone (stretch, a figure) | at most 14 fF | 9.77 fF | 10.01 fF | 9.53 fF |
+
+The read current's bar is the schematic cell's figure at ss (88.6 uA), on which the split rows of `signoff/zamsense.toml` and the five replica cells were signed off: a drawn cell that read less would split a bitline slower than those rows show. The extracted cell reads 7% more than the schematic (126.9 uA at tt), because Magic gives its devices no nrd and nrs, which the schematic sets to 0.29/W squares. Its read bump on q is 121.8 mV at tt, against 133.7 mV on the schematic.
+
+| Figure, extracted | tt | ss | ff |
+|---|---|---|---|
+| BLB3 of the strip | 9.76 fF | 9.99 fF | 9.52 fF |
+| WL15 of one strip, pass gates included | 13.07 fF | 13.08 fF | 13.08 fF |
+| RWL of one strip (the dummy row) | 11.97 fF | 12.01 fF | 11.93 fF |
+| RWL in the replica column (six cells' gates and its metal2 line) | 13.15 fF | 13.17 fF | 13.16 fF |
+| WL15 in the replica column (wire only) | 1.38 fF | 1.38 fF | 1.38 fF |
+| Rise of WL15 across the whole row, 10 to 90%, from the row driver of `cells/zam_wldrv.sch` | 245 ps | 372 ps | 197 ps |
+
+A data wordline across the core (four strips and the replica column) so carries 53.7 fF, of which 40.4 fF is wire (the extraction's capacitor cards on WL15: 9.75 fF a strip), against the 8 fF of wire that `spice/zam_readpath.spice` estimates. Its largest parts in a strip are the substrate and VSS (3.8 fF), the neighbouring row's wordline (1.6 fF, mostly the two poly lines 0.28 um apart across the bitline edge), VDD (1.0 fF) and the qb bridge beside it (0.4 fF a cell). RWL across the core carries 61.2 fF (four dummy rows and the replica column), 14% more than a data wordline, since it drives the replica column's twelve pass gates beside the dummy row's.
+
+### Neighbouring bitlines
+
+```
+signoff extract signoff/zam_array.toml zam_strip4
+python3 scripts/coupling.py build/extracted/zam_strip4.spice --neighbours --limit-neighbour 0.05
+```
+
+lists each bitline's coupling to the bitlines of the neighbouring columns against the bitline's own wiring, and exits 1 if a share exceeds 5%. Across each shield, BLB of a column and BL of the next couple by 0.289 fF, 4.35% of the bitline's 6.64 fF of wiring and 2.9% of its whole 9.9 fF; every other pair couples by under 0.003 fF. The wiring alone is the script's denominator, which makes its share an upper bound. `tests/test_strip_extraction.py` holds the strip to it.
+
+### Long lines' RC by hand
+
+Extraction gives capacitance only, so each long line's resistance is estimated from the kit's sheet resistances (Magic's extraction table: metal1 and metal2 0.125 ohm/sq, poly 48.2 ohm/sq, li 12.8 ohm/sq, poly contact 152 ohm, mcon 9.3 ohm).
+
+| Line | Length and width | R | C | Distributed RC, R C / 2 | Against |
+|---|---|---|---|---|---|
+| Data wordline, 17 columns | 102.6 um of metal1, 0.23 um wide (446 sq) | 56 ohm | 53.7 fF | 1.5 ps | its rise of 372 ps at ss: 0.4% |
+| A pass gate's poly branch | 2.65 um of poly to the nearer contact (13 sq), 3.35 um to the next cell's, with the contact's 152 ohm and the li | about 540 ohm | 0.41 fF | 0.2 ps | the same rise |
+| Bitline in the strip | 24.55 um of metal2, 0.26 um wide (94 sq) | 11.8 ohm | 10.1 fF | 0.06 ps | the 5 ps in which 95 uA splits the strip's 10 fF alone by 50 mV (longer with the slice's part) |
+
+The wordline's rise is set by its driver and its 54 fF, not by the line's resistance. The read path's netlists still carry the estimate of 8 fF of wire on a wordline (`cwl15` in `spice/zam_readpath.spice`), where the drawn line holds 40.4 fF.
