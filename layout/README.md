@@ -112,7 +112,7 @@ The macro's configuration, `signoff/zamsense.toml`, simulates the extracted ampl
 
 The extraction raises the offset sigma by about half. The drawn fingers cause some of it: the kit's mismatch grows faster than the inverse square root of the area as a device narrows, and the layout splits each device into fingers of 0.5 to 2 um. The amplifier extracted without its wiring capacitance gave 11.80 mV on 100 samples of the same bench, so the fingers add about 2.3 mV and the wiring about 2.0 mV. The aged-read bench still applies six sigmas of the schematic's figure, 56.8 mV; six sigmas of the extracted figure are 83.0 mV.
 
-# Array layout
+# Array
 
 `zam_array.tcl` draws the array in Magic: the 6T bitcell `zam_bitcell` of `cells/zam_bitcell.sch`, the strip `zam_strip4` of four columns that sits directly on one `zam_slice4`, and the replica column `zam_replica_column`. You get them as `.mag` and `.gds` in `build/layout/`, with the variant cells they are built from (`zam_bitcell_dummy`, `zam_bitcell_replica`, `zam_bitcell_idle`, `zam_bitcell_replica_dummy`, `zam_wellbreak`).
 
@@ -191,7 +191,16 @@ signoff run signoff/zam_array.toml -j 2
 
 ## Results
 
-Every figure below is from the extracted layout, with capacitance only. `signoff run signoff/zam_array.toml -j 2` ended SIGNOFF PASS (10 s of wall time): DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matching for all three cells (6 devices, 408 and 102), and the rows below. The other figures are from `signoff sim signoff/zam_array.toml read_current bitline_cap replica_cap wordline_rise --corner tt,ss,ff -j 2`, and the schematic's read current from the same command for `read_current` with `--schematic`. `wordline_rise` has no row, so the sign-off leaves it out.
+Every figure below is from the extracted layout, with capacitance only. `signoff run signoff/zam_array.toml -j 2` ended SIGNOFF PASS (13 s of wall time):
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation in any of the three cells |
+| LVS | zam_bitcell 6 devices, zam_strip4 408, zam_replica_column 102, all ports matching |
+| Extracted wiring | zam_bitcell 5.2 fF, zam_strip4 305.9 fF, zam_replica_column 66.6 fF |
+| Planted fault (the dummy row's outer terminals on the bitlines) | caught by LVS of zam_strip4 |
+
+The other figures are from `signoff sim signoff/zam_array.toml read_current bitline_cap replica_cap wordline_rise --corner tt,ss,ff -j 2`, and the schematic's read current from the same command for `read_current` with `--schematic`. `wordline_rise` has no row, so the sign-off leaves it out.
 
 | Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
 |---|---|---|---|---|
