@@ -61,11 +61,15 @@ build/layout/zam_replica.gds: layout/zam_replica.tcl $(LAYOUT_CELLS:%=build/layo
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_replica.tcl < /dev/null
 	@test -s $@ || { echo "make layout: Magic wrote no zam_replica.gds" >&2; exit 1; }
 
-# layout plot for the documents
-plot: doc/slice_layout.png
+# layout plots for the documents; the array's is the strip's lower left
+# corner: the well-break row and rows 0 to 2 of columns 0 and 1
+plot: doc/slice_layout.png doc/array_layout.png
 
 doc/slice_layout.png: build/layout/zam_slice4.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+doc/array_layout.png: build/layout/zam_strip4.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ -0.3 -0.1 12.3 5.75
 
 # typical pattern proof
 proof: all
