@@ -38,7 +38,8 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := zam_precharge zam_wdrv zam_sa zam_slice4
 ARRAY_CELLS := zam_bitcell zam_strip4 zam_replica_column
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(ARRAY_CELLS:%=build/layout/%.gds) build/layout/zam_replica.gds
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(ARRAY_CELLS:%=build/layout/%.gds) build/layout/zam_replica.gds \
+	build/layout/zam_core.gds
 
 $(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/zam_slice4.tcl
 	@command -v magic >/dev/null || { echo "make layout: Magic is not installed" >&2; exit 1; }

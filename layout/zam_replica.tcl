@@ -220,13 +220,17 @@ pcon [gx $xb 0] $yr
 mc [gx $xb 0] $yr
 h1 [gx $xb 0] $xdet $yr
 
-# RBL from the column's track on metal2 to the detector's gates
+# RBL from the column's track to the detector's gates, on metal1 under the
+# dummy column's VSS shield; the via's metal2 stays inside the track
 gpoly [gx $xd 0] 8.9 11.9
 gpoly [gx $xd 1] 8.9 9.42
 pcon [gx $xd 1] $yr 0.135 0.165
 mc [gx $xd 1] $yr
-v1 [gx $xd 1] $yr
-w2 [gx $xd 1] $yr [expr {$xc - 2.65}] $yr
+set xtrack [expr {$xc - 2.65}]
+h1 [gx $xd 1] $xtrack $yr
+r m1 [expr {$xtrack - 0.16}] [expr {$yr - 0.13}] [expr {$xtrack + 0.16}] [expr {$yr + 0.13}]
+r via1 [expr {$xtrack - 0.13}] [expr {$yr - 0.13}] [expr {$xtrack + 0.13}] [expr {$yr + 0.13}]
+r m2 [expr {$xtrack - 0.13}] [expr {$yr - 0.16}] [expr {$xtrack + 0.13}] [expr {$yr + 0.16}]
 
 # first SAE buffer stage, PMOS: sen | det | VDDP, W 3; detector PMOS
 # VDDP | HOLD | dn1 | RBL | det, W 2 (MDP1, MDP2)
@@ -284,12 +288,15 @@ foreach {net ys} {HOLD {3.75 5.87 11.8 16.64} RWLB {6.37 12.77} sen {3.27 8.4 10
     foreach y $ys { v1 $bus($net) $y }
 }
 
-# SAE over the dummy column on metal4, down at the gap to slice 0's SAE line
+# SAE over the dummy column on metal4, down onto the metal3 SAE strap at the
+# centre of data column 0 (x = 3): the gap between the dummy column's shield
+# and slice 0's is too narrow for a via stack
 set yS [expr {$hsa - 0.8}]
 v3 $bus(SAE) $yS
-v3 -0.3 $yS
-r m4 [expr {$bus(SAE) - 0.2}] [expr {$yS - 0.2}] -0.1 [expr {$yS + 0.2}]
-pin SAE m1 -0.46 [expr {$yS - 0.14}] 0 [expr {$yS + 0.14}]
+r m4 [expr {$bus(SAE) - 0.2}] [expr {$yS - 0.2}] 3.2 [expr {$yS + 0.2}]
+r m3 2.8 [expr {$yS - 0.31}] 3.2 [expr {$yS + 0.31}]
+r via3 2.84 [expr {$yS - 0.16}] 3.16 [expr {$yS + 0.16}]
+pin SAE m4 1.0 [expr {$yS - 0.2}] 2.0 [expr {$yS + 0.2}]
 
 # ports on the left edge and the top
 pin PCHB m1 $xl [expr {$top - 0.47}] $xe [expr {$top - 0.19}]
