@@ -81,20 +81,32 @@ proc bitcell {name gate outer tie} {
     r nwell -1.08 -0.2 1.08 [expr {$H + 0.31}]
     # pass gate (0.42 wide under the bitline) and pull-down (1.0 wide)
     rs ndiff 2.44 -0.145 2.86 0.825
-    rs ndiff 1.66 0.5 2.66 $top
+    rs ndiff 1.66 0.55 2.66 $top
     # pull-ups, 0.42 wide
     rs pdiff 0.48 0.635 0.9 $top
     # well tap at the centre, substrate taps at y = 0
     r nsd -0.205 [expr {$H - 0.125}] 0.205 [expr {$H + 0.125}]
     ct nsc 0 $H
-    rs psd 1.59 -0.085 2.01 0.085
-    foreach s {-1 1} { ct psc [expr {1.8 * $s}] 0 }
+    rs psd 1.24 -0.085 1.66 0.085
+    foreach s {-1 1} { ct psc [expr {1.45 * $s}] 0 }
 
-    # wordline poly across the cell (it abuts the next cell's), contacted
-    # at the centre; pass gates L = 0.2
-    r poly -$edge 0.14 $edge 0.34
-    r poly -0.165 0.105 0.165 0.375
-    ct pc 0 0.24
+    # wordline poly, pass gates L = 0.2. In a data cell each pass gate's
+    # poly runs from its contact out over the cell's edge, where it abuts
+    # the next cell's; the replica column's cells have one line across,
+    # contacted at the centre.
+    if {$gate eq "wl"} {
+        rs poly 1.835 0.14 $edge 0.34
+        rs poly 1.835 0.105 2.165 0.375
+        foreach s {-1 1} { ct pc [expr {2.0 * $s}] 0.24 }
+        rs li 1.835 0.155 2.165 0.325
+        rs li 1.915 0.155 2.085 0.47
+        foreach s {-1 1} { ct mcon [expr {2.0 * $s}] 0.385 }
+    } else {
+        r poly -$edge 0.14 $edge 0.34
+        r poly -0.165 0.105 0.165 0.375
+        ct pc 0 0.24
+        r li -0.165 0.155 0.165 0.325
+    }
     # inverter gates, L = 0.15: the left one (qb) is contacted between its
     # devices from above, the right one (q) at the centre from below
     r poly -2.79 0.9 -0.35 1.05
@@ -115,27 +127,28 @@ proc bitcell {name gate outer tie} {
 
     # li: bitline and tap pads, q and qb, supplies
     rs li 2.565 -0.165 2.735 0.165
-    rs li 1.715 -0.165 1.885 0.165
+    rs li 1.365 -0.165 1.535 0.165
     r li -2.715 0.675 0.265 0.845
     r li 0.525 0.675 2.715 0.845
     r li -1.465 1.015 -1.135 1.185
     rs li 1.715 [expr {$H - 0.085}] 2.325 [expr {$H + 0.085}]
     r li -0.855 [expr {$H - 0.085}] 0.855 [expr {$H + 0.085}]
-    r li -0.165 0.155 0.165 0.325
     if {$tie ne "q"} { tag q li -1.6 0.76 }
     if {$tie ne "qb"} { tag qb li 1.6 0.76 }
 
-    # qb to the left gate over a metal1 bridge above the WL line
+    # qb to the left gate over a metal1 bridge, held 0.35 um above the WL
+    # line but where it drops to qb's li
     ct mcon 1.3 0.76
     ct mcon -1.3 1.1
-    r m1 -1.445 0.645 1.445 0.875
-    r m1 -1.445 0.645 -1.155 1.215
+    r m1 -1.445 0.85 1.445 1.08
+    r m1 1.155 0.645 1.445 1.08
+    r m1 -1.445 0.85 -1.155 1.215
 
     # supplies: VSS pads and VDD pad at y = H, taps at y = 0
     foreach s {-1 1} {
         ct mcon [expr {1.8 * $s}] $H
         v1 [expr {1.8 * $s}] $H
-        ct mcon [expr {1.8 * $s}] 0
+        ct mcon [expr {1.45 * $s}] 0
         v1 [expr {1.8 * $s}] 0
     }
     ct mcon 0 $H
@@ -150,7 +163,7 @@ proc bitcell {name gate outer tie} {
     }
 
     # pass gates' poly
-    if {$gate in {wl both}} {
+    if {$gate eq "both"} {
         r li -0.085 0.155 0.085 0.47
         ct mcon 0 0.385
     }
@@ -169,6 +182,9 @@ proc bitcell {name gate outer tie} {
     if {$gate eq "wl"} {
         # VSS strap joining both VSS lines
         r m1 -1.96 -0.13 1.96 0.13
+    } else {
+        # taps to the VSS lines
+        rs m1 1.305 -0.13 1.96 0.13
     }
 
     # ties of the replica column, li from the drain to the VDD li

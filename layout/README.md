@@ -125,10 +125,10 @@ The picture is the strip's lower left corner: the well-break row and rows 0 to 2
 The bitcell is a thin cell, 6.0 um wide (the slice's column pitch) and 1.35 um tall, with x = 0 at the column's centre. Gates run across the cell on poly and diffusions along the column, so the devices sit side by side: the BL pass gate and the left pull-down on one n-diffusion under the BL track, the two pull-ups in an n-well at the centre, the right pull-down and the BLB pass gate under the BLB track. The devices are the schematic's, one each: pull-downs 1/0.15 um, pass gates 0.42/0.2 um, pull-ups 0.42/0.15 um.
 
 - **Rows mirrored in pairs.** The edge at y = 0 carries the bitline contacts, the substrate taps and a VSS strap; the edge at y = 1.35 the VSS and VDD contacts and the n-well tap. Each shape on an edge is centred on it and shared with the mirrored row.
-- **Wordline.** Poly runs across the whole cell (it abuts the next column's) and is contacted once at the centre to the WL line, metal1 0.23 um wide across the cell.
-- **Cross-coupling.** q reaches the right inverter's gate on li at the centre, from below; qb reaches the left inverter's gate over a metal1 bridge above the WL line, to a contact between the left devices. The devices are mirror images of each other; the bridge is not.
+- **Wordline.** WL is metal1, 0.23 um wide, across the cell. Each pass gate's poly runs from its own contact, 0.44 um beside the gate, out over the cell's edge, where it abuts the next column's. Poly across the whole cell, contacted once at the centre, gave the wordline 21% more capacitance (12.80 fF against 10.57 fF on WL15 of a strip), most of it to the substrate and to the next row's poly 0.28 um away.
+- **Cross-coupling.** q reaches the right inverter's gate on li at the centre, from below; qb reaches the left inverter's gate over a metal1 bridge 0.35 um above the WL line, to a contact between the left devices. The devices are mirror images of each other; the bridge is not.
 - **Supplies.** VDD is metal2 at x = 0, VSS metal2 at x = -1.8 and 1.8, joined by the VSS strap of each row pair. Metal3 and above are free.
-- **Shields.** A VSS shield of 0.14 um on metal2 lies on each column edge, half in each neighbour. With 0.15 um to each bitline, it can take no via, so the well-break row ties the shields: there each bitline steps 0.08 um inward around the shield's via.
+- **Shields.** A VSS shield of 0.14 um on metal2 lies on each column edge, half in each neighbour. With 0.15 um to each bitline it can take no via, so the well-break row ties the shields: there each bitline steps 0.08 um inward around the shield's via.
 
 What sets the height is the left gate's contact: its poly pad lies above the gate line, clear of the q li, and it must keep the poly spacing (0.21 um) to its mirror image in the next row.
 
@@ -138,9 +138,9 @@ The strip stacks, from y = 0 (the slice's top edge): the well-break row (1.6 um)
 - **Dummy row.** Its cells are bitcells on RWL whose outer pass-gate terminals are diffusion, licon and li only, with no via to the bitlines above them (`dl` and `dr` in the schematic). RWL so carries a data wordline's length and pass-gate load, and the dummy row draws no current when RWL fires.
 - **Names.** The bitcells are the schematic's instances (`xr{row}c{column}`, `xd{column}`), and q and qb are labels in the cell, so the extraction keeps `xr15c3_q` and so on.
 
-The replica column is one pitch, x from 0 to 6 with its centre at x = 3 (the strip's column 0 in its own coordinates), on the strip's rows. Rows 0 to 10 are idle cells (pass gates at VSS, q tied to VDD on li), rows 11 to 15 the five replica cells (pass gates on RWL, qb tied to VDD on li), and the dummy row is the strip's. RBL runs on the BL track and RBLB on the BLB track. The data wordlines cross on their metal1 at the strip's heights and touch no gate here. The replica cells' gates reach RWL over a metal2 line at x = 2.2, which the dummy cell joins to the RWL metal1 line; the idle cells' gates reach the VSS pad beside them on metal1. Since the idle cells are alike, and so are the replica cells, the LVS match cannot name their nodes: labels in the column's top cell name `xr0_qb` to `xr10_qb` and `xr11_q` to `xr15_q`.
+The replica column is one pitch, x from 0 to 6 with its centre at x = 3 (the strip's column 0 in its own coordinates), on the strip's rows. Rows 0 to 10 are idle cells (pass gates at VSS, q tied to VDD on li), rows 11 to 15 the five replica cells (pass gates on RWL, qb tied to VDD on li), and the dummy row is the strip's, on RWL. RBL runs on the BL track and RBLB on the BLB track. The data wordlines cross on their metal1 at the strip's heights and touch no gate here. The column's cells have one poly line across, contacted at the centre: the replica cells' lines reach RWL over a metal2 line at x = 2.2, which the dummy cell joins to the RWL metal1 line, and the idle cells' lines reach the VSS pad beside them on metal1. Since the idle cells are alike, and so are the replica cells, the LVS match cannot name their nodes: labels in the column's top cell name `xr0_qb` to `xr10_qb` and `xr11_q` to `xr15_q`.
 
-In the core, the replica column sits at x from -6.6 to -0.6, 0.6 um left of strip 0; the core draws the wordline and rail pieces across that gap. A check of the strip on a `zam_slice4` at y = -20.93, with the replica column at x = -6.6, gave no error in Magic's full rules, and its extraction kept the array's PMOS bodies on VDD and the slice's on VDDP.
+In the core, the replica column sits at x from -6.6 to -0.6, 0.6 um left of strip 0; the core draws the wordline and rail pieces across that gap. The strip on a `zam_slice4` at y = -20.93, with the replica column at x = -6.6, gave no error in Magic's full rules, and so did two strips side by side on two slices; the first one's extraction kept the array's PMOS bodies on VDD and the slice's on VDDP.
 
 ## Sizes
 
@@ -159,7 +159,7 @@ In the core, the replica column sits at x from -6.6 to -0.6, 0.6 um left of stri
 | Shields (VSS) | metal2 | 0.14 um | each column edge |
 | VSS lines | metal2 | 0.26 um | x = -1.8 and 1.8 |
 | VDD line | metal2 | 0.26 um | x = 0 |
-| WL0..15, RWL | metal1 over poly | 0.23 um (poly 0.2 um) | one per row, a poly contact in each cell |
+| WL0..15, RWL | metal1, with a poly branch to each pass gate | 0.23 um (poly 0.2 um) | one per row |
 | VSS strap | metal1 | 0.26 um | each row pair's bitline edge, x from -1.96 to 1.96 |
 | Well-break straps | metal1 | VSS 0.48 um, VDD 0.3 um | y = 0.2 to 0.68 and 0.85 to 1.15 |
 | RWL to the replica cells | metal2 | 0.26 um | x = 2.2 in the replica column, rows 11 to 16 |
@@ -173,7 +173,7 @@ In the core, the replica column sits at x from -6.6 to -0.6, 0.6 um left of stri
 | | VDD | metal2 at x = 0 |
 | | VSS | metal2 at x = -1.8 and 1.8; the shields are VSS pieces that the strip ties (`joined` in `signoff/zam_array.toml`) |
 | zam_strip4 | BL0..3, BLB0..3 | metal2 at the bottom edge, on the slice's tracks (x = 3 + 6c -/+ 2.65) |
-| | WL0..15, RWL | metal1 from x = 0 to 24, at y = 1.6 + 1.35 r + 0.965 for even rows r and + 0.385 for odd ones |
+| | WL0..15, RWL | metal1 from x = 0 to 24, centred at y = 1.6 + 1.35 r + 0.965 for even rows r and + 0.385 for odd ones |
 | | VDD, VSS | the well-break row's metal1 straps |
 | zam_replica_column | RBL, RBLB | metal2 at the bottom edge, x = 0.35 and 5.65 |
 | | WL0..15, RWL | metal1 from x = 0 to 6, at the strip's heights |
@@ -197,7 +197,7 @@ Every figure below is from the extracted layout, with capacitance only. `signoff
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation in any of the three cells |
 | LVS | zam_bitcell 6 devices, zam_strip4 408, zam_replica_column 102, all ports matching |
-| Extracted wiring | zam_bitcell 5.2 fF, zam_strip4 305.9 fF, zam_replica_column 66.6 fF |
+| Extracted wiring | zam_bitcell 4.7 fF, zam_strip4 278.3 fF, zam_replica_column 66.7 fF |
 | Planted fault (the dummy row's outer terminals on the bitlines) | caught by LVS of zam_strip4 |
 
 The other figures are from `signoff sim signoff/zam_array.toml read_current bitline_cap replica_cap wordline_rise --corner tt,ss,ff -j 2`, and the schematic's read current from the same command for `read_current` with `--schematic`. `wordline_rise` has no row, so the sign-off leaves it out.
@@ -205,21 +205,21 @@ The other figures are from `signoff sim signoff/zam_array.toml read_current bitl
 | Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
 |---|---|---|---|---|
 | Read current, wordline and bitline at VDD, q at 0 | at least 88 uA | 136.6 uA | 95.0 uA | 179.9 uA |
-| BL3 of the strip, every cell off | 8 to 14 fF | 9.89 fF | 10.13 fF | 9.66 fF |
-| RBL of the replica column alone (stretch, a figure) | at most 14 fF | 9.77 fF | 10.01 fF | 9.53 fF |
+| BL3 of the strip, every cell off | 8 to 14 fF | 9.91 fF | 10.14 fF | 9.67 fF |
+| RBL of the replica column alone (stretch, a figure) | at most 14 fF | 9.76 fF | 9.99 fF | 9.52 fF |
 
 The read current's bar is the schematic cell's figure at ss (88.6 uA), on which the split rows of `signoff/zamsense.toml` and the five replica cells were signed off: a drawn cell that read less would split a bitline slower than those rows show. The extracted cell reads 7% more than the schematic (126.9 uA at tt), because Magic gives its devices no nrd and nrs, which the schematic sets to 0.29/W squares. Its read bump on q is 121.8 mV at tt, against 133.7 mV on the schematic.
 
 | Figure, extracted | tt | ss | ff |
 |---|---|---|---|
-| BLB3 of the strip | 9.76 fF | 9.99 fF | 9.52 fF |
-| WL15 of one strip, pass gates included | 13.07 fF | 13.08 fF | 13.08 fF |
-| RWL of one strip (the dummy row) | 11.97 fF | 12.01 fF | 11.93 fF |
-| RWL in the replica column (six cells' gates and its metal2 line) | 13.15 fF | 13.17 fF | 13.16 fF |
-| WL15 in the replica column (wire only) | 1.38 fF | 1.38 fF | 1.38 fF |
-| Rise of WL15 across the whole row, 10 to 90%, from the row driver of `cells/zam_wldrv.sch` | 245 ps | 372 ps | 197 ps |
+| BLB3 of the strip | 9.77 fF | 10.01 fF | 9.54 fF |
+| WL15 of one strip, pass gates included | 10.57 fF | 10.58 fF | 10.59 fF |
+| RWL of one strip (the dummy row) | 9.75 fF | 9.79 fF | 9.71 fF |
+| RWL in the replica column (six cells' gates and its metal2 line) | 13.20 fF | 13.23 fF | 13.21 fF |
+| WL15 in the replica column (wire only) | 1.35 fF | 1.35 fF | 1.35 fF |
+| Rise of WL15 across the whole row, 10 to 90%, from the row driver of `cells/zam_wldrv.sch` | 209 ps | 306 ps | 166 ps |
 
-A data wordline across the core (four strips and the replica column) so carries 53.7 fF, of which 40.4 fF is wire (the extraction's capacitor cards on WL15: 9.75 fF a strip), against the 8 fF of wire that `spice/zam_readpath.spice` estimates. Its largest parts in a strip are the substrate and VSS (3.8 fF), the neighbouring row's wordline (1.6 fF, mostly the two poly lines 0.28 um apart across the bitline edge), VDD (1.0 fF) and the qb bridge beside it (0.4 fF a cell). RWL across the core carries 61.2 fF (four dummy rows and the replica column), 14% more than a data wordline, since it drives the replica column's twelve pass gates beside the dummy row's.
+A data wordline across the core (four strips and the replica column) so carries 43.6 fF, of which 30.4 fF is wire (the extraction's capacitor cards on WL15: 7.26 fF a strip), against the 8 fF of wire that `spice/zam_readpath.spice` estimates. Its largest parts in a strip are the substrate and VSS (3.4 fF), the neighbouring row's wordline (0.9 fF), VDD (0.3 fF) and the qb bridge (0.3 fF a cell). RWL across the core carries 52.2 fF (four dummy rows and the replica column), 20% more than a data wordline, since it also drives the five replica cells' gates and their metal2 line.
 
 ### Neighbouring bitlines
 
@@ -228,7 +228,7 @@ signoff extract signoff/zam_array.toml zam_strip4
 python3 scripts/coupling.py build/extracted/zam_strip4.spice --neighbours --limit-neighbour 0.05
 ```
 
-lists each bitline's coupling to the bitlines of the neighbouring columns against the bitline's own wiring, and exits 1 if a share exceeds 5%. Across each shield, BLB of a column and BL of the next couple by 0.289 fF, 4.35% of the bitline's 6.64 fF of wiring and 2.9% of its whole 9.9 fF; every other pair couples by under 0.003 fF. The wiring alone is the script's denominator, which makes its share an upper bound. `tests/test_strip_extraction.py` holds the strip to it.
+lists each bitline's coupling to the bitlines of the neighbouring columns against the bitline's own wiring, and exits 1 if a share exceeds 5%. Across each shield, BLB of a column and BL of the next couple by 0.289 fF, 4.34% of the bitline's 6.67 fF of wiring and 2.9% of its whole 9.9 fF; every other pair couples by under 0.003 fF. The wiring alone is the script's denominator, which makes its share an upper bound. `tests/test_strip_extraction.py` holds the strip to it.
 
 ### Long lines' RC by hand
 
@@ -236,8 +236,8 @@ Extraction gives capacitance only, so each long line's resistance is estimated f
 
 | Line | Length and width | R | C | Distributed RC, R C / 2 | Against |
 |---|---|---|---|---|---|
-| Data wordline, 17 columns | 102.6 um of metal1, 0.23 um wide (446 sq) | 56 ohm | 53.7 fF | 1.5 ps | its rise of 372 ps at ss: 0.4% |
-| A pass gate's poly branch | 2.65 um of poly to the nearer contact (13 sq), 3.35 um to the next cell's, with the contact's 152 ohm and the li | about 540 ohm | 0.41 fF | 0.2 ps | the same rise |
+| Data wordline, 17 columns | 102.6 um of metal1, 0.23 um wide (446 sq) | 56 ohm | 43.6 fF | 1.2 ps | its rise of 306 ps at ss: 0.4% |
+| A pass gate's poly branch | 0.65 um of poly (3.3 sq), the poly contact, li and mcon | about 320 ohm | 0.41 fF | 0.13 ps | the same rise |
 | Bitline in the strip | 24.55 um of metal2, 0.26 um wide (94 sq) | 11.8 ohm | 10.1 fF | 0.06 ps | the 5 ps in which 95 uA splits the strip's 10 fF alone by 50 mV (longer with the slice's part) |
 
-The wordline's rise is set by its driver and its 54 fF, not by the line's resistance. The read path's netlists still carry the estimate of 8 fF of wire on a wordline (`cwl15` in `spice/zam_readpath.spice`), where the drawn line holds 40.4 fF.
+The wordline's rise is set by its driver and its 44 fF, not by the line's resistance. The read path's netlists still carry the estimate of 8 fF of wire on a wordline (`cwl15` in `spice/zam_readpath.spice`), where the drawn line holds 30.4 fF.
