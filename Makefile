@@ -62,6 +62,13 @@ build/layout/zam_replica.gds: layout/zam_replica.tcl $(LAYOUT_CELLS:%=build/layo
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_replica.tcl < /dev/null
 	@test -s $@ || { echo "make layout: Magic wrote no zam_replica.gds" >&2; exit 1; }
 
+# core: the replica, the strips and the slices abutted
+build/layout/zam_core.gds: layout/zam_core.tcl build/layout/zam_replica.gds $(ARRAY_CELLS:%=build/layout/%.gds) \
+		$(LAYOUT_CELLS:%=build/layout/%.gds)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_core.tcl < /dev/null
+	@test -s $@ || { echo "make layout: Magic wrote no zam_core.gds" >&2; exit 1; }
+
 # layout plots for the documents; the array's is the strip's lower left
 # corner: the well-break row and rows 0 to 2 of columns 0 and 1
 plot: doc/slice_layout.png doc/array_layout.png

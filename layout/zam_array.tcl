@@ -234,7 +234,8 @@ foreach s {-1 1} {
     set x [expr {3.0 * $s}]
     r via1 [expr {$x - 0.13}] [expr {$yv - 0.13}] [expr {$x + 0.13}] [expr {$yv + 0.13}]
     r m2 [expr {$x - 0.13}] [expr {$yv - 0.16}] [expr {$x + 0.13}] [expr {$yv + 0.16}]
-    r m2 [expr {$x - 0.07}] $yv [expr {$x + 0.07}] $Hw
+    # down to the bottom edge, where the slice's shield continues it to its VSS rail
+    r m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $Hw
     # VSS line
     v1 [expr {1.8 * $s}] $yv
     rs m2 1.67 $yv 1.93 $Hw

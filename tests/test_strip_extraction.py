@@ -11,7 +11,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 
 def extract(cell):
     print(f"extracting {cell}")
-    subprocess.run(["signoff", "extract", "signoff/zam_array.toml", cell], cwd=ROOT, check=True)
+    subprocess.run(["signoff", "extract", "signoff/zam_drawn.toml", cell], cwd=ROOT, check=True)
     return (EXTRACTED / f"{cell}.spice").read_text()
 
 
