@@ -29,7 +29,7 @@ cq15 q15 0 10f
 * transient from the power-up of VDDP, one spare period after the last cycle
 * The largest step is 2 ns. The stimulus paces it near 0.1 ns across each VDDP ramp,
 * where longer steps flipped bitcells whose wordline never rose.
-.tran 0.1n 940n 0 2n uic
+.tran 0.1n 620n 0 2n uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15) i(vdd) v(xdut.vddp)
 
@@ -42,8 +42,8 @@ wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) 
 + v(q14) v(q15)
 
 * supply current over the last 100 ns of power-down, after VDDP has discharged
-meas tran ipd_average avg i(vdd) from=460.3n to=560.3n > measures.txt
-meas tran vddp_highest max v(xdut.vddp) from=460.3n to=560.3n >> measures.txt
+meas tran ipd_average avg i(vdd) from=140.3n to=240.3n > measures.txt
+meas tran vddp_highest max v(xdut.vddp) from=140.3n to=240.3n >> measures.txt
 let ipd_ua_raw = -1e6 * ipd_average
 let vddp_highest_raw = vddp_highest
 print ipd_ua_raw > figures.txt

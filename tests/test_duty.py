@@ -1,6 +1,7 @@
 """Duty-factor measurement tests."""
 
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,8 @@ import pytest
 from zamsense import aging, duty, search, workload
 
 CASES = Path(__file__).parent / "cases" / "aging"
-CELLS = Path(__file__).resolve().parents[1] / "build" / "cells"
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "build" / "cells"
 VDD = 1.8
 
 
@@ -162,7 +164,11 @@ def test_cycles_of_the_sense_amplifier(tmp_path, monkeypatch):
     print("simulating the read path at ss, 1.62 V, -20 C")
     header = search.standalone_header(tmp_path, "ss", -20, 1.62)
     kit = Path(search.os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    netlist = search.join_netlists([*(CELLS / f"{cell}.spice" for cell in duty.CELLS), *duty.STRIP_SCHEMATICS, kit],
+    print("extracting the strip and the replica column")
+    done = subprocess.run(["signoff", "extract", "signoff/zamsense.toml", "zam_strip4", "zam_replica_column"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    netlist = search.join_netlists([*(CELLS / f"{cell}.spice" for cell in duty.CELLS), *duty.STRIP_EXTRACTIONS, kit],
                                    tmp_path / "cells.spice")
     flag = workload.read_workload()
     duties, fractions, delays, timing = duty.measure(header, netlist, tmp_path, flag)

@@ -250,7 +250,7 @@ def test_command_line(tmp_path):
     assert done.returncode == 0
     figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
     assert float(figures["tacc_ns"]) == pytest.approx(known_access_ns(), abs=1e-5)
-    assert figures["bits_correct"] == "80" and figures["reads"] == "5"
+    assert figures["bits_correct"] == "128" and figures["reads"] == "8"
 
     print("running it on a refused parameter file")
     done = subprocess.run([sys.executable, "-m", "zamsense.model_sim", str(CASES / "repeated_name.params"), str(ACCESS),

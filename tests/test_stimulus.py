@@ -12,7 +12,7 @@ SCRIPT = ROOT / "scripts" / "make_stimulus.py"
 SEQUENCES = ROOT / "benches" / "sequences"
 STIMULUS = ROOT / "benches" / "stimulus"
 NAMES = ["access", "pd_current", "power_up", "proof", "read_current", "wake"]
-DECKS = {"proof": 1800, "access": 280, "pd_current": 940, "wake": 140, "read_current": 320, "power_up": 320}
+DECKS = {"proof": 1800, "access": 280, "pd_current": 620, "wake": 140, "read_current": 320, "power_up": 320}
 
 
 def generate(tmp_path, text=None, name="case"):
@@ -299,5 +299,5 @@ def test_power_down_current_window():
     start, stop = round(float(window[1]) * 1000), round(float(window[2]) * 1000)
     rise, fall = [time for time, _ in changes(pwl((STIMULUS / "pd_current.spice").read_text(), "pd"))]
     # the last 100 ns of the 200 ns in power-down
-    assert (rise, fall) == (360300, 560300)
+    assert (rise, fall) == (40300, 240300)
     assert (start, stop) == (fall - 100000, fall)

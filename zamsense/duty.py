@@ -22,8 +22,10 @@ PRECHARGE = "{instance}.pchb"
 # cells that the cycle deck instantiates, and the levels above them
 CELLS = ("zam_sa", "zam_precharge", "zam_wdrv", "zam_bitcell", "zam_dout", "zam_header", "zam_rowdec", "zam_wldrv",
          "zam_replica")
-# schematics of the drawn strip and replica column, which the command reads when run outside signoff
-STRIP_SCHEMATICS = (search.ROOT / "spice" / "zam_strip4.spice", search.ROOT / "spice" / "zam_replica_column.spice")
+# the drawn strip and replica column, which the command reads when run outside signoff: their extractions
+# (signoff extract signoff/zamsense.toml zam_strip4 zam_replica_column), whose node names the cycle deck uses
+STRIP_EXTRACTIONS = (search.ROOT / "build" / "extracted" / "zam_strip4.spice",
+                     search.ROOT / "build" / "extracted" / "zam_replica_column.spice")
 LEVELS = (search.ROOT / "spice" / "zam_readpath.spice",)
 # The measured cycle starts at the second clock edge, one and a half periods in.
 MEASURED_START = 1.5
@@ -254,7 +256,7 @@ def write_duty(path, duties, note=""):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the sense amplifier's BTI duty factors outside signoff.")
     parser.add_argument("--netlist", nargs="+", default=[str(search.ROOT / "build" / "cells" / f"{cell}.spice") for cell in CELLS]
-                        + [str(path) for path in STRIP_SCHEMATICS],
+                        + [str(path) for path in STRIP_EXTRACTIONS],
                         help="files that hold the cells " + ", ".join(CELLS))
     parser.add_argument("--workload", default=str(workloads.DEFAULT))
     parser.add_argument("--process", default="ss")

@@ -52,3 +52,41 @@ RQB qb VSS 1g
 RWL WL VSS 1g
 RVDD VDD VSS 1g
 .ends
+
+* strip with the data nodes of its column 3 and no transistors, as the cells' 16 rows
+.subckt zam_strip4 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS
+CBL BL3 VSS 3.2f
+CBLB BLB3 VSS 3.2f
+RQ0 xr0c3_q VSS 1g
+RQB0 xr0c3_qb VSS 1g
+RQ1 xr1c3_q VSS 1g
+RQB1 xr1c3_qb VSS 1g
+RQ2 xr2c3_q VSS 1g
+RQB2 xr2c3_qb VSS 1g
+RQ3 xr3c3_q VSS 1g
+RQB3 xr3c3_qb VSS 1g
+RQ4 xr4c3_q VSS 1g
+RQB4 xr4c3_qb VSS 1g
+RQ5 xr5c3_q VSS 1g
+RQB5 xr5c3_qb VSS 1g
+RQ6 xr6c3_q VSS 1g
+RQB6 xr6c3_qb VSS 1g
+RQ7 xr7c3_q VSS 1g
+RQB7 xr7c3_qb VSS 1g
+RQ8 xr8c3_q VSS 1g
+RQB8 xr8c3_qb VSS 1g
+RQ9 xr9c3_q VSS 1g
+RQB9 xr9c3_qb VSS 1g
+RQ10 xr10c3_q VSS 1g
+RQB10 xr10c3_qb VSS 1g
+RQ11 xr11c3_q VSS 1g
+RQB11 xr11c3_qb VSS 1g
+RQ12 xr12c3_q VSS 1g
+RQB12 xr12c3_qb VSS 1g
+RQ13 xr13c3_q VSS 1g
+RQB13 xr13c3_qb VSS 1g
+RQ14 xr14c3_q VSS 1g
+RQB14 xr14c3_qb VSS 1g
+RQ15 xr15c3_q VSS 1g
+RQB15 xr15c3_qb VSS 1g
+.ends

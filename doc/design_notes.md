@@ -109,3 +109,43 @@ Fix: the planted fault is the replica cells' pass gates at that size instead. Th
 ## Eight sign-off runs at once ran out of memory
 A CI run of the macro's sign-off lost an aged-cycles run of `sense_aging` (ss, -20 C) to the kernel's out-of-memory killer, and with it three rows and both sense-margin goals. Each ngspice run holds the kit's models: 1.2 GB for a block, 2.4 GB for the macro, and 3.9 to 4.3 GB for the aged cycles, whose deck holds five read paths and saved every node. Eight such runs, with a setup-and-hold sweep beside them, overran the machine's 24 GB.
 Fix: `.ci/run` signs off seven runs at once, and the aging cycles save only the vectors that the duty-factor measurement reads (the same figures at ss and -20 C). The next CI run peaked at 20.1 GB in use.
+
+## A contact on the pull-down's diffusion step failed licon.5a
+The first bitcell put the contact of q astride the step where the 0.42 um pass-gate diffusion meets the 1.0 um pull-down diffusion, and Magic's full rules refused its enclosure (licon.5a).
+Fix: the contact moved 0.05 um inward, onto the wide part.
+
+## The array's shields can take no via
+A via needs 0.26 um of metal2, and a 0.14 um shield with 0.15 um to each bitline has no room for one, so neither the bitcell nor the strip's rows can tie their shields to VSS.
+Fix: the well-break row ties every shield; the bitlines step 0.08 um inward around each via there. Its lower stepped piece first came out 0.1 um tall and failed met2.1; it is 0.14 um. The well-break straps first ended at the strip's edge, so the edge vias lacked metal1 (via.5a); the straps now reach 0.16 um past it.
+
+## Poly across the whole bitcell loaded the wordline
+With the wordline's poly run edge to edge under the metal1 wordline, the poly took 21% of the wordline's capacitance, and the strip's WL15 came to 13.07 fF.
+Fix: each pass gate has its own poly branch and contact, the substrate taps moved to ±1.45 um to make room, and the qb bridge rose off the wordline. WL15 of one strip is 10.57 fF (AC bench on the extraction, `benches/array/wordline_rise.sp` and `bitline_cap.sp`).
+
+## Identical replica cells left their nodes unnamed
+The replica column's eleven idle cells are alike, and so are its five replica cells, so the LVS match could not give their storage nodes the schematic's names.
+Fix: labels in the column's top cell name the node each holds against its tie, `xr0_qb` to `xr10_qb` and `xr11_q` to `xr15_q`.
+
+## The detector loads only the replica bitline
+On the extraction the replica bitline carries 12.21 fF of wiring against a data bitline's 12.47 fF (within 2.1%), but its whole load, devices included, is 23.43 fF against 21.46 fF at ss (`benches/replica/bitline_cap.sp`): the detector's input gates, MDP2 (2 um) and MDN1 (0.42 um), sit on the replica bitline alone; their switching adds only 0.17 fF.
+Fix: none yet. The wiring row holds the 5% of the architecture's budget; the whole-load comparison stands as a stretch row (1.09 to 1.15). Halving MDP1 and MDP2, or retuning the number of replica cells against the drawn load, would close it; either moves the sense timing.
+
+## A metal4 via stack shorted the replica's buses
+The first stack from the SAE bus to metal4 broke metal2 spacing at the 0.45 um pitch of the replica periphery's buses.
+Fix: the buses sit at a 0.5 um pitch.
+
+## The first replica pass-gate fault shorted RBLB to VDD
+Widening the replica cells' pass-gate diffusion for the planted fault ran it past the end of the poly at the cell's edge, so the diffusion joined RBLB to the tied node; the second try widened row 10's idle pass gate through the shared bitline edge.
+Fix: the patch runs the poly past the wider diffusion and widens the diffusion only from the shared edge inward.
+
+## The slice's bitlines coupled across the column boundaries
+With the array drawn and shielded, the strongest coupling between columns was the slice's: 1.73 fF between BLB14 and BL15 in the core's extraction, from 20.9 um of parallel metal2 0.44 um apart, against the 5% of a bitline's capacitance that review R16 allows.
+Fix: the slice's cells draw the VSS shields of the column boundaries too, and the write driver ties them to its VSS rail through vias that the bitlines step around (the precharge's bitline vias moved inside the tracks to keep their spacing). BLB0 to BL1 fell under 0.3 fF in the slice's extraction, and each bitline's coupling to its mirror nets stayed as before.
+
+## The slice's shields cut the replica periphery's SAE drop and RBL tap
+The dummy slice column draws the slice's cells, so it carries their shields. The shield on its right edge left no room in the 0.6 um gap for the via stack that brought SAE down to slice 0's SAE line, and the metal2 from RBL's track to the detector crossed the shield on its left edge, which shorted RBL to VSS.
+Fix: SAE runs on metal4 over the gap and drops onto the metal3 SAE strap at the centre of data column 0, and RBL reaches the detector on metal1 under the shield, its via's metal2 inside the track.
+
+## The array's VSS reached the periphery only through the substrate
+The core's LVS matched, but signoff found a pull-down whose VSS reached the rest of its net only through the substrate: the strip's shields started 0.28 um above the strip's bottom edge, so nothing joined the array's VSS to the slices' on metal.
+Fix: the shields of the well-break row run down to its bottom edge, where the slice's shields continue them to the write driver's VSS rail.
