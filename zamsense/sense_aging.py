@@ -4,8 +4,8 @@ import sys
 
 from . import aging, duty, search, workload as workloads
 
-# offset sigma of the extracted amplifier, from the sa_offset row (ss, 100 samples)
-OFFSET_SIGMA_VOLTS = 13.84e-3
+# offset sigma of the extracted amplifier in the drawn column, from the sa_offset row (ss, 100 samples)
+OFFSET_SIGMA_VOLTS = 13.91e-3
 
 
 def main():
