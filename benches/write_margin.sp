@@ -1,0 +1,107 @@
+* Write margin on the read path
+.include ../spice/zam_slice4.spice
+.include ../spice/zam_readpath.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock and inputs through 500 ohm: VDDP powers up from 0, idle edges every
+* 10 ns from 10 ns, the trip ramp from 11 to 86 ns, a write of 0 into word 15
+* at 90 ns
+vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 4.9n 10n)
+rclk clk_src clk 500
+vce ce_src 0 pwl(0 0 86n 0 86.1n {vdd})
+rce ce_src ce 500
+vwe we_src 0 {vdd}
+rwe we_src we 500
+va0 a_src 0 {vdd}
+ra0 a_src a0 500
+ra1 a_src a1 500
+ra2 a_src a2 500
+ra3 a_src a3 500
+vd15 d_src 0 0
+rd15 d_src d15 500
+vpd pd_src 0 0
+rpd pd_src pd 500
+
+xdut clk ce we a0 a1 a2 a3 d15 q15 pd vdd vss zam_readpath
+cq15 q15 0 10f
+
+* Inner nodes of the read path
+* The only lines that name them: each is joined to a node of this deck by a
+* 0 V source, and the initial states follow. The farthest cell holds 1 on BL;
+* the other 15 cells of its column hold 1 too and leak into BL against the write.
+vnode_wl wl xdut.xcore.wl15 0
+vnode_bl bl xdut.bl15 0
+vnode_blb blb xdut.blb15 0
+vnode_q q xdut.xcore.xfar.q 0
+vnode_qb qb xdut.xcore.xfar.qb 0
+.ic v(xdut.xcore.xfar.q)={vdd} v(xdut.xcore.xfar.qb)=0
+.ic v(xdut.xcore.xcol0.q)={vdd} v(xdut.xcore.xcol0.qb)=0
+.ic v(xdut.xcore.xcol1.q)={vdd} v(xdut.xcore.xcol1.qb)=0
+.ic v(xdut.xcore.xcol2.q)={vdd} v(xdut.xcore.xcol2.qb)=0
+.ic v(xdut.xcore.xcol3.q)={vdd} v(xdut.xcore.xcol3.qb)=0
+.ic v(xdut.xcore.xcol4.q)={vdd} v(xdut.xcore.xcol4.qb)=0
+.ic v(xdut.xcore.xcol5.q)={vdd} v(xdut.xcore.xcol5.qb)=0
+.ic v(xdut.xcore.xcol6.q)={vdd} v(xdut.xcore.xcol6.qb)=0
+.ic v(xdut.xcore.xcol7.q)={vdd} v(xdut.xcore.xcol7.qb)=0
+.ic v(xdut.xcore.xcol8.q)={vdd} v(xdut.xcore.xcol8.qb)=0
+.ic v(xdut.xcore.xcol9.q)={vdd} v(xdut.xcore.xcol9.qb)=0
+.ic v(xdut.xcore.xcol10.q)={vdd} v(xdut.xcore.xcol10.qb)=0
+.ic v(xdut.xcore.xcol11.q)={vdd} v(xdut.xcore.xcol11.qb)=0
+.ic v(xdut.xcore.xcol12.q)={vdd} v(xdut.xcore.xcol12.qb)=0
+.ic v(xdut.xcore.xcol13.q)={vdd} v(xdut.xcore.xcol13.qb)=0
+.ic v(xdut.xcore.xcol14.q)={vdd} v(xdut.xcore.xcol14.qb)=0
+
+* Trip ramp with the wordline held at VDD
+* From 11 to 86 ns, with the control idle, switches hold WL and BLB at VDD
+* and drive BL. BL falls to 0.9 V, then at 12.5 mV/ns to 0 V, which flips the
+* cell to 0; BL returns, and BLB is held at 0 V for 0.8 ns to flip the cell
+* back to 1 for the write. The cell lags the ramp as it leaves its state, so
+* the trip reads low: 0.400 V against 0.405 to 0.410 V from a DC sweep of the
+* same cell (fs, -20 C, no mismatch).
+.model hold_switch sw vt={vdd/2} vh=0 ron=1 roff=1e9
+vhold hold 0 pwl(0 0 11n 0 11.01n {vdd} 86n {vdd} 86.01n 0)
+shold_wl wl vdd hold 0 hold_switch
+shold_bl bl bl_ramp hold 0 hold_switch
+shold_blb blb blb_ramp hold 0 hold_switch
+vbl_ramp bl_ramp 0 pwl(0 {vdd} 11.5n {vdd} 12n 0.9 84n 0 84.2n {vdd})
+vblb_ramp blb_ramp 0 pwl(0 {vdd} 84.5n {vdd} 84.7n 0 85.5n 0 85.7n {vdd})
+
+* Write pacing: a breakpoint every 50 ps from 90.5 to 95 ns, over the
+* wordline's rise, the flip and the wordline's fall. Against steps of at
+* most 20 ps everywhere, it gives the flip time within 0.4% and the pulse
+* within 0.6%; steps of at most 0.2 ns alone gave the pulse 2% long.
+vpace pace 0 pwl(0 0
++ 90.50n 0 90.55n 0 90.60n 0 90.65n 0 90.70n 0 90.75n 0 90.80n 0 90.85n 0
++ 90.90n 0 90.95n 0 91.00n 0 91.05n 0 91.10n 0 91.15n 0 91.20n 0 91.25n 0
++ 91.30n 0 91.35n 0 91.40n 0 91.45n 0 91.50n 0 91.55n 0 91.60n 0 91.65n 0
++ 91.70n 0 91.75n 0 91.80n 0 91.85n 0 91.90n 0 91.95n 0 92.00n 0 92.05n 0
++ 92.10n 0 92.15n 0 92.20n 0 92.25n 0 92.30n 0 92.35n 0 92.40n 0 92.45n 0
++ 92.50n 0 92.55n 0 92.60n 0 92.65n 0 92.70n 0 92.75n 0 92.80n 0 92.85n 0
++ 92.90n 0 92.95n 0 93.00n 0 93.05n 0 93.10n 0 93.15n 0 93.20n 0 93.25n 0
++ 93.30n 0 93.35n 0 93.40n 0 93.45n 0 93.50n 0 93.55n 0 93.60n 0 93.65n 0
++ 93.70n 0 93.75n 0 93.80n 0 93.85n 0 93.90n 0 93.95n 0 94.00n 0 94.05n 0
++ 94.10n 0 94.15n 0 94.20n 0 94.25n 0 94.30n 0 94.35n 0 94.40n 0 94.45n 0
++ 94.50n 0 94.55n 0 94.60n 0 94.65n 0 94.70n 0 94.75n 0 94.80n 0 94.85n 0
++ 94.90n 0 94.95n 0 95.00n 0)
+rpace pace 0 1meg
+
+* cell state, q - qb
+bcell cell 0 v=v(q)-v(qb)
+
+* Steps of at most 0.2 ns on the ramp: 20 ps moved the trip by under 1 mV
+.save v(wl) v(bl) v(q) v(qb) v(cell)
+.tran 0.05n 96n 0 0.2n uic
+
+* trip voltage
+.meas tran write_trip_v find v(bl) when v(cell)=0 fall=1 td=12n
+
+* write through the control
+.meas tran t_wl_rise when v(wl)='vdd/2' rise=1 td=89n
+.meas tran t_wl_fall when v(wl)='vdd/2' fall=1 td=89n
+.meas tran t_flip when v(cell)=0 fall=1 td=89n
+.meas tran write_flip_ns param='(t_flip - t_wl_rise)*1e9'
+.meas tran write_pulse_ns param='(t_wl_fall - t_wl_rise)*1e9'
+.end
