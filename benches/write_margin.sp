@@ -60,7 +60,8 @@ vnode_qb qb xdut.xcore.xfar.qb 0
 * cell to 0; BL returns, and BLB is held at 0 V for 0.8 ns to flip the cell
 * back to 1 for the write. The cell lags the ramp as it leaves its state, so
 * the trip reads low: 0.400 V against 0.405 to 0.410 V from a DC sweep of the
-* same cell (fs, -20 C, no mismatch).
+* same cell (fs, -20 C, no mismatch). That sweep took 161 s, as most of its
+* points on the whole read path needed gmin stepping.
 .model hold_switch sw vt={vdd/2} vh=0 ron=1 roff=1e9
 vhold hold 0 pwl(0 0 11n 0 11.01n {vdd} 86n {vdd} 86.01n 0)
 shold_wl wl vdd hold 0 hold_switch
@@ -72,7 +73,8 @@ vblb_ramp blb_ramp 0 pwl(0 {vdd} 84.5n {vdd} 84.7n 0 85.5n 0 85.7n {vdd})
 * Write pacing: a breakpoint every 50 ps from 90.5 to 95 ns, over the
 * wordline's rise, the flip and the wordline's fall. Against steps of at
 * most 20 ps everywhere, it gives the flip time within 0.4% and the pulse
-* within 0.6%; steps of at most 0.2 ns alone gave the pulse 2% long.
+* within 0.6% at fs, -20 C (0.9% and 0.1% at ff, 85 C); steps of at most
+* 0.2 ns alone gave the pulse 2% long at fs and 8% short at ff.
 vpace pace 0 pwl(0 0
 + 90.50n 0 90.55n 0 90.60n 0 90.65n 0 90.70n 0 90.75n 0 90.80n 0 90.85n 0
 + 90.90n 0 90.95n 0 91.00n 0 91.05n 0 91.10n 0 91.15n 0 91.20n 0 91.25n 0
