@@ -96,6 +96,20 @@ crossings: all
 	{ echo "# crossings, from make crossings on $$(date -u +%F)"; \
 	  grep -E '^(##|[a-z_]+ [a-z_]+|row) ' build/crossings/crossings.log; } > doc/sweeps/crossings.txt
 
+# The write margin over every corner and both temperature ends, with nominal
+# devices, shows where its rows bind; the result is committed under doc/sweeps/.
+.PHONY: sweep-write-margin
+sweep-write-margin: all
+	mkdir -p build/sweep doc/sweeps
+	rm -f build/sweep/write_margin.status
+	{ $(SIGNOFF) sim $(CONFIG) write_margin --corner $(SWEEP_CORNERS) --at temp=-20,85 --samples 0 -j $(JOBS) \
+	    --out build/sweep/write_margin 2>&1; echo $$? > build/sweep/write_margin.status; } | tee build/sweep/write_margin.log
+	{ echo "# write_margin over every corner with nominal devices, from make sweep-write-margin on $$(date -u +%F), extracted slice"; \
+	  echo "# $(SIGNOFF) sim $(CONFIG) write_margin --corner $(SWEEP_CORNERS) --at temp=-20,85 --samples 0 -j $(JOBS)"; \
+	  grep -E '^write_margin |error|fail' build/sweep/write_margin.log; \
+	  echo "# exit status $$(cat build/sweep/write_margin.status)"; } > doc/sweeps/write_margin.txt
+	test "$$(cat build/sweep/write_margin.status)" = 0
+
 # The power-up over every corner and both temperature ends shows where its row
 # binds; the result is committed under doc/sweeps/.
 .PHONY: sweep-power-up
