@@ -1,5 +1,7 @@
 * Write margin on the read path
 .include ../spice/zam_slice4.spice
+.include ../spice/zam_strip4.spice
+.include ../spice/zam_replica_column.spice
 .include ../spice/zam_readpath.spice
 
 * supplies
@@ -30,29 +32,78 @@ cq15 q15 0 10f
 
 * Inner nodes of the read path
 * The only lines that name them: each is joined to a node of this deck by a
-* 0 V source, and the initial states follow. The farthest cell holds 1 on BL;
-* the other 15 cells of its column hold 1 too and leak into BL against the write.
+* 0 V source, and the initial states follow. The farthest cell (row 15 of the
+* strip's column 3, the macro's column 15) holds 1 on BL; every other cell of the
+* strip holds 1 too, so its column's cells leak into BL against the write.
 vnode_wl wl xdut.xcore.wl15 0
 vnode_bl bl xdut.bl15 0
 vnode_blb blb xdut.blb15 0
-vnode_q q xdut.xcore.xfar.q 0
-vnode_qb qb xdut.xcore.xfar.qb 0
-.ic v(xdut.xcore.xfar.q)={vdd} v(xdut.xcore.xfar.qb)=0
-.ic v(xdut.xcore.xcol0.q)={vdd} v(xdut.xcore.xcol0.qb)=0
-.ic v(xdut.xcore.xcol1.q)={vdd} v(xdut.xcore.xcol1.qb)=0
-.ic v(xdut.xcore.xcol2.q)={vdd} v(xdut.xcore.xcol2.qb)=0
-.ic v(xdut.xcore.xcol3.q)={vdd} v(xdut.xcore.xcol3.qb)=0
-.ic v(xdut.xcore.xcol4.q)={vdd} v(xdut.xcore.xcol4.qb)=0
-.ic v(xdut.xcore.xcol5.q)={vdd} v(xdut.xcore.xcol5.qb)=0
-.ic v(xdut.xcore.xcol6.q)={vdd} v(xdut.xcore.xcol6.qb)=0
-.ic v(xdut.xcore.xcol7.q)={vdd} v(xdut.xcore.xcol7.qb)=0
-.ic v(xdut.xcore.xcol8.q)={vdd} v(xdut.xcore.xcol8.qb)=0
-.ic v(xdut.xcore.xcol9.q)={vdd} v(xdut.xcore.xcol9.qb)=0
-.ic v(xdut.xcore.xcol10.q)={vdd} v(xdut.xcore.xcol10.qb)=0
-.ic v(xdut.xcore.xcol11.q)={vdd} v(xdut.xcore.xcol11.qb)=0
-.ic v(xdut.xcore.xcol12.q)={vdd} v(xdut.xcore.xcol12.qb)=0
-.ic v(xdut.xcore.xcol13.q)={vdd} v(xdut.xcore.xcol13.qb)=0
-.ic v(xdut.xcore.xcol14.q)={vdd} v(xdut.xcore.xcol14.qb)=0
+vnode_q q xdut.xcore.xstrip.xr15c3_q 0
+vnode_qb qb xdut.xcore.xstrip.xr15c3_qb 0
+.ic v(xdut.xcore.xstrip.xr0c0_q)={vdd} v(xdut.xcore.xstrip.xr0c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr0c1_q)={vdd} v(xdut.xcore.xstrip.xr0c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr0c2_q)={vdd} v(xdut.xcore.xstrip.xr0c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr0c3_q)={vdd} v(xdut.xcore.xstrip.xr0c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr1c0_q)={vdd} v(xdut.xcore.xstrip.xr1c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr1c1_q)={vdd} v(xdut.xcore.xstrip.xr1c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr1c2_q)={vdd} v(xdut.xcore.xstrip.xr1c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr1c3_q)={vdd} v(xdut.xcore.xstrip.xr1c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr2c0_q)={vdd} v(xdut.xcore.xstrip.xr2c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr2c1_q)={vdd} v(xdut.xcore.xstrip.xr2c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr2c2_q)={vdd} v(xdut.xcore.xstrip.xr2c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr2c3_q)={vdd} v(xdut.xcore.xstrip.xr2c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr3c0_q)={vdd} v(xdut.xcore.xstrip.xr3c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr3c1_q)={vdd} v(xdut.xcore.xstrip.xr3c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr3c2_q)={vdd} v(xdut.xcore.xstrip.xr3c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr3c3_q)={vdd} v(xdut.xcore.xstrip.xr3c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr4c0_q)={vdd} v(xdut.xcore.xstrip.xr4c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr4c1_q)={vdd} v(xdut.xcore.xstrip.xr4c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr4c2_q)={vdd} v(xdut.xcore.xstrip.xr4c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr4c3_q)={vdd} v(xdut.xcore.xstrip.xr4c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr5c0_q)={vdd} v(xdut.xcore.xstrip.xr5c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr5c1_q)={vdd} v(xdut.xcore.xstrip.xr5c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr5c2_q)={vdd} v(xdut.xcore.xstrip.xr5c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr5c3_q)={vdd} v(xdut.xcore.xstrip.xr5c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr6c0_q)={vdd} v(xdut.xcore.xstrip.xr6c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr6c1_q)={vdd} v(xdut.xcore.xstrip.xr6c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr6c2_q)={vdd} v(xdut.xcore.xstrip.xr6c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr6c3_q)={vdd} v(xdut.xcore.xstrip.xr6c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr7c0_q)={vdd} v(xdut.xcore.xstrip.xr7c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr7c1_q)={vdd} v(xdut.xcore.xstrip.xr7c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr7c2_q)={vdd} v(xdut.xcore.xstrip.xr7c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr7c3_q)={vdd} v(xdut.xcore.xstrip.xr7c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr8c0_q)={vdd} v(xdut.xcore.xstrip.xr8c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr8c1_q)={vdd} v(xdut.xcore.xstrip.xr8c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr8c2_q)={vdd} v(xdut.xcore.xstrip.xr8c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr8c3_q)={vdd} v(xdut.xcore.xstrip.xr8c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr9c0_q)={vdd} v(xdut.xcore.xstrip.xr9c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr9c1_q)={vdd} v(xdut.xcore.xstrip.xr9c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr9c2_q)={vdd} v(xdut.xcore.xstrip.xr9c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr9c3_q)={vdd} v(xdut.xcore.xstrip.xr9c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr10c0_q)={vdd} v(xdut.xcore.xstrip.xr10c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr10c1_q)={vdd} v(xdut.xcore.xstrip.xr10c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr10c2_q)={vdd} v(xdut.xcore.xstrip.xr10c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr10c3_q)={vdd} v(xdut.xcore.xstrip.xr10c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr11c0_q)={vdd} v(xdut.xcore.xstrip.xr11c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr11c1_q)={vdd} v(xdut.xcore.xstrip.xr11c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr11c2_q)={vdd} v(xdut.xcore.xstrip.xr11c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr11c3_q)={vdd} v(xdut.xcore.xstrip.xr11c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr12c0_q)={vdd} v(xdut.xcore.xstrip.xr12c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr12c1_q)={vdd} v(xdut.xcore.xstrip.xr12c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr12c2_q)={vdd} v(xdut.xcore.xstrip.xr12c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr12c3_q)={vdd} v(xdut.xcore.xstrip.xr12c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr13c0_q)={vdd} v(xdut.xcore.xstrip.xr13c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr13c1_q)={vdd} v(xdut.xcore.xstrip.xr13c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr13c2_q)={vdd} v(xdut.xcore.xstrip.xr13c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr13c3_q)={vdd} v(xdut.xcore.xstrip.xr13c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr14c0_q)={vdd} v(xdut.xcore.xstrip.xr14c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr14c1_q)={vdd} v(xdut.xcore.xstrip.xr14c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr14c2_q)={vdd} v(xdut.xcore.xstrip.xr14c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr14c3_q)={vdd} v(xdut.xcore.xstrip.xr14c3_qb)=0
+.ic v(xdut.xcore.xstrip.xr15c0_q)={vdd} v(xdut.xcore.xstrip.xr15c0_qb)=0
+.ic v(xdut.xcore.xstrip.xr15c1_q)={vdd} v(xdut.xcore.xstrip.xr15c1_qb)=0
+.ic v(xdut.xcore.xstrip.xr15c2_q)={vdd} v(xdut.xcore.xstrip.xr15c2_qb)=0
+.ic v(xdut.xcore.xstrip.xr15c3_q)={vdd} v(xdut.xcore.xstrip.xr15c3_qb)=0
 
 * Trip ramp with the wordline held at VDD
 * From 11 to 86 ns, with the control idle, switches hold WL and BLB at VDD

@@ -105,7 +105,8 @@ def resolve(index, subckt, parts):
 
 
 def probed_nodes(text):
-    """Hierarchical node names on the lines that set or probe nodes."""
+    """Hierarchical node names on the lines that set or probe nodes, and those that a deck's own elements
+    join (a 0 V source onto an inner node, for instance)."""
     nodes, inside = set(), False
     for line in text.splitlines():
         if re.match(r"(?i)^\s*(\.ic|\.nodeset|\.save|\.meas|\.measure|wrdata)\b", line):
@@ -114,6 +115,9 @@ def probed_nodes(text):
             inside = False
         if inside:
             nodes.update(name for name in NODE.findall(line) if "." in name)
+        elif re.match(r"(?i)^[vrcei]\w*\s", line):
+            fields = line.split()
+            nodes.update(node for node in fields[1:3] if "." in node and not re.fullmatch(r"[\d.]+\w*", node))
     return nodes
 
 
