@@ -71,10 +71,13 @@ build/layout/zam_core.gds: layout/zam_core.tcl build/layout/zam_replica.gds $(AR
 
 # layout plots for the documents; the array's is the strip's lower left
 # corner: the well-break row and rows 0 to 2 of columns 0 and 1
-plot: doc/slice_layout.png doc/array_layout.png
+plot: doc/slice_layout.png doc/array_layout.png doc/core_layout.png
 
 doc/slice_layout.png: build/layout/zam_slice4.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+doc/core_layout.png: build/layout/zam_core.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ -13.5 -0.5 96.5 46
 
 doc/array_layout.png: build/layout/zam_strip4.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@ -0.3 -0.1 12.3 5.75
@@ -101,7 +104,7 @@ SWEEP_CORNERS := tt,ss,ff,sf,fs
 sweep-sense-margin: all
 	mkdir -p build/sweep doc/sweeps
 	$(SIGNOFF) sim $(CONFIG) sense_margin --corner $(SWEEP_CORNERS) --at temp=-20,85 -j $(JOBS) --out build/sweep/sense_margin | tee build/sweep/sense_margin.log
-	{ echo "# sense_margin over every corner, from make sweep-sense-margin on $$(date -u +%F), extracted slice"; \
+	{ echo "# sense_margin over every corner, from make sweep-sense-margin on $$(date -u +%F), extracted strip and slice"; \
 	  grep -E '^(sense_margin|row) ' build/sweep/sense_margin.log; } > doc/sweeps/sense_margin.txt
 
 # Each block's shortest bench at the crossings that the ranges allow: slow and

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed against its specification before design work, by reviewers who worked concrete cases through it. A second review of the plan added cases S1 and S2. A review of the first working macro added cases R6 to R9, and a review of their fixes R10 to R14. Each row below gives the failing case, its severity, the fix, and the test or run that covers it.
+The plan of the macro was reviewed against its specification before design work, by reviewers who worked concrete cases through it. A second review of the plan added cases S1 and S2. A review of the first working macro added cases R6 to R9, a review of their fixes R10 to R14, and a review of the built specification and of the plan for the drawn macro R15 to R23 (R21 to R23 are not taken up yet). Each row below gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,33 @@ The plan of the macro was reviewed against its specification before design work,
      - High
      - Each bench's CPU time was measured first. The sense-margin and power-up rows run in CI only where they bind, shown by ``make sweep-sense-margin`` and ``make sweep-power-up``, the planted circuit faults are aimed at ``hold_trip``, a DC sweep, and at the read path's ``sense_margin``, and the model bench takes its transistor access from the read path (about 2 CPU minutes a corner with its block benches) instead of the macro.
      - The README's table of CPU time by bench and the wall time of the CI run.
+   * - R15
+     - A drawn replica column with no slice under it and no metal2 neighbour would end 25 to 40% lighter than a data bitline, and a replica wordline with five pass gates and no wire would move SAE earlier against a data wordline that crosses 17 columns.
+     - High
+     - The replica column (``zam_replica_column``) is a bitcell column on the data bitline's metal2 track with VSS shields on both edges, and its bitline runs on through a dummy slice column of the slice's own cells (precharge, write driver held off, amplifier with its tail off). The replica wordline runs through a dummy row in every strip: bitcells with the data wordline's length and pass-gate load, their outer terminals open. The estimated 11.3 fF on the replica bitline is gone.
+     - Rows ``replica_bitline_wiring`` (replica over data bitline's extracted capacitance, 0.95 to 1.05: 0.979) and ``replica_bitline_wiring_ff`` in ``signoff/zam_drawn.toml``, whose planted fault (the dummy slice column left out) it catches at 0.654. The stretch row ``replica_bitline_load`` compares the whole loads, devices included, and stays open at 1.09 to 1.15 (the detector's input gates; design notes). ``access`` prints ``wl15_to_rwl_ns`` and ``wl15_to_sae_ns`` at every corner, and the split rows run on the drawn replica.
+   * - R16
+     - The columns were not shielded, so each column's high bitline ran 0.44 um from its neighbour's falling one (1.44 fF in the slice, about 4 fF estimated with a drawn array), and the access bench read only the harmless alternating words.
+     - High
+     - A VSS shield runs on every column boundary in the bitcell, the replica column and the slice's three cells; the array's well-break row and the write driver's VSS rail tie them. The access sequence reads solid words as well as alternating ones, and the split Monte Carlo reads the farthest column with its strip's three other columns reading the same data.
+     - ``scripts/coupling.py --neighbours`` on the extracted strip (0.289 fF across each shield, 4.3% of a bitline's wiring, held under 5% by ``tests/test_strip_extraction.py``); in the core's extraction no bitline couples more than 0.30 fF (2.3% of its wiring) to a neighbour. ``access`` prints ``split_solid_mv`` and ``split_alternating_mv``; ``sense_margin`` sets the same data in all four columns of the strip.
+   * - R17
+     - With the array flat, the Monte Carlo and aging rows would have stayed on lumped loads, and a flat extraction renames the nodes that the benches set by hierarchical name, so a lost ``.ic`` would start a cell at its metastable point.
+     - High
+     - The array is four listed strips (``zam_strip4``: four columns, all rows, the well-break row and the dummy row) and the replica column is its own cell; the read path holds one extracted strip (the farthest column and its three neighbours), the replica column and periphery and one extracted slice. Layout instances and labels carry the schematic's names, so the extractions name every cell's storage nodes (``xr15c3_q`` in a strip, ``xstrip3_xr15c3_q`` in the core, the replica column's tied nodes by labels), and the benches address nodes as the extractions name them.
+     - ``tests/test_nodes.py`` resolves every node of every deck's and stimulus's ``.ic``, ``.nodeset``, ``.save``, ``.meas`` and ``wrdata`` lines, the nodes a deck's own elements join, and the initial states that the model and aging benches write, against the extracted netlists that the sign-off simulates. ngspice itself stops on an ``.ic`` of a node that does not exist, which is how the aging test first failed on a schematic strip.
+   * - R18
+     - The slice paints its precharge n-well on VDDP to its array-side edge, and a thin bitcell's pull-up well runs on VDD to the array's edge: abutted, they would join VDD to VDDP, and a gap under the kit's well spacing fails DRC.
+     - High
+     - A well-break row of 1.6 um at the bottom of every strip and of the replica column keeps the array's n-wells 1.29 um from the slices' (the kit asks 1.27 um) and carries the array's substrate taps, a VSS and a VDD strap and the shields' ties. Every n-well of the replica periphery is on VDDP.
+     - LVS of ``zam_core`` in ``signoff/zam_drawn.toml`` with VDD and VDDP as separate ports, and DRC of the core in the kit's deck and Magic's full rules. ``pd_current`` simulates the core's extraction at ff, 1.98 V and 85 C.
+   * - R19
+     - The last CI used 186 CPU minutes and 2,004 s with only the slice extracted; the array's extraction and new rows were estimated at 215 to 260 CPU minutes.
+     - Medium
+     - Each macro bench and the aged cycles were timed once on a first extraction of the core, with their peak memory. The wake bench reads rows 15 and 0 after its wake instead of all 16 words, which the proof reads; the aged cycles run one read path a run and drop the aged idle cycle; ``pd_current`` preloads its data instead of writing it.
+     - The README's table of CPU time and memory by bench, and the wall time of the CI run.
+   * - R20
+     - The write pulse was proven only on nominal devices: nothing showed that a cell four sigma weak in writeability flips within the pulse at fs and -20 C, nor at ff and 85 C.
+     - High
+     - A Monte Carlo write bench on the read path (its control, wordline driver, the extracted strip and slice) ramps the farthest cell's bitline with its wordline held at VDD for the trip voltage, and writes it through the control for the flip time and the wordline pulse. The recorded nominal sweep put the lowest trip at fs and 85 C, so that case has rows too. No design change was needed.
+     - Bench ``write_margin`` (20 samples a case) and its rows: the trip, flip and pulse, mean and sigma, at fs and -20 C (``write_*_fs``) and at ff and 85 C (``write_*_ff``), the trip at fs and 85 C (``write_trip_*_fs_hot``), and the goals on the trip's mean minus four sigma (at least 0.1 VDD) and on the pulse's mean minus four sigma against twice the flip's mean plus four sigma. The recorded sweep is ``make sweep-write-margin``.

@@ -8,7 +8,7 @@
 
 The column pitch is 6.0 um. Each cell is one column wide, with x = 0 at the column's centre, and the column stacks from the array side down: precharge (2.6 um), write driver (4.26 um), amplifier (14.07 um). The slice is 24.0 by 20.94 um. BL and BLB run through all three cells on metal2 at x = -2.65 and 2.65 um. The rails (VDDP, VSS) and the control lines (PCHB, WDEN, SAE) are metal1 across the whole pitch with their taps under them, so the columns abut; in each column a metal3 strap joins the amplifier's VDDP to the write driver's.
 
-The array is not drawn. A bitcell that is to sit on these bitlines must fit the 6.0 um pitch, or the slice is drawn again at the bitcell's pitch.
+The array's strips sit on the slice (section Array below). A VSS shield of 0.14 um runs on every column boundary (x = -3.0 and 3.0) through all three cells, half in each neighbour; the write driver ties the shields to its VSS rail through vias that the bitlines step 0.08 um inward around, and the precharge's bitline vias sit inside the tracks, clear of the shields.
 
 - **Precharge**: one PMOS strip, VDDP | MPL | BL | MEQ | BLB | MPR | VDDP, gates joined above to PCHB.
 - **Write driver**: one NMOS strip, BL | WDEN | nbl | db | VSS | D | nblb | WDEN | BLB, with the D inverter beside it. D comes in on metal2.
@@ -254,10 +254,11 @@ The cell is 12.85 by 20.93 um, in the core's frame: data slice 0 starts at x = 0
   - The column's PCHB line is the replica's PCHB. Its SAE line is tied to the VSS rail above it (tail off), and its WDEN line and D to the write driver's VSS rail on a metal2 strap at x = -3.95 (driver off). Its Q and QB are left open.
   - The 0.6 um gap keeps its metal1 lines, tied to VSS or to PCHB, off the slices' PCHB, WDEN and SAE lines.
 - **Left of the column** (x = -12.85 to -6.6) are the detector, the SAE buffer and the replica wordline driver, in strips of vertical gates. Five metal2 buses (RWL, SAE, sen, RWLB, HOLD, from x = -10.55 to -12.55) run on the left. The supply straps are on the right, at x = -7.3, with their taps under them. The n-well covers y = 9.2 to 20.93 and merges with the column's precharge and write-driver wells, all on VDDP.
-  - The detector taps RBL at y = 9.08 from the amplifier's BL stub, on 1.9 um of metal2. Its NMOS (MDN1, MDN2) and PMOS (MDP1, MDP2) share their RBL and HOLD gate lines, like an inverter.
+  - The detector taps RBL at y = 9.08 from the amplifier's BL stub. Its NMOS (MDN1, MDN2) and PMOS (MDP1, MDP2) share their RBL and HOLD gate lines, like an inverter.
   - The SAE buffer's second stage is four 3 um PMOS fingers (MB2P, 12 um) and three 2 um NMOS fingers (MB2N, 6 um), the latter in one strip with the HOLD clamp MSAEH.
   - The wordline driver's series PMOS (MWPH, MWP) share one strip of four 3 um fingers.
-- **SAE** leaves on metal4 at y = 13.27, over the dummy column, and drops in the gap to a metal1 stub that ends at x = 0. There it abuts slice 0's SAE line.
+- **SAE** leaves on metal4 at y = 13.27, over the dummy column and the gap, and drops through a via onto the metal3 SAE strap at the centre of data column 0 (x = 3). The gap between the dummy column's shield and slice 0's is too narrow for a via stack.
+- **RBL** reaches the detector's gates on metal1 under the dummy column's left shield; the via onto RBL's track keeps its metal2 inside the track.
 
 ## Ports
 
@@ -265,7 +266,7 @@ The cell is 12.85 by 20.93 um, in the core's frame: data slice 0 starts at x = 0
 |---|---|---|
 | RBL, RBLB | metal2 | top edge, on the column's tracks at x = -6.25 and -0.95; the replica column continues them |
 | RWL | metal2 | top edge at x = -10.55; the core draws the riser to the replica column's dummy row |
-| SAE | metal1 | x = -0.46 to 0, y = 13.13 to 13.41, abutting slice 0's SAE line |
+| SAE | metal4 | y = 13.07 to 13.47, from the SAE bus to x = 3.2, on slice 0's column-0 SAE strap |
 | PCHB | metal1 | line along the top, y = 20.46 to 20.74, from the left edge |
 | HOLD, RWLB | metal1 | left edge, y = 3.75 and 6.37 |
 | VDDP | metal3 | y = 19.6 to 20.0, from the left edge to x = -7.1 |
@@ -300,3 +301,28 @@ The capacitance rows compare the replica bitline (`zam_replica_column` RBL and `
 | Line | 12.21 fF | 12.47 fF |
 
 `benches/replica/bitline_cap.sp` drives both lines from VDD to VDD/2 and takes the charge, devices included: at ss 23.43 fF against 21.46 fF. The 1.97 fF more on the replica bitline is the detector's input gates (MDP2, 2 um, and MDN1, 0.42 um). The dummy slice column alone carries 13.22 fF against slice column 3's 11.30 fF, and the replica column 10.01 fF against the strip column's 10.34 fF. With HOLD high, so that the detector does not switch, the replica bitline carries 23.27 fF: the detector's switching adds only 0.17 fF. The stretch row stays open until the detector's input load is settled.
+
+# Core
+
+`zam_core.tcl` abuts the drawn blocks into `zam_core`, in `build/layout/zam_core.mag` and `.gds`: four slices along the bottom, four strips on them, the replica column left of strip 0 and the replica periphery under it. It runs after the three scripts above; `make layout` runs all four and `make plot` draws `doc/core_layout.png`.
+
+![Core layout](../doc/core_layout.png)
+
+## The design
+
+The frame is the slices': data slice 0 starts at x = 0, column c is centred at 3 + 6c, the slices span y = 0 to 20.93 um and the strips y = 20.93 to 45.48 um. The replica column and its dummy slice column span x = -6.6 to -0.6; the 0.6 um gap keeps the dummy column's control lines (tied to VSS, or the replica's precharge) off the slices'. The core is 108.85 by 45.48 um (4,997 um2 in the sign-off's figure); the array with the replica column and the well-break row is 102.6 by 24.55 um, 2,519 um2 against the architecture's budget of 4,500 um2.
+
+The core draws only what crosses the gap: the 16 wordlines and the replica wordline on metal1, the array's VSS and VDD straps in the well-break row, the slices' rails, an n-well that joins the two VDDP wells facing each other, and the replica wordline's riser on metal2 at x = -10.55 from the periphery's bus up to the dummy row. The array's VSS meets the slices' on metal through the shields, which run from the well-break row down into the slices' write drivers.
+
+## Ports
+
+| Port | Layer | Where |
+|---|---|---|
+| WL0..WL15 | metal1 | left edge of the replica column (x = -6.6), at the rows' wordlines |
+| RWLB, HOLD, RPCHB | metal1 | left edge of the replica periphery (x = -12.85) |
+| PCHB, WDEN, SAE | metal1 | slice 0's lines at x = 0 |
+| D0..D15, QB0..QB15 | metal2, metal1 | each column's write driver input and amplifier output |
+| VDD | metal1 | the well-break row's VDD strap at x = 0 |
+| VDDP, VSS | metal1 | slice 0's rails at x = 0 |
+
+The schematic is `spice/zam_core.spice`. The macro simulates the core's flat extraction, which names each bitcell's storage nodes `xstrip{k}_xr{row}c{column}_q` and `_qb` (strip k holds columns 4k to 4k + 3), the replica's nets `rwl`, `rbl` and `xreplica_det`, and the bitlines `bl0` to `blb15`.
