@@ -41,15 +41,15 @@ ARRAY_CELLS := zam_bitcell zam_strip4 zam_replica_column
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(ARRAY_CELLS:%=build/layout/%.gds) build/layout/zam_replica.gds \
 	build/layout/zam_core.gds
 
-$(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/zam_slice4.tcl
+$(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/zam_slice4.tcl layout/paint.tcl
 	@command -v magic >/dev/null || { echo "make layout: Magic is not installed" >&2; exit 1; }
 	@test -n "$(PDK_ROOT)" -a -f "$(MAGICRC)" || { echo "make layout: no sky130A kit (PDK_ROOT is '$(PDK_ROOT)')" >&2; exit 1; }
 	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_slice4.tcl < /dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "make layout: Magic wrote no $$cell.gds" >&2; exit 1; }; done
 
-# after the slice, whose script empties build/layout
-$(ARRAY_CELLS:%=build/layout/%.gds) &: layout/zam_array.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
+# after the slice, whose cells the replica periphery places
+$(ARRAY_CELLS:%=build/layout/%.gds) &: layout/zam_array.tcl layout/paint.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
 	@command -v magic >/dev/null || { echo "make layout: Magic is not installed" >&2; exit 1; }
 	@test -n "$(PDK_ROOT)" -a -f "$(MAGICRC)" || { echo "make layout: no sky130A kit (PDK_ROOT is '$(PDK_ROOT)')" >&2; exit 1; }
 	rm -f $(ARRAY_CELLS:%=build/layout/%.gds)
@@ -57,13 +57,13 @@ $(ARRAY_CELLS:%=build/layout/%.gds) &: layout/zam_array.tcl $(LAYOUT_CELLS:%=bui
 	@for cell in $(ARRAY_CELLS); do test -s build/layout/$$cell.gds || { echo "make layout: Magic wrote no $$cell.gds" >&2; exit 1; }; done
 
 # replica periphery, placing the slice's drawn cells
-build/layout/zam_replica.gds: layout/zam_replica.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
+build/layout/zam_replica.gds: layout/zam_replica.tcl layout/paint.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_replica.tcl < /dev/null
 	@test -s $@ || { echo "make layout: Magic wrote no zam_replica.gds" >&2; exit 1; }
 
 # core: the replica, the strips and the slices abutted
-build/layout/zam_core.gds: layout/zam_core.tcl build/layout/zam_replica.gds $(ARRAY_CELLS:%=build/layout/%.gds) \
+build/layout/zam_core.gds: layout/zam_core.tcl layout/paint.tcl build/layout/zam_replica.gds $(ARRAY_CELLS:%=build/layout/%.gds) \
 		$(LAYOUT_CELLS:%=build/layout/%.gds)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zam_core.tcl < /dev/null
@@ -123,8 +123,8 @@ crossings: all
 	  echo "## signoff sim $$case" | tee -a build/crossings/crossings.log; \
 	  $(SIGNOFF) sim benches/crossings/zamsense.toml $(CROSSING_BENCHES) $$case --samples 4 -j $(JOBS) \
 	    --out build/crossings/zamsense | tee -a build/crossings/crossings.log; \
-	  $(SIGNOFF) sim benches/crossings/zam_slice4.toml $(CROSSING_SLICE_BENCHES) $$case -j $(JOBS) \
-	    --out build/crossings/zam_slice4 | tee -a build/crossings/crossings.log; \
+	  $(SIGNOFF) sim benches/crossings/zam_drawn.toml $(CROSSING_SLICE_BENCHES) $$case -j $(JOBS) \
+	    --out build/crossings/zam_drawn | tee -a build/crossings/crossings.log; \
 	done
 	{ echo "# crossings, from make crossings on $$(date -u +%F)"; \
 	  grep -E '^(##|[a-z_]+ [a-z_]+|row) ' build/crossings/crossings.log; } > doc/sweeps/crossings.txt

@@ -22,6 +22,9 @@ set H 1.35              ;# row pitch
 set Hw 1.6              ;# well-break row
 set rows 16
 
+# Painting helpers and the DRC report
+source layout/paint.tcl
+
 # Output folder; the slice's cells stay
 file mkdir build/layout
 cd build/layout
@@ -31,31 +34,16 @@ foreach cell {zam_bitcell zam_bitcell_dummy zam_bitcell_replica zam_bitcell_idle
 }
 drc off
 
-# Painting helpers, as in zam_slice4.tcl
-proc r {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-# a rectangle and its mirror image about x = 0
-proc rs {layer x0 y0 x1 y1} {
-    r $layer $x0 $y0 $x1 $y1
-    r $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
-}
 # contact of 0.17 um (licon types, mcon) centred at x y
 proc ct {type x y} {
     r $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
-# metal1 to metal2, the metal1 pad 0.32 um wide and 0.26 um tall
+# metal1 to metal2, the metal1 pad 0.32 um wide and 0.26 um tall: in place of
+# paint.tcl's square pads, which the cell's tight rows leave no room for
 proc v1 {x y} {
     r m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     r m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-# port label on a layer
-proc pin {name layer x0 y0 x1 y1} {
-    r $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
 }
 # plain label, for nets that benches probe
 proc tag {name layer x y} {
@@ -363,19 +351,6 @@ pin VSS m1 0 0.2 0.5 0.68
 pin VDD m1 0 0.85 0.5 1.15
 save zam_replica_column
 
-proc drcreport {cell} {
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n 0
-    foreach {k v} [drc listall why] {
-        incr n [llength $v]
-        puts "  $k :: [llength $v] [lrange $v 0 2]"
-    }
-    puts "DRC $cell: $n"
-}
 drc on
 foreach cell {zam_bitcell zam_strip4 zam_replica_column} { drcreport $cell; load $cell; gds write $cell }
 quit -noprompt

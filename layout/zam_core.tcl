@@ -24,19 +24,13 @@ set hsa 14.07                 ;# amplifier height in the slice
 set hwd 4.26                  ;# write driver height
 set xrwl -10.55               ;# the replica periphery's RWL bus
 
+# Painting helpers and the DRC report
+source layout/paint.tcl
+
 cd build/layout
 foreach ext {mag gds ext} { file delete -force zam_core.$ext }
 drc off
 
-proc r {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-proc pin {name layer x0 y0 x1 y1} {
-    r $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
 proc place {cell name x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0

@@ -21,45 +21,23 @@ set hsa 14.07                 ;# amplifier height
 set hwd 4.26                  ;# write driver height
 set top [expr {$hsa + $hwd + 2.6}]
 
+# Painting helpers and the DRC report
+source layout/paint.tcl
+
 cd build/layout
 foreach old [glob -nocomplain zam_replica.*] { file delete $old }
 drc off
 
-# Painting helpers, as in zam_slice4.tcl
-proc r {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-proc dc {type x y0 y1} {
-    r $type [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-    r li [expr {$x - 0.085}] [expr {$y0 - 0.08}] [expr {$x + 0.085}] [expr {$y1 + 0.08}]
-}
 proc pcon {x y {px 0.165} {py 0.135} {lx 0.165} {ly 0.085}} {
     r poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
     r pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     r li [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
-}
-proc mc {x y} {
-    r li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    r m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-}
-proc v1 {x y} {
-    r m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    r m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 # via1 inside a 0.28 um metal1 line: the metal1 overhang only along the line
 proc v1line {x y} {
     r m1 [expr {$x - 0.16}] [expr {$y - 0.14}] [expr {$x + 0.16}] [expr {$y + 0.14}]
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     r m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-proc v2 {x y} {
-    v1 $x $y
-    r m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 # metal1 up to metal4
 proc v3 {x y} {
@@ -68,19 +46,10 @@ proc v3 {x y} {
     r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     r m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
-proc w2 {x0 y0 x1 y1} {
-    r m2 [expr {min($x0, $x1) - 0.13}] [expr {min($y0, $y1) - 0.13}] [expr {max($x0, $x1) + 0.13}] [expr {max($y0, $y1) + 0.13}]
-}
 # metal1 line 0.28 wide between two x at y
 proc h1 {x0 x1 y} {
     r m1 [expr {min($x0, $x1) - 0.145}] [expr {$y - 0.145}] [expr {max($x0, $x1) + 0.145}] [expr {$y + 0.145}]
 }
-proc pin {name layer x0 y0 x1 y1} {
-    r $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
-
 # A strip of n gates, L 0.15, W w, from (x0, y0): contact columns at cx,
 # gates at gx, every contact shared by its two neighbours
 proc cx {x0 i} { expr {$x0 + 0.145 + 0.43 * $i} }
@@ -305,19 +274,6 @@ pin RWLB m1 $xl 6.23 [expr {$xl + 0.5}] 6.51
 pin RWL m2 [expr {$bus(RWL) - 0.13}] [expr {$top - 0.5}] [expr {$bus(RWL) + 0.13}] $top
 save zam_replica
 
-proc drcreport {cell} {
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n 0
-    foreach {k v} [drc listall why] {
-        incr n [llength $v]
-        puts "  $k :: [llength $v] [lrange $v 0 2]"
-    }
-    puts "DRC $cell: $n"
-}
 drc on
 drcreport zam_replica
 load zam_replica

@@ -7,8 +7,8 @@ The sign-off runs the macro at its five corners (tt, ss at 1.62 V and -20 C, ff 
 | Bitcell | `snm`, read SNM at 1.62 V, both temperature ends | `benches/crossings/zamsense.toml` |
 | Header and HOLD | `hold_trip`, HOLD release against VDDP, both temperature ends | `benches/crossings/zamsense.toml` |
 | Control, decoder, wordline driver, replica path, output driver | `sense_margin`, split at SAE on the read path | `benches/crossings/zamsense.toml` |
-| Sense amplifier | `sa_delay`, SAE to the deciding output with 50 mV | `benches/crossings/zam_slice4.toml` |
-| Precharge and write driver | `restore`, precharge after a write | `benches/crossings/zam_slice4.toml` |
+| Sense amplifier | `sa_delay`, SAE to the deciding output with 50 mV | `benches/crossings/zam_drawn.toml` |
+| Precharge and write driver | `restore`, precharge after a write | `benches/crossings/zam_drawn.toml` |
 
 The two crossing configurations include the sign-off configurations and add the passive corners: `ss_lowrc` (ss transistors at 1.62 V and -20 C with low resistance and capacitance) and `ff_highrc` (ff at 1.98 V and 85 C with high). The slice's adds fs and sf, which its own configuration leaves out.
 

@@ -65,6 +65,7 @@ Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -
 | 2 | Three replica cells, final SAE buffer, SAE 1.84 ns wide | 6.96 mV | 63.7 mV | 186.2 mV |
 | 3 | Extracted slice and amplifier (offset sigma 13.84 mV), replica bitline with the slice's wiring, WLEN from the access flop | 6.71 mV | 89.8 mV | 250.8 mV (smallest: 230.6 mV at fs and 85 C) |
 | 4 | Five replica cells | 6.96 mV (8.42 mV at 85 C) | 91.5 mV (from the 85 C offset) | 159.6 mV (smallest: 156.4 mV at fs and 85 C) |
+| 5 | The drawn core, strip and replica (replica column, dummy slice column, dummy rows) in place of every estimated load | 8.18 mV (9.89 mV at 85 C) | 93.3 mV (sigma 13.91 mV) | 727.4 mV (smallest: 489.2 mV at fs and 85 C) |
 
 The requirement did not move from pass 1 to pass 2, because the aged offset follows SAE's width, which the access flop's reset sets, and not the number of replica cells.
 
@@ -149,3 +150,15 @@ Fix: SAE runs on metal4 over the gap and drops onto the metal3 SAE strap at the 
 ## The array's VSS reached the periphery only through the substrate
 The core's LVS matched, but signoff found a pull-down whose VSS reached the rest of its net only through the substrate: the strip's shields started 0.28 um above the strip's bottom edge, so nothing joined the array's VSS to the slices' on metal.
 Fix: the shields of the well-break row run down to its bottom edge, where the slice's shields continue them to the write driver's VSS rail.
+
+## The drawn loads made SAE late
+With every estimated load replaced by the drawn one, SAE comes 0.46 ns after the wordline at ss and -20 C, against 0.185 ns on the estimates, and the split at SAE on the read path grew from 159.6 to 727.4 mV (mean minus 3 sigma; 489.2 mV at fs and 85 C, the sweep's smallest), against an aged requirement of 93.3 mV. The access time at ss rose from 2.029 to 2.372 ns (`signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`). The replica now tracks: its wordline rises 0.15 ns before the data wordline and its bitline is halfway down as the data wordline crosses half VDD. What is left is the replica periphery's own delay, 0.57 ns from RWL to SAE at ss (`sae_delay`), of which the detector and the two buffer stages take about 0.4 ns: the SAE buffer drives the extracted SAE line across 16 columns (77 fF of wire) and 16 amplifiers' tails and resets. More replica cells would take off some 50 ps only.
+Fix: none yet; every row is met. A detector that trips higher on RBL and a larger SAE buffer would bring SAE back to where the split covers the requirement and its guard, with the access time and read current that this costs today; it belongs with the access-time redesign of review R22. Until then the planted fault of the replica cells' pass gates, which fires SAE about 65 ps early at ss, leaves the split at 360.9 mV at fs and 85 C and is no longer caught (it stands in the pending list).
+
+## The write trip read low on fast ramps
+On the write bench a bitline ramped in 2 ns read the trip at 0.264 V, in 5 ns 0.327 V and in 20 ns 0.376 V, against 0.405 to 0.410 V from a DC sweep of the same cell (fs, -20 C, no mismatch): the cell slows as it leaves its state near the flip point, so it lags a fast ramp. A DC sweep of the whole read path took 161 s, most points needing gmin stepping, and followed the cell's unstable middle branch.
+Fix: a transient ramp of 12.5 mV/ns with the wordline held at VDD, which reads 5 to 10 mV low, on the safe side.
+
+## The time step moved the write pulse
+Steps of at most 0.2 ns gave the wordline pulse 2% long at fs and 8% short at ff (1.42 against 1.538 ns).
+Fix: a breakpoint every 50 ps through the write; against steps of at most 20 ps the flip time agrees within 0.9% and the pulse within 0.6%.

@@ -45,29 +45,29 @@ You need Magic and the sky130A kit under `PDK_ROOT`. From the project's root:
 ```
 make layout        # build/layout/*.mag and *.gds, with Magic's DRC count for each cell
 make plot          # doc/slice_layout.png, with the klayout module of $PYTHON_EXE
-signoff run signoff/zam_slice4.toml -j 2
+signoff run signoff/zam_drawn.toml -j 2
 ```
 
 `make layout` stops with a message if Magic or the kit is missing.
 
 ## Results
 
-Every figure below is from `signoff run signoff/zam_slice4.toml -j 2`, which ended SIGNOFF PASS (20 s of wall time). They come from the extracted layout, with capacitance only.
+Every figure below is from `signoff run signoff/zam_drawn.toml`, the configuration of every drawn cell, in the CI run of 2026-12-25 on a clean clone, which ended SIGNOFF PASS (81 s of wall time). They come from the extracted layout, with capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation in any of the four cells |
 | LVS | zam_precharge 3 devices, zam_wdrv 6, zam_sa 23, zam_slice4 128, all ports matching |
-| Extracted wiring | zam_sa 27.1 fF, zam_slice4 153.7 fF |
-| Area | zam_sa 84.5 um2, zam_slice4 502.6 um2 |
+| Extracted wiring | zam_sa 29.3 fF, zam_slice4 167.1 fF |
+| Area | zam_sa 86.5 um2, zam_slice4 509.3 um2 |
 | Planted fault (BLB gates' contact left out) | caught by LVS of zam_sa |
 
 | Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
 |---|---|---|---|---|
 | Sense delay, SAE to the falling output, 50 mV on 18 fF bitlines | at most 0.3 ns | 0.130 ns | 0.176 ns | 0.107 ns |
-| Restore after a write, PCHB falling to both bitlines within 10 mV of VDDP | at most 2.0 ns | 0.589 ns | 0.798 ns | 0.483 ns |
+| Restore after a write, PCHB falling to both bitlines within 10 mV of VDDP | at most 2.0 ns | 0.630 ns | 0.854 ns | 0.517 ns |
 
-For comparison, `signoff sim signoff/zam_slice4.toml sa_delay --corner ss -j 2 --schematic` gave 0.126 ns and the restore bench 0.761 ns on the schematic.
+For comparison, `signoff sim signoff/zam_slice4.toml sa_delay --corner ss -j 2 --schematic` gave 0.126 ns and the restore bench 0.761 ns on the schematic, before the shields. The shields of the column boundaries put about 0.8 fF more on each bitline (0.798 ns of restore before them).
 
 The amplifier that reads BL high (outn falls) and the one that reads BLB high now decide within 2.5 ps of each other at ss (outn at 1.2326 ns, outp at 1.2351 ns in the run's `sa_delay` log); before the coupling was balanced, the first was 24 ps slower.
 
@@ -76,7 +76,7 @@ The amplifier that reads BL high (outn falls) and the one that reads BLB high no
 You get the table below with:
 
 ```
-signoff extract signoff/zam_slice4.toml
+signoff extract signoff/zam_drawn.toml zam_slice4
 python3 scripts/coupling.py build/extracted/zam_slice4.spice --limit-ff 0.1 --limit-share 0.2
 ```
 
@@ -95,7 +95,7 @@ It lists, for each column, the extracted coupling of BL to a net and of BLB to t
 
 What is left is in the structure of the amplifier: the BL gates join below the input pair, beside x1 and x2, and the BLB gates join above it, beside the tail and the SAE gates.
 
-In the extraction each bitline carries 4.7 to 5.8 fF of the slice's wiring, and SAE 17.3 fF across the four columns. Inside the amplifier x1 carries 3.56 fF and x2 2.38 fF, because x1 spans both halves of the input row and of the latch.
+In the extraction each bitline carries 6.2 to 6.6 fF of the slice's wiring (4.7 to 5.8 fF before the shields; the pairs above did not move), and SAE 17.3 fF across the four columns. Inside the amplifier x1 carries 3.56 fF and x2 2.38 fF, because x1 spans both halves of the input row and of the latch.
 
 ## In the macro
 
@@ -171,7 +171,7 @@ In the core, the replica column sits at x from -6.6 to -0.6, 0.6 um left of stri
 | zam_bitcell | BL, BLB | metal2 tracks, the whole height |
 | | WL | metal1 across the cell, y = 0.27 to 0.5 |
 | | VDD | metal2 at x = 0 |
-| | VSS | metal2 at x = -1.8 and 1.8; the shields are VSS pieces that the strip ties (`joined` in `signoff/zam_array.toml`) |
+| | VSS | metal2 at x = -1.8 and 1.8; the shields are VSS pieces that the strip ties (`joined` in `signoff/zam_drawn.toml`) |
 | zam_strip4 | BL0..3, BLB0..3 | metal2 at the bottom edge, on the slice's tracks (x = 3 + 6c -/+ 2.65) |
 | | WL0..15, RWL | metal1 from x = 0 to 24, centred at y = 1.6 + 1.35 r + 0.965 for even rows r and + 0.385 for odd ones |
 | | VDD, VSS | the well-break row's metal1 straps |
@@ -186,12 +186,12 @@ In the core, the replica column sits at x from -6.6 to -0.6, 0.6 um left of stri
 ```
 make layout        # the slice, then the array; Magic's DRC count for each cell
 make plot          # doc/array_layout.png
-signoff run signoff/zam_array.toml -j 2
+signoff run signoff/zam_drawn.toml -j 2
 ```
 
 ## Results
 
-Every figure below is from the extracted layout, with capacitance only. `signoff run signoff/zam_array.toml -j 2` ended SIGNOFF PASS (13 s of wall time):
+Every figure below is from the extracted layout, with capacitance only. The checks and rows are from `signoff run signoff/zam_drawn.toml` in the CI run of 2026-12-25, which ended SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
@@ -200,7 +200,7 @@ Every figure below is from the extracted layout, with capacitance only. `signoff
 | Extracted wiring | zam_bitcell 4.7 fF, zam_strip4 278.3 fF, zam_replica_column 66.7 fF |
 | Planted fault (the dummy row's outer terminals on the bitlines) | caught by LVS of zam_strip4 |
 
-The other figures are from `signoff sim signoff/zam_array.toml read_current bitline_cap replica_cap wordline_rise --corner tt,ss,ff -j 2`, and the schematic's read current from the same command for `read_current` with `--schematic`. `wordline_rise` has no row, so the sign-off leaves it out.
+The other figures are from `signoff sim signoff/zam_drawn.toml read_current bitline_cap replica_cap wordline_rise --corner tt,ss,ff -j 2`, and the schematic's read current from the same command for `read_current` with `--schematic`. `wordline_rise` has no row, so the sign-off leaves it out.
 
 | Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
 |---|---|---|---|---|
@@ -224,7 +224,7 @@ A data wordline across the core (four strips and the replica column) so carries 
 ### Neighbouring bitlines
 
 ```
-signoff extract signoff/zam_array.toml zam_strip4
+signoff extract signoff/zam_drawn.toml zam_strip4
 python3 scripts/coupling.py build/extracted/zam_strip4.spice --neighbours --limit-neighbour 0.05
 ```
 
@@ -240,7 +240,7 @@ Extraction gives capacitance only, so each long line's resistance is estimated f
 | A pass gate's poly branch | 0.65 um of poly (3.3 sq), the poly contact, li and mcon | about 320 ohm | 0.41 fF | 0.13 ps | the same rise |
 | Bitline in the strip | 24.55 um of metal2, 0.26 um wide (94 sq) | 11.8 ohm | 10.1 fF | 0.06 ps | the 5 ps in which 95 uA splits the strip's 10 fF alone by 50 mV (longer with the slice's part) |
 
-The wordline's rise is set by its driver and its 44 fF, not by the line's resistance. The read path's netlists still carry the estimate of 8 fF of wire on a wordline (`cwl15` in `spice/zam_readpath.spice`), where the drawn line holds 30.4 fF.
+The wordline's rise is set by its driver and its 44 fF, not by the line's resistance. The macro simulates the core's extraction, so it carries the drawn wordlines; the read path, which holds one strip, carries the other three strips' wiring on WL15 and RWL from their extraction (`spice/zam_readpath_loads.spice`, written by `scripts/readpath_loads.py`).
 
 # Replica periphery
 
@@ -274,21 +274,21 @@ The cell is 12.85 by 20.93 um, in the core's frame: data slice 0 starts at x = 0
 
 ## Results
 
-Every figure below is from `signoff run signoff/zam_replica.toml -j 2`, which ended SIGNOFF PASS (58 s of wall time). The figures come from the extracted layouts, with capacitance only.
+Every figure below is from `signoff run signoff/zam_drawn.toml` in the CI run of 2026-12-25, which ended SIGNOFF PASS. The figures come from the extracted layouts, with capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation in zam_replica or the seven cells it is judged with |
 | LVS | zam_replica 45 devices (13 of the periphery, 32 of the dummy column), all ports matching |
-| Area | 270.1 um2 |
-| Planted fault (the dummy slice column left out of the schematic and the layout) | caught by `replica_bitline_wiring`: 0.654 |
+| Area | 337.4 um2 (the cell's box reaches x = 3.2, over slice 0, with SAE's metal4 and via) |
+| Planted fault (the dummy slice column left out of the schematic and the layout) | caught by `replica_bitline_wiring` |
 
 | Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
 |---|---|---|---|---|
-| SAE delay, RWL at vdd/2 to SAE at vdd/2 | at most 1.0 ns | 0.375 ns | 0.569 ns | 0.285 ns |
-| Replica bitline's extracted capacitance over a data bitline's | 0.95 to 1.05 | 0.979 | 0.979 | 0.979 |
-| Replica bitline's extracted capacitance | 8 to 14 fF | 12.21 fF | 12.21 fF | 12.21 fF |
-| Whole load (devices and wiring), VDD to VDD/2, replica over data (stretch) | 0.95 to 1.05 | 1.093 | 1.092 | 1.120 |
+| SAE delay, RWL at vdd/2 to SAE at vdd/2 | at most 1.0 ns | 0.378 ns | 0.574 ns | 0.288 ns |
+| Replica bitline's extracted capacitance over a data bitline's | 0.95 to 1.05 | 1.040 | 1.040 | 1.040 |
+| Replica bitline's extracted capacitance | 8 to 14 fF | 13.78 fF | 13.78 fF | 13.78 fF |
+| Whole load (devices and wiring), VDD to VDD/2, replica over data (stretch) | 0.95 to 1.05 | 1.137 | 1.124 | 1.151 (missed) |
 
 The SAE delay bench (`benches/replica/sae_delay.sp`) puts the extracted replica column on RBL and the four extracted slices' amplifiers on SAE. On RWL it puts a stand-in for the strips' dummy row: 16 cells' pass gates and 35.5 fF, four times the RWL wiring of `zam_strip4`'s extraction. The 1.0 ns limit is the architecture's share of the wordline to SAE in the read access budget.
 
@@ -296,11 +296,13 @@ The capacitance rows compare the replica bitline (`zam_replica_column` RBL and `
 
 | Piece | Replica bitline | Data bitline |
 |---|---|---|
-| Array | 6.53 fF (replica column) | 6.66 fF (strip column 3) |
-| Periphery | 5.68 fF (dummy slice column and detector tap) | 5.81 fF (slice column 3) |
-| Line | 12.21 fF | 12.47 fF |
+| Array | 6.54 fF (replica column) | 6.68 fF (strip column 3) |
+| Periphery | 7.24 fF (dummy slice column and the detector's tap on metal1) | 6.58 fF (slice column 3) |
+| Line | 13.78 fF | 13.26 fF |
 
-`benches/replica/bitline_cap.sp` drives both lines from VDD to VDD/2 and takes the charge, devices included: at ss 23.43 fF against 21.46 fF. The 1.97 fF more on the replica bitline is the detector's input gates (MDP2, 2 um, and MDN1, 0.42 um). The dummy slice column alone carries 13.22 fF against slice column 3's 11.30 fF, and the replica column 10.01 fF against the strip column's 10.34 fF. With HOLD high, so that the detector does not switch, the replica bitline carries 23.27 fF: the detector's switching adds only 0.17 fF. The stretch row stays open until the detector's input load is settled.
+The figures are from the CI run's `bitline_wiring` command, with the slice's shields drawn; before them the lines carried 12.21 and 12.47 fF. The replica's periphery carries 0.66 fF more than slice column 3 for the metal1 that takes RBL under the dummy column's shield to the detector.
+
+`benches/replica/bitline_cap.sp` drives both lines from VDD to VDD/2 and takes the charge, devices included: at ss 23.43 fF against 21.46 fF before the shields (ratio 1.124 in the CI run). The 1.97 fF more on the replica bitline is the detector's input gates (MDP2, 2 um, and MDN1, 0.42 um). The dummy slice column alone carries 13.22 fF against slice column 3's 11.30 fF, and the replica column 10.01 fF against the strip column's 10.34 fF. With HOLD high, so that the detector does not switch, the replica bitline carries 23.27 fF: the detector's switching adds only 0.17 fF. The stretch row stays open until the detector's input load is settled.
 
 # Core
 
