@@ -14,7 +14,7 @@ JOBS ?= 2
 all: netlists stimulus layout
 
 # leaf cells from xschem
-netlists: $(CELLS:%=build/cells/%.spice) spice/zam_array.spice spice/zam_strip4.spice
+netlists: $(CELLS:%=build/cells/%.spice) spice/zam_strip4.spice
 
 build/cells/%.spice: cells/%.sch cells/%.sym scripts/netlist_cells.sh
 	scripts/netlist_cells.sh $*
@@ -22,11 +22,8 @@ build/cells/%.spice: cells/%.sch cells/%.sym scripts/netlist_cells.sh
 build/cells/zam_rowdec.spice: cells/zam_inv.sch cells/zam_nand2.sch cells/zam_nand3.sch
 
 # generated netlists and stimuli, committed beside their scripts
-spice/zam_array.spice: scripts/make_array.py
-	$(PYTHON) scripts/make_array.py $@
-
 spice/zam_strip4.spice: scripts/make_array.py
-	$(PYTHON) scripts/make_array.py --strip $@
+	$(PYTHON) scripts/make_array.py $@
 
 stimulus: $(SEQUENCES:benches/sequences/%.seq=benches/stimulus/%.spice)
 

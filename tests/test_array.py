@@ -1,4 +1,4 @@
-"""Generated array netlist tests."""
+"""Generated strip netlist tests."""
 
 import importlib.util
 from pathlib import Path
@@ -11,20 +11,6 @@ def load_writer():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def test_committed_array_is_current():
-    print("comparing spice/zam_array.spice with a fresh generation")
-    assert (ROOT / "spice" / "zam_array.spice").read_text() == load_writer().array_text()
-
-
-def test_array_holds_every_cell_once():
-    print("counting bitcells by row and column")
-    text = load_writer().array_text()
-    cells = [line.split()[0] for line in text.splitlines() if line.endswith(" zam_bitcell")]
-    assert len(cells) == len(set(cells)) == 256
-    assert {f"xr{row}c{column}" for row in range(16) for column in range(16)} == set(cells)
-    assert "xr15c15 BL15 BLB15 WL15 VDD VSS zam_bitcell" in text
 
 
 def test_committed_strip_is_current():
