@@ -179,7 +179,7 @@ In the core, the replica column sits at x from -6.6 to -0.6, 0.6 um left of stri
 | | WL0..15, RWL | metal1 from x = 0 to 6, at the strip's heights |
 | | VDD, VSS | as in the strip |
 
-`spice/zam_strip4.spice` is written by `scripts/make_array.py --strip` (`make netlists`); `spice/zam_replica_column.spice` is written by hand, with the reason of each tie. Its WL ports reach no device, and LVS takes them as they are.
+`spice/zam_strip4.spice` is written by `scripts/make_array.py` (`make netlists`); `spice/zam_replica_column.spice` is written by hand, with the reason of each tie. Its WL ports reach no device, and LVS takes them as they are.
 
 ## Building it
 
