@@ -17,87 +17,120 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the commit before the one that wrote them here. That sign-off took 1,882 s of wall time on 8 cores (the whole of `.ci/run` 2,004 s, over the 30-minute aim; see Run time), and ended SIGNOFF PASS, with no open item in `signoff/pending`. Every bench that holds the slice's devices simulates the extracted slice (amplifier, precharge and write driver drawn and extracted, capacitance only), and the other cells (bitcell, decoder, wordline drivers, control, replica path, header, output drivers) their schematics. The worst value over the row's corners is given. The datasheet, `doc/datasheet.md`, gives the same figures with the macro's timing and its plots.
+The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-25, at commit 82d241a (the commits after it change the documents, the layout scripts' shared helpers with the same extractions, and tests). That sign-off took 2,338 s of wall time on 8 cores (the whole of `.ci/run` about 2,600 s, over the 30-minute aim; see Run time) and ended SIGNOFF OPEN: every row and goal met, and one planted fault, which the sense timing's margin no longer catches, open in `signoff/pending`. The worst value over the row's corners is given. The netlist column says what was simulated: the macro benches simulate the core's flat extraction (the replica periphery and column, the four strips and the four slices, drawn and extracted with their capacitance) and the schematics of the cells not yet drawn (header, control, decoder, wordline drivers, output drivers); the read-path benches simulate one extracted strip, the extracted replica column and periphery and one extracted slice.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
-| Pattern proof, bits read back (typical) | at least 768 bits | 768 bits | tt | extracted slice |
-| Pattern proof, bits read back | at least 768 bits | 768 bits | tt, ss, ff, sf and fs | extracted slice |
-| Read access time, CLK to Q, 10 fF on each output | at most 5 ns | 2.029 ns | ss, 1.62 V, -20 C | extracted slice |
-| Bitline differential at sense enable, mean minus 3 sigma | at least 0 mV | 159.6 mV | ss, -20 C, 20 samples | extracted slice |
-| The same, at the smallest split of the sweep | at least 91.5 mV (aged requirement) | 156.4 mV | fs, 85 C, 20 samples | extracted slice |
-| Split at SAE in the macro, farthest column | at least 91.5 mV | 303.3 mV | fs, 85 C | extracted slice |
-| Sense amplifier offset sigma, untrimmed | (term of the margin) | 13.84 mV | ss, 100 samples | extracted amplifier |
-| Aged systematic offset of the sense amplifier | (term of the margin) | 6.96 mV | ss, -20 C | extracted amplifier |
-| Sense margin, differential minus aged offset minus 6 sigma | at least 0 mV | 69.6 mV | goal of the three rows above | |
-| The same less the guard of 38 mV, at the smallest split | at least 0 mV | 28.4 mV | goal | |
-| Aged 6-sigma read of the farthest cell, both data values | 2 reads | 2 reads | ss and fs, -20 and 85 C | extracted slice |
-| Aged read, SAE to decision against SAE to precharge | at least 100 ps apart | 1,786.8 ps | fs, 85 C | extracted slice |
-| Read SNM at 1.62 V, mean | at least 40 mV | 346.0 mV | sf, 85 C, 40 samples | schematic |
-| Read SNM at 1.62 V, sigma | at most 192.5 mV | 14.44 mV | fs, -20 C, 40 samples | schematic |
-| Read SNM, mean minus 4 sigma | at least 40 mV | 288.2 mV | goal over every corner | schematic |
-| Aged sense delay rise | at most 15 % (stretch 8 %) | 0.746 % | ss, -20 C | extracted amplifier |
-| Wake-up, PD falling to first valid data | at most 60 ns | 41.79 ns | ss, -20 C | extracted slice |
-| Settling after PD falls, a third of the wait to the second edge | at most 13.2 ns | 8.98 ns | ss, 85 C | extracted slice |
-| Power-down current, data retained | at most 5 uA (stretch 2 uA) | 0.996 uA | ff, 1.98 V, 85 C | extracted slice |
-| Average supply current, continuous reads at 50 MHz | at most 200 uA | 167.7 uA | tt | extracted slice |
-| Power-up from VDD at 0 V, bits read back | at least 64 bits | 64 bits | fs, 85 C and sf, -20 C | extracted slice |
-| HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C | schematic |
-| HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C | schematic |
-| Model against transistors, access time error | at most 10 % | 3.63 % | ss (every corner, 0.15 to 3.63 %) | model against the read path with the extracted slice |
+| Pattern proof, bits read back (typical) | at least 768 bits | 768 bits | tt | extracted core |
+| Pattern proof, bits read back | at least 768 bits | 768 bits | tt, ss, ff, sf and fs | extracted core |
+| Read access time, CLK to Q, 10 fF on each output | at most 5 ns | 2.372 ns | ss, 1.62 V, -20 C | extracted core |
+| Bitline differential at sense enable, mean minus 3 sigma | at least 0 mV | 727.4 mV | ss, -20 C, 20 samples | extracted strip and slice |
+| The same, at the smallest split of the sweep | at least 93.3 mV (aged requirement) | 489.2 mV | fs, 85 C, 20 samples | extracted strip and slice |
+| Split at SAE in the macro, farthest column | at least 93.3 mV | 796.6 mV | fs, 85 C | extracted core |
+| Sense amplifier offset sigma, untrimmed | (term of the margin) | 13.91 mV | ss, 100 samples | extracted amplifier in the extracted strip's column |
+| Aged systematic offset of the sense amplifier | (term of the margin) | 8.18 mV (9.89 mV at 85 C) | ss, -20 C | extracted amplifier |
+| Sense margin, differential minus aged offset minus 6 sigma | at least 0 mV | 635.8 mV | goal of the three rows above | |
+| The same less the guard of 104 mV, at the smallest split | at least 0 mV | 293.6 mV | goal | |
+| Aged 6-sigma read of the farthest cell, both data values | 2 reads | 2 reads | ss and fs, -20 and 85 C | extracted strip and slice cells |
+| Aged read, SAE to decision against SAE to precharge | at least 100 ps apart | 1,812.4 ps | fs, 85 C | the same |
+| Read SNM at 1.62 V, mean | at least 40 mV | 351.7 mV | sf, 85 C, 40 samples | extracted bitcell |
+| Read SNM at 1.62 V, sigma | at most 192.5 mV | 17.79 mV | ss, 85 C, 40 samples | extracted bitcell |
+| Read SNM, mean minus 4 sigma | at least 40 mV | 280.5 mV | goal over every corner | extracted bitcell |
+| Aged sense delay rise | at most 15 % (stretch 8 %) | 0.764 % | ss, -20 C | extracted amplifier |
+| Wake-up, PD falling to first valid data | at most 60 ns | 42.04 ns | ss, -20 C | extracted core |
+| Settling after PD falls, a third of the wait to the second edge | at most 13.2 ns | 9.05 ns | ss, 85 C | extracted core |
+| Power-down current, data retained | at most 5 uA (stretch 2 uA) | 1.121 uA | ff, 1.98 V, 85 C | extracted core |
+| Average supply current, continuous reads at 50 MHz | at most 200 uA | 178.3 uA | tt | extracted core |
+| Power-up from VDD at 0 V, bits read back | at least 64 bits | 64 bits | fs, 85 C and sf, -20 C | extracted core |
+| HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C | schematic header |
+| HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C | schematic header |
+| Write trip voltage of the farthest cell, wordline at VDD, mean minus 4 sigma | at least 0.1 VDD (0.162 V) | 0.228 V | fs, 85 C, 20 samples (0.268 V at fs, -20 C; 0.527 V at ff, 85 C against 0.198 V) | extracted strip and slice |
+| Write pulse (mean minus 4 sigma) less twice the flip time (mean plus 4 sigma) | at least 0 ns | 1.014 ns | ff, 85 C, 20 samples (1.516 ns at fs, -20 C) | extracted strip and slice |
+| Model against transistors, access time error | at most 10 % | 2.36 % | ff (every corner, 1.28 to 2.36 %) | model against the read path |
 | Sequencer bench around the model, failed checks | 0 | 0 | Icarus, model at ss | model |
 | Sequencer reset test, unknown outputs | 0 | 0 | Icarus | RTL |
 | Sequencer through the stock flow, routing violations | 0 | 0 | sky130hd, routed | routed layout |
 | Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1355 ns | hold at the fast corner | routed layout |
 
-The slice's own sign-off, `signoff run signoff/zam_slice4.toml` in the same CI run, ended SIGNOFF PASS in 8 s: zero DRC errors and an LVS match in all four drawn cells, the planted layout fault caught, a sense delay of 0.176 ns at ss (at most 0.3 ns) and a precharge restore of 0.798 ns at ss (at most 2 ns), both on the extraction.
+The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same CI run, ended SIGNOFF PASS in 81 s: zero DRC errors in the kit's deck and Magic's full rules and an LVS match in all nine drawn cells (the core: 2,291 devices and 57 ports, VDD and VDDP separate), every row met on the extraction, and its three planted layout faults caught. Its rows, at the worst of tt, ss and ff:
 
-The three planted faults of the macro's configuration were caught in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the replica cells' pass gates at the pull-down's size fire SAE early, which moves the model's wordline-to-SAE delay (0.137 to 0.108 ns at ss, from its control block bench) and fails `sense_bl_diff_required` (76.1 mV against 91.5 mV at fs and 85 C); and the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`.
+| Row | Block | Limit | Result |
+|---|---|---|---|
+| Sense delay, SAE to the falling output, 50 mV | zam_sa | at most 0.3 ns | 0.176 ns at ss |
+| Restore after a write | zam_slice4 | at most 2.0 ns | 0.854 ns at ss |
+| Read current of the extracted bitcell | zam_bitcell | at least 88 uA | 95.0 uA at ss |
+| BL3 of the strip, every cell off | zam_strip4 | 8 to 14 fF | 9.68 to 10.15 fF |
+| RBL of the replica column alone (stretch) | zam_replica_column | at most 14 fF | 10.01 fF |
+| SAE delay from the replica wordline | zam_replica | at most 1.0 ns | 0.574 ns at ss |
+| Replica bitline's extracted capacitance over a data bitline's | zam_replica | 0.95 to 1.05 | 1.040 (13.78 against 13.26 fF) |
+| The same, devices included (stretch) | zam_replica | 0.95 to 1.05 | 1.151 at ff, missed: the detector's input gates (design notes) |
+| Split of the farthest column 0.2 ns after row 15 opens, every column reading 0 | zam_core | at least 197.3 mV (the aged requirement and its guard) | 679.4 mV at ss |
+
+Planted faults caught in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`; the amplifier's BLB gate contact left out fails LVS of `zam_sa`; the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`; the replica's dummy slice column left out fails `replica_bitline_wiring`. Not caught, and open in `signoff/pending`: the replica cells' pass gates at the pull-down's size fire SAE about 65 ps early at ss, which leaves the split at 360.9 mV at fs and 85 C (a run on a patched copy), still over the 93.3 mV row (see "The drawn loads made SAE late" below).
+
+Not run in CI: the crossings (`make crossings`, last recorded on the extracted slice before the array was drawn), the power-up sweep, the access sweep and the setup and hold runs, whose records under `doc/sweeps/` come from the design before the array was drawn; the sense-margin and write-margin sweeps were run on the drawn strip (below).
 
 ### Behavioural model against the transistors
 
-`model/zam_sram16x16.sv` is a real-number SystemVerilog model (`model/README.md`). The `model` bench simulates its block benches at each corner (the control block, the read path's core with its slice and no output driver, for CLK to the wordline and the wordline to SAE, the farthest column with the extracted slice for the bitline split and the amplifier's delay, the output driver into 10 and 30 fF, and the header), writes the parameter file, runs the model in Icarus on the access bench's reads, and times the transistor read path with the extracted slice reading the farthest cell with Q moving both ways. The read path has the macro's control, decoder, row 15, the farthest column, the replica path, one slice and one output driver; it is about 2% faster than the whole macro, whose 16 outputs switch together on the header's VDDP.
+`model/zam_sram16x16.sv` is a real-number SystemVerilog model (`model/README.md`). The `model` bench simulates its block benches at each corner (the control block, the read path's core with its strip, replica and slice and no output driver, for CLK to the wordline and the wordline to SAE, the drawn strip with the extracted slice for the bitline split and the amplifier's delay, the output driver into 10 and 30 fF, and the header), writes the parameter file, runs the model in Icarus on the access bench's reads, and times the transistor read path reading the farthest cell with Q moving both ways.
 
 | Corner | Model | Read path (transistors) | Error | Macro, `access` bench at the same temperature |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.263 ns | 1.279 ns | 1.26 % | 1.298 ns at -20 C, 1.317 ns at 85 C (no run at 27 C) |
-| ss, 1.62 V, -20 C | 1.926 ns | 1.999 ns | 3.63 % | 2.029 ns |
-| ff, 1.98 V, 85 C | 0.954 ns | 0.956 ns | 0.15 % | 0.977 ns |
-| sf, 1.62 V, 85 C | 1.516 ns | 1.556 ns | 2.55 % | 1.592 ns |
-| fs, 1.62 V, -20 C | 1.575 ns | 1.601 ns | 1.59 % | 1.646 ns |
+| tt, 1.8 V, 27 C | 1.597 ns | 1.574 ns | 1.42 % | 1.501 ns at -20 C, 1.510 ns at 85 C (no run at 27 C) |
+| ss, 1.62 V, -20 C | 2.563 ns | 2.524 ns | 1.57 % | 2.372 ns |
+| ff, 1.98 V, 85 C | 1.191 ns | 1.163 ns | 2.36 % | 1.124 ns |
+| sf, 1.62 V, 85 C | 1.954 ns | 1.929 ns | 1.28 % | 1.844 ns |
+| fs, 1.62 V, -20 C | 2.032 ns | 1.993 ns | 1.96 % | 1.899 ns |
 
-The model, the read path and the macro come from the same CI run. The slower read is a read of 0 (Q falling) at every corner, in the model and on the read path. The sequencer bench reads the model's parameter file of ss, `model/zam_sram16x16_ss.params`, which the `model` bench wrote and which is committed with the command that made it.
+The model, the read path and the macro come from the same CI run. The read path is now 3 to 6% slower than the macro: its SAE carries the three other slices' extracted wiring beside the estimated gate load of their twelve amplifiers (`csaeload`), and its wordline the three other strips' extracted wiring, on the drivers of one row. The sequencer bench reads the model's parameter file of ss, `model/zam_sram16x16_ss.params`, which the `model` bench wrote on the drawn core and which is committed with the command that made it.
 
 ### Wake-up sequencer
 
-`logic/zam_wake_seq.sv` (`logic/README.md`) launches PD from a rising-edge flop, moves PD only at an edge where CE to the macro is low, and holds CE low with BUSY high at the edges before the second edge after PD falls, so that the first access is taken at that edge. WAKE_CYCLES = 2 comes from the settling row above: at 50 MHz the second edge comes 39.65 ns after PD falls, 4.4 times the slowest settling of 8.98 ns (ss, 85 C), and the first edge would come at 19.65 ns, 2.2 times it, under the margin of three times that the row holds. The `wake` bench's sequence is written from the sequencer's trace by `scripts/wake_trace.py`, and a test checks that the committed sequence matches it.
+`logic/zam_wake_seq.sv` (`logic/README.md`) launches PD from a rising-edge flop, moves PD only at an edge where CE to the macro is low, and holds CE low with BUSY high at the edges before the second edge after PD falls, so that the first access is taken at that edge. WAKE_CYCLES = 2 comes from the settling row above: at 50 MHz the second edge comes 39.65 ns after PD falls, 4.4 times the slowest settling of 9.05 ns (ss, 85 C). The `wake` bench's sequence is written from the sequencer's trace by `scripts/wake_trace.py`, and a test checks that the committed sequence matches it; it now reads rows 15 and 0 after the wake, and the proof reads every word after its own.
 
-### Sense timing before and after the re-timing
+### Sense timing on the drawn loads
 
-The sense timing now follows from the aging analysis: SAE fires when the farthest cell's split covers the aged amplifier's requirement (aged offset plus six offset sigmas) and a guard, the wordline ends at SAE, and the precharge stays off until SAE falls. The design notes give the sizing passes.
+The sense timing follows from the aging analysis: SAE fires from the replica path, the wordline ends at SAE, and the precharge stays off until SAE falls. With the array drawn, the replica bitline carries a data bitline's drawn load and the replica wordline a data wordline's, as review R15 asks, and every estimated load of a drawn block is gone. The replica now tracks the data path (its wordline rises 0.08 to 0.15 ns before the data wordline at every corner), but the replica periphery's own delay, about 0.57 ns from RWL to SAE at ss, makes SAE late: the split at SAE is five times what the aged requirement and its guard need. Every row is met; re-timing SAE to the drawn loads is the next step (design notes, "The drawn loads made SAE late").
 
-| At ss, 1.62 V, -20 C unless named | First landing (schematic) | Now (extracted slice) |
+| At ss, 1.62 V, -20 C unless named | First landing (schematic) | Slice drawn (2026-12-24) | Core drawn (this run) |
+|---|---|---|---|
+| CLK to wordline | 1.13 ns | 1.063 ns | 1.139 ns |
+| Wordline to SAE | 0.42 ns | 0.185 ns | 0.459 ns |
+| WL15 to the replica wordline | | | -0.146 ns |
+| SAE to Q | 0.66 ns | 0.781 ns | 0.774 ns |
+| Access time | 2.217 ns | 2.029 ns | 2.372 ns |
+| Split at SAE in the macro, farthest column, solid and alternating words | 1.37 V | 380.4 mV | 1,133.4 and 1,147.2 mV |
+| Wordline on after SAE | 1.6 ns | 0.964 ns | 1.008 ns |
+| Split at SAE on the read path, mean minus 3 sigma | 899.9 mV | 159.6 mV | 727.4 mV |
+| Amplifier offset sigma, 100 samples | 9.46 mV | 13.84 mV | 13.91 mV |
+| Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV | 93.3 mV |
+| Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA |
+
+The first landing's figures come from its CI run and the review of the first working macro, the middle column from the CI run of 2026-12-24, and the last from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches. The solid words (0000 and FFFF) split 9 to 20 mV less than the alternating ones at every corner.
+
+## The drawn macro
+
+![Core layout](doc/core_layout.png)
+
+`layout/` holds one Magic script for each drawn block, with the painting helpers they share in `layout/paint.tcl`: the slice (`zam_slice4.tcl`), the bitcell, the four-column strip and the replica column (`zam_array.tcl`), the replica periphery under the replica column (`zam_replica.tcl`) and the core that abuts them (`zam_core.tcl`). `make layout` builds them, `make plot` draws the pictures, and `layout/README.md` gives their design, ports and figures. The four rules of the review hold in every block: the replica bitline runs through a dummy slice column and the replica wordline through a dummy row in every strip; a VSS shield runs on every column boundary of the bitcell, the replica column and the slice's cells; the strips, the replica column and periphery and the slices are listed cells, so the read path and the Monte Carlo carry them, and their extractions keep the schematic's node names; and a well-break row keeps the array's VDD wells 1.29 um from the slices' VDDP wells. The row periphery, the control, the header and the output stage are not drawn yet.
+
+| Cell | Size | Area | Against the architecture's budget |
+|---|---|---|---|
+| zam_bitcell | 6.0 x 1.35 um | 8.1 um2 (11.85 um2 with the shields over the edges, the sign-off's figure) | height at most 2.5 um |
+| zam_strip4 (4 columns, well break, 16 rows, dummy row) | 24.0 x 24.55 um | 603.6 um2 | |
+| zam_replica_column | 6.0 x 24.55 um | 156.9 um2 | |
+| Array with the replica column and the well break | 102.6 x 24.55 um | 2,519 um2 | at most 4,500 um2 |
+| zam_slice4 | 24.0 x 20.93 um | 509.3 um2 | |
+| zam_replica (periphery and dummy slice column) | 12.85 x 20.93 um | 337.4 um2 (its box reaches over slice 0) | |
+| zam_core | 108.85 x 45.48 um | 4,997 um2 | the whole macro at most 20,000 um2 |
+
+| Line in the core's extraction | Capacitance | Budget |
 |---|---|---|
-| CLK to wordline | 1.13 ns | 1.063 ns |
-| Wordline to SAE | 0.42 ns | 0.185 ns |
-| SAE to Q | 0.66 ns | 0.781 ns |
-| Access time | 2.217 ns | 2.029 ns |
-| Split at SAE in the macro, farthest column | 1.37 V | 380.4 mV |
-| Wordline on after SAE | 1.6 ns | 0.964 ns |
-| Split at SAE on the read path, mean minus 3 sigma | 899.9 mV | 159.6 mV |
-| Amplifier offset sigma, 100 samples | 9.46 mV | 13.84 mV |
-| Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV |
-| Average read current, tt | 160.5 uA | 167.7 uA |
-
-The first landing's access time, split on the read path and read current come from its CI run, and its parts of the access time, split in the macro and wordline time from the review of the first working macro, all on the schematic. The access bench of that run took steps of up to 0.1 ns through each read, which read the split up to a quarter high and the access time up to 8% high (design notes, "The access bench's sense timing followed the time step"). The new figures come from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches. The design notes give why the offset sigma rose on the extraction.
-
-The read current rose by 7.2 uA, although the bitlines of the farthest column now split about a quarter as far at SAE. Its parts have not been broken down yet.
-
-## Slice layout
-
-![Slice layout](doc/slice_layout.png)
-
-`layout/zam_slice4.tcl` draws the four-column periphery slice in Magic at a 6.0 um column pitch: in each column the precharge and equalize, the write driver and the StrongARM amplifier, whose input pair and latch pair are common-centroid quads. Each bitline's coupling to SAE and to the amplifier's inner nets equals the other bitline's coupling to the mirror net within 0.1 fF. `make layout` builds it, `make plot` draws the picture, and `layout/README.md` gives its design, ports and figures. The replica bitline carries the extracted wiring of the farthest column's bitlines (5.3 fF) beside the array's 6 fF.
+| Data bitline, wiring (strip and slice) | 13.26 fF | 8 to 14 fF |
+| Replica bitline, wiring (replica column and dummy slice column) | 13.78 fF, 1.040 of a data bitline's | within 5% |
+| A bitline's coupling to a neighbouring column's bitline | at most 0.30 fF, 2.3% of its wiring | at most 5% |
+| Data wordline across the core, pass gates included | 43.6 fF | |
+| Replica wordline across the core | 52.2 fF | |
 
 ## Ports
 
@@ -130,13 +163,14 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (150 to 190 CPU minutes, see Run time), and `.ci/run` does all three after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
+`make signoff` runs the whole sign-off (about 235 CPU minutes, see Run time), `signoff run signoff/zam_drawn.toml` the drawn cells' own sign-off, and `.ci/run` does all of it after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
 
 The records that CI does not make are `make` targets, and their results are committed under `doc/sweeps/`:
 
 | Target | What it runs |
 |---|---|
-| `make sweep-sense-margin` | The split at SAE on the read path, 20 samples at every corner and both temperature ends |
+| `make sweep-sense-margin` | The split at SAE on the read path, 20 samples at every corner and both temperature ends (run on the drawn strip) |
+| `make sweep-write-margin` | The write bench with nominal devices at every corner and both temperature ends (run before the strip was drawn) |
 | `make sweep-power-up` | The power-up from VDD at 0 V at every corner and both temperature ends |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges (see `doc/crossings.md`) |
 | `make sweep-access` | The macro's access time at ss and ff over 1.62, 1.8 and 1.98 V and -20, 27 and 85 C |
@@ -146,45 +180,52 @@ The records that CI does not make are `make` targets, and their results are comm
 
 ## Run time
 
-The table gives the time of each bench's runs in the CI run of 2026-12-24 that made the figures above, on the extracted slice. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from the writing of its deck (or the command's start) to the last line of its log, stands for its CPU time. The seconds per run are the mean over the bench's runs in the sign-off, at all their corners, temperatures and samples.
+The table gives the time of each bench's runs in the CI run of 2026-12-25 that made the figures above, with the core extracted, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory. The seconds per run are the mean over the bench's runs in the sign-off, at all their corners, temperatures and samples.
 
-| Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off |
-|---|---|---|---|
-| proof | 5 (every corner) | 674 | 56.1 |
-| wake | 10 (every corner, -20 and 85 C) | 194 | 32.3 |
-| sense_aging | 4 (ss and fs, -20 and 85 C) | 415 | 27.7 |
-| access | 10 (every corner, -20 and 85 C) | 146 | 24.4 |
-| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 18.3 | 12.2 |
-| model | 5 (every corner) | 99 | 8.3 |
-| power_up | 2 (fs at 85 C, sf at -20 C) | 229 | 7.6 |
-| pd_current | 1 (ff) | 321 | 5.4 |
-| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.8 | 5.2 |
-| sa_offset | 100 (ss, 100 samples) | 2.0 | 3.4 |
-| read_current | 1 (tt) | 136 | 2.3 |
-| sequencer_flow | 1 (the flow on 2 cores) | 83 | 1.4 |
-| hold_trip | 10 (every corner, -20 and 85 C) | 0.9 | 0.2 |
-| sequencer_bench | 1 (Icarus) | 0.1 | 0.0 |
-| total | | | 186 |
+| Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off | Peak memory of a run |
+|---|---|---|---|---|
+| proof | 5 (every corner) | 758.6 | 63.2 | 2.65 GB |
+| write_margin | 60 (fs at -20 and 85 C, ff at 85 C, 20 samples) | 41.8 | 41.8 | 1.3 GB (read path) |
+| access | 10 (every corner, -20 and 85 C) | 227.0 | 37.8 | 2.65 GB |
+| sense_aging | 4 (ss and fs, -20 and 85 C) | 432.5 | 28.8 | 1.2 GB |
+| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 26.4 | 17.6 | 1.3 GB |
+| model | 5 (every corner) | 145.7 | 12.1 | 1.3 GB (read path) |
+| wake | 10 (every corner, -20 and 85 C) | 56.1 | 9.3 | 2.64 GB |
+| power_up | 2 (fs at 85 C, sf at -20 C) | 273.9 | 9.1 | 2.65 GB |
+| sa_offset | 100 (ss, 100 samples) | 2.6 | 4.4 | |
+| pd_current | 1 (ff) | 228.8 | 3.8 | 2.65 GB |
+| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.5 | 3.5 | |
+| read_current | 1 (tt) | 145.2 | 2.4 | 2.64 GB |
+| sequencer_flow | 1 (the flow on 2 cores) | 72.3 | 1.2 | |
+| hold_trip | 10 (every corner, -20 and 85 C) | 0.9 | 0.1 | |
+| sequencer_bench | 1 (Icarus) | 0.1 | 0.0 | |
+| total | | | 235 | |
 
-The planted faults add 180 s of wall time: the header fault reruns `hold_trip`, the replica fault `sense_margin` at fs and 85 C (20 samples), and the sequencer fault its bench.
+The peak memory is the resident set of one run at tt measured with `/usr/bin/time -v signoff sim` before the CI run (2.65 GB for a macro bench on the core's extraction, 1.2 GB for the aged cycles, whose read paths now run one at a time, against 3.9 GB for five in one deck before). The planted faults add 299 s of wall time: the header fault reruns `hold_trip`, the replica fault `sense_margin` at fs and 85 C (20 samples), and the sequencer fault its bench. The drawn cells' configuration took 81 s, the tests 125 s (349 tests).
 
-The macro benches take a largest step of 2 ns, with breakpoints every 250 ps across each VDDP ramp and, in the access bench, every 50 ps through each read (design notes, "A long time step flipped bitcells in the wake bench" and "The access bench's sense timing followed the time step"). With the former largest step of 0.1 ns throughout, one run at tt took 1,294 s (proof), 163 s (access), 297 s (wake), 636 s (pd_current) and 226 s (read_current).
+`.ci/run` signs off seven runs at once on the 8 cores; the CI run peaked at 19.2 GB in use (sampled every 15 s), and eight macro runs would leave under 2 GB of the 24 GB. It took 2,338 s for the macro's sign-off: over the 30-minute aim, and the sign-off's 235 CPU minutes are over the 150 that the drawn stage aimed at. Three changes were made and measured against it before the CI run, with the core extracted (one run at tt, `signoff sim ... --corner tt`):
 
-`.ci/run` signs off seven runs at once on the 8 cores. Each ngspice run holds the kit's models, 1.2 GB for a block and 2.4 GB for the macro, and the aged cycles of `sense_aging`, five read paths in one deck, hold 3.9 GB; eight runs at once overran the machine's 24 GB in a CI run that shared it with a setup-and-hold sweep, and the kernel killed an aged-cycles run. With seven, the CI run above peaked at 20.1 GB in use (sampled every 15 s). It took 1,882 s for the macro's sign-off, 7 s for the slice's and 98 s for the tests, 2,004 s in all: over the 30-minute aim. The run before it, on the same benches except a smaller control block in the `model` bench (58.7 s a run), took 1,530 s for the macro's sign-off and 1,666 s in all, with 152 CPU minutes against 186 here; every bench's runs took 20 to 40% longer in the later run, on the same machine with nothing else of the project running. The aged reads and the power-up start only after the locked rows' runs (sense_aging from 13 minutes in), so the sign-off ends on their tail; starting them first, or splitting the aged cycles' five read paths into shorter runs, is the next step to bring the CI back under 30 minutes with margin.
+| Attempt | Before | After |
+|---|---|---|
+| The wake bench reads rows 15 and 0 after the wake, as the proof reads every word after its own (140 ns simulated against 420 ns) | 194 s a run (mean of the CI run of 2026-12-24, slice extracted) | 63 s at tt; 56.1 s a run in the CI run, 9.3 CPU minutes against 32.3 |
+| The aged cycles run one read path a run, without the aged idle cycle that nothing reads | 415 s a run and 3.9 GB in one deck | 422 s at tt and 1.2 GB with the drawn strip: the memory, not the CPU, came down |
+| `pd_current` preloads the checkerboard instead of writing it (620 ns simulated against 940 ns) | 321 s at ff (CI run of 2026-12-24, slice extracted); 371 s at tt on the core | 228.8 s at ff in the CI run |
+
+Against that, the core's extraction made each macro run 1.1 to 1.6 times longer than on the estimated loads (the proof 758.6 s against 674 s, the access bench 227.0 s against 146 s with three more reads of solid words), and the write bench adds 41.8 CPU minutes. The runs that the locked rows fix on the macro (the proof at five corners, the access and wake benches at ten cases, `pd_current` and `read_current`) take 116 CPU minutes alone. The design notes ("The sign-off takes 235 CPU minutes") say what would bring it back.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells and their symbols, each size with its reason |
-| `spice/` | The levels above the cells: array (written by `scripts/make_array.py`), control, slice, read path and macro top |
-| `layout/` | The Magic script of the slice and its guide |
-| `benches/` | ngspice decks of the benches, their cycle sequences and generated stimuli, the aging decks, the slice's decks and the crossing configurations |
+| `spice/` | The levels above the cells: the strip (written by `scripts/make_array.py`), the replica column, the core, control, slice, read path with its shared-line wiring (written by `scripts/readpath_loads.py`) and macro top |
+| `layout/` | The Magic scripts of the slice, the array, the replica periphery and the core, their shared painting helpers and their guide |
+| `benches/` | ngspice decks of the benches, their cycle sequences and generated stimuli, the aging decks, the drawn cells' decks (`slice/`, `array/`, `replica/`, `core/`) and the crossing configurations |
 | `aging/` | The flag workload |
 | `model/` | The behavioural SystemVerilog model of the macro, its access testbench, the slow corner's parameter file and its guide |
 | `logic/` | The wake-up sequencer, its self-checking bench, its reset test, the trace bench of the `wake` sequence and its guide |
 | `flow/` | The sequencer's setup for the kit's stock OpenROAD flow (sky130hd) and its slack script |
-| `zamsense/` | Measurements, the duty-factor measurement, the aged-netlist generator, the model bench and the sequencer's command benches |
-| `scripts/` | Generators of the array netlist and the stimuli, the sweeps, the layout plot and the bitline coupling table |
-| `signoff/` | The sign-off configurations of the macro and the slice, the locked limits and the pending list |
-| `doc/` | The datasheet, the design review, the design notes, the crossing runs, the recorded sweeps and the plots |
+| `zamsense/` | Measurements, the duty-factor measurement, the aged-netlist generator, the model bench, the bitline-wiring sum and the sequencer's command benches |
+| `scripts/` | Generators of the strip netlist, the read path's wiring and the stimuli, the sweeps, the layout plots, the bitline coupling table and the run-time table |
+| `signoff/` | The sign-off configurations of the macro and of the drawn cells, the locked limits and the pending list |
+| `doc/` | The datasheet, the design review, the design notes, the crossing runs, the recorded sweeps, the plots and the layout pictures |

@@ -81,8 +81,8 @@ It works in `$SIGNOFF_DIR` or, by hand, in `build/logic/sequencer_bench`, and ta
 
 | Figure | Result | Run |
 |---|---|---|
-| Bench failures | 0 | `python3 -m zamsense.sequencer` on 2026-12-24, behavioural model with the ss parameters |
-| First read's data after PD falls | 41.628 ns (at most 60 ns) | the same run, behavioural model with the ss parameters |
+| Bench failures | 0 | `python3 -m zamsense.sequencer` on 2026-12-25, behavioural model with the ss parameters of the drawn core |
+| First read's data after PD falls | 42.263 ns (at most 60 ns) | the same run, behavioural model with the ss parameters |
 | Unknown outputs after reset | 0 | the same run, RTL |
 
 ## Flow
