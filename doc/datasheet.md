@@ -4,7 +4,7 @@ ZamSenseMacro is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for the per-co
 
 The flag workload reads '0' in 98% of its cycles, so the amplifiers' transistors age unevenly. The sense timing is set from the aged amplifier: SAE fires once the farthest cell's bitline split covers the aged offset, six offset sigmas and a guard (see Aging).
 
-Every figure below names the run that made it and whether it comes from the extracted slice (the amplifier, precharge and write driver drawn in Magic and extracted with their capacitance, the other cells as schematics), the schematic, or the behavioural model.
+Every figure below names the run that made it and whether it comes from the extracted core (the replica periphery and column, the array's four strips and the four slices drawn in Magic and extracted with their capacitance; the header, control, decoder, wordline drivers and output drivers as schematics), the read path with one extracted strip and slice, the schematic, or the behavioural model. Figures from the run of 2026-12-24 come from the design before the array was drawn, with the slice extracted.
 
 ## Ports
 
@@ -65,12 +65,12 @@ Q         ==X___0 (clamped)__X=== unknown ===X< first read >
 | Parameter | Value | Conditions | Run | Source |
 |---|---|---|---|---|
 | Clock frequency | at most 50 MHz | | specification | |
-| Access time, CLK to Q, 10 fF on each output | 2.029 ns at most | ss, 1.62 V, -20 C; 0.942 ns at ff, 1.98 V, -20 C | CI run of 2026-12-24, `access` | extracted slice |
-| Wake-up, PD falling to the first read's data | 41.79 ns at most (limit 60 ns) | ss, 1.62 V, -20 C, first read at the second edge | CI run of 2026-12-24, `wake` | extracted slice |
-| Settling after PD falls (VDDP and the farthest column's bitlines within 2% of VDD, HOLD low) | 8.98 ns at most (row: 13.2 ns) | ss, 1.62 V, 85 C | CI run of 2026-12-24, `wake` | extracted slice |
+| Access time, CLK to Q, 10 fF on each output | 2.372 ns at most | ss, 1.62 V, -20 C; 1.077 ns at ff, 1.98 V, -20 C | CI run of 2026-12-25, `access` | extracted core |
+| Wake-up, PD falling to the first read's data | 42.04 ns at most (limit 60 ns) | ss, 1.62 V, -20 C, first read at the second edge | CI run of 2026-12-25, `wake` | extracted core |
+| Settling after PD falls (VDDP and the farthest column's bitlines within 2% of VDD, HOLD low) | 9.05 ns at most (row: 13.2 ns) | ss, 1.62 V, 85 C | CI run of 2026-12-25, `wake` | extracted core |
 | First access after PD falls | at the second rising edge (WAKE_CYCLES = 2) | 39.65 ns after PD falls at 50 MHz, three times the slowest settling or more | | |
 
-Setup and hold at the pins, against CLK rising through VDD/2, from `make setup-hold` (`signoff sim benches/timing/zamsense.toml setup_hold --corner ss,tt,ff`, 2026-12-24, record `doc/sweeps/setup_hold.txt`): the control's input flops on VDDP with their header, every pin through 500 ohm with 100 ps edges, the worse of the two data values, an 8-step bisection of 7.8 ps resolution. An input passes where its flop takes the right value with CLK-to-Q at most 10% over its settled value. A negative hold means the input may change that long before the edge. Schematic control (the kit's flops); PD's hold on the read path with the extracted slice.
+Setup and hold at the pins, against CLK rising through VDD/2, from `make setup-hold` on the design before the array was drawn (not run again on the drawn core) (`signoff sim benches/timing/zamsense.toml setup_hold --corner ss,tt,ff`, 2026-12-24, record `doc/sweeps/setup_hold.txt`): the control's input flops on VDDP with their header, every pin through 500 ohm with 100 ps edges, the worse of the two data values, an 8-step bisection of 7.8 ps resolution. An input passes where its flop takes the right value with CLK-to-Q at most 10% over its settled value. A negative hold means the input may change that long before the edge. Schematic control (the kit's flops); PD's hold on the read path with the extracted slice.
 
 | Input | Setup ss | Setup tt | Setup ff | Hold ss | Hold tt | Hold ff |
 |---|---|---|---|---|---|---|
@@ -82,39 +82,42 @@ Keep each input stable from 0.2 ns before the edge to the edge at every corner. 
 
 ## Results
 
-The rows of the specification and the project's own rows, from the whole `signoff run signoff/zamsense.toml` of the CI run of 2026-12-24 on a clean clone (see the README for its wall time and verdict). The worst value over the row's corners is given.
+The rows of the specification and the project's own rows, from the whole `signoff run signoff/zamsense.toml` of the CI run of 2026-12-25 on a clean clone (see the README for its wall time and verdict). The worst value over the row's corners is given.
 
-| Row | Limit | Result | Where | Bench | Source |
-|---|---|---|---|---|---|
-| Pattern proof, bits read back (checkerboard and inverse across a power-down) | at least 768 bits | 768 bits | every corner | `proof` | extracted slice |
-| Read access time, CLK to Q, 10 fF on each output | at most 5 ns | 2.029 ns | ss, 1.62 V, -20 C | `access` | extracted slice |
-| Split at SAE on the read path, mean minus 3 sigma | at least 0 mV | 159.6 mV | ss, -20 C, 20 samples | `sense_margin` | extracted slice |
-| The same, against the aged requirement | at least 91.5 mV | 156.4 mV | fs, 85 C, 20 samples | `sense_margin` | extracted slice |
-| Split at SAE in the macro, farthest column | at least 91.5 mV | 303.3 mV | fs, 85 C | `access` | extracted slice |
-| Amplifier offset sigma, untrimmed | (term of the margin) | 13.84 mV | ss, 100 samples | `sa_offset` | extracted amplifier |
-| Aged systematic offset | (term of the margin) | 6.96 mV | ss, -20 C | `sense_aging` | extracted amplifier |
-| Sense margin: split less aged offset less 6 sigma | at least 0 mV | 69.6 mV | goal | | extracted slice |
-| The same less a guard of 38 mV, at the smallest split | at least 0 mV | 28.4 mV | goal | | extracted slice |
-| Aged read against a 6-sigma offset, both data values | 2 reads | 2 reads | ss and fs, -20 and 85 C | `sense_aging` | extracted amplifier, precharge and write driver |
-| Aged decision before the precharge returns | at least 100 ps | 1,786.8 ps | fs, 85 C | `sense_aging` | the same |
-| Aged sense delay rise | at most 15 % (stretch 8 %) | 0.746 % | ss, -20 C | `sense_aging` | extracted amplifier |
-| Read SNM at 1.62 V, mean | at least 40 mV | 346.0 mV | sf, 85 C, 40 samples | `snm` | schematic |
-| Read SNM at 1.62 V, sigma | at most 192.5 mV | 14.44 mV | fs, -20 C, 40 samples | `snm` | schematic |
-| Read SNM, mean less 4 sigma | at least 40 mV | 288.2 mV | goal, every corner | `snm` | schematic |
-| Wake-up, PD falling to the first read's data | at most 60 ns | 41.79 ns | ss, -20 C | `wake` | extracted slice |
-| Settling after PD falls | at most 13.2 ns | 8.98 ns | ss, 85 C | `wake` | extracted slice |
-| Power-down current, data retained | at most 5 uA (stretch 2 uA) | 0.996 uA | ff, 1.98 V, 85 C | `pd_current` | extracted slice |
-| Average supply current, continuous reads at 50 MHz | at most 200 uA | 167.7 uA | tt | `read_current` | extracted slice |
-| Power-up from VDD at 0 V, bits read back | at least 64 bits | 64 bits | fs, 85 C and sf, -20 C | `power_up` | extracted slice |
-| HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C | `hold_trip` | schematic |
-| HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C | `hold_trip` | schematic |
-| Model against transistors, access time | at most 10 % | 3.63 % | ss | `model` | model against the read path with the extracted slice |
-| Sequencer bench, failed checks | 0 | 0 | Icarus | `sequencer_bench` | model at ss |
-| Sequencer reset test, unknown outputs | 0 | 0 | Icarus | `sequencer_bench` | RTL |
-| Sequencer routing violations | 0 | 0 | sky130hd | `sequencer_flow` | routed layout |
-| Sequencer slack, slow and fast corners, 5% derate | at least 0 ns | 0.1355 ns | hold, fast corner | `sequencer_flow` | routed layout |
+| Row | Limit | Result | Where | Netlist |
+|---|---|---|---|---|
+| Pattern proof, bits read back (typical) | at least 768 bits | 768 bits | tt | extracted core |
+| Pattern proof, bits read back | at least 768 bits | 768 bits | tt, ss, ff, sf and fs | extracted core |
+| Read access time, CLK to Q, 10 fF on each output | at most 5 ns | 2.372 ns | ss, 1.62 V, -20 C | extracted core |
+| Bitline differential at sense enable, mean minus 3 sigma | at least 0 mV | 727.4 mV | ss, -20 C, 20 samples | extracted strip and slice |
+| The same, at the smallest split of the sweep | at least 93.3 mV (aged requirement) | 489.2 mV | fs, 85 C, 20 samples | extracted strip and slice |
+| Split at SAE in the macro, farthest column | at least 93.3 mV | 796.6 mV | fs, 85 C | extracted core |
+| Sense amplifier offset sigma, untrimmed | (term of the margin) | 13.91 mV | ss, 100 samples | extracted amplifier in the extracted strip's column |
+| Aged systematic offset of the sense amplifier | (term of the margin) | 8.18 mV (9.89 mV at 85 C) | ss, -20 C | extracted amplifier |
+| Sense margin, differential minus aged offset minus 6 sigma | at least 0 mV | 635.8 mV | goal of the three rows above | |
+| The same less the guard of 104 mV, at the smallest split | at least 0 mV | 293.6 mV | goal | |
+| Aged 6-sigma read of the farthest cell, both data values | 2 reads | 2 reads | ss and fs, -20 and 85 C | extracted strip and slice cells |
+| Aged read, SAE to decision against SAE to precharge | at least 100 ps apart | 1,812.4 ps | fs, 85 C | the same |
+| Read SNM at 1.62 V, mean | at least 40 mV | 351.7 mV | sf, 85 C, 40 samples | extracted bitcell |
+| Read SNM at 1.62 V, sigma | at most 192.5 mV | 17.79 mV | ss, 85 C, 40 samples | extracted bitcell |
+| Read SNM, mean minus 4 sigma | at least 40 mV | 280.5 mV | goal over every corner | extracted bitcell |
+| Aged sense delay rise | at most 15 % (stretch 8 %) | 0.764 % | ss, -20 C | extracted amplifier |
+| Wake-up, PD falling to first valid data | at most 60 ns | 42.04 ns | ss, -20 C | extracted core |
+| Settling after PD falls, a third of the wait to the second edge | at most 13.2 ns | 9.05 ns | ss, 85 C | extracted core |
+| Power-down current, data retained | at most 5 uA (stretch 2 uA) | 1.121 uA | ff, 1.98 V, 85 C | extracted core |
+| Average supply current, continuous reads at 50 MHz | at most 200 uA | 178.3 uA | tt | extracted core |
+| Power-up from VDD at 0 V, bits read back | at least 64 bits | 64 bits | fs, 85 C and sf, -20 C | extracted core |
+| HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C | schematic header |
+| HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C | schematic header |
+| Write trip voltage of the farthest cell, wordline at VDD, mean minus 4 sigma | at least 0.1 VDD (0.162 V) | 0.228 V | fs, 85 C, 20 samples (0.268 V at fs, -20 C; 0.527 V at ff, 85 C against 0.198 V) | extracted strip and slice |
+| Write pulse (mean minus 4 sigma) less twice the flip time (mean plus 4 sigma) | at least 0 ns | 1.014 ns | ff, 85 C, 20 samples (1.516 ns at fs, -20 C) | extracted strip and slice |
+| Model against transistors, access time error | at most 10 % | 2.36 % | ff (every corner, 1.28 to 2.36 %) | model against the read path |
+| Sequencer bench around the model, failed checks | 0 | 0 | Icarus, model at ss | model |
+| Sequencer reset test, unknown outputs | 0 | 0 | Icarus | RTL |
+| Sequencer through the stock flow, routing violations | 0 | 0 | sky130hd, routed | routed layout |
+| Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1355 ns | hold at the fast corner | routed layout |
 
-The slice's own sign-off in the same run checked DRC and LVS of its four drawn cells, a sense delay of 0.176 ns and a precharge restore of 0.798 ns at ss on the extraction. Not run in CI: the read SNM on a drawn bitcell (the bitcell is a schematic), and the whole macro from one extracted layout (only the slice is drawn).
+The drawn cells' own sign-off in the same run (`signoff/zam_drawn.toml`) checked DRC and LVS of the nine drawn cells, the core with VDD and VDDP as separate ports, and their rows on the extraction (README). Not run in CI: the whole macro from one extracted layout (the header, control, decoder, wordline drivers and output drivers are not drawn yet), the crossings and the setup and hold runs on the drawn core.
 
 ## Aging
 
@@ -122,29 +125,29 @@ The workload (`aging/flag.workload`) is continuous reads at 50 MHz, 98% of them 
 
 | Figure | Fresh | Aged | Where | Run |
 |---|---|---|---|---|
-| SAE after the wordline, read path | 118.4 ps | | ss, -20 C | `sense_aging`, CI run |
-| Sense delay, SAE to the deciding output, read of 0 | 157.7 ps | 158.9 ps (+0.75 %) | ss, -20 C | `sense_aging`, CI run |
-| Sense delay, read of 1 | 158.2 ps | 158.4 ps (+0.18 %) | ss, -20 C | `sense_aging`, CI run |
-| Systematic offset, larger of the two previous outputs | 1.10 mV | 6.96 mV (8.42 mV at 85 C) | ss | `sense_aging`, CI run |
-| Offset sigma | 13.84 mV | (taken as fresh) | ss, 100 samples | `sa_offset`, CI run |
+| SAE after the wordline, read path | 473.4 ps | | ss, -20 C | `sense_aging`, CI run |
+| Sense delay, SAE to the deciding output, read of 0 | 176.4 ps | 177.7 ps (+0.76 %) | ss, -20 C | `sense_aging`, CI run |
+| Sense delay, read of 1 | 179.1 ps | 179.8 ps (+0.36 %) | ss, -20 C | `sense_aging`, CI run |
+| Systematic offset, larger of the two previous outputs | 0.37 mV | 8.18 mV (9.89 mV at 85 C) | ss | `sense_aging`, CI run |
+| Offset sigma | 13.91 mV | (taken as fresh) | ss, 100 samples | `sa_offset`, CI run |
 
-All on the extracted amplifier. The delay rise stays under 1% because the amplifier decides from a split of 150 mV or more, many times its aged offset, so the shifted thresholds change little of its regeneration; the offset, not the delay, sets the timing.
+All on the extracted amplifier, on the read path with the extracted strip. The delay rise stays under 1% because the amplifier decides from a split of several hundred mV, many times its aged offset, so the shifted thresholds change little of its regeneration; the offset, not the delay, sets the timing.
 
-The sense timing follows from these figures. The aged requirement on the split at SAE is the larger aged offset plus six offset sigmas, 8.42 + 6 x 13.84 = 91.5 mV. The replica path's five cells fire SAE where the farthest cell's split covers that requirement with a guard of 38 mV at the smallest case of the recorded sweep (fs, 85 C), and the precharge stays off until SAE falls, so that the aged amplifier decides at least 100 ps before the bitlines are restored.
+The sense timing follows from these figures. The aged requirement on the split at SAE is the larger aged offset plus six offset sigmas, 9.89 + 6 x 13.91 = 93.3 mV, with a stated guard of 104 mV (two standard errors of the fixed-seed statistics). On the drawn loads the replica path fires SAE late, where the farthest cell's split is 489.2 mV at the smallest case of the recorded sweep (fs, 85 C, mean minus 3 sigma), five times the requirement and its guard, and the precharge stays off until SAE falls, so that the aged amplifier decides at least 100 ps before the bitlines are restored. Re-timing SAE to the drawn loads is the next step (README).
 
 ## Behavioural model
 
-`model/zam_sram16x16.sv` is a real-number SystemVerilog model for Icarus (`model/README.md`). Its access time is the sum of the read path's stages, each from a block bench that the `model` bench simulates at the row's corner: CLK to the wordline and the wordline to SAE from the control block (the read path's core: header, control, decoder, row 15, the farthest column and the replica path, loaded by the slice), the bitline split and the amplifier's delay at two splits from the column block (the farthest column, the extracted slice and the output driver, driven at the control block's edges), the output driver into 10 fF and 30 fF, and HOLD's release from the header. The same bench then times the transistor read path, with the extracted slice, reading the farthest cell with Q moving both ways.
+`model/zam_sram16x16.sv` is a real-number SystemVerilog model for Icarus (`model/README.md`). Its access time is the sum of the read path's stages, each from a block bench that the `model` bench simulates at the row's corner: CLK to the wordline and the wordline to SAE from the control block (the read path's core: header, control, decoder, row 15, the last drawn strip and the replica column and periphery, loaded by the slice), the bitline split and the amplifier's delay at two splits from the column block (the drawn strip, the extracted slice and the output driver, driven at the control block's edges), the output driver into 10 fF and 30 fF, and HOLD's release from the header. The same bench then times the transistor read path, with the extracted strip and slice, reading the farthest cell with Q moving both ways.
 
 | Corner | Model | Read path | Error | Macro (`access`) |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.263 ns | 1.279 ns | 1.26 % | 1.298 ns at -20 C, 1.317 ns at 85 C |
-| ss, 1.62 V, -20 C | 1.926 ns | 1.999 ns | 3.63 % | 2.029 ns |
-| ff, 1.98 V, 85 C | 0.954 ns | 0.956 ns | 0.15 % | 0.977 ns |
-| sf, 1.62 V, 85 C | 1.516 ns | 1.556 ns | 2.55 % | 1.592 ns |
-| fs, 1.62 V, -20 C | 1.575 ns | 1.601 ns | 1.59 % | 1.646 ns |
+| tt, 1.8 V, 27 C | 1.597 ns | 1.574 ns | 1.42 % | 1.501 ns at -20 C, 1.510 ns at 85 C |
+| ss, 1.62 V, -20 C | 2.563 ns | 2.524 ns | 1.57 % | 2.372 ns |
+| ff, 1.98 V, 85 C | 1.191 ns | 1.163 ns | 2.36 % | 1.124 ns |
+| sf, 1.62 V, 85 C | 1.954 ns | 1.929 ns | 1.28 % | 1.844 ns |
+| fs, 1.62 V, -20 C | 2.032 ns | 1.993 ns | 1.96 % | 1.899 ns |
 
-From the `model` and `access` benches of the CI run. The model's stages at ss, 1.62 V, -20 C (`model/zam_sram16x16_ss.params`): CLK to wordline 1.087 ns, wordline to SAE 0.137 ns, a split of 227 mV at SAE, SAE to the slice's output 0.563 ns and the output driver 0.140 ns into 10 fF. The model is for benches around the macro; every figure it gives is a model figure.
+From the `model` and `access` benches of the CI run. The model's stages at ss, 1.62 V, -20 C (`model/zam_sram16x16_ss.params`, from the drawn core): CLK to wordline 1.239 ns, wordline to SAE 0.498 ns, a split of 1,184 mV at SAE, SAE to the slice's output 0.670 ns and the output driver 0.160 ns into 10 fF. The model is for benches around the macro; every figure it gives is a model figure.
 
 ## Wake-up sequencer
 
@@ -153,14 +156,14 @@ From the `model` and `access` benches of the CI run. The model's stages at ss, 1
 | Figure | Result | Run |
 |---|---|---|
 | Bench failures (requests held in sleep and wake-up, no access while busy, first access at the second edge, data within 60 ns of PD falling, data kept across the sleep) | 0 | `sequencer_bench`, CI run, model at ss |
-| First read's data after PD falls, in the model | 41.63 ns | the same run |
+| First read's data after PD falls, in the model | 42.26 ns | the same run |
 | Unknown outputs after reset | 0 | the same run |
 | Routing violations, sky130hd stock flow | 0 | `sequencer_flow`, CI run |
 | Worst slack at the slow and fast corners, 5% derate | 0.1355 ns (hold, fast corner) | the same run |
 
 ## Plots
 
-The scripts and records are in `doc/plots/README.md`; `make plot-runs` remakes the runs (outside CI) and `make plots` the pictures.
+The scripts and records are in `doc/plots/README.md`; `make plot-runs` remakes the runs (outside CI) and `make plots` the pictures. The plots of access time, SNM, duty factors, sense delay and wake-up come from the design before the array was drawn and were not made again on the drawn core.
 
 ![Access time against supply and temperature at ss and ff](plots/access.png)
 
@@ -182,6 +185,10 @@ Fresh and aged sense delay from the same run.
 
 Wake-up from power-down at ss, -20 C (`wake`, macro with the extracted slice).
 
+![Core layout](core_layout.png)
+
+The drawn core: the replica periphery and column on the left, four strips of the array above four slices (`make layout`, `make plot`).
+
 ![Slice layout](slice_layout.png)
 
-The four-column slice (`make layout`, `make plot`).
+The four-column slice.
