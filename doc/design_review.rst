@@ -96,7 +96,7 @@ The plan of the macro was reviewed against its specification before design work,
      - A drawn replica column with no slice under it and no metal2 neighbour would end 25 to 40% lighter than a data bitline, and a replica wordline with five pass gates and no wire would move SAE earlier against a data wordline that crosses 17 columns.
      - High
      - The replica column (``zam_replica_column``) is a bitcell column on the data bitline's metal2 track with VSS shields on both edges, and its bitline runs on through a dummy slice column of the slice's own cells (precharge, write driver held off, amplifier with its tail off). The replica wordline runs through a dummy row in every strip: bitcells with the data wordline's length and pass-gate load, their outer terminals open. The estimated 11.3 fF on the replica bitline is gone.
-     - Rows ``replica_bitline_wiring`` (replica over data bitline's extracted capacitance, 0.95 to 1.05: 0.979) and ``replica_bitline_wiring_ff`` in ``signoff/zam_drawn.toml``, whose planted fault (the dummy slice column left out) it catches at 0.654. The stretch row ``replica_bitline_load`` compares the whole loads, devices included, and stays open at 1.09 to 1.15 (the detector's input gates; design notes). ``access`` prints ``wl15_to_rwl_ns`` and ``wl15_to_sae_ns`` at every corner, and the split rows run on the drawn replica.
+     - Rows ``replica_bitline_wiring`` (replica over data bitline's extracted capacitance, 0.95 to 1.05: 1.040, 13.78 against 13.26 fF) and ``replica_bitline_wiring_ff`` in ``signoff/zam_drawn.toml``, and the planted fault of the dummy slice column left out, which it catches. The stretch row ``replica_bitline_load`` compares the whole loads, devices included, and stays open at 1.12 to 1.15 (the detector's input gates; design notes). ``access`` prints ``wl15_to_rwl_ns`` (the replica wordline leads by 0.08 to 0.15 ns) and ``wl15_to_sae_ns`` at every corner, and the split rows run on the drawn replica. With the drawn loads SAE now comes late (0.46 ns after the wordline at ss), which leaves the replica pass-gate fault uncaught (pending, design notes).
    * - R16
      - The columns were not shielded, so each column's high bitline ran 0.44 um from its neighbour's falling one (1.44 fF in the slice, about 4 fF estimated with a drawn array), and the access bench read only the harmless alternating words.
      - High
