@@ -17,7 +17,7 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-25, at commit 82d241a (the commits after it change the documents, the layout scripts' shared helpers with the same extractions, and tests). That sign-off took 2,338 s of wall time on 8 cores (the whole of `.ci/run` about 2,600 s, over the 30-minute aim; see Run time) and ended SIGNOFF OPEN: every row and goal met, and one planted fault, which the sense timing's margin no longer catches, open in `signoff/pending`. The worst value over the row's corners is given. The netlist column says what was simulated: the macro benches simulate the core's flat extraction (the replica periphery and column, the four strips and the four slices, drawn and extracted with their capacitance) and the schematics of the cells not yet drawn (header, control, decoder, wordline drivers, output drivers); the read-path benches simulate one extracted strip, the extracted replica column and periphery and one extracted slice.
+The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-25, at commit d30ebbf, the commit before the one that wrote them here; an earlier CI run at commit 82d241a, before the layout scripts shared their helpers (with the same extractions), gave every figure the same. That sign-off took 2,379 s of wall time on 8 cores (the whole of `.ci/run` about 2,780 s, over the 30-minute aim; see Run time) and ended SIGNOFF OPEN: every row and goal met, and one planted fault, which the sense timing's margin no longer catches, open in `signoff/pending`. The worst value over the row's corners is given. The netlist column says what was simulated: the macro benches simulate the core's flat extraction (the replica periphery and column, the four strips and the four slices, drawn and extracted with their capacitance) and the schematics of the cells not yet drawn (header, control, decoder, wordline drivers, output drivers); the read-path benches simulate one extracted strip, the extracted replica column and periphery and one extracted slice.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` t
 | Sequencer through the stock flow, routing violations | 0 | 0 | sky130hd, routed | routed layout |
 | Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1355 ns | hold at the fast corner | routed layout |
 
-The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same CI run, ended SIGNOFF PASS in 81 s: zero DRC errors in the kit's deck and Magic's full rules and an LVS match in all nine drawn cells (the core: 2,291 devices and 57 ports, VDD and VDDP separate), every row met on the extraction, and its three planted layout faults caught. Its rows, at the worst of tt, ss and ff:
+The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same CI run, ended SIGNOFF PASS in 89 s: zero DRC errors in the kit's deck and Magic's full rules and an LVS match in all nine drawn cells (the core: 2,291 devices and 57 ports, VDD and VDDP separate), every row met on the extraction, and its three planted layout faults caught. Its rows, at the worst of tt, ss and ff:
 
 | Row | Block | Limit | Result |
 |---|---|---|---|
@@ -163,7 +163,7 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (about 235 CPU minutes, see Run time), `signoff run signoff/zam_drawn.toml` the drawn cells' own sign-off, and `.ci/run` does all of it after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
+`make signoff` runs the whole sign-off (235 to 246 CPU minutes, see Run time), `signoff run signoff/zam_drawn.toml` the drawn cells' own sign-off, and `.ci/run` does all of it after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
 
 The records that CI does not make are `make` targets, and their results are committed under `doc/sweeps/`:
 
@@ -180,7 +180,7 @@ The records that CI does not make are `make` targets, and their results are comm
 
 ## Run time
 
-The table gives the time of each bench's runs in the CI run of 2026-12-25 that made the figures above, with the core extracted, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory. The seconds per run are the mean over the bench's runs in the sign-off, at all their corners, temperatures and samples.
+The table gives the time of each bench's runs in the first CI run of 2026-12-25 (commit 82d241a; the second, which made the figures above, took 246 CPU minutes by the same count), with the core extracted, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory. The seconds per run are the mean over the bench's runs in the sign-off, at all their corners, temperatures and samples.
 
 | Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off | Peak memory of a run |
 |---|---|---|---|---|
@@ -201,9 +201,9 @@ The table gives the time of each bench's runs in the CI run of 2026-12-25 that m
 | sequencer_bench | 1 (Icarus) | 0.1 | 0.0 | |
 | total | | | 235 | |
 
-The peak memory is the resident set of one run at tt measured with `/usr/bin/time -v signoff sim` before the CI run (2.65 GB for a macro bench on the core's extraction, 1.2 GB for the aged cycles, whose read paths now run one at a time, against 3.9 GB for five in one deck before). The planted faults add 299 s of wall time: the header fault reruns `hold_trip`, the replica fault `sense_margin` at fs and 85 C (20 samples), and the sequencer fault its bench. The drawn cells' configuration took 81 s, the tests 125 s (349 tests).
+The peak memory is the resident set of one run at tt measured with `/usr/bin/time -v signoff sim` before the CI run (2.65 GB for a macro bench on the core's extraction, 1.2 GB for the aged cycles, whose read paths now run one at a time, against 3.9 GB for five in one deck before). The planted faults add 299 s of wall time: the header fault reruns `hold_trip`, the replica fault `sense_margin` at fs and 85 C (20 samples), and the sequencer fault its bench. The drawn cells' configuration took 81 s, the tests 125 s (349 tests); in the second run 89 s and 158 s (350 tests).
 
-`.ci/run` signs off seven runs at once on the 8 cores; the CI run peaked at 19.2 GB in use (sampled every 15 s), and eight macro runs would leave under 2 GB of the 24 GB. It took 2,338 s for the macro's sign-off: over the 30-minute aim, and the sign-off's 235 CPU minutes are over the 150 that the drawn stage aimed at. Three changes were made and measured against it before the CI run, with the core extracted (one run at tt, `signoff sim ... --corner tt`):
+`.ci/run` signs off seven runs at once on the 8 cores; the first CI run peaked at 19.2 GB in use and the second at 18.7 GB (sampled every 15 s), and eight macro runs would leave under 2 GB of the 24 GB. The macro's sign-off took 2,338 s and 2,379 s: over the 30-minute aim, and the sign-off's 235 to 246 CPU minutes are over the 150 that the drawn stage aimed at. Three changes were made and measured against it before the CI runs, with the core extracted (one run at tt, `signoff sim ... --corner tt`):
 
 | Attempt | Before | After |
 |---|---|---|
@@ -211,7 +211,7 @@ The peak memory is the resident set of one run at tt measured with `/usr/bin/tim
 | The aged cycles run one read path a run, without the aged idle cycle that nothing reads | 415 s a run and 3.9 GB in one deck | 422 s at tt and 1.2 GB with the drawn strip: the memory, not the CPU, came down |
 | `pd_current` preloads the checkerboard instead of writing it (620 ns simulated against 940 ns) | 321 s at ff (CI run of 2026-12-24, slice extracted); 371 s at tt on the core | 228.8 s at ff in the CI run |
 
-Against that, the core's extraction made each macro run 1.1 to 1.6 times longer than on the estimated loads (the proof 758.6 s against 674 s, the access bench 227.0 s against 146 s with three more reads of solid words), and the write bench adds 41.8 CPU minutes. The runs that the locked rows fix on the macro (the proof at five corners, the access and wake benches at ten cases, `pd_current` and `read_current`) take 116 CPU minutes alone. The design notes ("The sign-off takes 235 CPU minutes") say what would bring it back.
+Against that, the core's extraction made each macro run 1.1 to 1.6 times longer than on the estimated loads (the proof 758.6 s against 674 s, the access bench 227.0 s against 146 s with three more reads of solid words), and the write bench adds 41.8 CPU minutes. The runs that the locked rows fix on the macro (the proof at five corners, the access and wake benches at ten cases, `pd_current` and `read_current`) take 116 CPU minutes alone. The design notes ("The sign-off takes 235 to 246 CPU minutes") say what would bring it back.
 
 ## Layout of the sources
 
