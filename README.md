@@ -180,26 +180,26 @@ The records that CI does not make are `make` targets, and their results are comm
 
 ## Run time
 
-The table gives the time of each bench's runs in the first CI run of 2026-12-25 (commit 82d241a; the second, which made the figures above, took 246 CPU minutes by the same count), with the core extracted, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory. The seconds per run are the mean over the bench's runs in the sign-off, at all their corners, temperatures and samples.
+The table gives the time of each bench's runs in the CI run of 2026-12-25 at commit d30ebbf that made the figures above (the first run, at 82d241a, took 235 CPU minutes by the same count, each macro run about 10% shorter), with the core extracted, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory. The seconds per run are the mean over the bench's runs in the sign-off, at all their corners, temperatures and samples.
 
 | Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off | Peak memory of a run |
 |---|---|---|---|---|
-| proof | 5 (every corner) | 758.6 | 63.2 | 2.65 GB |
-| write_margin | 60 (fs at -20 and 85 C, ff at 85 C, 20 samples) | 41.8 | 41.8 | 1.3 GB (read path) |
-| access | 10 (every corner, -20 and 85 C) | 227.0 | 37.8 | 2.65 GB |
-| sense_aging | 4 (ss and fs, -20 and 85 C) | 432.5 | 28.8 | 1.2 GB |
-| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 26.4 | 17.6 | 1.3 GB |
-| model | 5 (every corner) | 145.7 | 12.1 | 1.3 GB (read path) |
-| wake | 10 (every corner, -20 and 85 C) | 56.1 | 9.3 | 2.64 GB |
-| power_up | 2 (fs at 85 C, sf at -20 C) | 273.9 | 9.1 | 2.65 GB |
-| sa_offset | 100 (ss, 100 samples) | 2.6 | 4.4 | |
-| pd_current | 1 (ff) | 228.8 | 3.8 | 2.65 GB |
-| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.5 | 3.5 | |
-| read_current | 1 (tt) | 145.2 | 2.4 | 2.64 GB |
-| sequencer_flow | 1 (the flow on 2 cores) | 72.3 | 1.2 | |
-| hold_trip | 10 (every corner, -20 and 85 C) | 0.9 | 0.1 | |
+| proof | 5 (every corner) | 851.1 | 70.9 | 2.65 GB |
+| access | 10 (every corner, -20 and 85 C) | 248.0 | 41.3 | 2.65 GB |
+| write_margin | 60 (fs at -20 and 85 C, ff at 85 C, 20 samples) | 35.8 | 35.8 | 1.3 GB (read path) |
+| sense_aging | 4 (ss and fs, -20 and 85 C) | 462.0 | 30.8 | 1.2 GB |
+| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 27.4 | 18.3 | 1.3 GB |
+| model | 5 (every corner) | 168.6 | 14.1 | 1.3 GB (read path) |
+| wake | 10 (every corner, -20 and 85 C) | 57.9 | 9.7 | 2.64 GB |
+| power_up | 2 (fs at 85 C, sf at -20 C) | 284.7 | 9.5 | 2.65 GB |
+| pd_current | 1 (ff) | 251.5 | 4.2 | 2.65 GB |
+| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.5 | 3.6 | |
+| sa_offset | 100 (ss, 100 samples) | 2.1 | 3.5 | |
+| read_current | 1 (tt) | 155.3 | 2.6 | 2.64 GB |
+| sequencer_flow | 1 (the flow on 2 cores) | 78.7 | 1.3 | |
+| hold_trip | 10 (every corner, -20 and 85 C) | 1.0 | 0.2 | |
 | sequencer_bench | 1 (Icarus) | 0.1 | 0.0 | |
-| total | | | 235 | |
+| total | | | 246 | |
 
 The peak memory is the resident set of one run at tt measured with `/usr/bin/time -v signoff sim` before the CI run (2.65 GB for a macro bench on the core's extraction, 1.2 GB for the aged cycles, whose read paths now run one at a time, against 3.9 GB for five in one deck before). The planted faults add 299 s of wall time: the header fault reruns `hold_trip`, the replica fault `sense_margin` at fs and 85 C (20 samples), and the sequencer fault its bench. The drawn cells' configuration took 81 s, the tests 125 s (349 tests); in the second run 89 s and 158 s (350 tests).
 
@@ -207,11 +207,11 @@ The peak memory is the resident set of one run at tt measured with `/usr/bin/tim
 
 | Attempt | Before | After |
 |---|---|---|
-| The wake bench reads rows 15 and 0 after the wake, as the proof reads every word after its own (140 ns simulated against 420 ns) | 194 s a run (mean of the CI run of 2026-12-24, slice extracted) | 63 s at tt; 56.1 s a run in the CI run, 9.3 CPU minutes against 32.3 |
+| The wake bench reads rows 15 and 0 after the wake, as the proof reads every word after its own (140 ns simulated against 420 ns) | 194 s a run (mean of the CI run of 2026-12-24, slice extracted) | 63 s at tt; 57.9 s a run in the CI run, 9.7 CPU minutes against 32.3 |
 | The aged cycles run one read path a run, without the aged idle cycle that nothing reads | 415 s a run and 3.9 GB in one deck | 422 s at tt and 1.2 GB with the drawn strip: the memory, not the CPU, came down |
-| `pd_current` preloads the checkerboard instead of writing it (620 ns simulated against 940 ns) | 321 s at ff (CI run of 2026-12-24, slice extracted); 371 s at tt on the core | 228.8 s at ff in the CI run |
+| `pd_current` preloads the checkerboard instead of writing it (620 ns simulated against 940 ns) | 321 s at ff (CI run of 2026-12-24, slice extracted); 371 s at tt on the core | 251.5 s at ff in the CI run |
 
-Against that, the core's extraction made each macro run 1.1 to 1.6 times longer than on the estimated loads (the proof 758.6 s against 674 s, the access bench 227.0 s against 146 s with three more reads of solid words), and the write bench adds 41.8 CPU minutes. The runs that the locked rows fix on the macro (the proof at five corners, the access and wake benches at ten cases, `pd_current` and `read_current`) take 116 CPU minutes alone. The design notes ("The sign-off takes 235 to 246 CPU minutes") say what would bring it back.
+Against that, the core's extraction made each macro run 1.1 to 1.7 times longer than on the estimated loads (the proof 851.1 s against 674 s, the access bench 248.0 s against 146 s with three more reads of solid words), and the write bench adds 35.8 CPU minutes. The runs that the locked rows fix on the macro (the proof at five corners, the access and wake benches at ten cases, `pd_current` and `read_current`) take 129 CPU minutes alone. The design notes ("The sign-off takes 235 to 246 CPU minutes") say what would bring it back.
 
 ## Layout of the sources
 

@@ -164,5 +164,5 @@ Steps of at most 0.2 ns gave the wordline pulse 2% long at fs and 8% short at ff
 Fix: a breakpoint every 50 ps through the write; against steps of at most 20 ps the flip time agrees within 0.9% and the pulse within 0.6%.
 
 ## The sign-off takes 235 to 246 CPU minutes
-With the core extracted the first CI run's sign-off took 235 CPU minutes and 2,338 s on 8 cores (the second 246 and 2,379 s), against an aim of 150 CPU minutes and 30 minutes for the whole CI. The runs that the locked rows fix on the macro take 116 CPU minutes alone (the proof at five corners 63.2, the access bench at ten cases 37.8, the wake bench 9.3, `pd_current` and `read_current` 6.2), the write bench 41.8 (60 runs of the read path with the drawn strip, about 42 s each), the aged cycles 28.8 and the split Monte Carlo 17.6. Three changes came first (README, Run time): the wake bench reads two rows after its wake (32.3 to 9.3 CPU minutes), `pd_current` preloads its data (321 to 229 s), and the aged cycles run one read path a run (3.9 to 1.2 GB, the same CPU).
+With the core extracted the first CI run's sign-off took 235 CPU minutes and 2,338 s on 8 cores (the second 246 and 2,379 s), against an aim of 150 CPU minutes and 30 minutes for the whole CI. In the second run the runs that the locked rows fix on the macro take 129 CPU minutes alone (the proof at five corners 70.9, the access bench at ten cases 41.3, the wake bench 9.7, `pd_current` and `read_current` 6.8), the write bench 35.8 (60 runs of the read path with the drawn strip, about 36 s each), the aged cycles 30.8 and the split Monte Carlo 18.3. Three changes came first (README, Run time): the wake bench reads two rows after its wake (32.3 to 9.7 CPU minutes), `pd_current` preloads its data (321 to 252 s at ff), and the aged cycles run one read path a run (3.9 to 1.2 GB, the same CPU).
 Fix: not yet. What would bring it back: a sense timing re-timed to the drawn loads, which takes the wordline down sooner and ends each read's fast steps earlier; a slow trip ramp that starts nearer the trip (it takes 75 ns of each write run's 96 ns, from 0.9 V at 12.5 mV/ns); the write rows at the corners that bind only (the trip at fs and 85 C, the write time at ff and 85 C), as the recorded sweep shows; and breakpoints that follow only the inputs that move, not every PWL corner of the 24 quiet inputs.
