@@ -11,7 +11,7 @@ JOBS ?= 2
 
 .PHONY: all netlists stimulus layout plot proof test signoff clean
 
-all: netlists stimulus layout
+all: netlists stimulus layout benches/charge/read_charge.sp
 
 # leaf cells from xschem
 netlists: $(CELLS:%=build/cells/%.spice) spice/zam_strip4.spice
@@ -26,6 +26,10 @@ spice/zam_strip4.spice: scripts/make_array.py
 	$(PYTHON) scripts/make_array.py $@
 
 stimulus: $(SEQUENCES:benches/sequences/%.seq=benches/stimulus/%.spice)
+
+# read-charge deck, a copy of the top with a source on each block's supply
+benches/charge/read_charge.sp: spice/zam_sram16x16.spice scripts/make_charge_deck.py
+	$(PYTHON) scripts/make_charge_deck.py $@
 
 benches/stimulus/%.spice: benches/sequences/%.seq scripts/make_stimulus.py
 	$(PYTHON) scripts/make_stimulus.py $<
@@ -185,6 +189,21 @@ setup-hold: all
 	  done; \
 	  echo "# exit status $$(cat build/plots/setup_hold.status)"; } > doc/sweeps/setup_hold.txt
 	test "$$(cat build/plots/setup_hold.status)" = 0
+
+# The read current by block, from zero-volt sources on each block's supply in
+# a copy of the top, at the typical corner; the figure lines are committed as
+# doc/sweeps/read_charge.txt.
+.PHONY: read-charge
+read-charge: all
+	mkdir -p build/sweep doc/sweeps
+	rm -f build/sweep/read_charge.status
+	{ $(SIGNOFF) sim benches/charge/zamsense.toml read_charge --corner tt --out build/sweep/read_charge 2>&1; \
+	  echo $$? > build/sweep/read_charge.status; } | tee build/sweep/read_charge.log
+	{ echo "# read_charge at tt, from make read-charge on $$(date -u +%F), extracted core"; \
+	  echo "# $(SIGNOFF) sim benches/charge/zamsense.toml read_charge --corner tt"; \
+	  grep -E '^read_charge |error|fail' build/sweep/read_charge.log; \
+	  echo "# exit status $$(cat build/sweep/read_charge.status)"; } > doc/sweeps/read_charge.txt
+	test "$$(cat build/sweep/read_charge.status)" = 0
 
 # Datasheet plots from the committed records under doc/sweeps/ and doc/plots/
 # They need matplotlib (requirements.txt).

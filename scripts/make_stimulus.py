@@ -21,7 +21,9 @@ SUPPLY_OHMS = 10
 UNITS = {"f": 1e-3, "p": 1, "n": 1e3, "u": 1e6, "m": 1e9, "": 1e12}
 HEADER_DEFAULTS = {"period": 20000, "hold": 2000, "edge": 100, "pd_delay": 300}
 # A supply ramp is optional: without one, the deck holds VDD at its level.
-HEADER_OPTIONS = {**HEADER_DEFAULTS, "supply_ramp": None}
+# Read pacing is optional too: a breakpoint every read_pace for read_window
+# after each read's edge, for the benches that time their reads.
+HEADER_OPTIONS = {**HEADER_DEFAULTS, "supply_ramp": None, "read_pace": None, "read_window": None}
 
 # Step pacing across the VDDP ramps (design notes, "A long time step flipped
 # bitcells in the wake bench"): a breakpoint every PACE_SPACING for PACE_WINDOW
@@ -130,6 +132,10 @@ def read_sequence(path):
         raise SequenceError(f"{path}: no cycles")
     if max(timing["hold"], timing["pd_delay"]) + timing["edge"] >= timing["period"] // 2:
         raise SequenceError(f"{path}: hold and pd_delay, plus an edge, must fit inside half a period")
+    if (timing["read_pace"] is None) != (timing["read_window"] is None):
+        raise SequenceError(f"{path}: read_pace and read_window go together")
+    if timing["read_pace"] is not None and not 0 < timing["read_pace"] <= timing["read_window"] < timing["period"]:
+        raise SequenceError(f"{path}: read_pace must be above zero and within read_window, and read_window within a period")
     if timing["period"] % 4:
         raise SequenceError(f"{path}: the period must be a multiple of 4 ps, so that the strobe is a whole picosecond")
     sequence = Sequence(path.stem, path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name,
@@ -337,15 +343,22 @@ def ramp_starts(sequence, power_down):
 
 
 def pace_lines(sequence, power_down):
-    """A source whose PWL corners put a breakpoint every PACE_SPACING across each VDDP ramp."""
+    """A source whose PWL corners put a breakpoint every PACE_SPACING across each VDDP ramp, and every read_pace
+    for read_window after each read's edge."""
     times = {0}
     for start in ramp_starts(sequence, power_down):
         stop = min(start + PACE_WINDOW, sequence.stop)
         times.update(range(start, stop + 1, PACE_SPACING))
+    spacing, window = sequence.timing["read_pace"], sequence.timing["read_window"]
+    if spacing is not None:
+        for read in expected_reads(sequence):
+            times.update(range(read.edge, read.edge + window + 1, spacing))
     points = [(time, 0) for time in sorted(times)]
     pairs = [f"{format_time(time)} 0" for time, _ in points]
     lines = [f"* step pacing: a breakpoint every {format_time(PACE_SPACING)} for {format_time(PACE_WINDOW)} "
              "after power-up and each change of PD", "vpace pace 0 PWL("]
+    if spacing is not None:
+        lines[0:0] = [f"* read pacing: a breakpoint every {format_time(spacing)} for {format_time(window)} after each read's edge"]
     for start in range(0, len(pairs), 8):
         lines.append("+ " + " ".join(pairs[start:start + 8]))
     lines[-1] += ")"

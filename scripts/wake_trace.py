@@ -18,6 +18,8 @@ WORDS = 16
 # rows read after the wake, farthest first
 READ_ROWS = [15, 0]
 EDGE = "100p"
+# a breakpoint every 50 ps for 2.8 ns after each read's edge, as in the access sequence
+READ_PACE, READ_WINDOW = "50p", "2.8n"
 
 TRACE_LINE = re.compile(r"^trace (\d+) ce ([01]) we ([01]) a (\d+) d ([0-9a-f]{4}) pd ([01]) ([01]) q ([0-9a-fxz]{4})$")
 TIMING_LINE = re.compile(r"^timing period ([\d.]+) hold ([\d.]+) pd_delay ([\d.]+)$")
@@ -91,6 +93,10 @@ def sequence_text(timing, cycles):
              f"hold {timing['hold']}",
              f"edge {EDGE}",
              f"pd_delay {timing['pd_delay']}",
+             "",
+             "# read pacing: the first read after the wake is timed",
+             f"read_pace {READ_PACE}",
+             f"read_window {READ_WINDOW}",
              "",
              "# array contents set by initial conditions"]
     lines += [f"preload {word} {checkerboard(word):04X}" for word in range(WORDS)]

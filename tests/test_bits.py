@@ -245,16 +245,20 @@ def test_missing_data_file_fails(tmp_path):
 ACCESS_READS = [(20, 15, "5555"), (40, 14, "AAAA"), (60, 15, "5555")]
 
 
-def sense_signals(reads, stop, splits=None):
+def sense_signals(reads, stop, splits=None, disturb=None):
     """SAE, the farthest column, the rows read, the replica wordline and the replica detector of each read, with
     mid-level crossings after the edge at: wordline 0.7 ns, replica wordline 0.75 ns, detector 0.8 ns (replica
     bitline at 0.6 V), SAE 1.0 ns, wordline fall 1.6 ns. The split at SAE is splits[read number], 0.3 V by default."""
     splits = splits or {}
-    wordlines = {12: [], 13: [], 14: [], 15: []}
+    wordlines = {0: [], 7: [], 8: [], 12: [], 13: [], 14: [], 15: []}
     enable, bitline, replica, detector, replica_wordline = [], [], [], [], []
     for read in reads:
         edge = read.edge
         wordlines[read.address] += [(edge + 0.6e-9, VDD), (edge + 1.5e-9, 0.0)]
+        # a glitch on another row's wordline: disturb[read number] = (row, peak)
+        if read.number in (disturb or {}):
+            row, peak = disturb[read.number]
+            wordlines[row] += [(edge + 0.5e-9, peak), (edge + 1.0e-9, 0.0)]
         replica_wordline += [(edge + 0.65e-9, VDD), (edge + 1.5e-9, 0.0)]
         bitline += [(edge + 0.6e-9, VDD - splits.get(read.number, 0.3)), (edge + 3e-9, VDD)]
         replica += [(edge + 0.5e-9, 0.6), (edge + 3e-9, VDD)]
@@ -268,12 +272,12 @@ def sense_signals(reads, stop, splits=None):
     return {name: points + [(stop, points[-1][1])] for name, points in signals.items()}
 
 
-def access_folder(folder, delay, glitch=None, splits=None, chosen=ACCESS_READS):
+def access_folder(folder, delay, glitch=None, splits=None, chosen=ACCESS_READS, disturb=None):
     reads = write_reads(folder / "bench.reads", chosen)
     signals = outputs(reads, delay, 80e-9, glitch)
     signals["v(clk)"] = clock([20e-9, 40e-9, 60e-9], 80e-9)
     write_wrdata(folder / "q.txt", signals)
-    write_wrdata(folder / "sense.txt", sense_signals(reads, 80e-9, splits))
+    write_wrdata(folder / "sense.txt", sense_signals(reads, 80e-9, splits, disturb))
     return folder
 
 
@@ -333,6 +337,16 @@ def test_access_sense_timing(tmp_path):
     assert figure(done, "split_mv") == pytest.approx(120.0, abs=0.1)
     assert figure(done, "wl15_to_rwl_ns") == pytest.approx(0.05, abs=1e-3)
     assert figure(done, "wl15_to_sae_ns") == pytest.approx(0.30, abs=1e-3)
+    # the replica bitline at SAE, still at its low level
+    assert figure(done, "rbl_at_sae_v") == pytest.approx(0.6, abs=1e-3)
+    assert figure(done, "other_wl_peak_mv") == pytest.approx(0.0, abs=0.1)
+
+
+def test_access_other_wordline_peak(tmp_path):
+    # row 0 rises to 0.2 V while row 14 is read, row 7 to 0.1 V while row 15 is read
+    folder = access_folder(tmp_path, lambda read, bit: 1.2e-9, disturb={2: (0, 0.2), 3: (7, 0.1)})
+    done = run("zamsense.access", folder, folder / "bench.reads")
+    assert figure(done, "other_wl_peak_mv") == pytest.approx(200.0, abs=0.1)
 
 
 def test_access_split_of_each_kind(tmp_path):
@@ -495,3 +509,22 @@ def test_wake_needs_power_down(tmp_path):
     (folder / "q.txt").write_text((folder / "q.txt").read_text().replace("v(pd)", "v(pe)"))
     done = run("zamsense.wake", folder, folder / "bench.reads")
     assert done.returncode != 0 and "no vector v(pd)" in done.stderr
+
+
+def test_discharged_supply_passes_figure(readback):
+    folder, _ = readback
+    (folder / "figures.txt").write_text("ipd_ua_raw = 1.25\nvddp_highest_raw = 3.6e-02\n")
+    done = run("zamsense.bits", folder, folder / "bench.reads", "--gate", "ipd_ua", "--discharged", "vddp_highest",
+               vdd=1.8)
+    assert figure(done, "vddp_highest_fraction") == pytest.approx(0.02)
+    assert figure(done, "ipd_ua") == pytest.approx(1.25)
+
+
+def test_charged_supply_withholds_figure(readback):
+    folder, _ = readback
+    (folder / "figures.txt").write_text("ipd_ua_raw = 0.4\nvddp_highest_raw = 1.75\n")
+    done = run("zamsense.bits", folder, folder / "bench.reads", "--gate", "ipd_ua", "--discharged", "vddp_highest",
+               vdd=1.8)
+    assert figure(done, "vddp_highest_fraction") == pytest.approx(1.75 / 1.8)
+    no_figure(done, "ipd_ua")
+    assert "withheld because vddp_highest" in done.stdout

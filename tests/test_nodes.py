@@ -130,11 +130,11 @@ def read_subckts_text(text, index):
         path.unlink()
 
 
-DECKS = sorted((ROOT / "benches").glob("*.sp"))
+DECKS = sorted((ROOT / "benches").rglob("*.sp"))
 STIMULI = {path: ROOT / "benches" / f"{path.stem}.sp" for path in sorted((ROOT / "benches" / "stimulus").glob("*.spice"))}
 
 
-@pytest.mark.parametrize("deck", DECKS, ids=[path.stem for path in DECKS])
+@pytest.mark.parametrize("deck", DECKS, ids=[str(path.relative_to(ROOT / "benches")) for path in DECKS])
 def test_deck_nodes_exist(deck, index):
     text = deck.read_text()
     top = read_subckts_text(text, dict(index))

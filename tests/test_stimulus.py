@@ -12,7 +12,7 @@ SCRIPT = ROOT / "scripts" / "make_stimulus.py"
 SEQUENCES = ROOT / "benches" / "sequences"
 STIMULUS = ROOT / "benches" / "stimulus"
 NAMES = ["access", "pd_current", "power_up", "proof", "read_current", "wake"]
-DECKS = {"proof": 1800, "access": 280, "pd_current": 620, "wake": 140, "read_current": 320, "power_up": 320}
+DECKS = {"proof": 1800, "access": 300, "pd_current": 620, "wake": 140, "read_current": 320, "power_up": 320}
 
 
 def generate(tmp_path, text=None, name="case"):
@@ -216,11 +216,16 @@ def test_proof_pattern():
 def test_access_reads_toggle_every_bit():
     found = reads((STIMULUS / "access.reads").read_text())
     words = [int(word, 16) for _, _, word, _ in found]
-    # every read but the first of a solid word inverts the read before it
+    # every read but the first and the first of a solid word inverts the read before it
     toggling = [after == before ^ 0xFFFF for before, after in zip(words, words[1:])]
-    assert toggling == [True, True, True, True, False, True, True]
-    # the far rows, with alternating and solid words
-    assert [address for _, address, _, _ in found] == [15, 14, 15, 15, 14, 13, 12, 13]
+    assert toggling == [True, True, True, True, True, True, False, True, True]
+    # every address bit moves: 15 to 0 and back, 8 to 7 and back; solid words in rows 12 and 13
+    addresses = [address for _, address, _, _ in found]
+    assert addresses == [15, 0, 15, 7, 8, 7, 14, 13, 12, 13]
+    moved = 0
+    for before, after in zip(addresses, addresses[1:]):
+        moved |= before ^ after if before ^ after == 0xF else 0
+    assert moved == 0xF
     assert {0x0000, 0xFFFF, 0x5555, 0xAAAA} == set(words)
 
 
@@ -280,16 +285,31 @@ def test_committed_stimuli_pace_their_ramps(name):
     assert all(later - earlier <= 250 for earlier, later in zip(times, times[1:]) if later - earlier < 1000)
 
 
-def test_access_deck_paces_each_sense():
-    deck = (ROOT / "benches" / "access.sp").read_text()
-    match = re.search(r"(?ms)^vsense sense 0 PWL\((.*?)\)", deck)
-    assert match, "no sense pacing source in the access deck"
-    words = match[1].replace("+", " ").split()
-    times = {0 if time == "0" else round(float(time.rstrip("n")) * 1000) for time in words[::2]}
+def test_access_paces_each_read():
+    times = set(pace((STIMULUS / "access.spice").read_text()))
     # every 50 ps for 2.8 ns after each read's CLK edge
     for edge, _, _, _ in reads((STIMULUS / "access.reads").read_text()):
         start = round(edge * 1000)
         assert set(range(start, start + 2801, 50)) <= times, f"read at {edge} ns is not paced"
+
+
+def test_read_pacing(tmp_path):
+    done = generate(tmp_path, "read_pace 100p\nread_window 1n\npreload 3 BEEF\nidle\nread 3\nidle\nread 3\n")
+    assert done.returncode == 0, done.stderr
+    times = pace((tmp_path / "out" / "case.spice").read_text())
+    ramp = set(range(0, 16001, 250))
+    reads_paced = set(range(40000, 41001, 100)) | set(range(80000, 81001, 100))
+    assert times == sorted(ramp | reads_paced)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("read_pace 100p\npreload 3 BEEF\nread 3\n", "go together"),
+    ("read_pace 2n\nread_window 1n\npreload 3 BEEF\nread 3\n", "within read_window"),
+    ("read_pace 1n\nread_window 30n\npreload 3 BEEF\nread 3\n", "within a period"),
+])
+def test_bad_read_pacing_fails(tmp_path, text, message):
+    done = generate(tmp_path, text)
+    assert done.returncode != 0 and message in done.stderr
 
 
 def test_power_down_current_window():

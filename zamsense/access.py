@@ -10,7 +10,8 @@ from zamsense.waves import WaveError, run_folder, supply
 CLOCK = "v(clk)"
 # the farthest column and the wordlines of the rows that the access bench reads, in the core's extraction
 ENABLE, BITLINE, BITLINE_BAR = "v(xdut.sae)", "v(xdut.xcore.bl15)", "v(xdut.xcore.blb15)"
-WORDLINES = {row: f"v(xdut.wl{row})" for row in (12, 13, 14, 15)}
+# rows 0, 7, 8 and 15 move every address bit between reads
+WORDLINES = {row: f"v(xdut.wl{row})" for row in (0, 7, 8, 12, 13, 14, 15)}
 REPLICA_WORDLINE, REPLICA, DETECTOR = "v(xdut.xcore.rwl)", "v(xdut.xcore.rbl)", "v(xdut.xcore.xreplica_det)"
 # words whose bits all match: every column's same bitline falls beside its neighbour's
 SOLID = (0x0000, 0xFFFF)
@@ -67,8 +68,11 @@ def sense_timing(clock, wordlines, enable, bitline, bitline_bar, reads, vdd, rep
             raise CircuitFault(f"the wordline never falls in read {read.number}, so no sense timing is given.")
         split = abs(bitline.at(enable_rise[0]) - bitline_bar.at(enable_rise[0]))
         entry = {"read": read, "clock_to_wordline": rise[0] - edge, "wordline_to_enable": enable_rise[0] - rise[0],
-                 "wordline_after_enable": fall[0] - enable_rise[0], "split": split, "enable": enable_rise[0] - edge}
+                 "wordline_after_enable": fall[0] - enable_rise[0], "split": split, "enable": enable_rise[0] - edge,
+                 "other_wordline": max(other.maximum(edge, read.strobe) for row, other in wordlines.items()
+                                       if row != read.address)}
         if replica is not None:
+            entry["replica_at_enable"] = replica.at(enable_rise[0])
             trip = detector.crossings(vdd / 2, "rise", after=edge, before=enable_rise[0])
             if not trip:
                 raise CircuitFault(f"the replica detector never rises before SAE in read {read.number}.")
@@ -115,7 +119,8 @@ def main():
         print(f"read {entry['read'].number}: CLK to wordline {entry['clock_to_wordline'] * 1e9:.3f} ns, "
               f"wordline to SAE {entry['wordline_to_enable'] * 1e9:.3f} ns, wordline to replica wordline "
               f"{entry['wordline_to_replica'] * 1e9:.3f} ns, wordline on {entry['wordline_after_enable'] * 1e9:.3f} ns "
-              f"after SAE, split {entry['split'] * 1e3:.1f} mV (word {entry['read'].expected:04X})")
+              f"after SAE, split {entry['split'] * 1e3:.1f} mV (word {entry['read'].expected:04X}), replica bitline "
+              f"{entry['replica_at_enable'] * 1e3:.1f} mV at SAE, other wordlines under {entry['other_wordline'] * 1e3:.1f} mV")
     slowest = next(entry for entry in timing if entry["read"] is read)
     print(f"clk_to_wl_ns = {slowest['clock_to_wordline'] * 1e9:.4f}")
     print(f"wl_to_sae_ns = {slowest['wordline_to_enable'] * 1e9:.4f}")
@@ -129,6 +134,8 @@ def main():
         print(f"wl15_to_rwl_ns = {max(entry['wordline_to_replica'] for entry in farthest) * 1e9:.4f}")
         print(f"wl15_to_sae_ns = {max(entry['wordline_to_enable'] for entry in farthest) * 1e9:.4f}")
     print(f"rbl_trip_v = {min(entry['trip'] for entry in timing):.4f}")
+    print(f"rbl_at_sae_v = {min(entry['replica_at_enable'] for entry in timing):.4f}")
+    print(f"other_wl_peak_mv = {max(entry['other_wordline'] for entry in timing) * 1e3:.2f}")
     print(f"tacc_ns = {delay * 1e9:.4f}")
 
 

@@ -12,6 +12,8 @@ from zamsense.waves import WaveError, pick, read_wrdata, run_folder, supply
 
 BITS = 16
 OUTPUTS = [f"v(q{bit})" for bit in range(BITS)]
+# VDDP counts as discharged under a tenth of VDD, well under a periphery PMOS's threshold
+DISCHARGED = 0.1
 COLUMNS = ["read", "edge_ns", "address", "expected", "strobe_ns"]
 
 
@@ -104,6 +106,9 @@ def main():
     parser = argparse.ArgumentParser(description="Count the Q bits that read back as expected.")
     parser.add_argument("reads", type=Path, help="the bench's .reads file")
     parser.add_argument("--gate", metavar="NAME", help="print NAME from figures.txt only if every bit is correct")
+    parser.add_argument("--discharged", metavar="NAME",
+                        help="print NAME from figures.txt as a share of VDD, and withhold the --gate figure "
+                             f"unless it is under {DISCHARGED} of VDD")
     parser.add_argument("--idle", action="store_true",
                         help="withhold the figure if a wordline, the replica wordline, SAE or WDEN passes "
                              f"{IDLE_LIMIT} V before the first access (wordlines.txt and control.txt)")
@@ -115,6 +120,7 @@ def main():
         outputs = read_outputs(folder)
         correct, wrong = count_correct(outputs, reads, vdd)
         figure = gated_figure(folder, options.gate) if options.gate else None
+        level = gated_figure(folder, options.discharged) / vdd if options.discharged else None
         if options.idle:
             name, peak, lead = check_idle(*read_power_up(folder), vdd)
     except WaveError as error:
@@ -131,6 +137,14 @@ def main():
             print(f"hold_lead_ns = {lead * 1e9:.4f}")
         if peak > IDLE_LIMIT:
             print(f"{name_printed} is withheld because {name} reaches {peak:.3f} V before the first access, over {IDLE_LIMIT} V.")
+            return
+
+    # a supply that must be discharged while the figure is taken
+    if options.discharged:
+        print(f"{options.discharged}_fraction = {level:.6g}")
+        if level >= DISCHARGED:
+            print(f"{name_printed} is withheld because {options.discharged} reaches {level:.3f} of VDD, "
+                  f"not under {DISCHARGED}.")
             return
 
     if options.gate is None:

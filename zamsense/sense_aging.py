@@ -1,14 +1,18 @@
 """Sense amplifier aging bench."""
 
+import argparse
 import sys
 
 from . import aging, duty, search, workload as workloads
 
-# offset sigma of the extracted amplifier in the drawn column, from the sa_offset row (ss, 100 samples)
-OFFSET_SIGMA_VOLTS = 13.91e-3
-
 
 def main():
+    parser = argparse.ArgumentParser(description="Duty factors, aged netlist, aged reads and offsets of the amplifier.")
+    parser.add_argument("--offset-sigma-mv", type=float, required=True,
+                        help="offset sigma of the amplifier; the aged reads stand against six of it")
+    options = parser.parse_args()
+    if not options.offset_sigma_mv > 0:
+        parser.error(f"--offset-sigma-mv must be above zero, not {options.offset_sigma_mv}")
     try:
         header, netlist, folder = search.bench_inputs()
         load = workloads.read_workload()
@@ -31,7 +35,7 @@ def main():
 
         # aged delays
         print("simulating aged cycles")
-        offset = 6 * OFFSET_SIGMA_VOLTS
+        offset = 6 * options.offset_sigma_mv * 1e-3
         # the aged idle cycle is not needed: the duty factors come from the fresh cycles
         runs, subckt = duty.simulate_cycles(header, netlist, folder, load, "zam_sa_aged", [aged_path], stem="aged_cycles",
                                             offset=offset, kinds=["read0", "read1", *duty.WORST])
@@ -62,6 +66,7 @@ def main():
     except (search.SimulationError, ValueError) as error:
         print(f"sense_aging: {error}", file=sys.stderr)
         return 1
+    print(f"offset_sigma_used_mv = {options.offset_sigma_mv:.3f}")
     print(f"sae_delay_ps = {max(delay for delay, _ in timing.values()) * 1e12:.1f}")
     print(f"sae_width_ns = {max(width for _, width in timing.values()) * 1e9:.3f}")
     print(f"aged_read_correct = {sum(correct for _, _, correct in worst.values())}")

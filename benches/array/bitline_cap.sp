@@ -35,7 +35,9 @@ VWL15 wl15 0 dc 0 ac 0
 VRWL rwl 0 dc 0 ac 0
 
 * cells in a checkerboard, so that no cell starts at its metastable point;
-* 1.6 V is a guess under the lowest supply, which the operating point replaces
+* 1.6 V is a guess under the lowest supply, which the operating point replaces.
+* The dummy row's cells have no named nodes in the extraction; their pass
+* gates are off and their outer terminals open, so their state moves no bitline.
 .nodeset v(xdut.xr0c0.q)=0 v(xdut.xr0c0.qb)=1.6 v(xdut.xr0c1.q)=1.6 v(xdut.xr0c1.qb)=0 v(xdut.xr0c2.q)=0 v(xdut.xr0c2.qb)=1.6 v(xdut.xr0c3.q)=1.6 v(xdut.xr0c3.qb)=0
 .nodeset v(xdut.xr1c0.q)=1.6 v(xdut.xr1c0.qb)=0 v(xdut.xr1c1.q)=0 v(xdut.xr1c1.qb)=1.6 v(xdut.xr1c2.q)=1.6 v(xdut.xr1c2.qb)=0 v(xdut.xr1c3.q)=0 v(xdut.xr1c3.qb)=1.6
 .nodeset v(xdut.xr2c0.q)=0 v(xdut.xr2c0.qb)=1.6 v(xdut.xr2c1.q)=1.6 v(xdut.xr2c1.qb)=0 v(xdut.xr2c2.q)=0 v(xdut.xr2c2.qb)=1.6 v(xdut.xr2c3.q)=1.6 v(xdut.xr2c3.qb)=0
@@ -52,7 +54,6 @@ VRWL rwl 0 dc 0 ac 0
 .nodeset v(xdut.xr13c0.q)=1.6 v(xdut.xr13c0.qb)=0 v(xdut.xr13c1.q)=0 v(xdut.xr13c1.qb)=1.6 v(xdut.xr13c2.q)=1.6 v(xdut.xr13c2.qb)=0 v(xdut.xr13c3.q)=0 v(xdut.xr13c3.qb)=1.6
 .nodeset v(xdut.xr14c0.q)=0 v(xdut.xr14c0.qb)=1.6 v(xdut.xr14c1.q)=1.6 v(xdut.xr14c1.qb)=0 v(xdut.xr14c2.q)=0 v(xdut.xr14c2.qb)=1.6 v(xdut.xr14c3.q)=1.6 v(xdut.xr14c3.qb)=0
 .nodeset v(xdut.xr15c0.q)=1.6 v(xdut.xr15c0.qb)=0 v(xdut.xr15c1.q)=0 v(xdut.xr15c1.qb)=1.6 v(xdut.xr15c2.q)=1.6 v(xdut.xr15c2.qb)=0 v(xdut.xr15c3.q)=0 v(xdut.xr15c3.qb)=1.6
-.nodeset v(xdut.xd0.q)=0 v(xdut.xd0.qb)=1.6 v(xdut.xd1.q)=0 v(xdut.xd1.qb)=1.6 v(xdut.xd2.q)=0 v(xdut.xd2.qb)=1.6 v(xdut.xd3.q)=0 v(xdut.xd3.qb)=1.6
 
 .control
 ac lin 1 100meg 100meg

@@ -29,7 +29,8 @@ VWL12 wl12 0 0
 VWL13 wl13 0 0
 VWL14 wl14 0 0
 VWL15 wl15 0 dc 0 ac 0
-.nodeset v(xdut.xd.q)=0 v(xdut.xd.qb)=1.6
+* The dummy row's cell has no named nodes in the extraction; its pass gates
+* are off and its outer terminals open, so its state moves no bitline.
 
 .control
 ac lin 1 100meg 100meg

@@ -17,6 +17,8 @@ Text after `#` is a comment, and blank lines are ignored. An optional header com
 | `hold 2n` | 2 ns | Delay from a rising CLK edge to the change of CE, WE, A and D |
 | `edge 100p` | 100 ps | Rise and fall time of every input |
 | `pd_delay 300p` | 300 ps | Delay from a rising CLK edge to the change of PD, which a flop on CLK launches |
+| `read_pace 50p` | none | With `read_window`, a breakpoint every `read_pace` for `read_window` after each read's CLK edge, for benches that time their reads |
+| `read_window 2.8n` | none | See `read_pace`; the window must be shorter than a period |
 | `supply_ramp 100n` | none | VDD ramps from 0 V at time zero to `{vdd}` over this time, through 10 ohm. Without it the deck holds VDD at its level |
 
 Times take the suffixes f, p, n, u and m and must be whole picoseconds. Each cycle line is one of:
@@ -41,7 +43,7 @@ With `supply_ramp`, the stimulus also holds the supply, `vsupply` feeding the ne
 
 ## Step pacing
 
-Each stimulus also holds `vpace`, a source at 0 V into 1 Mohm whose PWL corners put a breakpoint every 250 ps for 16 ns after time zero (unless the sequence starts asleep) and after each change of PD. It keeps ngspice's steps under 0.1 ns while VDDP ramps, where longer steps flipped bitcells (design notes, "A long time step flipped bitcells in the wake bench"), and lets the decks take a largest step of 2 ns elsewhere.
+Each stimulus also holds `vpace`, a source at 0 V into 1 Mohm whose PWL corners put a breakpoint every 250 ps for 16 ns after time zero (unless the sequence starts asleep) and after each change of PD. With `read_pace` and `read_window` it also puts a breakpoint every `read_pace` for `read_window` after each read's CLK edge, so that the bench's timed figures do not follow ngspice's step control (design notes, "The access bench's sense timing followed the time step"). It keeps ngspice's steps under 0.1 ns while VDDP ramps, where longer steps flipped bitcells (design notes, "A long time step flipped bitcells in the wake bench"), and lets the decks take a largest step of 2 ns elsewhere.
 
 ## Rules
 
