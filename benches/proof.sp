@@ -30,6 +30,10 @@ cq15 q15 0 10f
 * The largest step is 2 ns. The stimulus paces it near 0.1 ns across each VDDP ramp,
 * where longer steps flipped bitcells whose wordline never rose.
 .tran 0.1n 1800n 0 2n uic
+* The proof times nothing, so it takes twice the default relative tolerance:
+* 18% less CPU time at tt with every bit read back (design notes, "The sign-off
+* takes 235 to 246 CPU minutes").
+.options reltol=2e-3
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15)
 

@@ -97,7 +97,29 @@ cq15 q15 0 10f
 .ic v(xdut.xcore.xstrip.xr15c3_q)=0 v(xdut.xcore.xstrip.xr15c3_qb)={vdd}
 
 .save v(xdut.sae) v(xdut.bl15) v(xdut.blb15)
-.tran 0.05n 36n uic
+* Step pacing: a breakpoint every 250 ps for 16 ns while VDDP ramps, and every
+* 50 ps for 2.8 ns after the read's edge at 30 ns; steps of up to 2 ns elsewhere.
+* Against 25 ps in the read's window the split agrees within 0.4% at fs and 85 C
+* (design notes, "The split at SAE followed the largest step").
+vpace pace 0 pwl(
++ 0.000n 0 0.250n 0 0.500n 0 0.750n 0 1.000n 0 1.250n 0 1.500n 0 1.750n 0
++ 2.000n 0 2.250n 0 2.500n 0 2.750n 0 3.000n 0 3.250n 0 3.500n 0 3.750n 0
++ 4.000n 0 4.250n 0 4.500n 0 4.750n 0 5.000n 0 5.250n 0 5.500n 0 5.750n 0
++ 6.000n 0 6.250n 0 6.500n 0 6.750n 0 7.000n 0 7.250n 0 7.500n 0 7.750n 0
++ 8.000n 0 8.250n 0 8.500n 0 8.750n 0 9.000n 0 9.250n 0 9.500n 0 9.750n 0
++ 10.000n 0 10.250n 0 10.500n 0 10.750n 0 11.000n 0 11.250n 0 11.500n 0 11.750n 0
++ 12.000n 0 12.250n 0 12.500n 0 12.750n 0 13.000n 0 13.250n 0 13.500n 0 13.750n 0
++ 14.000n 0 14.250n 0 14.500n 0 14.750n 0 15.000n 0 15.250n 0 15.500n 0 15.750n 0
++ 16.000n 0 30.000n 0 30.050n 0 30.100n 0 30.150n 0 30.200n 0 30.250n 0 30.300n 0
++ 30.350n 0 30.400n 0 30.450n 0 30.500n 0 30.550n 0 30.600n 0 30.650n 0 30.700n 0
++ 30.750n 0 30.800n 0 30.850n 0 30.900n 0 30.950n 0 31.000n 0 31.050n 0 31.100n 0
++ 31.150n 0 31.200n 0 31.250n 0 31.300n 0 31.350n 0 31.400n 0 31.450n 0 31.500n 0
++ 31.550n 0 31.600n 0 31.650n 0 31.700n 0 31.750n 0 31.800n 0 31.850n 0 31.900n 0
++ 31.950n 0 32.000n 0 32.050n 0 32.100n 0 32.150n 0 32.200n 0 32.250n 0 32.300n 0
++ 32.350n 0 32.400n 0 32.450n 0 32.500n 0 32.550n 0 32.600n 0 32.650n 0 32.700n 0
++ 32.750n 0 32.800n 0)
+rpace pace 0 1meg
+.tran 0.05n 36n 0 2n uic
 .meas tran vbl find v(xdut.bl15) when v(xdut.sae)='vdd/2' rise=1 td=30n
 .meas tran vblb find v(xdut.blb15) when v(xdut.sae)='vdd/2' rise=1 td=30n
 .meas tran bl_diff_mv param='(vblb-vbl)*1000'

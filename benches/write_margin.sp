@@ -9,11 +9,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * clock and inputs through 500 ohm: VDDP powers up from 0, idle edges every
-* 10 ns from 10 ns, the trip ramp from 11 to 86 ns, a write of 0 into word 15
-* at 90 ns
+* 10 ns from 10 ns, the trip ramp from 11 to 50 ns, a write of 0 into word 15
+* at 60 ns
 vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 4.9n 10n)
 rclk clk_src clk 500
-vce ce_src 0 pwl(0 0 86n 0 86.1n {vdd})
+vce ce_src 0 pwl(0 0 50n 0 50.1n {vdd})
 rce ce_src ce 500
 vwe we_src 0 {vdd}
 rwe we_src we 500
@@ -106,39 +106,39 @@ vnode_qb qb xdut.xcore.xstrip.xr15c3_qb 0
 .ic v(xdut.xcore.xstrip.xr15c3_q)={vdd} v(xdut.xcore.xstrip.xr15c3_qb)=0
 
 * Trip ramp with the wordline held at VDD
-* From 11 to 86 ns, with the control idle, switches hold WL and BLB at VDD
-* and drive BL. BL falls to 0.9 V, then at 12.5 mV/ns to 0 V, which flips the
+* From 11 to 50 ns, with the control idle, switches hold WL and BLB at VDD
+* and drive BL. BL falls to 0.9 V, then at 25 mV/ns to 0 V, which flips the
 * cell to 0; BL returns, and BLB is held at 0 V for 0.8 ns to flip the cell
 * back to 1 for the write. The cell lags the ramp as it leaves its state, so
 * the trip reads low: 0.400 V against 0.405 to 0.410 V from a DC sweep of the
 * same cell (fs, -20 C, no mismatch). That sweep took 161 s, as most of its
 * points on the whole read path needed gmin stepping.
 .model hold_switch sw vt={vdd/2} vh=0 ron=1 roff=1e9
-vhold hold 0 pwl(0 0 11n 0 11.01n {vdd} 86n {vdd} 86.01n 0)
+vhold hold 0 pwl(0 0 11n 0 11.01n {vdd} 50n {vdd} 50.01n 0)
 shold_wl wl vdd hold 0 hold_switch
 shold_bl bl bl_ramp hold 0 hold_switch
 shold_blb blb blb_ramp hold 0 hold_switch
-vbl_ramp bl_ramp 0 pwl(0 {vdd} 11.5n {vdd} 12n 0.9 84n 0 84.2n {vdd})
-vblb_ramp blb_ramp 0 pwl(0 {vdd} 84.5n {vdd} 84.7n 0 85.5n 0 85.7n {vdd})
+vbl_ramp bl_ramp 0 pwl(0 {vdd} 11.5n {vdd} 12n 0.9 48n 0 48.2n {vdd})
+vblb_ramp blb_ramp 0 pwl(0 {vdd} 48.5n {vdd} 48.7n 0 49.5n 0 49.7n {vdd})
 
-* Write pacing: a breakpoint every 50 ps from 90.5 to 95 ns, over the
+* Write pacing: a breakpoint every 50 ps from 60.5 to 65 ns, over the
 * wordline's rise, the flip and the wordline's fall. Against steps of at
 * most 20 ps everywhere, it gives the flip time within 0.4% and the pulse
 * within 0.6% at fs, -20 C (0.9% and 0.1% at ff, 85 C); steps of at most
 * 0.2 ns alone gave the pulse 2% long at fs and 8% short at ff.
 vpace pace 0 pwl(0 0
-+ 90.50n 0 90.55n 0 90.60n 0 90.65n 0 90.70n 0 90.75n 0 90.80n 0 90.85n 0
-+ 90.90n 0 90.95n 0 91.00n 0 91.05n 0 91.10n 0 91.15n 0 91.20n 0 91.25n 0
-+ 91.30n 0 91.35n 0 91.40n 0 91.45n 0 91.50n 0 91.55n 0 91.60n 0 91.65n 0
-+ 91.70n 0 91.75n 0 91.80n 0 91.85n 0 91.90n 0 91.95n 0 92.00n 0 92.05n 0
-+ 92.10n 0 92.15n 0 92.20n 0 92.25n 0 92.30n 0 92.35n 0 92.40n 0 92.45n 0
-+ 92.50n 0 92.55n 0 92.60n 0 92.65n 0 92.70n 0 92.75n 0 92.80n 0 92.85n 0
-+ 92.90n 0 92.95n 0 93.00n 0 93.05n 0 93.10n 0 93.15n 0 93.20n 0 93.25n 0
-+ 93.30n 0 93.35n 0 93.40n 0 93.45n 0 93.50n 0 93.55n 0 93.60n 0 93.65n 0
-+ 93.70n 0 93.75n 0 93.80n 0 93.85n 0 93.90n 0 93.95n 0 94.00n 0 94.05n 0
-+ 94.10n 0 94.15n 0 94.20n 0 94.25n 0 94.30n 0 94.35n 0 94.40n 0 94.45n 0
-+ 94.50n 0 94.55n 0 94.60n 0 94.65n 0 94.70n 0 94.75n 0 94.80n 0 94.85n 0
-+ 94.90n 0 94.95n 0 95.00n 0)
++ 60.50n 0 60.55n 0 60.60n 0 60.65n 0 60.70n 0 60.75n 0 60.80n 0 60.85n 0
++ 60.90n 0 60.95n 0 61.00n 0 61.05n 0 61.10n 0 61.15n 0 61.20n 0 61.25n 0
++ 61.30n 0 61.35n 0 61.40n 0 61.45n 0 61.50n 0 61.55n 0 61.60n 0 61.65n 0
++ 61.70n 0 61.75n 0 61.80n 0 61.85n 0 61.90n 0 61.95n 0 62.00n 0 62.05n 0
++ 62.10n 0 62.15n 0 62.20n 0 62.25n 0 62.30n 0 62.35n 0 62.40n 0 62.45n 0
++ 62.50n 0 62.55n 0 62.60n 0 62.65n 0 62.70n 0 62.75n 0 62.80n 0 62.85n 0
++ 62.90n 0 62.95n 0 63.00n 0 63.05n 0 63.10n 0 63.15n 0 63.20n 0 63.25n 0
++ 63.30n 0 63.35n 0 63.40n 0 63.45n 0 63.50n 0 63.55n 0 63.60n 0 63.65n 0
++ 63.70n 0 63.75n 0 63.80n 0 63.85n 0 63.90n 0 63.95n 0 64.00n 0 64.05n 0
++ 64.10n 0 64.15n 0 64.20n 0 64.25n 0 64.30n 0 64.35n 0 64.40n 0 64.45n 0
++ 64.50n 0 64.55n 0 64.60n 0 64.65n 0 64.70n 0 64.75n 0 64.80n 0 64.85n 0
++ 64.90n 0 64.95n 0 65.00n 0)
 rpace pace 0 1meg
 
 * cell state, q - qb
@@ -146,15 +146,15 @@ bcell cell 0 v=v(q)-v(qb)
 
 * Steps of at most 0.2 ns on the ramp: 20 ps moved the trip by under 1 mV
 .save v(wl) v(bl) v(q) v(qb) v(cell)
-.tran 0.05n 96n 0 0.2n uic
+.tran 0.05n 66n 0 0.2n uic
 
 * trip voltage
 .meas tran write_trip_v find v(bl) when v(cell)=0 fall=1 td=12n
 
 * write through the control
-.meas tran t_wl_rise when v(wl)='vdd/2' rise=1 td=89n
-.meas tran t_wl_fall when v(wl)='vdd/2' fall=1 td=89n
-.meas tran t_flip when v(cell)=0 fall=1 td=89n
+.meas tran t_wl_rise when v(wl)='vdd/2' rise=1 td=59n
+.meas tran t_wl_fall when v(wl)='vdd/2' fall=1 td=59n
+.meas tran t_flip when v(cell)=0 fall=1 td=59n
 .meas tran write_flip_ns param='(t_flip - t_wl_rise)*1e9'
 .meas tran write_pulse_ns param='(t_wl_fall - t_wl_rise)*1e9'
 .end

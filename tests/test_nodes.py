@@ -177,3 +177,44 @@ def test_missing_node_is_found(index):
     assert resolve(index, top, "xdut.xcore.xstrip3_xr15c3_q".split("."))
     assert not resolve(index, top, "xdut.xcore.xstrip3.xr15c3.q".split("."))
     assert not resolve(index, top, "xdut.xarray.xr15c15.q".split("."))
+
+
+def renamed(text, cell, old, new):
+    """CELL's subcircuit in a netlist text with instance OLD, and its flattened nets OLD_*, named NEW."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() == cell
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        if inside and not line.lstrip().startswith("*"):
+            line = re.sub(rf"(?i)(?<![\w.]){re.escape(old)}(?=$|[\s_.])", new, line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def renamed_cases():
+    path = ROOT / "tests" / "cases" / "nodes" / "renamed_instance.txt"
+    cases = []
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            cell, old, new, deck = line.split()
+            cases.append((cell, old, new, ROOT / deck))
+    return cases
+
+
+@pytest.mark.parametrize("cell, old, new, deck", renamed_cases(), ids=lambda value: str(value).split("/")[-1])
+def test_renamed_instance_is_caught(cell, old, new, deck, index):
+    # the netlist that holds CELL, as the sign-off reads it
+    sources = [EXTRACTED / f"{cell}.spice"] if cell in DRAWN else [*LEVELS]
+    changed = dict(index)
+    for source in sources:
+        read_subckts_text(renamed(source.read_text(), cell, old, new), changed)
+    assert changed[cell].instances != index[cell].instances or changed[cell].nets != index[cell].nets, \
+        f"{old} is not an instance or net prefix of {cell}"
+    text = deck.read_text()
+    top = read_subckts_text(text, dict(changed))
+    missing = [node for node in probed_nodes(text) if not resolve(changed, top, node.split("."))]
+    print(f"{deck.name} with {cell}'s {old} named {new}: {len(missing)} nodes missing")
+    assert missing, f"renaming {old} in {cell} left every node of {deck.name} resolved"

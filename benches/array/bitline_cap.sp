@@ -38,22 +38,22 @@ VRWL rwl 0 dc 0 ac 0
 * 1.6 V is a guess under the lowest supply, which the operating point replaces.
 * The dummy row's cells have no named nodes in the extraction; their pass
 * gates are off and their outer terminals open, so their state moves no bitline.
-.nodeset v(xdut.xr0c0.q)=0 v(xdut.xr0c0.qb)=1.6 v(xdut.xr0c1.q)=1.6 v(xdut.xr0c1.qb)=0 v(xdut.xr0c2.q)=0 v(xdut.xr0c2.qb)=1.6 v(xdut.xr0c3.q)=1.6 v(xdut.xr0c3.qb)=0
-.nodeset v(xdut.xr1c0.q)=1.6 v(xdut.xr1c0.qb)=0 v(xdut.xr1c1.q)=0 v(xdut.xr1c1.qb)=1.6 v(xdut.xr1c2.q)=1.6 v(xdut.xr1c2.qb)=0 v(xdut.xr1c3.q)=0 v(xdut.xr1c3.qb)=1.6
-.nodeset v(xdut.xr2c0.q)=0 v(xdut.xr2c0.qb)=1.6 v(xdut.xr2c1.q)=1.6 v(xdut.xr2c1.qb)=0 v(xdut.xr2c2.q)=0 v(xdut.xr2c2.qb)=1.6 v(xdut.xr2c3.q)=1.6 v(xdut.xr2c3.qb)=0
-.nodeset v(xdut.xr3c0.q)=1.6 v(xdut.xr3c0.qb)=0 v(xdut.xr3c1.q)=0 v(xdut.xr3c1.qb)=1.6 v(xdut.xr3c2.q)=1.6 v(xdut.xr3c2.qb)=0 v(xdut.xr3c3.q)=0 v(xdut.xr3c3.qb)=1.6
-.nodeset v(xdut.xr4c0.q)=0 v(xdut.xr4c0.qb)=1.6 v(xdut.xr4c1.q)=1.6 v(xdut.xr4c1.qb)=0 v(xdut.xr4c2.q)=0 v(xdut.xr4c2.qb)=1.6 v(xdut.xr4c3.q)=1.6 v(xdut.xr4c3.qb)=0
-.nodeset v(xdut.xr5c0.q)=1.6 v(xdut.xr5c0.qb)=0 v(xdut.xr5c1.q)=0 v(xdut.xr5c1.qb)=1.6 v(xdut.xr5c2.q)=1.6 v(xdut.xr5c2.qb)=0 v(xdut.xr5c3.q)=0 v(xdut.xr5c3.qb)=1.6
-.nodeset v(xdut.xr6c0.q)=0 v(xdut.xr6c0.qb)=1.6 v(xdut.xr6c1.q)=1.6 v(xdut.xr6c1.qb)=0 v(xdut.xr6c2.q)=0 v(xdut.xr6c2.qb)=1.6 v(xdut.xr6c3.q)=1.6 v(xdut.xr6c3.qb)=0
-.nodeset v(xdut.xr7c0.q)=1.6 v(xdut.xr7c0.qb)=0 v(xdut.xr7c1.q)=0 v(xdut.xr7c1.qb)=1.6 v(xdut.xr7c2.q)=1.6 v(xdut.xr7c2.qb)=0 v(xdut.xr7c3.q)=0 v(xdut.xr7c3.qb)=1.6
-.nodeset v(xdut.xr8c0.q)=0 v(xdut.xr8c0.qb)=1.6 v(xdut.xr8c1.q)=1.6 v(xdut.xr8c1.qb)=0 v(xdut.xr8c2.q)=0 v(xdut.xr8c2.qb)=1.6 v(xdut.xr8c3.q)=1.6 v(xdut.xr8c3.qb)=0
-.nodeset v(xdut.xr9c0.q)=1.6 v(xdut.xr9c0.qb)=0 v(xdut.xr9c1.q)=0 v(xdut.xr9c1.qb)=1.6 v(xdut.xr9c2.q)=1.6 v(xdut.xr9c2.qb)=0 v(xdut.xr9c3.q)=0 v(xdut.xr9c3.qb)=1.6
-.nodeset v(xdut.xr10c0.q)=0 v(xdut.xr10c0.qb)=1.6 v(xdut.xr10c1.q)=1.6 v(xdut.xr10c1.qb)=0 v(xdut.xr10c2.q)=0 v(xdut.xr10c2.qb)=1.6 v(xdut.xr10c3.q)=1.6 v(xdut.xr10c3.qb)=0
-.nodeset v(xdut.xr11c0.q)=1.6 v(xdut.xr11c0.qb)=0 v(xdut.xr11c1.q)=0 v(xdut.xr11c1.qb)=1.6 v(xdut.xr11c2.q)=1.6 v(xdut.xr11c2.qb)=0 v(xdut.xr11c3.q)=0 v(xdut.xr11c3.qb)=1.6
-.nodeset v(xdut.xr12c0.q)=0 v(xdut.xr12c0.qb)=1.6 v(xdut.xr12c1.q)=1.6 v(xdut.xr12c1.qb)=0 v(xdut.xr12c2.q)=0 v(xdut.xr12c2.qb)=1.6 v(xdut.xr12c3.q)=1.6 v(xdut.xr12c3.qb)=0
-.nodeset v(xdut.xr13c0.q)=1.6 v(xdut.xr13c0.qb)=0 v(xdut.xr13c1.q)=0 v(xdut.xr13c1.qb)=1.6 v(xdut.xr13c2.q)=1.6 v(xdut.xr13c2.qb)=0 v(xdut.xr13c3.q)=0 v(xdut.xr13c3.qb)=1.6
-.nodeset v(xdut.xr14c0.q)=0 v(xdut.xr14c0.qb)=1.6 v(xdut.xr14c1.q)=1.6 v(xdut.xr14c1.qb)=0 v(xdut.xr14c2.q)=0 v(xdut.xr14c2.qb)=1.6 v(xdut.xr14c3.q)=1.6 v(xdut.xr14c3.qb)=0
-.nodeset v(xdut.xr15c0.q)=1.6 v(xdut.xr15c0.qb)=0 v(xdut.xr15c1.q)=0 v(xdut.xr15c1.qb)=1.6 v(xdut.xr15c2.q)=1.6 v(xdut.xr15c2.qb)=0 v(xdut.xr15c3.q)=0 v(xdut.xr15c3.qb)=1.6
+.nodeset v(xdut.xr0c0_q)=0 v(xdut.xr0c0_qb)=1.6 v(xdut.xr0c1_q)=1.6 v(xdut.xr0c1_qb)=0 v(xdut.xr0c2_q)=0 v(xdut.xr0c2_qb)=1.6 v(xdut.xr0c3_q)=1.6 v(xdut.xr0c3_qb)=0
+.nodeset v(xdut.xr1c0_q)=1.6 v(xdut.xr1c0_qb)=0 v(xdut.xr1c1_q)=0 v(xdut.xr1c1_qb)=1.6 v(xdut.xr1c2_q)=1.6 v(xdut.xr1c2_qb)=0 v(xdut.xr1c3_q)=0 v(xdut.xr1c3_qb)=1.6
+.nodeset v(xdut.xr2c0_q)=0 v(xdut.xr2c0_qb)=1.6 v(xdut.xr2c1_q)=1.6 v(xdut.xr2c1_qb)=0 v(xdut.xr2c2_q)=0 v(xdut.xr2c2_qb)=1.6 v(xdut.xr2c3_q)=1.6 v(xdut.xr2c3_qb)=0
+.nodeset v(xdut.xr3c0_q)=1.6 v(xdut.xr3c0_qb)=0 v(xdut.xr3c1_q)=0 v(xdut.xr3c1_qb)=1.6 v(xdut.xr3c2_q)=1.6 v(xdut.xr3c2_qb)=0 v(xdut.xr3c3_q)=0 v(xdut.xr3c3_qb)=1.6
+.nodeset v(xdut.xr4c0_q)=0 v(xdut.xr4c0_qb)=1.6 v(xdut.xr4c1_q)=1.6 v(xdut.xr4c1_qb)=0 v(xdut.xr4c2_q)=0 v(xdut.xr4c2_qb)=1.6 v(xdut.xr4c3_q)=1.6 v(xdut.xr4c3_qb)=0
+.nodeset v(xdut.xr5c0_q)=1.6 v(xdut.xr5c0_qb)=0 v(xdut.xr5c1_q)=0 v(xdut.xr5c1_qb)=1.6 v(xdut.xr5c2_q)=1.6 v(xdut.xr5c2_qb)=0 v(xdut.xr5c3_q)=0 v(xdut.xr5c3_qb)=1.6
+.nodeset v(xdut.xr6c0_q)=0 v(xdut.xr6c0_qb)=1.6 v(xdut.xr6c1_q)=1.6 v(xdut.xr6c1_qb)=0 v(xdut.xr6c2_q)=0 v(xdut.xr6c2_qb)=1.6 v(xdut.xr6c3_q)=1.6 v(xdut.xr6c3_qb)=0
+.nodeset v(xdut.xr7c0_q)=1.6 v(xdut.xr7c0_qb)=0 v(xdut.xr7c1_q)=0 v(xdut.xr7c1_qb)=1.6 v(xdut.xr7c2_q)=1.6 v(xdut.xr7c2_qb)=0 v(xdut.xr7c3_q)=0 v(xdut.xr7c3_qb)=1.6
+.nodeset v(xdut.xr8c0_q)=0 v(xdut.xr8c0_qb)=1.6 v(xdut.xr8c1_q)=1.6 v(xdut.xr8c1_qb)=0 v(xdut.xr8c2_q)=0 v(xdut.xr8c2_qb)=1.6 v(xdut.xr8c3_q)=1.6 v(xdut.xr8c3_qb)=0
+.nodeset v(xdut.xr9c0_q)=1.6 v(xdut.xr9c0_qb)=0 v(xdut.xr9c1_q)=0 v(xdut.xr9c1_qb)=1.6 v(xdut.xr9c2_q)=1.6 v(xdut.xr9c2_qb)=0 v(xdut.xr9c3_q)=0 v(xdut.xr9c3_qb)=1.6
+.nodeset v(xdut.xr10c0_q)=0 v(xdut.xr10c0_qb)=1.6 v(xdut.xr10c1_q)=1.6 v(xdut.xr10c1_qb)=0 v(xdut.xr10c2_q)=0 v(xdut.xr10c2_qb)=1.6 v(xdut.xr10c3_q)=1.6 v(xdut.xr10c3_qb)=0
+.nodeset v(xdut.xr11c0_q)=1.6 v(xdut.xr11c0_qb)=0 v(xdut.xr11c1_q)=0 v(xdut.xr11c1_qb)=1.6 v(xdut.xr11c2_q)=1.6 v(xdut.xr11c2_qb)=0 v(xdut.xr11c3_q)=0 v(xdut.xr11c3_qb)=1.6
+.nodeset v(xdut.xr12c0_q)=0 v(xdut.xr12c0_qb)=1.6 v(xdut.xr12c1_q)=1.6 v(xdut.xr12c1_qb)=0 v(xdut.xr12c2_q)=0 v(xdut.xr12c2_qb)=1.6 v(xdut.xr12c3_q)=1.6 v(xdut.xr12c3_qb)=0
+.nodeset v(xdut.xr13c0_q)=1.6 v(xdut.xr13c0_qb)=0 v(xdut.xr13c1_q)=0 v(xdut.xr13c1_qb)=1.6 v(xdut.xr13c2_q)=1.6 v(xdut.xr13c2_qb)=0 v(xdut.xr13c3_q)=0 v(xdut.xr13c3_qb)=1.6
+.nodeset v(xdut.xr14c0_q)=0 v(xdut.xr14c0_qb)=1.6 v(xdut.xr14c1_q)=1.6 v(xdut.xr14c1_qb)=0 v(xdut.xr14c2_q)=0 v(xdut.xr14c2_qb)=1.6 v(xdut.xr14c3_q)=1.6 v(xdut.xr14c3_qb)=0
+.nodeset v(xdut.xr15c0_q)=1.6 v(xdut.xr15c0_qb)=0 v(xdut.xr15c1_q)=0 v(xdut.xr15c1_qb)=1.6 v(xdut.xr15c2_q)=1.6 v(xdut.xr15c2_qb)=0 v(xdut.xr15c3_q)=0 v(xdut.xr15c3_qb)=1.6
 
 .control
 ac lin 1 100meg 100meg
