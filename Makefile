@@ -190,7 +190,7 @@ setup-hold: all
 	  echo "# exit status $$(cat build/plots/setup_hold.status)"; } > doc/sweeps/setup_hold.txt
 	test "$$(cat build/plots/setup_hold.status)" = 0
 
-# The read current by block, from zero-volt sources on each block's supply in
+# The read current by block, from a sense resistor on each block's supply in
 # a copy of the top, at the typical corner; the figure lines are committed as
 # doc/sweeps/read_charge.txt.
 .PHONY: read-charge

@@ -22,8 +22,8 @@ def test_committed_deck_is_fresh(tmp_path):
 def test_every_block_has_its_source():
     text = make_charge_deck.charge_deck(make_charge_deck.TOP.read_text())
     for group, _ in make_charge_deck.GROUPS:
-        assert f"vcharge_{group} vddp vddp_{group} 0" in text
-    assert "vcharge_array VDD vdd_core 0" in text
+        assert f"rcharge_{group} vddp vddp_{group} 0.1" in text
+    assert "rcharge_array VDD vdd_core 0.1" in text
     # no block is left on the shared VDDP but the header
     instances = [line for line in text.splitlines() if line.startswith("x") and " vddp " in f" {line} "]
     assert [line.split()[0] for line in instances] == ["xheader"]

@@ -136,11 +136,13 @@ STIMULI = {path: ROOT / "benches" / f"{path.stem}.sp" for path in sorted((ROOT /
 
 @pytest.mark.parametrize("deck", DECKS, ids=[str(path.relative_to(ROOT / "benches")) for path in DECKS])
 def test_deck_nodes_exist(deck, index):
+    # the deck's own subcircuits join the index
     text = deck.read_text()
-    top = read_subckts_text(text, dict(index))
+    subckts = dict(index)
+    top = read_subckts_text(text, subckts)
     nodes = probed_nodes(text)
     print(f"{deck.name}: {len(nodes)} hierarchical nodes")
-    missing = sorted(node for node in nodes if not resolve(index, top, node.split(".")))
+    missing = sorted(node for node in nodes if not resolve(subckts, top, node.split(".")))
     assert not missing, f"{deck.name} names nodes the netlists lack: {missing[:8]}"
 
 
