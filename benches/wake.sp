@@ -31,9 +31,9 @@ cq15 q15 0 10f
 * header at its power-down levels, since uic starts every other node at 0
 .ic v(xdut.xheader.pdb)=0 v(xdut.xheader.pdon)={vdd} v(xdut.xheader.gate)={vdd} v(xdut.hold)={vdd} v(xdut.holdb)=0
 
-* control preset to a write in flight: access and write flops set, wordline and write enables high
-.ic v(xdut.xctrl.xfact.a_1108_47#)={vdd} v(xdut.xctrl.xfact.a_1283_21#)=0 v(xdut.xctrl.act)={vdd}
-.ic v(xdut.xctrl.xfwe.a_1108_47#)={vdd} v(xdut.xctrl.xfwe.a_1283_21#)=0 v(xdut.xctrl.weq)={vdd}
+* control preset to a write in flight: CE and WE latches set, access enabled, wordline and write enables high
+.ic v(xdut.xctrl.xlce.mb)=0 v(xdut.xctrl.ce_latched)={vdd} v(xdut.xctrl.xlwe.mb)=0 v(xdut.xctrl.we_latched)={vdd}
+.ic v(xdut.xctrl.ready)={vdd} v(xdut.xctrl.actb)=0 v(xdut.xctrl.act)={vdd}
 .ic v(xdut.wlen)={vdd} v(xdut.wden)={vdd}
 
 * transient from power-down levels, one spare period after the last cycle

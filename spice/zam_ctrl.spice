@@ -1,67 +1,122 @@
 * Macro control
+* The inputs pass latches that are transparent while CLK is low, so the
+* decoder settles during the setup time. The rising edge of CLK reaches the
+* row gates through two gates here, the access enable and WLEN's driver.
+.include zam_latch.spice
+
 .subckt zam_ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ SAE HOLD HOLDB AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ SAE DONE HOLD HOLDB AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
 + WLEN RWLB PCHB RPCHB WDEN VDDP VSS
+* HOLDB is kept for the instances; the latches take HOLD.
 
-* input flops, cleared while HOLD is high
-xfa0 CLK A0 HOLDB VSS VSS VDDP VDDP AQ0 sky130_fd_sc_hd__dfrtp_1
-xfa1 CLK A1 HOLDB VSS VSS VDDP VDDP AQ1 sky130_fd_sc_hd__dfrtp_1
-xfa2 CLK A2 HOLDB VSS VSS VDDP VDDP AQ2 sky130_fd_sc_hd__dfrtp_1
-xfa3 CLK A3 HOLDB VSS VSS VDDP VDDP AQ3 sky130_fd_sc_hd__dfrtp_1
-xfwe CLK WE HOLDB VSS VSS VDDP VDDP weq sky130_fd_sc_hd__dfrtp_1
-xfd0 CLK D0 HOLDB VSS VSS VDDP VDDP DQ0 sky130_fd_sc_hd__dfrtp_1
-xfd1 CLK D1 HOLDB VSS VSS VDDP VDDP DQ1 sky130_fd_sc_hd__dfrtp_1
-xfd2 CLK D2 HOLDB VSS VSS VDDP VDDP DQ2 sky130_fd_sc_hd__dfrtp_1
-xfd3 CLK D3 HOLDB VSS VSS VDDP VDDP DQ3 sky130_fd_sc_hd__dfrtp_1
-xfd4 CLK D4 HOLDB VSS VSS VDDP VDDP DQ4 sky130_fd_sc_hd__dfrtp_1
-xfd5 CLK D5 HOLDB VSS VSS VDDP VDDP DQ5 sky130_fd_sc_hd__dfrtp_1
-xfd6 CLK D6 HOLDB VSS VSS VDDP VDDP DQ6 sky130_fd_sc_hd__dfrtp_1
-xfd7 CLK D7 HOLDB VSS VSS VDDP VDDP DQ7 sky130_fd_sc_hd__dfrtp_1
-xfd8 CLK D8 HOLDB VSS VSS VDDP VDDP DQ8 sky130_fd_sc_hd__dfrtp_1
-xfd9 CLK D9 HOLDB VSS VSS VDDP VDDP DQ9 sky130_fd_sc_hd__dfrtp_1
-xfd10 CLK D10 HOLDB VSS VSS VDDP VDDP DQ10 sky130_fd_sc_hd__dfrtp_1
-xfd11 CLK D11 HOLDB VSS VSS VDDP VDDP DQ11 sky130_fd_sc_hd__dfrtp_1
-xfd12 CLK D12 HOLDB VSS VSS VDDP VDDP DQ12 sky130_fd_sc_hd__dfrtp_1
-xfd13 CLK D13 HOLDB VSS VSS VDDP VDDP DQ13 sky130_fd_sc_hd__dfrtp_1
-xfd14 CLK D14 HOLDB VSS VSS VDDP VDDP DQ14 sky130_fd_sc_hd__dfrtp_1
-xfd15 CLK D15 HOLDB VSS VSS VDDP VDDP DQ15 sky130_fd_sc_hd__dfrtp_1
+* input latches, cleared while HOLD is high
+xlce CE CLK HOLD ce_latched VDDP VSS zam_latch
+xlwe WE CLK HOLD we_latched VDDP VSS zam_latch
+xla0 A0 CLK HOLD AQ0 VDDP VSS zam_latch
+xla1 A1 CLK HOLD AQ1 VDDP VSS zam_latch
+xla2 A2 CLK HOLD AQ2 VDDP VSS zam_latch
+xla3 A3 CLK HOLD AQ3 VDDP VSS zam_latch
+xld0 D0 CLK HOLD DQ0 VDDP VSS zam_latch
+xld1 D1 CLK HOLD DQ1 VDDP VSS zam_latch
+xld2 D2 CLK HOLD DQ2 VDDP VSS zam_latch
+xld3 D3 CLK HOLD DQ3 VDDP VSS zam_latch
+xld4 D4 CLK HOLD DQ4 VDDP VSS zam_latch
+xld5 D5 CLK HOLD DQ5 VDDP VSS zam_latch
+xld6 D6 CLK HOLD DQ6 VDDP VSS zam_latch
+xld7 D7 CLK HOLD DQ7 VDDP VSS zam_latch
+xld8 D8 CLK HOLD DQ8 VDDP VSS zam_latch
+xld9 D9 CLK HOLD DQ9 VDDP VSS zam_latch
+xld10 D10 CLK HOLD DQ10 VDDP VSS zam_latch
+xld11 D11 CLK HOLD DQ11 VDDP VSS zam_latch
+xld12 D12 CLK HOLD DQ12 VDDP VSS zam_latch
+xld13 D13 CLK HOLD DQ13 VDDP VSS zam_latch
+xld14 D14 CLK HOLD DQ14 VDDP VSS zam_latch
+xld15 D15 CLK HOLD DQ15 VDDP VSS zam_latch
+xceb ce_latched VSS VSS VDDP VDDP ceb sky130_fd_sc_hd__inv_1
 
-* access flop: set by an edge with CE high, cleared by stop or HOLD
-xfact CLK CE actrstb VSS VSS VDDP VDDP act sky130_fd_sc_hd__dfrtp_2
-xnrst HOLD stop VSS VSS VDDP VDDP actrstb sky130_fd_sc_hd__nor2_1
+* write complement
+* drives the write enable's 8 um pull-up and the replica gate; settles while CLK is low
+xmwebp web we_latched VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmwebn web we_latched VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* stop: SAE on a read, write delay on a write
-xstop sae_local wdone VSS VSS VDDP VDDP stop sky130_fd_sc_hd__or2_1
-xsaein SAE VSS VSS VDDP VDDP sae_local sky130_fd_sc_hd__buf_1
+* ready: CE latched high, the access not yet finished, DONE low
+* It settles while CLK is low, through 2 um series pull-ups against the access
+* enable's 14 um of gate; DONE pulls it down at once through 3 um.
+xmreadyp1 ready_stack1 ceb VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmreadyp2 ready_stack2 finished ready_stack1 VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmreadyp3 ready DONE ready_stack2 VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmreadyn1 ready ceb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmreadyn2 ready finished VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmreadyn3 ready DONE VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* access enable: CLK and ready
+* CLK's pull-down sits next to the output, since CLK moves last. 6 um in series
+* drive WLEN's driver, the precharge and write enable pull-ups and the replica
+* enable, about 45 um of gate; the 8 um pull-up on ready ends the access at DONE.
+xmactp1 actb CLK VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmactp2 actb ready VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmactn1 actb CLK act_stack VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmactn2 act_stack ready VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xact actb VSS VSS VDDP VDDP act sky130_fd_sc_hd__inv_1
+
+* wordline enable
+* 12 um pulls up the 16 row gates' 5.5 um each; 8 um pulls them down when DONE ends the read
+xmwlenp WLEN actb VDDP VDDP sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmwlenn WLEN actb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* finished: set by DONE or the write delay, cleared while CLK is low
+* minimum sizes: nothing waits on it but the next edge
+xmfinishp1 finishedb CLK VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmfinishp2 finished_pull_up stop VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmfinishp3 finishedb finished finished_pull_up VDDP sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmfinishn1 finishedb CLK finished_pull_down VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmfinishn2 finished_pull_down stop VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmfinishn3 finished_pull_down finished VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfinish finishedb VSS VSS VDDP VDDP finished sky130_fd_sc_hd__inv_1
+
+* stop: DONE on a read, write delay on a write
+xstop DONE wdone VSS VSS VDDP VDDP stop sky130_fd_sc_hd__or2_1
 xwd1 act VSS VSS VDDP VDDP actd1 sky130_fd_sc_hd__dlygate4sd3_1
 xwd2 actd1 VSS VSS VDDP VDDP actd2 sky130_fd_sc_hd__dlygate4sd3_1
 xwd3 actd2 VSS VSS VDDP VDDP actd3 sky130_fd_sc_hd__dlygate4sd3_1
 xwd4 actd3 VSS VSS VDDP VDDP actd4 sky130_fd_sc_hd__dlygate4sd3_1
-xwdone actd4 weq VSS VSS VDDP VDDP wdone sky130_fd_sc_hd__and2_1
+xwdone actd4 we_latched VSS VSS VDDP VDDP wdone sky130_fd_sc_hd__and2_1
 
-* wordline enable, ended by SAE
-* WLEN reaches the predecoder two stages after the access flop, one stage
-* after the complement addresses, so the old row cannot be selected again.
-xwlen1 act VSS VSS VDDP VDDP wlen1 sky130_fd_sc_hd__buf_1
-xwlen2 SAE act VSS VSS VDDP VDDP WLEN sky130_fd_sc_hd__and2b_4
-
-* replica precharge off with act, back on once the wordline has fallen
+* replica precharge off with the access, back on once the wordline has fallen
 * It must not wait for SAE: SAE falls only when the replica bitline is restored.
-xpre1 wlen1 VSS VSS VDDP VDDP actlate sky130_fd_sc_hd__buf_1
-xrpre act actlate VSS VSS VDDP VDDP RPCHB sky130_fd_sc_hd__or2_1
+xlate1 actb VSS VSS VDDP VDDP actb_delayed sky130_fd_sc_hd__buf_1
+xlate2 actb_delayed VSS VSS VDDP VDDP actlateb sky130_fd_sc_hd__buf_1
+xrpre actb actlateb VSS VSS VDDP VDDP RPCHB sky130_fd_sc_hd__nand2_2
 
-* data precharge held off until SAE falls, so the amplifier decides first
-xpre2 act actlate sae_local VSS VSS VDDP VDDP pchbn sky130_fd_sc_hd__or3_2
-xpre3 pchbn VSS VSS VDDP VDDP PCHB sky130_fd_sc_hd__buf_8
+* data precharge off one gate after the access starts, held off until SAE falls
+* The 8 um pull-up on actb lifts the 17 columns' precharge gates (about 110 fF)
+* ahead of the wordline; the 3 um stack brings the precharge back within the cycle.
+xsaeb SAE VSS VSS VDDP VDDP saeb sky130_fd_sc_hd__inv_1
+xmpchp1 PCHB actb VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpchp2 PCHB actlateb VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpchp3 PCHB saeb VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpchn1 PCHB actb precharge_stack1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpchn2 precharge_stack1 actlateb precharge_stack2 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpchn3 precharge_stack2 saeb VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* write enable
-xwden act weq VSS VSS VDDP VDDP WDEN sky130_fd_sc_hd__and2_4
+* write enable, one gate after the access starts, ahead of the wordline
+* 8 um in series lift the 17 write drivers (about 110 fF); web's device sits
+* at VDDP, so only actb's device switches at the edge.
+xmwdenp1 write_enable_stack web VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmwdenp2 WDEN actb write_enable_stack VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmwdenn1 WDEN actb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwdenn2 WDEN web VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * HOLD holds WDEN low while VDDP ramps and the gates above are unresolved
 xmwdenhold WDEN HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* replica wordline on reads
-* It leads the data wordline by the predecoder's two stages, so SAE fires
-* soon after the data wordline instead of a detector delay later.
-xweb weq VSS VSS VDDP VDDP web sky130_fd_sc_hd__inv_1
-xrwlb WLEN web VSS VSS VDDP VDDP RWLB sky130_fd_sc_hd__nand2_2
+* replica wordline on reads, ahead of the data wordline
+* The replica wordline carries more load than a data wordline on the same
+* driver, so RWLB takes its own light copy of WLEN (3 um into 5 um of gate)
+* and a gate of 4 um in series, twice the row gate's drive.
+xmrwlenp replica_enable actb VDDP VDDP sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrwlenn replica_enable actb VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrwlp1 RWLB replica_enable VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrwlp2 RWLB web VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrwln1 RWLB replica_enable replica_stack VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmrwln2 replica_stack web VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 .ends

@@ -15,7 +15,7 @@ xheader PD VDDP HOLD holdb VDD VSS zam_header
 
 * control, with only the farthest column's data
 xctrl CLK CE WE A0 A1 A2 A3 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS D15
-+ SAE HOLD holdb aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 DQ15
++ SAE SAE HOLD holdb aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 DQ15
 + wlen rwlb PCHB rpchb WDEN VDDP VSS zam_ctrl
 
 * decoder and the driver of row 15
