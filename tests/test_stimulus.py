@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "make_stimulus.py"
 SEQUENCES = ROOT / "benches" / "sequences"
 STIMULUS = ROOT / "benches" / "stimulus"
-NAMES = ["access", "pd_current", "power_up", "proof", "read_current", "wake"]
+NAMES = ["access", "decode", "pd_current", "power_up", "proof", "read_current", "wake"]
 DECKS = {"proof": 1800, "access": 280, "pd_current": 620, "wake": 140, "read_current": 320, "power_up": 320}
 
 
@@ -290,6 +290,21 @@ def test_access_deck_paces_each_sense():
     for edge, _, _, _ in reads((STIMULUS / "access.reads").read_text()):
         start = round(edge * 1000)
         assert set(range(start, start + 2801, 50)) <= times, f"read at {edge} ns is not paced"
+
+
+def test_decode_deck_paces_each_access():
+    deck = (ROOT / "benches" / "decode.sp").read_text()
+    match = re.search(r"(?ms)^vsense sense 0 PWL\((.*?)\)", deck)
+    assert match, "no pacing source in the decode deck"
+    words = match[1].replace("+", " ").split()
+    times = {0 if time == "0" else round(float(time.rstrip("n")) * 1000) for time in words[::2]}
+    # every 50 ps for 2.8 ns after each access edge, and for 1 ns after the falling edge after it
+    for edge in range(20000, 220001, 20000):
+        assert set(range(edge, edge + 2801, 50)) <= times, f"the edge at {edge / 1000} ns is not paced"
+        assert set(range(edge + 10000, edge + 11001, 50)) <= times, f"the fall after {edge / 1000} ns is not paced"
+    # every read of the sequence falls on a paced edge
+    for edge, _, _, _ in reads((STIMULUS / "decode.reads").read_text()):
+        assert round(edge * 1000) in times
 
 
 def test_power_down_current_window():
