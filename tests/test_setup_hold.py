@@ -12,14 +12,6 @@ CASES = Path(__file__).parent / "cases" / "timing"
 VDD = 1.8
 
 
-def step(edge, delay, value, stop=10e-9, rise=50e-12):
-    """An output that holds the other value, then moves to value, crossing vdd/2 at edge + delay (seconds)."""
-    middle = edge + delay
-    time = np.array([0.0, middle - rise / 2, middle + rise / 2, stop])
-    low, high = (0.0, VDD) if value else (VDD, 0.0)
-    return time, np.array([low, low, high, high])
-
-
 # Bisection on known boundaries
 
 def boundary_judge(boundaries, calls):
@@ -76,45 +68,76 @@ def test_judge_without_a_result_fails():
 
 # Pass and fail rule
 
-@pytest.mark.parametrize("value", [0, 1])
-def test_capture_delay_is_timed_from_the_edge(value):
-    print(f"an output moving to {value} 312 ps after an edge at 2 ns")
-    time, output = step(2e-9, 312e-12, value)
-    assert setup_hold.capture_delay(time, output, VDD, value, 2e-9, 9e-9) == pytest.approx(312e-12, abs=1e-15)
+def pulse_wave(edge, delay, width, stop=10e-9, active_low=False, rise=50e-12):
+    """A net idle until edge + delay, active for width, idle again (seconds), crossing vdd/2 at those times."""
+    points = [(0.0, 0.0), (edge + delay - rise / 2, 0.0), (edge + delay + rise / 2, VDD),
+              (edge + delay + width - rise / 2, VDD), (edge + delay + width + rise / 2, 0.0), (stop, 0.0)]
+    time, wave = map(np.array, zip(*points))
+    return time, (VDD - wave if active_low else wave)
 
 
-def test_last_crossing_counts_after_a_glitch():
-    print("an output that glitches back before it settles")
-    time = np.array([0.0, 2.2e-9, 2.3e-9, 2.4e-9, 2.5e-9, 2.9e-9, 3.0e-9, 9e-9])
-    output = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD, VDD])
-    assert setup_hold.capture_delay(time, output, VDD, 1, 2e-9, 9e-9) == pytest.approx(0.95e-9, abs=1e-15)
+@pytest.mark.parametrize("active_low", [False, True])
+def test_pulse_is_timed_from_the_edge(active_low):
+    print(f"a pulse 312 ps after an edge at 2 ns, 1.5 ns wide, active {'low' if active_low else 'high'}")
+    time, wave = pulse_wave(2e-9, 312e-12, 1.5e-9, active_low=active_low)
+    delay, width = setup_hold.pulse(time, wave, VDD, 2e-9, 9e-9, active_low)
+    assert delay == pytest.approx(312e-12, abs=1e-15)
+    assert width == pytest.approx(1.5e-9, abs=1e-15)
 
 
-def test_output_that_keeps_the_old_value_did_not_capture():
-    print("an output that moves and falls back")
-    time = np.array([0.0, 2.2e-9, 2.3e-9, 2.5e-9, 2.6e-9, 9e-9])
-    output = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
-    assert setup_hold.capture_delay(time, output, VDD, 1, 2e-9, 9e-9) is None
+def test_pulse_width_stops_at_the_window():
+    print("a pulse still active at the end of the window")
+    time, wave = pulse_wave(2e-9, 0.3e-9, 8e-9, stop=12e-9)
+    assert setup_hold.pulse(time, wave, VDD, 2e-9, 5e-9)[1] == pytest.approx(2.7e-9, abs=1e-15)
 
 
-def test_output_already_at_the_value_is_an_error():
-    print("an output that the edge before did not load")
-    time, output = step(2e-9, -1e-9, 1)
-    with pytest.raises(search.SimulationError, match="already holds 1"):
-        setup_hold.capture_delay(time, output, VDD, 1, 2e-9, 9e-9)
+def test_missing_pulse_and_active_start():
+    print("a net that never moves, and one already active at the edge")
+    time = np.array([0.0, 10e-9])
+    assert setup_hold.pulse(time, np.zeros(2), VDD, 2e-9, 9e-9) is None
+    with pytest.raises(search.SimulationError, match="already active"):
+        setup_hold.pulse(time, np.full(2, VDD), VDD, 2e-9, 9e-9)
     with pytest.raises(search.SimulationError, match="not inside"):
-        setup_hold.capture_delay(*step(2e-9, 0.3e-9, 1), VDD, 1, 2e-9, 11e-9)
+        setup_hold.pulse(time, np.zeros(2), VDD, 2e-9, 11e-9)
+
+
+def test_quiet_peak_and_held_level():
+    print("a 0.25 V glitch on an idle net, and a latch output that moves inside and outside the enable")
+    time = np.array([0.0, 2.4e-9, 2.5e-9, 2.6e-9, 10e-9])
+    assert setup_hold.quiet_peak(time, np.array([0.0, 0.0, 0.25, 0.0, 0.0]), VDD, 2e-9, 9e-9) == pytest.approx(0.25)
+    assert setup_hold.quiet_peak(time, np.full(5, VDD), VDD, 2e-9, 9e-9, active_low=True) == pytest.approx(0.0)
+    late = np.array([0.0, 0.0, VDD, VDD, VDD])
+    assert setup_hold.held(time, late, VDD, 1, 2.7e-9, 4e-9)
+    assert not setup_hold.held(time, late, VDD, 1, 2.3e-9, 4e-9)
+    assert not setup_hold.held(time, late, VDD, 0, 2.7e-9, 4e-9)
 
 
 def test_ten_percent_rule():
     print("delays just under and over 10% above the settled delay, in both orders")
-    assert setup_hold.passes([109e-12, 300e-12], [100e-12, 300e-12])
-    assert not setup_hold.passes([111e-12, 300e-12], [100e-12, 300e-12])
-    assert not setup_hold.passes([300e-12, 111e-12], [300e-12, 100e-12])
-    assert not setup_hold.passes([None, 100e-12], [100e-12, 100e-12])
-    assert setup_hold.passes([199e-12], [100e-12], slowdown=2)
+    assert setup_hold.within([109e-12, 300e-12], [100e-12, 300e-12])
+    assert not setup_hold.within([111e-12, 300e-12], [100e-12, 300e-12])
+    assert not setup_hold.within([300e-12, 111e-12], [300e-12, 100e-12])
+    assert not setup_hold.within([None, 100e-12], [100e-12, 100e-12])
+    assert setup_hold.within([199e-12], [100e-12], slowdown=2)
     with pytest.raises(ValueError, match="references"):
-        setup_hold.passes([100e-12], [100e-12, 100e-12])
+        setup_hold.within([100e-12], [100e-12, 100e-12])
+
+
+def test_rules_of_each_group():
+    print("a late, a short and a missing pulse, a loud quiet net and a lost data bit")
+    address = setup_hold.Test("a", 1, "setup", 0.1e-9)
+    reference = [(400e-12, 4e-9), 0.005]
+    assert setup_hold.passes(address, [(430e-12, 3.9e-9), 0.02], reference)
+    assert not setup_hold.passes(address, [(450e-12, 4e-9), 0.0], reference)
+    assert not setup_hold.passes(address, [(400e-12, 3e-9), 0.0], reference)
+    assert not setup_hold.passes(address, [None, 0.0], reference)
+    assert not setup_hold.passes(address, [(400e-12, 4e-9), 0.2], reference)
+    data = setup_hold.Test("d", 0, "hold", 0.1e-9)
+    assert setup_hold.passes(data, [True] * 16, [True] * 16)
+    assert not setup_hold.passes(data, [True] * 15 + [False], [True] * 16)
+    assert setup_hold.rules_hold(data, [True] * 16) and not setup_hold.rules_hold(address, [(0.4e-9, 4e-9), 0.3])
+    with pytest.raises(ValueError, match="rules"):
+        setup_hold.passes(address, [(400e-12, 4e-9)], reference)
 
 
 def read_waves(value, decision=0.9e-9, delay=1.2e-9, clamp=None, kept=True, edge=70e-9):
@@ -129,7 +152,8 @@ def read_waves(value, decision=0.9e-9, delay=1.2e-9, clamp=None, kept=True, edge
         q = np.where(time >= edge + clamp, 0.0, q)
     bit = value if kept else 1 - value
     return {"time": time, "v(p0_clk)": clock, "v(p0_pd)": np.zeros_like(time), "v(p0_q15)": q, "v(x0.qb15)": qb,
-            "v(x0.xcore.xfar.q)": np.full_like(time, bit * VDD), "v(x0.xcore.xfar.qb)": np.full_like(time, (1 - bit) * VDD)}
+            f"v(x0.{setup_hold.FARTHEST}_q)": np.full_like(time, bit * VDD),
+            f"v(x0.{setup_hold.FARTHEST}_qb)": np.full_like(time, (1 - bit) * VDD)}
 
 
 @pytest.mark.parametrize("value", [0, 1])
@@ -171,16 +195,20 @@ def test_decks_fill_every_field(tmp_path):
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
     tests = [setup_hold.Test(group, 1, "setup", 0.2e-9) for group in setup_hold.PINS]
-    cards = [setup_hold.flop_copy(number, group) for number, group in enumerate(setup_hold.copies_of(tests))]
-    assert len(cards) == 2
-    for template, extra in ((setup_hold.FLOP_DECK, ""), (setup_hold.PD_DECK, setup_hold.pd_initial(0, 1))):
+    cards = [setup_hold.input_copy(number, test) for number, test in enumerate(tests)]
+    for template, extra in ((setup_hold.INPUT_DECK, ""), (setup_hold.PD_DECK, setup_hold.pd_initial(0, 1))):
         deck = search.fill_template(template, {
             "HEADER": header, "NETLIST": netlist, "INCLUDES": "", "COPIES": "\n".join(cards), "INITIAL": extra,
             "STOP": "44n", "MAXSTEP": "0.5n", "WAVES": "step1.txt", "VECTORS": "v(p0_clk)",
-            "PACING": setup_hold.pacing(setup_hold.FLOP_PACING)})
+            "PACING": setup_hold.pacing(setup_hold.INPUT_PACING)})
         assert "@" not in deck
-    assert cards[0].count("zam_timing_access") == 1 and cards[1].count("zam_timing_inputs") == 1
-    assert "V1_d15 p1_d15_source 0 pwl(" in cards[1] and "V1_ce p1_ce_source 0 dc 0" in cards[1]
+    assert all(card.count("zam_timing_control") == 1 for card in cards)
+    # CE alone for CE's copy; CE high for WE and A; CE and WE high for D
+    assert "V0_ce p0_ce_source 0 pwl(" in cards[0] and "V0_we p0_we_source 0 dc 0" in cards[0]
+    assert "V1_ce p1_ce_source 0 dc {vdd}" in cards[1] and "V1_we p1_we_source 0 pwl(" in cards[1]
+    assert "V2_ce p2_ce_source 0 dc {vdd}" in cards[2] and "V2_we p2_we_source 0 dc 0" in cards[2]
+    assert "V3_we p3_we_source 0 dc {vdd}" in cards[3] and "V3_d15 p3_d15_source 0 pwl(" in cards[3]
+    assert "v(x3.wden)" in setup_hold.input_vectors(3, tests[3])
 
 
 @pytest.fixture
@@ -208,7 +236,7 @@ def test_garbled_or_missing_waves_fail(case, message, inputs, monkeypatch):
     stub_ngspice(monkeypatch, case)
     tests = [setup_hold.Test("ce", 1, "reference")]
     with pytest.raises(search.SimulationError, match=message):
-        setup_hold.simulate_flops(*inputs, "reference", tests, VDD)
+        setup_hold.simulate_inputs(*inputs, "reference", tests, VDD)
 
 
 def test_missing_files_fail(inputs, monkeypatch, tmp_path):
@@ -217,12 +245,12 @@ def test_missing_files_fail(inputs, monkeypatch, tmp_path):
     stub_ngspice(monkeypatch, None)
     tests = [setup_hold.Test("ce", 1, "reference")]
     with pytest.raises(search.SimulationError, match="header .* is missing"):
-        setup_hold.simulate_flops(tmp_path / "absent.spice", netlist, folder, "reference", tests, VDD)
+        setup_hold.simulate_inputs(tmp_path / "absent.spice", netlist, folder, "reference", tests, VDD)
     with pytest.raises(search.SimulationError, match="netlist .* is missing"):
-        setup_hold.simulate_flops(header, tmp_path / "absent.spice", folder, "reference", tests, VDD)
-    monkeypatch.setattr(setup_hold, "FLOP_DECK", tmp_path / "absent.sp")
+        setup_hold.simulate_inputs(header, tmp_path / "absent.spice", folder, "reference", tests, VDD)
+    monkeypatch.setattr(setup_hold, "INPUT_DECK", tmp_path / "absent.sp")
     with pytest.raises(search.SimulationError, match="deck template .* is missing"):
-        setup_hold.simulate_flops(header, netlist, folder, "reference", tests, VDD)
+        setup_hold.simulate_inputs(header, netlist, folder, "reference", tests, VDD)
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):

@@ -5,41 +5,54 @@ import sys
 
 import numpy as np
 
-from . import search
+from . import search, strip
 from .waves import WaveError, supply
 
 DECKS = search.ROOT / "benches" / "timing"
-FLOP_DECK = DECKS / "setup_hold.sp"
+INPUT_DECK = DECKS / "setup_hold.sp"
 PD_DECK = DECKS / "pd_hold.sp"
 CONTROL = search.ROOT / "spice" / "zam_ctrl.spice"
 READ_PATH = search.ROOT / "spice" / "zam_readpath.spice"
 
-# bisection steps of every search, and the allowed CLK-to-Q rise over the settled input's
+# bisection steps of every search, and the allowed rise of a delay over the settled input's
 STEPS = 8
 SLOWDOWN = 1.1
+# how far a net that must stay idle may move, in volts
+QUIET = 0.1
 
 # source timing in seconds
-# Each source ramps over RAMP around its change time. The flop runs load the
+# Each source ramps over RAMP around its change time. The input runs load the
 # other value at FIRST, and measure at SECOND; the reference and the hold runs
-# settle the measured value at SETTLE.
+# settle the measured value at SETTLE, while CLK is high, so that the latches
+# take it as CLK falls.
 RAMP = 100e-12
 FIRST, SETTLE, SECOND = 20e-9, 22e-9, 30e-9
 HIGH_TIME = 5e-9
-FLOP_STOP = 32e-9
+INPUT_STOP = 34e-9
 MAX_STEP = "0.5n"
 # breakpoints as (start, stop, spacing): across the VDDP ramp and about each edge
-FLOP_PACING = [(0.0, 16e-9, 250e-12), (FIRST - 0.2e-9, FIRST + 1.5e-9, 20e-12), (SECOND - 0.7e-9, FLOP_STOP, 20e-12)]
+INPUT_PACING = [(0.0, 16e-9, 250e-12), (FIRST - 0.2e-9, FIRST + 2.5e-9, 20e-12), (SECOND - 0.7e-9, INPUT_STOP, 20e-12)]
 
 # ranges as (passing end, failing end): the setup before SECOND, the hold after it
 RANGES = {"setup": (1.5e-9, -0.5e-9), "hold": (1e-9, -1e-9), "pd": (4e-9, 0.0)}
 
-# inputs: their pins in the copy, the flop outputs that capture them, and the copy that switches them
+# inputs: their pins in the copy, and the levels that the other pins hold so
+# that the edge uses the group's value: an access for WE and A, a write for D
 PINS = {"ce": ["ce"], "we": ["we"], "a": [f"a{bit}" for bit in range(4)], "d": [f"d{bit}" for bit in range(16)]}
-OUTPUTS = {"ce": ["xctrl.act"], "we": ["xctrl.weq"], "a": [f"aq{bit}" for bit in range(4)], "d": [f"dq{bit}" for bit in range(16)]}
-COPY_GROUPS = {"access": ["ce"], "inputs": ["we", "a", "d"]}
-CIRCUITS = {"access": "zam_timing_access", "inputs": "zam_timing_inputs"}
-# One ngspice run of a step's eight copies took 4.3 GB, so a step runs its copies in parts.
-COPIES_PER_RUN = 2
+FIXED = {"ce": {}, "we": {"ce": 1}, "a": {"ce": 1}, "d": {"ce": 1, "we": 1}}
+# what each group's value must do after the edge, as (rule, net of the copy):
+# pulse, the net moves to its active level and holds it; quiet, the net stays
+# within QUIET of its idle level; held, the latch output keeps the value
+# through the write enable's pulse. A moves all four bits, rows 0 and 15.
+RULES = {("ce", 1): [("pulse", "wlen")], ("ce", 0): [("quiet", "wlen")],
+         ("we", 1): [("pulse", "wden")], ("we", 0): [("pulse", "rwlb"), ("quiet", "wden")],
+         ("a", 1): [("pulse", "wl15"), ("quiet", "wl0")], ("a", 0): [("pulse", "wl0"), ("quiet", "wl15")],
+         **{("d", value): [("held", f"dq{bit}") for bit in range(16)] for value in (0, 1)}}
+ACTIVE_LOW = {"rwlb"}
+ENABLE = "wden"
+CIRCUIT = "zam_timing_control"
+# Each copy tests one group, value and kind; a run holds this many copies.
+COPIES_PER_RUN = 4
 ORDER = ["clk", "ce", "we", *PINS["a"], *PINS["d"]]
 
 # read path runs: edges at 10 (idle), 30 (read), 50 (write) and 70 ns (read, then PD)
@@ -49,9 +62,9 @@ PD_STOP = 75e-9
 PD_PACING = [(0.0, 16e-9, 250e-12), (PD_EDGES[1], PD_EDGES[1] + 3e-9, 50e-12), (PD_EDGES[2], PD_EDGES[2] + 3e-9, 50e-12),
              (PD_EDGES[3] - 0.2e-9, PD_EDGES[3] + 3e-9, 20e-12)]
 INPUT_DELAY = 2e-9
-# the read path's farthest cell, its column's other cells, and its nets
-FARTHEST = "xcore.xfar"
-COLUMN_CELLS = [f"xcore.xcol{row}" for row in range(15)]
+# the read path's drawn strip, and the storage nodes of its farthest cell (row 15 of column 15)
+STRIP = "xcore.xstrip"
+FARTHEST = f"{STRIP}.xr{strip.FARTHEST_ROW}c{strip.COLUMNS - 1}"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -88,35 +101,109 @@ def pwl(initial, changes):
     return "pwl(" + " ".join(f"{time * 1e9:.6g}n {'{vdd}' if high else '0'}" for time, high in points) + ")"
 
 
-def capture_delay(time, output, vdd, value, edge, stop):
-    """Edge to the output's last crossing of vdd/2 before stop, or None if it ends at the other value.
-
-    The output must hold the other value at the edge, or the edge before did not load it."""
-    time, output = np.asarray(time, float), np.asarray(output, float)
-    if value not in (0, 1):
-        raise ValueError(f"a logic level is 0 or 1, not {value!r}")
+def window(time, wave, edge, stop):
+    """The wave from edge to stop, with both ends interpolated."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
     if not time[0] <= edge < stop <= time[-1]:
         raise search.SimulationError(f"the window {edge:g} to {stop:g} s is not inside the waveform")
-    half = vdd / 2
-    if (np.interp(edge, time, output) > half) == bool(value):
-        raise search.SimulationError(f"the output already holds {value} at the edge, so the edge before did not load {1 - value}")
-    if (np.interp(stop, time, output) > half) != bool(value):
-        return None
     inside = (time > edge) & (time < stop)
-    times = np.concatenate(([edge], time[inside], [stop]))
-    levels = np.concatenate(([np.interp(edge, time, output)], output[inside], [np.interp(stop, time, output)]))
-    above = levels > half
-    index = np.nonzero(above[:-1] != above[1:])[0][-1]
-    start, end = levels[index], levels[index + 1]
-    moment = times[index] + (half - start) / (end - start) * (times[index + 1] - times[index])
-    return float(moment - edge)
+    return (np.concatenate(([edge], time[inside], [stop])),
+            np.concatenate(([np.interp(edge, time, wave)], wave[inside], [np.interp(stop, time, wave)])))
 
 
-def passes(delays, references, slowdown=SLOWDOWN):
-    """Every output took its value, with its delay at most slowdown times its settled delay."""
+def pulse(time, wave, vdd, edge, stop, active_low=False):
+    """(delay, width) of a net's first move to its active level after an edge, at vdd/2, or None if it never moves.
+
+    The width runs to the net's return or to stop. The net must be idle at the edge, or the edge before did not
+    leave it so."""
+    time, wave = window(time, wave, edge, stop)
+    if active_low:
+        wave = vdd - wave
+    half = vdd / 2
+    if wave[0] > half:
+        raise search.SimulationError("the net is already active at the edge, so the edge before did not end its pulse")
+    start = search.crossing_time(time, wave, half, falling=False)
+    if start is None:
+        return None
+    end = search.crossing_time(time, wave, half, falling=True, after=start)
+    return start - edge, (stop if end is None else end) - start
+
+
+def quiet_peak(time, wave, vdd, edge, stop, active_low=False):
+    """How far a net moves from its idle level between an edge and stop, in volts."""
+    _, wave = window(time, wave, edge, stop)
+    return float(np.max(vdd - wave if active_low else wave))
+
+
+def held(time, wave, vdd, value, start, stop):
+    """Whether a net stays on value's side of vdd/2 from start to stop."""
+    if value not in (0, 1):
+        raise ValueError(f"a logic level is 0 or 1, not {value!r}")
+    _, wave = window(time, wave, start, stop)
+    return bool(np.all(wave > vdd / 2) if value else np.all(wave < vdd / 2))
+
+
+def measure(waves, number, test, vdd, edge, stop):
+    """The result of each of the test's rules in one copy: (delay, width) or None, a peak in volts, or a bool."""
+    time, results = waves["time"], []
+    for rule, net in RULES[(test.group, test.value)]:
+        wave = waves[f"v(x{number}.{net})"]
+        if rule == "pulse":
+            results.append(pulse(time, wave, vdd, edge, stop, net in ACTIVE_LOW))
+        elif rule == "quiet":
+            results.append(quiet_peak(time, wave, vdd, edge, stop, net in ACTIVE_LOW))
+        else:
+            enable = pulse(time, waves[f"v(x{number}.{ENABLE})"], vdd, edge, stop)
+            if enable is None:
+                raise search.SimulationError(f"copy {number} has no write enable pulse after the edge")
+            results.append(held(time, wave, vdd, test.value, edge + enable[0], edge + sum(enable)))
+    return results
+
+
+def rules_hold(test, results):
+    """Every rule of the test holds, as it must with the input settled long before the edge."""
+    for (rule, _), result in zip(RULES[(test.group, test.value)], results):
+        if result is None or result is False or (rule == "quiet" and result > QUIET):
+            return False
+    return True
+
+
+def within(delays, references, slowdown=SLOWDOWN):
+    """Every delay was taken, and is at most slowdown times its settled delay."""
     if len(delays) != len(references):
         raise ValueError(f"{len(delays)} delays for {len(references)} references")
     return all(delay is not None and delay <= slowdown * reference for delay, reference in zip(delays, references))
+
+
+def passes(test, results, references, slowdown=SLOWDOWN):
+    """Every pulse comes at most slowdown later than with the input settled and lasts at least its settled width
+    over slowdown, every quiet net stays within QUIET, and every held output keeps the value."""
+    rules = RULES[(test.group, test.value)]
+    if not len(results) == len(references) == len(rules):
+        raise ValueError(f"{len(results)} results and {len(references)} references for {len(rules)} rules")
+    for (rule, _), result, reference in zip(rules, results, references):
+        if rule == "pulse":
+            if result is None or not within([result[0]], [reference[0]], slowdown) or result[1] < reference[1] / slowdown:
+                return False
+        elif rule == "quiet":
+            if result > QUIET:
+                return False
+        elif not result:
+            return False
+    return True
+
+
+def describe(test, results):
+    """One line of what the settled input did."""
+    parts = []
+    for (rule, net), result in zip(RULES[(test.group, test.value)], results):
+        if rule == "pulse":
+            parts.append(f"CLK to {net} {result[0] * 1e12:.1f} ps, {result[1] * 1e9:.3f} ns on")
+        elif rule == "quiet":
+            parts.append(f"{net} within {result * 1e3:.1f} mV")
+    if test.group == "d":
+        parts.append(f"DQ held through the write enable in {sum(bool(result) for result in results)} of {len(results)} bits")
+    return ", ".join(parts)
 
 
 # Bisection
@@ -152,7 +239,7 @@ def bisect(judge, ranges, steps=STEPS):
     return found, errors
 
 
-# Flop runs
+# Input runs
 
 def group_levels(test):
     """The (initial, changes) of a group's pins for a test: the other value at FIRST, the value at SECOND."""
@@ -174,44 +261,25 @@ def pacing(windows):
     return f"VPACE pace 0 pwl({points})\nRPACE pace 0 1meg"
 
 
-def part_of(group):
-    return next(name for name, groups in COPY_GROUPS.items() if group in groups)
-
-
-def flop_copy(number, tests):
-    """Cards of one copy of the control: its clock, and its groups switched for the given tests, the others low."""
-    by_group = {test.group: test for test in tests}
-    parts = {part_of(test.group) for test in tests}
-    if len(parts) != 1:
-        raise ValueError(f"tests of {', '.join(sorted(parts))} share one copy")
+def input_copy(number, test):
+    """Cards of one copy of the control: its clock, the tested group's pins, the fixed pins, the others low."""
     levels = {"clk": (0, [(FIRST, 1), (FIRST + HIGH_TIME, 0), (SECOND, 1), (SECOND + HIGH_TIME, 0)])}
     for group, pins in PINS.items():
         for pin in pins:
-            levels[pin] = group_levels(by_group[group]) if group in by_group else (0, [])
-    cards = [f"* copy {number}: " + ", ".join(f"{test.kind} of {test.group.upper()} for {test.value}" for test in tests)]
+            levels[pin] = group_levels(test) if group == test.group else (FIXED[test.group].get(pin, 0), [])
+    cards = [f"* copy {number}: {test.kind} of {test.group.upper()} for {test.value}"]
     for pin in ORDER:
         cards += [f"V{number}_{pin} p{number}_{pin}_source 0 {pwl(*levels[pin])}",
                   f"R{number}_{pin} p{number}_{pin}_source p{number}_{pin} 500"]
     ports = " ".join(f"p{number}_{pin}" for pin in ORDER)
-    cards.append(f"X{number} {ports} vdd 0 {CIRCUITS[parts.pop()]}")
+    cards.append(f"X{number} {ports} vdd 0 {CIRCUIT}")
     return "\n".join(cards)
 
 
-def flop_vectors(number, tests):
-    vectors = [f"v(p{number}_clk)", f"v(x{number}.hold)"]
-    for test in tests:
-        vectors += [f"v(p{number}_{pin})" for pin in PINS[test.group]]
-        vectors += [f"v(x{number}.{output})" for output in OUTPUTS[test.group]]
-    return vectors
-
-
-def copies_of(tests):
-    """Tests grouped into copies: the access flop alone, the other inputs together, for each value and kind."""
-    copies = {}
-    for test in tests:
-        part = part_of(test.group)
-        copies.setdefault((part, test.value, test.kind), []).append(test)
-    return list(copies.values())
+def input_vectors(number, test):
+    nets = [net for _, net in RULES[(test.group, test.value)]] + ([ENABLE] if test.group == "d" else [])
+    return ([f"v(p{number}_clk)", f"v(x{number}.hold)"] + [f"v(p{number}_{pin})" for pin in PINS[test.group]]
+            + [f"v(x{number}.{net})" for net in nets])
 
 
 def run_copies(header, netlist, folder, stem, template, includes, cards, vectors, stop, windows, initial=""):
@@ -232,11 +300,11 @@ def run_copies(header, netlist, folder, stem, template, includes, cards, vectors
 
 
 def check_released(waves, number, vdd, start, stop):
-    """HOLD of a copy is low from start to stop, so its flops are out of reset."""
+    """HOLD of a copy is low from start to stop, so its latches are out of reset."""
     time, hold = waves["time"], waves[f"v(x{number}.hold)"]
     inside = (time >= start) & (time <= stop)
     if np.interp(start, time, hold) > 0.1 * vdd or np.any(hold[inside] > 0.1 * vdd):
-        raise search.SimulationError(f"HOLD of copy {number} is still high after {start * 1e9:g} ns, so its flops are held in reset")
+        raise search.SimulationError(f"HOLD of copy {number} is still high after {start * 1e9:g} ns, so its latches are held in reset")
 
 
 def pin_change(waves, name, vdd, rising, after):
@@ -246,35 +314,32 @@ def pin_change(waves, name, vdd, rising, after):
     return moment
 
 
-def simulate_flops(header, netlist, folder, stem, tests, vdd):
-    """Run the tests in copies of the control; returns {key: (delays of its outputs, time measured at the pins)}.
+def simulate_inputs(header, netlist, folder, stem, tests, vdd):
+    """Run each test in a copy of the control; returns {key: (results of its rules, time measured at the pins)}.
 
     The time is the setup (CLK less the earliest pin's change) or the hold (the latest pin's change less CLK)."""
-    groups, results = copies_of(tests), {}
-    for start in range(0, len(groups), COPIES_PER_RUN):
-        part = groups[start:start + COPIES_PER_RUN]
-        name = stem if len(groups) <= COPIES_PER_RUN else f"{stem}_{start // COPIES_PER_RUN + 1}"
-        results |= judge_flops(header, netlist, folder, name, part, vdd)
+    results = {}
+    for start in range(0, len(tests), COPIES_PER_RUN):
+        part = tests[start:start + COPIES_PER_RUN]
+        name = stem if len(tests) <= COPIES_PER_RUN else f"{stem}_{start // COPIES_PER_RUN + 1}"
+        results |= judge_inputs(header, netlist, folder, name, part, vdd)
     return results
 
 
-def judge_flops(header, netlist, folder, stem, groups, vdd):
-    cards = [flop_copy(number, group) for number, group in enumerate(groups)]
-    vectors = [name for number, group in enumerate(groups) for name in flop_vectors(number, group)]
-    waves = run_copies(header, netlist, folder, stem, FLOP_DECK, [CONTROL], cards, vectors, FLOP_STOP, FLOP_PACING)
-    time, results = waves["time"], {}
-    for number, group in enumerate(groups):
-        check_released(waves, number, vdd, FIRST - 2e-9, FLOP_STOP)
+def judge_inputs(header, netlist, folder, stem, tests, vdd):
+    cards = [input_copy(number, test) for number, test in enumerate(tests)]
+    vectors = [name for number, test in enumerate(tests) for name in input_vectors(number, test)]
+    waves = run_copies(header, netlist, folder, stem, INPUT_DECK, [CONTROL], cards, vectors, INPUT_STOP, INPUT_PACING)
+    results = {}
+    for number, test in enumerate(tests):
+        check_released(waves, number, vdd, FIRST - 2e-9, INPUT_STOP)
         edge = pin_change(waves, f"v(p{number}_clk)", vdd, True, SETTLE + 1e-9)
-        for test in group:
-            delays = [capture_delay(time, waves[f"v(x{number}.{output})"], vdd, test.value, edge, FLOP_STOP)
-                      for output in OUTPUTS[test.group]]
-            measured = None
-            if test.kind != "reference":
-                changes = [pin_change(waves, f"v(p{number}_{pin})", vdd, (test.kind == "setup") == bool(test.value), SETTLE + 1e-9)
-                           for pin in PINS[test.group]]
-                measured = edge - min(changes) if test.kind == "setup" else max(changes) - edge
-            results[test.key] = (delays, measured)
+        measured = None
+        if test.kind != "reference":
+            changes = [pin_change(waves, f"v(p{number}_{pin})", vdd, (test.kind == "setup") == bool(test.value), SETTLE + 1e-9)
+                       for pin in PINS[test.group]]
+            measured = edge - min(changes) if test.kind == "setup" else max(changes) - edge
+        results[test.key] = (measure(waves, number, test, vdd, edge, INPUT_STOP), measured)
     return results
 
 
@@ -300,16 +365,13 @@ def pd_copy(number, value, pd_offset):
 
 
 def pd_initial(number, value):
-    """The farthest cell holds the other value, and the rest of its column the other value too."""
-    level = {0: "0", 1: "{vdd}"}
-    other = 1 - value
-    cells = [(FARTHEST, other)] + [(cell, other) for cell in COLUMN_CELLS]
-    return "\n".join(f".ic v(x{number}.{cell}.q)={level[bit]} v(x{number}.{cell}.qb)={level[1 - bit]}" for cell, bit in cells)
+    """Every cell of the strip holds the other value, the farthest one included."""
+    return strip.initial_cards(f"x{number}.{STRIP}", {}, 1 - value)
 
 
 def pd_vectors(number):
     return [f"v(p{number}_clk)", f"v(p{number}_pd)", f"v(p{number}_q15)", f"v(x{number}.qb15)",
-            f"v(x{number}.{FARTHEST}.q)", f"v(x{number}.{FARTHEST}.qb)"]
+            f"v(x{number}.{FARTHEST}_q)", f"v(x{number}.{FARTHEST}_qb)"]
 
 
 def read_result(waves, number, value, vdd):
@@ -326,7 +388,7 @@ def read_result(waves, number, value, vdd):
     if crossing is not None:
         after = output[time >= crossing]
         settled = bool(np.max(after) >= 0.9 * vdd) if value else bool(np.min(after) <= 0.1 * vdd)
-    cell = waves[f"v(x{number}.{FARTHEST}.q)"][-1] - waves[f"v(x{number}.{FARTHEST}.qb)"][-1]
+    cell = waves[f"v(x{number}.{FARTHEST}_q)"][-1] - waves[f"v(x{number}.{FARTHEST}_qb)"][-1]
     kept = abs(cell) > vdd / 2 and (cell > 0) == bool(value)
     return edge, decision, delay, settled, kept
 
@@ -361,29 +423,27 @@ def simulate_reads(header, netlist, folder, stem, offsets, vdd):
 def read_passes(result, reference, slowdown=SLOWDOWN):
     """The read decided and Q15 settled within slowdown of the read without PD, and the cell kept its data."""
     decision, delay, settled, kept, _ = result
-    return (kept and settled and passes([decision], [reference[0]], slowdown)
-            and passes([delay], [reference[1]], slowdown))
+    return (kept and settled and within([decision, delay], reference[:2], slowdown))
 
 
 # Bench
 
-def flop_searches(header, netlist, folder, vdd):
+def input_searches(header, netlist, folder, vdd):
     print("simulating the control with every input settled long before the edge")
-    references = simulate_flops(header, netlist, folder, "reference",
-                                [Test(group, value, "reference") for group in PINS for value in (0, 1)], vdd)
-    limits = {}
-    for (group, value, _), (delays, _) in references.items():
-        if any(delay is None for delay in delays):
-            raise search.SimulationError(f"with {group.upper()} settled at {value} long before the edge, a flop did not take it")
-        limits[(group, value)] = delays
-        print(f"settled {group.upper()} for {value}: CLK-to-Q {max(delays) * 1e12:.1f} ps (slowest of {len(delays)} flops)")
+    tests = [Test(group, value, "reference") for group in PINS for value in (0, 1)]
+    references = simulate_inputs(header, netlist, folder, "reference", tests, vdd)
+    for test in tests:
+        results, _ = references[test.key]
+        if not rules_hold(test, results):
+            raise search.SimulationError(f"with {test.group.upper()} settled at {test.value} long before the edge, "
+                                         f"the control did not use it: {results}")
+        print(f"settled {test.group.upper()} for {test.value}: {describe(test, results)}")
 
     def judge(step, points):
         tests = [Test(group, value, kind, offset) for (group, value, kind), offset in points.items()]
-        results = simulate_flops(header, netlist, folder, f"step{step}", tests, vdd)
-        judged = {}
-        for key, (delays, measured) in results.items():
-            judged[key] = (passes(delays, limits[key[:2]]), measured)
+        results = simulate_inputs(header, netlist, folder, f"step{step}", tests, vdd)
+        judged = {test.key: (passes(test, results[test.key][0], references[(test.group, test.value, "reference")][0]),
+                             results[test.key][1]) for test in tests}
         print(f"step {step} of {STEPS}: " + ", ".join(
             f"{kind} {group.upper()}{value} {round(points[(group, value, kind)] * 1e12):+d} {'pass' if passed else 'fail'}"
             for (group, value, kind), (passed, _) in judged.items()))
@@ -417,19 +477,19 @@ def main():
     try:
         header, netlist, folder = search.bench_inputs()
         vdd = supply()
-        flops, flop_errors = flop_searches(header, netlist, folder, vdd)
+        inputs, input_errors = input_searches(header, netlist, folder, vdd)
         reads, read_errors = pd_search(header, netlist, folder, vdd)
     except (search.SimulationError, WaveError, ValueError) as error:
         print(f"setup_hold: {error}", file=sys.stderr)
         return 1
 
     # figures at the pins, from the passing end of each search
-    for (group, value, kind), (good, bad, measured) in sorted(flops.items()):
+    for (group, value, kind), (good, bad, measured) in sorted(inputs.items()):
         print(f"{kind} of {group.upper()} for {value}: passes {good * 1e12:+.1f} ps, fails {bad * 1e12:+.1f} ps (sources); "
               f"{measured * 1e12:+.1f} ps at the pins")
         print(f"{kind}_{group}{value}_ps = {measured * 1e12:.1f}")
     for kind in ("setup", "hold"):
-        found = [measured for (_, _, found_kind), (_, _, measured) in flops.items() if found_kind == kind]
+        found = [measured for (_, _, found_kind), (_, _, measured) in inputs.items() if found_kind == kind]
         if len(found) == len(PINS) * 2:
             print(f"{kind}_ps = {max(found) * 1e12:.1f}")
     for (_, value, _), (good, bad, measured) in sorted(reads.items()):
@@ -439,7 +499,7 @@ def main():
     if len(reads) == 2:
         print(f"pd_hold_ns = {max(measured for _, _, measured in reads.values()) * 1e9:.4f}")
 
-    errors = {**flop_errors, **read_errors}
+    errors = {**input_errors, **read_errors}
     for (group, value, kind), message in sorted(errors.items()):
         print(f"setup_hold: {kind} of {group.upper()} for {value}: {message}", file=sys.stderr)
     return 1 if errors else 0
