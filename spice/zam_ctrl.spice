@@ -35,13 +35,14 @@ xld15 D15 CLK HOLD DQ15 VDDP VSS zam_latch
 xceb ce_latched VSS VSS VDDP VDDP ceb sky130_fd_sc_hd__inv_1
 
 * write complement
-* drives the write enable's 8 um pull-up and the replica gate; settles while CLK is low
+* drives the write enable's 8 um pull-up and the replica gate; it settles while CLK is low
 xmwebp web we_latched VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmwebn web we_latched VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ready: CE latched high, the access not yet finished, DONE low
-* It settles while CLK is low, through 2 um series pull-ups against the access
-* enable's 14 um of gate; DONE pulls it down at once through 3 um.
+* It settles while CLK is low, through 2 um series pull-ups against 17 um of
+* gate in the access enable and the replica gate; DONE pulls it down at once
+* through 3 um.
 xmreadyp1 ready_stack1 ceb VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreadyp2 ready_stack2 finished ready_stack1 VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreadyp3 ready DONE ready_stack2 VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,8 +52,8 @@ xmreadyn3 ready DONE VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=
 
 * access enable: CLK and ready
 * CLK's pull-down sits next to the output, since CLK moves last. 6 um in series
-* drive WLEN's driver, the precharge and write enable pull-ups and the replica
-* enable, about 45 um of gate; the 8 um pull-up on ready ends the access at DONE.
+* drive WLEN's driver and the precharge and write enable pull-ups, about 45 um
+* of gate; the 8 um pull-up on ready ends the access at DONE.
 xmactp1 actb CLK VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmactp2 actb ready VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmactn1 actb CLK act_stack VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
@@ -84,9 +85,14 @@ xwdone actd4 we_latched VSS VSS VDDP VDDP wdone sky130_fd_sc_hd__and2_1
 
 * replica precharge off with the access, back on once the wordline has fallen
 * It must not wait for SAE: SAE falls only when the replica bitline is restored.
+* The 4 um pull-up on actb turns the replica precharge off before the replica
+* wordline, which leaves two gates after CLK too, passes the replica cells' threshold.
 xlate1 actb VSS VSS VDDP VDDP actb_delayed sky130_fd_sc_hd__buf_1
 xlate2 actb_delayed VSS VSS VDDP VDDP actlateb sky130_fd_sc_hd__buf_1
-xrpre actb actlateb VSS VSS VDDP VDDP RPCHB sky130_fd_sc_hd__nand2_2
+xmrprep1 RPCHB actb VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmrprep2 RPCHB actlateb VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrpren1 RPCHB actb replica_precharge_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrpren2 replica_precharge_stack actlateb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * data precharge off one gate after the access starts, held off until SAE falls
 * The 8 um pull-up on actb lifts the 17 columns' precharge gates (about 110 fF)
@@ -110,13 +116,14 @@ xmwdenn2 WDEN web VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.2
 xmwdenhold WDEN HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica wordline on reads, ahead of the data wordline
-* The replica wordline carries more load than a data wordline on the same
-* driver, so RWLB takes its own light copy of WLEN (3 um into 5 um of gate)
-* and a gate of 4 um in series, twice the row gate's drive.
-xmrwlenp replica_enable actb VDDP VDDP sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrwlenn replica_enable actb VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmrwlp1 RWLB replica_enable VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrwlp2 RWLB web VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrwln1 RWLB replica_enable replica_stack VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmrwln2 replica_stack web VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* RWLB is a NAND of CLK, ready and the write complement, two gates ahead of
+* the row gates, so the replica wordline leads WL15 by about as much as the
+* predecoder gave it before the latches; CLK's pull-down sits next to the
+* output. 2 um in series sets that lead against the replica driver's gate.
+xmrwlp1 RWLB CLK VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrwlp2 RWLB ready VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrwlp3 RWLB web VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrwln1 RWLB CLK replica_stack1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrwln2 replica_stack1 ready replica_stack2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrwln3 replica_stack2 web VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
