@@ -108,6 +108,24 @@ The sense timing follows from the aging analysis: SAE fires from the replica pat
 
 The first landing's figures come from its CI run and the review of the first working macro, the middle column from the CI run of 2026-12-24, and the last from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches. The solid words (0000 and FFFF) split 9 to 20 mV less than the alternating ones at every corner.
 
+### Control and decoder
+
+The control (`spice/zam_ctrl.spice`) takes CE, WE, A and D in latches (`spice/zam_latch.spice`) that are transparent while CLK is low and hold from its rising edge, so the row decoder's predecoders settle during the setup time. The edge reaches the wordline through four gates: the access enable (a NAND of CLK and `ready`, which settles while CLK is low), WLEN's driver, the row gate (a NAND3 of WLEN and the two predecoded lines, WLEN next to the output) and the wordline driver. DONE, a new input after SAE, ends WLEN; until the replica periphery drives it, every instance ties it to SAE. A state set by DONE or the write delay and cleared while CLK is low keeps the access off for the rest of the cycle. RWLB is a NAND of CLK, `ready` and the write complement, so the replica wordline still leads the data wordline, and PCHB, RPCHB and WDEN rise one gate after the access enable, ahead of the wordlines.
+
+The figures below come from `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20` and `--corner ff --at temp=85` on the extracted core, with the control, decoder and drivers as schematics; "before" is the commit before the latches.
+
+| Figure | ss, 1.62 V, -20 C before | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C before | ff, 1.98 V, 85 C |
+|---|---|---|---|---|
+| CLK to wordline (budget 0.7 ns at ss) | 1.139 ns | 0.475 ns | 0.562 ns | 0.258 ns |
+| WL15 to the replica wordline | -0.146 ns | -0.152 ns | -0.078 ns | -0.090 ns |
+| Wordline to SAE | 0.459 ns | 0.463 ns | 0.220 ns | 0.213 ns |
+| Wordline on after SAE | 1.008 ns | 0.471 ns | 0.495 ns | 0.249 ns |
+| SAE to Q | 0.774 ns | 0.791 ns | 0.341 ns | 0.346 ns |
+| Split at SAE, farthest column | 1,133.4 mV | 1,129.4 mV | 1,102.5 mV | 1,048.7 mV |
+| Access time | 2.372 ns | 1.729 ns | 1.124 ns | 0.817 ns |
+
+The decode bench (`signoff sim benches/timing/zamsense.toml decode --corner ss --at temp=-20`, the access deck on the reads of `benches/sequences/decode.seq`: row 0 after row 15 and back, 8 after 15, 7 after 8 and back, and reads after writes to other rows) reads all 144 bits back, gives CLK to the wordline of 0.475 ns at most, keeps every other wordline under 6.7 mV through each cycle, and never has two wordlines above 0.1 V at once.
+
 ## The drawn macro
 
 ![Core layout](doc/core_layout.png)
@@ -218,7 +236,7 @@ Against that, the core's extraction made each macro run 1.1 to 1.7 times longer 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells and their symbols, each size with its reason |
-| `spice/` | The levels above the cells: the strip (written by `scripts/make_array.py`), the replica column, the core, control, slice, read path with its shared-line wiring (written by `scripts/readpath_loads.py`) and macro top |
+| `spice/` | The levels above the cells: the strip (written by `scripts/make_array.py`), the replica column, the core, control and its input latch, slice, read path with its shared-line wiring (written by `scripts/readpath_loads.py`) and macro top |
 | `layout/` | The Magic scripts of the slice, the array, the replica periphery and the core, their shared painting helpers and their guide |
 | `benches/` | ngspice decks of the benches, their cycle sequences and generated stimuli, the aging decks, the drawn cells' decks (`slice/`, `array/`, `replica/`, `core/`) and the crossing configurations |
 | `aging/` | The flag workload |

@@ -23,7 +23,7 @@ Drive every input from always-on logic on VDD. The wake-up sequencer `logic/zam_
 
 ## Operation
 
-**Read.** The input flops capture CE, WE and A at the rising edge. The control releases the precharge and raises the wordline; the selected cells and five replica cells discharge their bitlines. When the replica bitline trips its detector, SAE rises, the amplifiers decide, and the output drivers move Q. SAE ends the wordline, and the precharge returns once SAE falls.
+**Read.** The input latches are transparent while CLK is low and hold CE, WE, A and D from the rising edge, so the row decoder settles before the edge. The edge starts the access: the control releases the precharge and raises the wordline; the selected cells and five replica cells discharge their bitlines. When the replica bitline trips its detector, SAE rises, the amplifiers decide, and the output drivers move Q. SAE ends the wordline, and the precharge returns once SAE falls.
 
 ```
              edge n                              edge n+1

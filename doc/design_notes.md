@@ -166,3 +166,19 @@ Fix: a breakpoint every 50 ps through the write; against steps of at most 20 ps 
 ## The sign-off takes 235 to 246 CPU minutes
 With the core extracted the first CI run's sign-off took 235 CPU minutes and 2,338 s on 8 cores (the second 246 and 2,379 s), against an aim of 150 CPU minutes and 30 minutes for the whole CI. In the second run the runs that the locked rows fix on the macro take 129 CPU minutes alone (the proof at five corners 70.9, the access bench at ten cases 41.3, the wake bench 9.7, `pd_current` and `read_current` 6.8), the write bench 35.8 (60 runs of the read path with the drawn strip, about 36 s each), the aged cycles 30.8 and the split Monte Carlo 18.3. Three changes came first (README, Run time): the wake bench reads two rows after its wake (32.3 to 9.7 CPU minutes), `pd_current` preloads its data (321 to 252 s at ff), and the aged cycles run one read path a run (3.9 to 1.2 GB, the same CPU).
 Fix: not yet. What would bring it back: a sense timing re-timed to the drawn loads, which takes the wordline down sooner and ends each read's fast steps earlier; a slow trip ramp that starts nearer the trip (it takes 75 ns of each write run's 96 ns, from 0.9 V at 12.5 mV/ns); the write rows at the corners that bind only (the trip at fs and 85 C, the write time at ff and 85 C), as the recorded sweep shows; and breakpoints that follow only the inputs that move, not every PWL corner of the 24 quiet inputs.
+
+## The decode waited on the access flop
+At ss, 1.62 V and -20 C the clock reached the wordline 1.139 ns after CLK, and the access took 2.372 ns (`signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`, extracted core with the schematic control, decoder and drivers); at ff, 1.98 V and 85 C 0.562 ns and 1.124 ns. The access flop's clock-to-Q, the WLEN gate, the low predecoder's NAND3 and inverter, the row gate and the driver stood in series, and the address flops' clock-to-Q raced WLEN into the predecoder.
+Fix: latches that are transparent while CLK is low take CE, WE, A and D, so the predecoders settle before the edge. The access enable is a NAND of CLK and `ready` (CE latched, the access not finished, DONE low), which settles while CLK is low, and WLEN's driver feeds only the row gates, now NAND3s of WLEN and the two predecoded lines with WLEN next to the output. A state `finished`, set by DONE or the write delay and cleared while CLK is low, keeps the access off for the rest of the cycle. The first cut gave 0.474 ns at ss and -20 C with the same command; the control as it stands gives 0.475 ns and an access of 1.729 ns there, and 0.258 ns and 0.817 ns at ff and 85 C.
+
+## The replica wordline lost its lead
+With RWLB gated by WLEN, as the row gates are, the replica wordline rose only 4.7 ps before WL15 at ss and -20 C (`wl15_to_rwl_ns` of the same command), against 146 ps with the old decoder: the predecoder's two stages that had given the replica its lead were gone, and the replica wordline carries 52.2 fF against a data wordline's 43.6 fF on a driver of the same size. A light copy of WLEN for RWLB alone brought the lead to 77.7 ps, but SAE then came 463 ps after the wordline on the read path at ss and -20 C, over the 400 ps that the duty-factor test (`tests/test_duty.py`) allows the sense timing that the aging analysis rests on.
+Fix: RWLB is a NAND of CLK, `ready` and the write complement, two gates ahead of the row gates, with 2 um in series, and the replica precharge's own gate turns it off before the replica wordline passes the cells' threshold. The replica wordline leads WL15 by 152 ps at ss and -20 C and by 90 ps at ff and 85 C (146 ps and 78 ps before the latches), and SAE follows the wordline by 0.463 ns and 0.213 ns, as before.
+
+## WDEN would have followed the wordline
+Through the kit's inverter and AND from the access enable, WDEN would have risen three gates after it, as late as the wordline, so a write would have begun only after its wordline rose.
+Fix: WDEN is a NOR of the access enable's complement and the write complement, one gate after the access enable. On the write bench at fs and -20 C with nominal devices (`signoff sim signoff/zamsense.toml write_margin --corner fs --at temp=-20 --samples 0`, extracted strip and slice) the cell flips 0.308 ns after its wordline rises, against 0.289 ns before, in a wordline pulse of 2.480 ns against 2.476 ns, and the trip voltage stays at 0.388 V.
+
+## The setup and hold bench named cells that the drawn strip replaced
+PD's hold search set and read `xcore.xfar` and `xcore.xcol*`, the read path's single cells from before the strip was drawn, so on the drawn read path it would have stopped on missing vectors; its record comes from the design before the array was drawn. The input searches timed the flops' clock-to-Q, which the latches no longer have: a latch's output moves while CLK is low, before the edge.
+Fix: PD's search sets every cell of the drawn strip and reads row 15 of its last column. Each input is judged where its value is used after the edge: CE at WLEN, WE at WDEN and RWLB, A at the wordlines of rows 0 and 15 (the new row's must rise in time, the old row's stay under 0.1 V), and D at DQ through the write enable's pulse.

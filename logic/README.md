@@ -87,7 +87,7 @@ It works in `$SIGNOFF_DIR` or, by hand, in `build/logic/sequencer_bench`, and ta
 
 ## Flow
 
-`flow/config.mk` and `flow/constraint.sdc` take the sequencer through the kit's stock OpenROAD flow on sky130hd: Yosys with read_slang and `-noabc`, a fixed 80 x 80 um die, and repair at the slow (`ss_n40C_1v60`) and fast (`ff_100C_1v95`) Liberty corners with a hold margin of 0.1 ns. The clock is 20 ns with 0.1 ns of uncertainty and a 5% derate (0.95 early, 1.05 late). Your inputs arrive 0.5 to 2 ns after the edge, and every output keeps 5 ns of setup before the next edge and 0.3 ns of hold after it, for the macro's input flops and for your own.
+`flow/config.mk` and `flow/constraint.sdc` take the sequencer through the kit's stock OpenROAD flow on sky130hd: Yosys with read_slang and `-noabc`, a fixed 80 x 80 um die, and repair at the slow (`ss_n40C_1v60`) and fast (`ff_100C_1v95`) Liberty corners with a hold margin of 0.1 ns. The clock is 20 ns with 0.1 ns of uncertainty and a 5% derate (0.95 early, 1.05 late). Your inputs arrive 0.5 to 2 ns after the edge, and every output keeps 5 ns of setup before the next edge and 0.3 ns of hold after it, for the macro's input latches and for your own flops.
 
 ```
 python3 -m zamsense.sequencer_flow
