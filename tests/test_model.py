@@ -46,8 +46,8 @@ def test_known_access_time(tmp_path):
     figures = model_sim.run_access(KNOWN, ACCESS, tmp_path)
     print(figures)
     assert figures["tacc_ns"] == pytest.approx(expected, abs=1e-5)
-    assert figures["reads"] == 8
-    assert figures["bits_correct"] == 16 * 8
+    assert figures["reads"] == 10
+    assert figures["bits_correct"] == 16 * 10
 
 
 def test_load_and_supply(tmp_path):
@@ -250,7 +250,7 @@ def test_command_line(tmp_path):
     assert done.returncode == 0
     figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
     assert float(figures["tacc_ns"]) == pytest.approx(known_access_ns(), abs=1e-5)
-    assert figures["bits_correct"] == "128" and figures["reads"] == "8"
+    assert figures["bits_correct"] == "160" and figures["reads"] == "10"
 
     print("running it on a refused parameter file")
     done = subprocess.run([sys.executable, "-m", "zamsense.model_sim", str(CASES / "repeated_name.params"), str(ACCESS),
