@@ -32,7 +32,9 @@ xld12 D12 CLK HOLD DQ12 VDDP VSS zam_latch
 xld13 D13 CLK HOLD DQ13 VDDP VSS zam_latch
 xld14 D14 CLK HOLD DQ14 VDDP VSS zam_latch
 xld15 D15 CLK HOLD DQ15 VDDP VSS zam_latch
-xceb ce_latched VSS VSS VDDP VDDP ceb sky130_fd_sc_hd__inv_1
+* CE complement: 2 um into the ready gate's 4 um pull-up
+xmcebp ceb ce_latched VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcebn ceb ce_latched VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * write complement
 * drives the write enable's 8 um pull-up and the replica gate; it settles while CLK is low
@@ -40,12 +42,12 @@ xmwebp web we_latched VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 
 xmwebn web we_latched VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ready: CE latched high, the access not yet finished, DONE low
-* It settles while CLK is low, through 2 um series pull-ups against 17 um of
-* gate in the access enable and the replica gate; DONE pulls it down at once
-* through 3 um.
-xmreadyp1 ready_stack1 ceb VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmreadyp2 ready_stack2 finished ready_stack1 VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmreadyp3 ready DONE ready_stack2 VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* It settles while CLK is low, through 4 um series pull-ups against 17 um of
+* gate in the access enable and the replica gate, which sets most of CE's
+* setup time; DONE pulls it down at once through 3 um.
+xmreadyp1 ready_stack1 ceb VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmreadyp2 ready_stack2 finished ready_stack1 VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmreadyp3 ready DONE ready_stack2 VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmreadyn1 ready ceb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmreadyn2 ready finished VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmreadyn3 ready DONE VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

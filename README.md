@@ -124,7 +124,7 @@ The figures below come from `signoff sim signoff/zamsense.toml access --corner s
 | Split at SAE, farthest column | 1,133.4 mV | 1,129.4 mV | 1,102.5 mV | 1,048.7 mV |
 | Access time | 2.372 ns | 1.729 ns | 1.124 ns | 0.817 ns |
 
-The decode bench (`signoff sim benches/timing/zamsense.toml decode --corner ss --at temp=-20`, the access deck on the reads of `benches/sequences/decode.seq`: row 0 after row 15 and back, 8 after 15, 7 after 8 and back, and reads after writes to other rows) reads all 144 bits back, gives CLK to the wordline of 0.475 ns at most, keeps every other wordline under 6.7 mV through each cycle, and never has two wordlines above 0.1 V at once.
+The decode bench (`signoff sim benches/timing/zamsense.toml decode --corner ss --at temp=-20`, the access deck on the reads of `benches/sequences/decode.seq`: row 0 after row 15 and back, 8 after 15, 7 after 8 and back, and reads after writes to other rows) reads all 144 bits back, gives CLK to the wordline of 0.476 ns at most, keeps every other wordline under 6.7 mV through each cycle, and never has two wordlines above 0.1 V at once.
 
 ## The drawn macro
 
@@ -155,7 +155,7 @@ The decode bench (`signoff sim benches/timing/zamsense.toml decode --corner ss -
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, always on. Feeds the array, the header, HOLD, the pull-downs and the clamps |
-| CLK | input | 50 MHz. A rising edge with CE high starts one access |
+| CLK | input | 50 MHz. A rising edge with CE high starts one access, which CLK must stay high for at least 3 ns to complete. The input latches are transparent while CLK is low |
 | CE | input | Access enable, sampled at the rising edge of CLK |
 | WE | input | Write when high, read when low, sampled with CE |
 | A[3:0] | input | Word address, sampled with CE |

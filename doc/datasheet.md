@@ -11,7 +11,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, always on |
-| CLK | input | Up to 50 MHz. A rising edge with CE high starts one access |
+| CLK | input | Up to 50 MHz. A rising edge with CE high starts one access, which CLK must stay high for at least 3 ns to complete. The input latches are transparent while CLK is low |
 | CE | input | Access enable, sampled at the rising edge of CLK |
 | WE | input | Write when high, read when low, sampled with CE |
 | A[3:0] | input | Word address, sampled with CE |
@@ -65,6 +65,7 @@ Q         ==X___0 (clamped)__X=== unknown ===X< first read >
 | Parameter | Value | Conditions | Run | Source |
 |---|---|---|---|---|
 | Clock frequency | at most 50 MHz | | specification | |
+| Clock high time | at least 3 ns | the access is enabled only while CLK is high, and a write's wordline pulse lasts 2.46 ns at fs, 1.62 V, -20 C (1.51 ns at ff, 1.98 V, 85 C) | `signoff sim signoff/zamsense.toml write_margin --corner fs --at temp=-20 --samples 0` | extracted strip and slice, schematic control |
 | Access time, CLK to Q, 10 fF on each output | 2.372 ns at most | ss, 1.62 V, -20 C; 1.077 ns at ff, 1.98 V, -20 C | CI run of 2026-12-25, `access` | extracted core |
 | Wake-up, PD falling to the first read's data | 42.04 ns at most (limit 60 ns) | ss, 1.62 V, -20 C, first read at the second edge | CI run of 2026-12-25, `wake` | extracted core |
 | Settling after PD falls (VDDP and the farthest column's bitlines within 2% of VDD, HOLD low) | 9.05 ns at most (row: 13.2 ns) | ss, 1.62 V, 85 C | CI run of 2026-12-25, `wake` | extracted core |

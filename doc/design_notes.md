@@ -177,7 +177,7 @@ Fix: RWLB is a NAND of CLK, `ready` and the write complement, two gates ahead of
 
 ## WDEN would have followed the wordline
 Through the kit's inverter and AND from the access enable, WDEN would have risen three gates after it, as late as the wordline, so a write would have begun only after its wordline rose.
-Fix: WDEN is a NOR of the access enable's complement and the write complement, one gate after the access enable. On the write bench at fs and -20 C with nominal devices (`signoff sim signoff/zamsense.toml write_margin --corner fs --at temp=-20 --samples 0`, extracted strip and slice) the cell flips 0.308 ns after its wordline rises, against 0.289 ns before, in a wordline pulse of 2.480 ns against 2.476 ns, and the trip voltage stays at 0.388 V.
+Fix: WDEN is a NOR of the access enable's complement and the write complement, one gate after the access enable. On the write bench at fs and -20 C with nominal devices (`signoff sim signoff/zamsense.toml write_margin --corner fs --at temp=-20 --samples 0`, extracted strip and slice) the cell flips 0.309 ns after its wordline rises, against 0.289 ns before, in a wordline pulse of 2.463 ns against 2.476 ns, and the trip voltage stays at 0.388 V; at ff and 85 C the flip takes 0.176 ns against 0.171 ns in a pulse of 1.505 ns against 1.500 ns.
 
 ## The setup and hold bench named cells that the drawn strip replaced
 PD's hold search set and read `xcore.xfar` and `xcore.xcol*`, the read path's single cells from before the strip was drawn, so on the drawn read path it would have stopped on missing vectors; its record comes from the design before the array was drawn. The input searches timed the flops' clock-to-Q, which the latches no longer have: a latch's output moves while CLK is low, before the edge.
