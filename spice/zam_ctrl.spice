@@ -7,31 +7,30 @@
 .subckt zam_ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SAE DONE HOLD HOLDB AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
 + WLEN RWLB PCHB RPCHB WDEN VDDP VSS
-* HOLDB is kept for the instances; the latches take HOLD.
 
-* input latches, cleared while HOLD is high
-xlce CE CLK HOLD ce_latched VDDP VSS zam_latch
-xlwe WE CLK HOLD we_latched VDDP VSS zam_latch
-xla0 A0 CLK HOLD AQ0 VDDP VSS zam_latch
-xla1 A1 CLK HOLD AQ1 VDDP VSS zam_latch
-xla2 A2 CLK HOLD AQ2 VDDP VSS zam_latch
-xla3 A3 CLK HOLD AQ3 VDDP VSS zam_latch
-xld0 D0 CLK HOLD DQ0 VDDP VSS zam_latch
-xld1 D1 CLK HOLD DQ1 VDDP VSS zam_latch
-xld2 D2 CLK HOLD DQ2 VDDP VSS zam_latch
-xld3 D3 CLK HOLD DQ3 VDDP VSS zam_latch
-xld4 D4 CLK HOLD DQ4 VDDP VSS zam_latch
-xld5 D5 CLK HOLD DQ5 VDDP VSS zam_latch
-xld6 D6 CLK HOLD DQ6 VDDP VSS zam_latch
-xld7 D7 CLK HOLD DQ7 VDDP VSS zam_latch
-xld8 D8 CLK HOLD DQ8 VDDP VSS zam_latch
-xld9 D9 CLK HOLD DQ9 VDDP VSS zam_latch
-xld10 D10 CLK HOLD DQ10 VDDP VSS zam_latch
-xld11 D11 CLK HOLD DQ11 VDDP VSS zam_latch
-xld12 D12 CLK HOLD DQ12 VDDP VSS zam_latch
-xld13 D13 CLK HOLD DQ13 VDDP VSS zam_latch
-xld14 D14 CLK HOLD DQ14 VDDP VSS zam_latch
-xld15 D15 CLK HOLD DQ15 VDDP VSS zam_latch
+* input latches, cleared while HOLD is high (HOLDB low)
+xlce CE CLK HOLDB ce_latched VDDP VSS zam_latch
+xlwe WE CLK HOLDB we_latched VDDP VSS zam_latch
+xla0 A0 CLK HOLDB AQ0 VDDP VSS zam_latch
+xla1 A1 CLK HOLDB AQ1 VDDP VSS zam_latch
+xla2 A2 CLK HOLDB AQ2 VDDP VSS zam_latch
+xla3 A3 CLK HOLDB AQ3 VDDP VSS zam_latch
+xld0 D0 CLK HOLDB DQ0 VDDP VSS zam_latch
+xld1 D1 CLK HOLDB DQ1 VDDP VSS zam_latch
+xld2 D2 CLK HOLDB DQ2 VDDP VSS zam_latch
+xld3 D3 CLK HOLDB DQ3 VDDP VSS zam_latch
+xld4 D4 CLK HOLDB DQ4 VDDP VSS zam_latch
+xld5 D5 CLK HOLDB DQ5 VDDP VSS zam_latch
+xld6 D6 CLK HOLDB DQ6 VDDP VSS zam_latch
+xld7 D7 CLK HOLDB DQ7 VDDP VSS zam_latch
+xld8 D8 CLK HOLDB DQ8 VDDP VSS zam_latch
+xld9 D9 CLK HOLDB DQ9 VDDP VSS zam_latch
+xld10 D10 CLK HOLDB DQ10 VDDP VSS zam_latch
+xld11 D11 CLK HOLDB DQ11 VDDP VSS zam_latch
+xld12 D12 CLK HOLDB DQ12 VDDP VSS zam_latch
+xld13 D13 CLK HOLDB DQ13 VDDP VSS zam_latch
+xld14 D14 CLK HOLDB DQ14 VDDP VSS zam_latch
+xld15 D15 CLK HOLDB DQ15 VDDP VSS zam_latch
 * CE complement: 2 um into the ready gate's 4 um pull-up
 xmcebp ceb ce_latched VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcebn ceb ce_latched VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
