@@ -8,7 +8,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -60 60 -60 60 100 -60 100 -60 -60 {}
+P 4 5 -60 -60 60 -60 60 120 -60 120 -60 -60 {}
 L 4 -80 -40 -60 -40 {}
 L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
@@ -18,23 +18,26 @@ L 4 60 0 80 0 {}
 L 4 60 20 80 20 {}
 L 4 60 40 80 40 {}
 L 4 60 60 80 60 {}
+L 4 60 80 80 80 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=RWLB dir=in}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=PCHB dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=HOLD dir=in}
 B 5 77.5 -42.5 82.5 -37.5 {name=SAE dir=out}
-B 5 77.5 -22.5 82.5 -17.5 {name=RBL dir=inout}
-B 5 77.5 -2.5 82.5 2.5 {name=RBLB dir=inout}
-B 5 77.5 17.5 82.5 22.5 {name=RWL dir=out}
-B 5 77.5 37.5 82.5 42.5 {name=VDDP dir=inout}
-B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=DONE dir=out}
+B 5 77.5 -2.5 82.5 2.5 {name=RBL dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=RBLB dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=RWL dir=out}
+B 5 77.5 57.5 82.5 62.5 {name=VDDP dir=inout}
+B 5 77.5 77.5 82.5 82.5 {name=VSS dir=inout}
 T {RWLB} -55 -46 0 0 0.2 0.2 {}
 T {PCHB} -55 -26 0 0 0.2 0.2 {}
 T {HOLD} -55 -6 0 0 0.2 0.2 {}
 T {SAE} 55 -46 0 1 0.2 0.2 {}
-T {RBL} 55 -26 0 1 0.2 0.2 {}
-T {RBLB} 55 -6 0 1 0.2 0.2 {}
-T {RWL} 55 14 0 1 0.2 0.2 {}
-T {VDDP} 55 34 0 1 0.2 0.2 {}
-T {VSS} 55 54 0 1 0.2 0.2 {}
+T {DONE} 55 -26 0 1 0.2 0.2 {}
+T {RBL} 55 -6 0 1 0.2 0.2 {}
+T {RBLB} 55 14 0 1 0.2 0.2 {}
+T {RWL} 55 34 0 1 0.2 0.2 {}
+T {VDDP} 55 54 0 1 0.2 0.2 {}
+T {VSS} 55 74 0 1 0.2 0.2 {}
 T {@symname} -60 -80 0 0 0.25 0.25 {}
-T {@name} -60 105 0 0 0.25 0.25 {}
+T {@name} -60 125 0 0 0.25 0.25 {}

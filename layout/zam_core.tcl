@@ -22,7 +22,7 @@ set H 1.35                    ;# the array's row pitch
 set Hw 1.6                    ;# its well-break row
 set hsa 14.07                 ;# amplifier height in the slice
 set hwd 4.26                  ;# write driver height
-set xrwl -10.55               ;# the replica periphery's RWL bus
+set xrwl -13.05               ;# the replica periphery's RWL bus
 
 # Painting helpers and the DRC report
 source layout/paint.tcl
@@ -83,9 +83,10 @@ for {set row 0} {$row < 16} {incr row} {
     set y [wly $row]
     pin WL$row m1 $xcolumn [expr {$y - 0.115}] [expr {$xcolumn + 0.5}] [expr {$y + 0.115}]
 }
-# the replica periphery's inputs on its left edge
-set xl -12.85
+# the replica periphery's ports on its left edge
+set xl -15.35
 pin RWLB m1 $xl 6.23 [expr {$xl + 0.5}] 6.51
+pin DONE m1 $xl 10.46 [expr {$xl + 0.5}] 10.74
 pin HOLD m1 $xl 3.61 [expr {$xl + 0.5}] 3.89
 pin RPCHB m1 $xl [expr {$hslice - 0.47}] [expr {$xl + 0.5}] [expr {$hslice - 0.19}]
 # control lines and supplies at slice 0's left end

@@ -99,14 +99,18 @@ pin RBLB m2 [expr {$xc + 2.52}] [expr {$top - 0.5}] [expr {$xc + 2.78}] $top
 # Periphery left of the column: devices in strips between metal2
 # buses on the left and the supply straps on the right
 # ---------------------------------------------------------------
-set xl -12.85                 ;# left edge
+set xl -15.35                 ;# left edge
 set x0 -9.76                  ;# strips of four gates
 set xh -8.74                  ;# HOLD pull-down of RWL
-set xb -10.02                 ;# first SAE buffer stage
+set xq -11.87                 ;# DONE inverter
+set xm -10.75                 ;# first SAE buffer stage
 set xd -8.90                  ;# detector
+set x2 -12.34                 ;# second SAE buffer stage PMOS, ten gates
 set xs -7.3                   ;# supply strap
 set yr 9.08                   ;# RBL tap, on the amplifier's BL stub
-array set bus {RWL -10.55 SAE -11.05 sen -11.55 RWLB -12.05 HOLD -12.55}
+set yg 9.1                    ;# gate contacts between the NMOS and PMOS halves
+set yv 7.3                    ;# VSS line of the first stages
+array set bus {RWL -13.05 SAE -13.55 sen -14.05 RWLB -14.55 HOLD -15.05}
 
 # supplies: VSS rail along the bottom, joining the column's; straps with
 # their taps; the n-well over the PMOS half, joining the column's
@@ -124,7 +128,7 @@ r li [expr {$xs - 0.085}] 0.075 [expr {$xs + 0.085}] 7.58
 for {set y 0.7} {$y < 7.5} {set y [expr {$y + 0.5}]} { mc $xs $y }
 set ynw 9.2
 r nwell $xl $ynw $xe $top
-r m1 [expr {$xs - 0.15}] 10.85 [expr {$xs + 0.15}] 20.1
+r m1 [expr {$xs - 0.15}] 9.95 [expr {$xs + 0.15}] 20.1
 r nsd [expr {$xs - 0.125}] 9.58 [expr {$xs + 0.125}] 19.92
 r nsc [expr {$xs - 0.085}] 9.7 [expr {$xs + 0.085}] 19.8
 r li [expr {$xs - 0.085}] 9.62 [expr {$xs + 0.085}] 19.88
@@ -168,52 +172,81 @@ pcon [gx $x0 0] 6.37
 mc [gx $x0 0] 6.37
 h1 [expr {$xl + 0.145}] [gx $x0 0] 6.37
 
-# first SAE buffer stage, NMOS: sen | det | VSS, W 1.5; detector NMOS
-# VSS | HOLD | det | RBL | VSS, W 0.42 (MDN2, MDN1)
-strip ndc $xb 7.28 1.5 1
+# First stages, three columns whose NMOS (below) and PMOS (above the
+# n-well's edge) share their gate lines, with the gate contacts between
+# the halves at yg. Every VSS contact reaches the VSS line at yv on li.
+# DONE inverter: DONE | sen | VSS, W 1 (MDONEN) and DONE | sen | VDDP, W 2
+strip ndc $xq 7.78 1.0 1
+strip pdc $xq 9.42 2.0 1
+r li [expr {[cx $xq 0] - 0.085}] 8.7 [expr {[cx $xq 0] + 0.085}] 9.5
+r li [expr {[cx $xq 1] - 0.085}] 7.2 [expr {[cx $xq 1] + 0.085}] 7.9
+mc [cx $xq 1] $yv
+gpoly [gx $xq 0] 8.9 9.42
+r poly [gx $xq 0] 9.03 [cx $xq 1] 9.17
+pcon [cx $xq 1] $yg
+mc [cx $xq 1] $yg
+h1 $bus(sen) [cx $xq 1] $yg
+mc [cx $xq 1] 11.0
+mc [cx $xq 0] 10.6
+h1 [expr {$xl + 0.145}] [cx $xq 0] 10.6
+
+# first SAE buffer stage: sen | det | VSS | det | sen, W 1.5 (MB1N) and
+# sen | det | VDDP, W 1 (MB1P); det's contact on a bar joining both gates
+strip ndc $xm 7.28 1.5 2
+strip pdc $xm 9.42 1.0 1
+r li [expr {[cx $xm 0] - 0.085}] 8.7 [expr {[cx $xm 0] + 0.085}] 9.5
+r li [expr {[cx $xm 1] - 0.085}] 7.2 [expr {[cx $xm 1] + 0.085}] 7.4
+mc [cx $xm 1] $yv
+foreach i {0 2} { mc [cx $xm $i] 8.5 }
+h1 $bus(sen) [cx $xm 2] 8.5
+gpoly [gx $xm 0] 8.9 9.42
+gbar $xm 0 1 8.9 9.08
+pcon [cx $xm 1] $yg
+mc [cx $xm 1] $yg
+mc [cx $xm 1] 10.2
+
+# detector NMOS: VSS | HOLD | det | RBL | VSS, W 0.42 (MDH, MDN), and its
+# PMOS on the RBL gate: det | RBL | VDDP, W 2.5 (MDP). det runs on li
+# from the NMOS to the PMOS; the buffer's gate joins it on metal1 at yg.
 strip ndc $xd 8.36 0.42 2
-foreach x [list [cx $xb 1] [cx $xd 0] [cx $xd 2]] { mc $x 7.62 }
-foreach i {0 2} { r li [expr {[cx $xd $i] - 0.085}] 7.54 [expr {[cx $xd $i] + 0.085}] 8.4 }
-h1 [cx $xb 1] $xs 7.62
-mc [cx $xb 0] 8.4
-h1 $bus(sen) [cx $xb 0] 8.4
-r li [expr {[cx $xd 1] - 0.085}] 8.065 [expr {[cx $xd 1] + 0.085}] 8.4
-mc [cx $xd 1] 8.15
+strip pdc [expr {$xd + 0.43}] 9.42 2.5 1
+foreach i {0 2} {
+    r li [expr {[cx $xd $i] - 0.085}] 7.2 [expr {[cx $xd $i] + 0.085}] 8.4
+    mc [cx $xd $i] $yv
+}
+r li [expr {[cx $xd 1] - 0.085}] 8.7 [expr {[cx $xd 1] + 0.085}] 9.5
+mc [cx $xd 1] $yg
+h1 [cx $xm 1] [cx $xd 1] $yg
+mc [cx $xd 2] 10.2
+mc [cx $xd 2] 11.0
+h1 [cx $xm 1] $xs 10.2
+h1 [cx $xq 1] $xs 11.0
+h1 [cx $xq 1] $xs $yv
 
-# det: the buffer's gate, the detector's drains, on metal1 beside the RBL tap
-set xdet [expr {$xd + 0.2}]
-r m1 [expr {$xdet - 0.14}] 8.005 [expr {$xdet + 0.14}] 9.995
-h1 $xdet [cx $xd 1] 8.15
-gpoly [gx $xb 0] 8.9 9.42
-pcon [gx $xb 0] $yr
-mc [gx $xb 0] $yr
-h1 [gx $xb 0] $xdet $yr
+# HOLD's gate leaves the detector NMOS downward and passes under the VSS
+# contact's li to a contact beside the buffer; metal2 takes it down to the
+# HOLD line of the RWL pull-down
+set xhd -9.2
+r poly [expr {[gx $xd 0] - 0.075}] 7.88 [expr {[gx $xd 0] + 0.075}] 8.36
+r poly $xhd 7.88 [gx $xd 0] 8.03
+pcon $xhd 7.95
+mc $xhd 7.95
+v1 $xhd 7.95
+v1 $xhd 5.87
+w2 $xhd 5.87 $xhd 7.95
 
-# RBL from the column's track to the detector's gates, on metal1 under the
+# RBL from the column's track to the detector's gate, on metal1 under the
 # dummy column's VSS shield; the via's metal2 stays inside the track
-gpoly [gx $xd 0] 8.9 11.9
-gpoly [gx $xd 1] 8.9 9.42
-pcon [gx $xd 1] $yr 0.135 0.165
-mc [gx $xd 1] $yr
+set xrbl -7.85
+gpoly [gx $xd 1] 8.23 9.42
+r poly [gx $xd 1] [expr {$yr - 0.165}] $xrbl [expr {$yr + 0.165}]
+pcon $xrbl $yr 0.135 0.165
+mc $xrbl $yr
 set xtrack [expr {$xc - 2.65}]
-h1 [gx $xd 1] $xtrack $yr
+h1 $xrbl $xtrack $yr
 r m1 [expr {$xtrack - 0.16}] [expr {$yr - 0.13}] [expr {$xtrack + 0.16}] [expr {$yr + 0.13}]
 r via1 [expr {$xtrack - 0.13}] [expr {$yr - 0.13}] [expr {$xtrack + 0.13}] [expr {$yr + 0.13}]
 r m2 [expr {$xtrack - 0.13}] [expr {$yr - 0.16}] [expr {$xtrack + 0.13}] [expr {$yr + 0.16}]
-
-# first SAE buffer stage, PMOS: sen | det | VDDP, W 3; detector PMOS
-# VDDP | HOLD | dn1 | RBL | det, W 2 (MDP1, MDP2)
-strip pdc $xb 9.42 3.0 1
-strip pdc $xd 9.42 2.0 2
-mc [cx $xb 0] 10.4
-h1 $bus(sen) [cx $xb 0] 10.4
-foreach x [list [cx $xb 1] [cx $xd 0]] { mc $x 11.0 }
-h1 [cx $xb 1] $xs 11.0
-mc [cx $xd 2] 9.85
-h1 $xdet [cx $xd 2] 9.85
-pcon [gx $xd 0] 11.8 0.135 0.165 0.085 0.17
-mc [gx $xd 0] 11.8
-h1 $bus(HOLD) [gx $xd 0] 11.8
 
 # RWL driver PMOS, MWPH and MWP in series, W 3:
 # VDDP | HOLD | rd | RWLB | RWL | RWLB | rd | HOLD | VDDP
@@ -235,25 +268,25 @@ pcon [cx $x0 2] 16.64
 mc [cx $x0 2] 16.64
 h1 $bus(HOLD) [cx $x0 2] 16.64
 
-# SAE buffer, second stage PMOS in four fingers, W 3:
-# VDDP | sen | SAE | sen | VDDP | sen | SAE | sen | VDDP
+# SAE buffer, second stage PMOS in ten fingers, W 3 (MB2P):
+# VDDP | sen | SAE | sen | VDDP | ... | sen | VDDP
 set y 17.45
-strip pdc $x0 $y 3.0 4
-foreach i {0 2 4} { mc [cx $x0 $i] 17.9; mc [cx $x0 $i] 19.95 }
-h1 [cx $x0 0] $xs 17.9
-h1 [cx $x0 0] $xs 19.95
-foreach i {1 3} { mc [cx $x0 $i] 18.95 }
-h1 $bus(SAE) [cx $x0 3] 18.95
-gbar $x0 0 3 17.15 17.35
-pcon [cx $x0 2] 17.13
-mc [cx $x0 2] 17.13
-h1 $bus(sen) [cx $x0 2] 17.13
+strip pdc $x2 $y 3.0 10
+foreach i {0 2 4 6 8 10} { mc [cx $x2 $i] 17.9; mc [cx $x2 $i] 19.95 }
+h1 [cx $x2 0] $xs 17.9
+h1 [cx $x2 0] $xs 19.95
+foreach i {1 3 5 7 9} { mc [cx $x2 $i] 18.95 }
+h1 $bus(SAE) [cx $x2 9] 18.95
+gbar $x2 0 9 17.15 17.35
+pcon [cx $x2 2] 17.13
+mc [cx $x2 2] 17.13
+h1 $bus(sen) [cx $x2 2] 17.13
 
 # buses
 foreach {net y0 y1} [list HOLD 3.75 16.64 RWLB 6.37 12.77 sen 3.27 17.13 SAE 1.9 18.95 RWL 4.75 [expr {$top - 0.13}]] {
     w2 $bus($net) $y0 $bus($net) $y1
 }
-foreach {net ys} {HOLD {3.75 5.87 11.8 16.64} RWLB {6.37 12.77} sen {3.27 8.4 10.4 17.13} SAE {1.9 18.95} RWL {4.75 15.6}} {
+foreach {net ys} [list HOLD {3.75 5.87 16.64} RWLB {6.37 12.77} sen [list 3.27 8.5 $yg 17.13] SAE {1.9 18.95} RWL {4.75 15.6}] {
     foreach y $ys { v1 $bus($net) $y }
 }
 
@@ -271,6 +304,7 @@ pin SAE m4 1.0 [expr {$yS - 0.2}] 2.0 [expr {$yS + 0.2}]
 pin PCHB m1 $xl [expr {$top - 0.47}] $xe [expr {$top - 0.19}]
 pin HOLD m1 $xl 3.61 [expr {$xl + 0.5}] 3.89
 pin RWLB m1 $xl 6.23 [expr {$xl + 0.5}] 6.51
+pin DONE m1 $xl 10.46 [expr {$xl + 0.5}] 10.74
 pin RWL m2 [expr {$bus(RWL) - 0.13}] [expr {$top - 0.5}] [expr {$bus(RWL) + 0.13}] $top
 save zam_replica
 

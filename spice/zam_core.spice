@@ -7,11 +7,11 @@
 .include zam_slice4.spice
 
 .subckt zam_core WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWLB RPCHB PCHB WDEN SAE HOLD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ RWLB RPCHB PCHB WDEN SAE DONE HOLD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 VDD VDDP VSS
 
 * replica periphery and column
-xreplica RWLB RPCHB HOLD SAE rbl rblb rwl VDDP VSS zam_replica
+xreplica RWLB RPCHB HOLD SAE DONE rbl rblb rwl VDDP VSS zam_replica
 xcolumn WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 rwl rbl rblb VDD VSS zam_replica_column
 
 * array strips

@@ -1,6 +1,6 @@
 * Macro control
 .subckt zam_ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ SAE HOLD HOLDB AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ SAE DONE HOLD HOLDB AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
 + WLEN RWLB PCHB RPCHB WDEN VDDP VSS
 
 * input flops, cleared while HOLD is high
@@ -39,11 +39,11 @@ xwd3 actd2 VSS VSS VDDP VDDP actd3 sky130_fd_sc_hd__dlygate4sd3_1
 xwd4 actd3 VSS VSS VDDP VDDP actd4 sky130_fd_sc_hd__dlygate4sd3_1
 xwdone actd4 weq VSS VSS VDDP VDDP wdone sky130_fd_sc_hd__and2_1
 
-* wordline enable, ended by SAE
+* wordline enable, ended by the replica's DONE
 * WLEN reaches the predecoder two stages after the access flop, one stage
 * after the complement addresses, so the old row cannot be selected again.
 xwlen1 act VSS VSS VDDP VDDP wlen1 sky130_fd_sc_hd__buf_1
-xwlen2 SAE act VSS VSS VDDP VDDP WLEN sky130_fd_sc_hd__and2b_4
+xwlen2 DONE act VSS VSS VDDP VDDP WLEN sky130_fd_sc_hd__and2b_4
 
 * replica precharge off with act, back on once the wordline has fallen
 * It must not wait for SAE: SAE falls only when the replica bitline is restored.

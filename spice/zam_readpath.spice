@@ -15,7 +15,7 @@ xheader PD VDDP HOLD holdb VDD VSS zam_header
 
 * control, with only the farthest column's data
 xctrl CLK CE WE A0 A1 A2 A3 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS D15
-+ SAE HOLD holdb aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 DQ15
++ SAE done HOLD holdb aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 DQ15
 + wlen rwlb PCHB rpchb WDEN VDDP VSS zam_ctrl
 
 * decoder and the driver of row 15
@@ -27,7 +27,7 @@ xwl15 wlb15 wl15 HOLD VDDP VSS zam_wldrv
 xstrip BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS wl15 rwl VDD VSS zam_strip4
 
 * replica periphery and column
-xreplica rwlb rpchb HOLD SAE rbl rblb rwl VDDP VSS zam_replica
+xreplica rwlb rpchb HOLD SAE done rbl rblb rwl VDDP VSS zam_replica
 xcolumn VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS wl15 rwl rbl rblb VDD VSS zam_replica_column
 
 * row 15 and the dummy row in columns 0 to 11: gate loads, bitlines held at VDDP
@@ -64,8 +64,10 @@ csaeload SAE VSS 60f
 cpchbload PCHB VSS 48f
 cwdenload WDEN VSS 48f
 
-* wire from the control to the row decoder, which are not drawn yet
+* wires from the control to the row decoder and from the replica periphery
+* to the control, which are not drawn yet
 cwlenw wlen VSS 4f
+cdonew done VSS 4f
 .ends
 
 * Read path: the core with its strip on one slice; the farthest column is the slice's last

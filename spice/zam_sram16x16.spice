@@ -10,7 +10,7 @@ xheader PD vddp hold holdb VDD VSS zam_header
 
 * control
 xctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ sae hold holdb aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ sae done hold holdb aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + wlen rwlb pchb rpchb wden vddp VSS zam_ctrl
 
 * row decoder and wordline drivers
@@ -35,7 +35,7 @@ xwl15 wlb15 wl15 hold vddp VSS zam_wldrv
 
 * core: replica, array and slices
 xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ rwlb rpchb pchb wden sae hold dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ rwlb rpchb pchb wden sae done hold dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 VDD vddp VSS zam_core
 
 * output drivers
@@ -56,6 +56,8 @@ xdout13 qb13 Q13 hold vddp VSS zam_dout
 xdout14 qb14 Q14 hold vddp VSS zam_dout
 xdout15 qb15 Q15 hold vddp VSS zam_dout
 
-* wire from the control to the row decoder, which are not drawn yet
+* wires from the control to the row decoder and from the replica periphery
+* to the control, which are not drawn yet
 cwlenw wlen VSS 4f
+cdonew done VSS 4f
 .ends

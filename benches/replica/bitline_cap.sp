@@ -17,7 +17,7 @@ vrbl rbl 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd-0.1} 2n {vdd-0.1} 3n {vdd/2})
 vbl bl3 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd-0.1} 2n {vdd-0.1} 3n {vdd/2})
 
 * replica bitline: precharge off, HOLD low, replica wordline held low
-xrep rwlb vdd vss sae rbl vdd rwl vdd vss zam_replica
+xrep rwlb vdd vss sae done rbl vdd rwl vdd vss zam_replica
 vrwlb rwlb 0 {vdd}
 xcolumn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl rbl vdd vdd vss zam_replica_column
 

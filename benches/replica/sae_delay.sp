@@ -2,7 +2,8 @@
 
 * The replica periphery on the extracted replica column, with the dummy
 * row's load on RWL and the four slices' amplifiers on SAE. RWL rises at 1.5 ns after
-* a precharge; the figure is RWL at vdd/2 to SAE at vdd/2.
+* a precharge; the figure is RWL at vdd/2 to SAE at vdd/2, and beside it the
+* same to DONE, which ends the wordline.
 
 * supplies
 vdd vdd 0 {vdd}
@@ -14,7 +15,7 @@ vpchb pchb 0 pwl(0 0 1n 0 1.05n {vdd})
 vrwlb rwlb_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
 rrwlb rwlb_src rwlb 1k
 
-xdut rwlb pchb hold sae rbl rblb rwl vdd vss zam_replica
+xdut rwlb pchb hold sae done rbl rblb rwl vdd vss zam_replica
 
 * SAE load: the four slices' amplifiers, bitlines precharged, write drivers off
 xslice0 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss qb0 qb1 qb2 qb3 vss vss sae vdd vss zam_slice4
@@ -23,6 +24,8 @@ xslice2 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss qb8 qb9 qb10 qb11 vss vs
 xslice3 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss qb12 qb13 qb14 qb15 vss vss sae vdd vss zam_slice4
 * the global SAE wire of the macro
 csaew sae vss 8f
+* DONE: the control's WLEN gate and the wire to it
+cdone done vss 6f
 
 * The replica column, extracted, with the data wordlines low
 xcolumn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl rbl rblb vdd vss zam_replica_column
@@ -58,11 +61,14 @@ xdummy14 vdd vdd rwl vdd vss dummy_cell
 xdummy15 vdd vdd rwl vdd vss dummy_cell
 crwlw rwl vss 35.5f
 
-.save v(rwl) v(sae) v(rbl) v(rblb)
+.save v(rwl) v(sae) v(rbl) v(rblb) v(done) v(xdut.det)
 .tran 5p 3.2n
 .meas tran trwl when v(rwl)='vdd/2' rise=1
 .meas tran tsae when v(sae)='vdd/2' rise=1
 .meas tran sae_delay_ns param='(tsae - trwl) * 1e9'
+.meas tran tdone when v(done)='vdd/2' rise=1
+.meas tran done_delay_ns param='(tdone - trwl) * 1e9'
+.meas tran rbl_trip_v find v(rbl) when v(xdut.det)='vdd/2' rise=1
 .meas tran rbl_at_sae_v find v(rbl) when v(sae)='vdd/2' rise=1
 .meas tran rblb_at_sae_v find v(rblb) when v(sae)='vdd/2' rise=1
 .end
