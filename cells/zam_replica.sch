@@ -69,8 +69,8 @@ C {lab_pin.sym} 420 370 0 1 {lab=sen}
 C {lab_pin.sym} 380 400 0 0 {lab=det}
 C {lab_pin.sym} 420 430 0 1 {lab=VSS}
 C {lab_pin.sym} 420 400 0 1 {lab=VSS}
-T {second stage: 30 um raises 190 fF in about 60 ps at ss; 6 um ends SAE before the precharge} 640 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MB2P W=30 L=0.15 nf=10}
+T {second stage: 24 um raises 190 fF in about 70 ps at ss; 6 um ends SAE before the precharge} 640 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MB2P W=24 L=0.15 nf=8}
 C {lab_pin.sym} 720 430 0 1 {lab=SAE}
 C {lab_pin.sym} 680 400 0 0 {lab=sen}
 C {lab_pin.sym} 720 370 0 1 {lab=VDDP}

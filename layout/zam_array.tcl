@@ -310,24 +310,25 @@ pin VDD m1 0 0.85 0.5 1.15
 save zam_strip4
 
 # ---------------------------------------------------------------
-# Replica column: one pitch, x from 0 to 6, centred at 3. Rows 0 to 10
-# idle (pass gates at VSS, q tied to VDD), rows 11 to 15 the replica
+# Replica column: one pitch, x from 0 to 6, centred at 3. Rows 0 to 9
+# idle (pass gates at VSS, q tied to VDD), rows 10 to 15 the replica
 # cells (pass gates on RWL, qb tied to VDD), the dummy row on RWL. The
 # data wordlines pass over on metal1 and touch no gate here; RWL reaches
 # the replica cells' gates on a metal2 line at x = 2.2, which the dummy
 # cell joins to the RWL metal1 line.
 # ---------------------------------------------------------------
 load zam_replica_column
+set first 10                  ;# first replica cell; rows 10 and 11 share their bitline edge
 set cells {}
 set names {}
 for {set row 0} {$row < $rows} {incr row} {
-    lappend cells [expr {$row < 11 ? "zam_bitcell_idle" : "zam_bitcell_replica"}]
+    lappend cells [expr {$row < $first ? "zam_bitcell_idle" : "zam_bitcell_replica"}]
     lappend names xr${row}
 }
 lappend cells zam_bitcell_replica_dummy
 lappend names xd
 column 3 $cells $names
-# RWL line from the row 10|11 edge to the top
+# RWL line from the row 10|11 edge, where the first replica cells' vias sit, to the top
 set ylow [expr {$Hw + 11 * $H - 0.16}]
 set ytop [expr {$Hw + 17 * $H + 0.16}]
 r m2 [expr {3 - 0.93}] $ylow [expr {3 - 0.67}] $ytop
@@ -336,9 +337,9 @@ r m2 [expr {3 - 0.93}] $ylow [expr {3 - 0.67}] $ytop
 # holds against its tie (qb of an idle cell, q of a replica cell).
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$Hw + $row * $H + ($row % 2 == 0 ? $H - 0.76 : 0.76)}]
-    set x [expr {$row < 11 ? 3 + 1.6 : 3 - 1.6}]
+    set x [expr {$row < $first ? 3 + 1.6 : 3 - 1.6}]
     r li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    label [expr {$row < 11 ? "xr${row}_qb" : "xr${row}_q"}] c li
+    label [expr {$row < $first ? "xr${row}_qb" : "xr${row}_q"}] c li
 }
 pin RBL m2 [expr {3 - 2.78}] 0 [expr {3 - 2.52}] 0.14
 pin RBLB m2 [expr {3 + 2.52}] 0 [expr {3 + 2.78}] 0.14

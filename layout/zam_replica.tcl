@@ -105,7 +105,7 @@ set xh -8.74                  ;# HOLD pull-down of RWL
 set xq -11.87                 ;# DONE inverter
 set xm -10.75                 ;# first SAE buffer stage
 set xd -8.90                  ;# detector
-set x2 -12.34                 ;# second SAE buffer stage PMOS, ten gates
+set x2 -11.48                 ;# second SAE buffer stage PMOS, eight gates
 set xs -7.3                   ;# supply strap
 set yr 9.08                   ;# RBL tap, on the amplifier's BL stub
 set yg 9.1                    ;# gate contacts between the NMOS and PMOS halves
@@ -268,16 +268,16 @@ pcon [cx $x0 2] 16.64
 mc [cx $x0 2] 16.64
 h1 $bus(HOLD) [cx $x0 2] 16.64
 
-# SAE buffer, second stage PMOS in ten fingers, W 3 (MB2P):
+# SAE buffer, second stage PMOS in eight fingers, W 3 (MB2P):
 # VDDP | sen | SAE | sen | VDDP | ... | sen | VDDP
 set y 17.45
-strip pdc $x2 $y 3.0 10
-foreach i {0 2 4 6 8 10} { mc [cx $x2 $i] 17.9; mc [cx $x2 $i] 19.95 }
+strip pdc $x2 $y 3.0 8
+foreach i {0 2 4 6 8} { mc [cx $x2 $i] 17.9; mc [cx $x2 $i] 19.95 }
 h1 [cx $x2 0] $xs 17.9
 h1 [cx $x2 0] $xs 19.95
-foreach i {1 3 5 7 9} { mc [cx $x2 $i] 18.95 }
-h1 $bus(SAE) [cx $x2 9] 18.95
-gbar $x2 0 9 17.15 17.35
+foreach i {1 3 5 7} { mc [cx $x2 $i] 18.95 }
+h1 $bus(SAE) [cx $x2 7] 18.95
+gbar $x2 0 7 17.15 17.35
 pcon [cx $x2 2] 17.13
 mc [cx $x2 2] 17.13
 h1 $bus(sen) [cx $x2 2] 17.13

@@ -3,9 +3,9 @@
 * bitcell column beside strip 0, on the array's row pitch. RBL runs on the
 * BL track and RBLB on the BLB track, so each carries a data bitline's
 * wiring, and both leave at the bottom onto a dummy slice column.
-* Rows 11 to 15 are the replica cells, whose pass gates are on RWL and whose
+* Rows 10 to 15 are the replica cells, whose pass gates are on RWL and whose
 * qb is tied to VDD, so q holds 0 on RBL's side and every one discharges RBL
-* when RWL rises. Rows 0 to 10 are idle: pass gates at VSS, q tied to VDD, so
+* when RWL rises. Rows 0 to 9 are idle: pass gates at VSS, q tied to VDD, so
 * they hold 1 on RBL's side and load RBL as unselected data cells do.
 * The dummy row's cell is the strip's: on RWL, its outer terminals open.
 * WL0 to WL15 only pass over the column on metal1 (their wire is in the
@@ -22,7 +22,7 @@ xr6 RBL RBLB VDD VSS zam_replica_idle
 xr7 RBL RBLB VDD VSS zam_replica_idle
 xr8 RBL RBLB VDD VSS zam_replica_idle
 xr9 RBL RBLB VDD VSS zam_replica_idle
-xr10 RBL RBLB VDD VSS zam_replica_idle
+xr10 RBL RBLB RWL VDD VSS zam_replica_cell
 xr11 RBL RBLB RWL VDD VSS zam_replica_cell
 xr12 RBL RBLB RWL VDD VSS zam_replica_cell
 xr13 RBL RBLB RWL VDD VSS zam_replica_cell
