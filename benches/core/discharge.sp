@@ -1,9 +1,13 @@
 * Farthest-cell discharge of the drawn core
-* The core alone, its bitlines precharged through the slices until 0.9 ns,
-* then row 15 opened by a 0.1 ns ramp centred on 1.05 ns. The split of the
-* farthest column (15) 0.2 ns later is what the sense timing leaves the
-* amplifier: the macro's SAE follows the wordline by 0.185 ns at ss.
+* The core alone, its bitlines and the replica bitline precharged until 1 ns.
+* Then row 15 opens through the row driver's cell and the replica wordline
+* through the replica periphery's own driver, from the same 50 ps edge of
+* their inputs at 1 ns. The split of the farthest column (15) when the core's
+* own SAE rises is what the sense timing leaves the amplifier. In the macro
+* the replica wordline leads the data wordline, so this split is the larger.
 .include ../../spice/zam_core.spice
+* the row driver, a schematic cell that this configuration does not draw
+.include ../../build/cells/zam_wldrv.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -30,14 +34,16 @@ vwl11 wl11 0 0
 vwl12 wl12 0 0
 vwl13 wl13 0 0
 vwl14 wl14 0 0
-vwl15 wl15 0 pwl(0 0 1n 0 1.1n {vdd})
+* row 15 through its driver
+vwlb15 wlb15 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+xwl15 wlb15 wl15 hold vddp vss zam_wldrv
 vpchb pchb 0 pwl(0 0 0.9n 0 1n {vdd})
-* replica wordline off, replica precharge on, write drivers and amplifiers off
-vrwlb rwlb 0 {vdd}
-vrpchb rpchb 0 0
+vrpchb rpchb 0 pwl(0 0 0.9n 0 1n {vdd})
+* replica wordline through the replica's driver, write drivers off; SAE and
+* DONE come from the core's replica path
+vrwlb rwlb 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 vhold hold 0 0
 vwden wden 0 0
-vsae sae 0 0
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0
@@ -331,9 +337,13 @@ vd15 d15 0 0
 .ic v(xcore.bl14)={vdd} v(xcore.blb14)={vdd}
 .ic v(xcore.bl15)={vdd} v(xcore.blb15)={vdd}
 
-.save v(xcore.bl15) v(xcore.blb15) v(wl15)
-.tran 5p 1.6n uic
-.meas tran vbl find v(xcore.bl15) at=1.25n
-.meas tran vblb find v(xcore.blb15) at=1.25n
+.save v(xcore.bl15) v(xcore.blb15) v(wl15) v(sae)
+* steps of at most 5 ps through the read
+.tran 5p 2.5n uic
+.meas tran t_wl when v(wl15)='vdd/2' rise=1
+.meas tran t_sae when v(sae)='vdd/2' rise=1 td=1n
+.meas tran vbl find v(xcore.bl15) when v(sae)='vdd/2' rise=1 td=1n
+.meas tran vblb find v(xcore.blb15) when v(sae)='vdd/2' rise=1 td=1n
 .meas tran far_split_mv param='(vblb-vbl)*1000'
+.meas tran wl_to_sae_ns param='(t_sae-t_wl)*1e9'
 .end
