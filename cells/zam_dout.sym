@@ -10,18 +10,21 @@ S {}
 E {}
 P 4 5 -60 -60 60 -60 60 20 -60 20 -60 -60 {}
 L 4 -80 -40 -60 -40 {}
-L 4 60 -40 80 -40 {}
 L 4 -80 -20 -60 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 60 -40 80 -40 {}
 L 4 60 -20 80 -20 {}
 L 4 60 0 80 0 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=DATAB dir=in}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=SETB dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=CLEARB dir=in}
 B 5 77.5 -42.5 82.5 -37.5 {name=Q dir=out}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=HOLD dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=HOLD dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=VDDP dir=inout}
 B 5 77.5 -2.5 82.5 2.5 {name=VSS dir=inout}
-T {DATAB} -55 -46 0 0 0.2 0.2 {}
+T {SETB} -55 -46 0 0 0.2 0.2 {}
+T {CLEARB} -55 -26 0 0 0.2 0.2 {}
+T {HOLD} -55 -6 0 0 0.2 0.2 {}
 T {Q} 55 -46 0 1 0.2 0.2 {}
-T {HOLD} -55 -26 0 0 0.2 0.2 {}
 T {VDDP} 55 -26 0 1 0.2 0.2 {}
 T {VSS} 55 -6 0 1 0.2 0.2 {}
 T {@symname} -60 -80 0 0 0.25 0.25 {}

@@ -74,8 +74,8 @@ C {lab_pin.sym} 1020 830 0 1 {lab=x2}
 C {lab_pin.sym} 980 800 0 0 {lab=SAE}
 C {lab_pin.sym} 1020 770 0 1 {lab=VDDP}
 C {lab_pin.sym} 1020 800 0 1 {lab=VDDP}
-T {output buffers: equal loads on outn and outp} 40 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MBUFNP W=0.84 L=0.15 nf=1}
+T {output buffers: the only loads on outn and outp, equal; PMOS 1.26 in two fingers, the NMOS as before} 40 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MBUFNP W=1.26 L=0.15 nf=1}
 C {lab_pin.sym} 120 1030 0 1 {lab=setq}
 C {lab_pin.sym} 80 1000 0 0 {lab=outn}
 C {lab_pin.sym} 120 970 0 1 {lab=VDDP}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 120 1170 0 1 {lab=setq}
 C {lab_pin.sym} 80 1200 0 0 {lab=outn}
 C {lab_pin.sym} 120 1230 0 1 {lab=VSS}
 C {lab_pin.sym} 120 1200 0 1 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MBUFPP W=0.84 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MBUFPP W=1.26 L=0.15 nf=1}
 C {lab_pin.sym} 420 1030 0 1 {lab=clearq}
 C {lab_pin.sym} 380 1000 0 0 {lab=outp}
 C {lab_pin.sym} 420 970 0 1 {lab=VDDP}
@@ -95,44 +95,25 @@ C {lab_pin.sym} 420 1170 0 1 {lab=clearq}
 C {lab_pin.sym} 380 1200 0 0 {lab=outp}
 C {lab_pin.sym} 420 1230 0 1 {lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {lab=VSS}
-T {NOR latch: setq sets Q} 640 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=MQP1 W=0.84 L=0.15 nf=1}
-C {lab_pin.sym} 720 1030 0 1 {lab=nq}
-C {lab_pin.sym} 680 1000 0 0 {lab=clearq}
+T {output inverters: NMOS-heavy, for the falling edge that drives the output driver; the PMOS only restores} 640 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=MQBP W=0.42 L=0.15 nf=1}
+C {lab_pin.sym} 720 1030 0 1 {lab=QB}
+C {lab_pin.sym} 680 1000 0 0 {lab=setq}
 C {lab_pin.sym} 720 970 0 1 {lab=VDDP}
 C {lab_pin.sym} 720 1000 0 1 {lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MQP2 W=0.84 L=0.15 nf=1}
-C {lab_pin.sym} 1020 1030 0 1 {lab=Q}
-C {lab_pin.sym} 980 1000 0 0 {lab=QB}
-C {lab_pin.sym} 1020 970 0 1 {lab=nq}
-C {lab_pin.sym} 1020 1000 0 1 {lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=MQN1 W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 720 1170 0 1 {lab=Q}
-C {lab_pin.sym} 680 1200 0 0 {lab=clearq}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=MQBN W=0.84 L=0.15 nf=1}
+C {lab_pin.sym} 720 1170 0 1 {lab=QB}
+C {lab_pin.sym} 680 1200 0 0 {lab=setq}
 C {lab_pin.sym} 720 1230 0 1 {lab=VSS}
 C {lab_pin.sym} 720 1200 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MQN2 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MQP W=0.42 L=0.15 nf=1}
+C {lab_pin.sym} 1020 1030 0 1 {lab=Q}
+C {lab_pin.sym} 980 1000 0 0 {lab=clearq}
+C {lab_pin.sym} 1020 970 0 1 {lab=VDDP}
+C {lab_pin.sym} 1020 1000 0 1 {lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MQN W=0.84 L=0.15 nf=1}
 C {lab_pin.sym} 1020 1170 0 1 {lab=Q}
-C {lab_pin.sym} 980 1200 0 0 {lab=QB}
+C {lab_pin.sym} 980 1200 0 0 {lab=clearq}
 C {lab_pin.sym} 1020 1230 0 1 {lab=VSS}
 C {lab_pin.sym} 1020 1200 0 1 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1000 0 0 {name=MQBP1 W=0.84 L=0.15 nf=1}
-C {lab_pin.sym} 1320 1030 0 1 {lab=nqb}
-C {lab_pin.sym} 1280 1000 0 0 {lab=setq}
-C {lab_pin.sym} 1320 970 0 1 {lab=VDDP}
-C {lab_pin.sym} 1320 1000 0 1 {lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=MQBP2 W=0.84 L=0.15 nf=1}
-C {lab_pin.sym} 1620 1030 0 1 {lab=QB}
-C {lab_pin.sym} 1580 1000 0 0 {lab=Q}
-C {lab_pin.sym} 1620 970 0 1 {lab=nqb}
-C {lab_pin.sym} 1620 1000 0 1 {lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MQBN1 W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 1320 1170 0 1 {lab=QB}
-C {lab_pin.sym} 1280 1200 0 0 {lab=setq}
-C {lab_pin.sym} 1320 1230 0 1 {lab=VSS}
-C {lab_pin.sym} 1320 1200 0 1 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MQBN2 W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 1620 1170 0 1 {lab=QB}
-C {lab_pin.sym} 1580 1200 0 0 {lab=Q}
-C {lab_pin.sym} 1620 1230 0 1 {lab=VSS}
-C {lab_pin.sym} 1620 1200 0 1 {lab=VSS}
+T {Q and QB: as a latch's after the read while SAE is high, both high while SAE is low; the output driver keeps the data} 40 1300 0 0 0.3 0.3 {}

@@ -99,6 +99,7 @@ pin VDD m1 0 [expr {$hslice + 0.85}] 0.5 [expr {$hslice + 1.15}]
 for {set column 0} {$column < 16} {incr column} {
     set x [expr {3 + 6 * $column}]
     pin D$column m2 [expr {$x - 2.33}] [expr {$hsa + 1.5}] [expr {$x - 2.07}] [expr {$hsa + 1.8}]
+    pin Q$column m1 [expr {$x - 0.2}] 1.63 [expr {$x + 1.0}] 1.92
     pin QB$column m1 [expr {$x - 1.0}] 2.06 [expr {$x + 0.2}] 2.35
 }
 save zam_core

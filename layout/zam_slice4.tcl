@@ -167,11 +167,11 @@ save zam_wdrv
 # ---------------------------------------------------------------
 load zam_sa
 # row heights
-set yN 1.08                   ;# buffer and NOR NMOS, W 0.42
+set yN 1.08                   ;# output NMOS, W 0.84 and 0.42
 set y2 [expr {$yN + 0.695}]   ;# Q line
 set y1 [expr {$y2 + 0.43}]    ;# QB line
-set yP [expr {$y1 + 0.325}]   ;# buffer and NOR PMOS, W 0.84
-set yB [expr {$yP + 1.42}]    ;# VDDP rail B
+set yP [expr {$y1 + 0.305}]   ;# output PMOS, W 0.42 and 0.63 per finger
+set yB [expr {$yP + 1.44}]    ;# VDDP rail B
 set yR [expr {$yB + 0.46}]    ;# reset PMOS, W 0.42
 set yA [expr {$yR + 1.29}]    ;# VDDP rail A
 set yL [expr {$yA + 0.41}]    ;# latch PMOS, W 0.5 per finger
@@ -189,28 +189,48 @@ rail VSS psc 0.24
 rail VDDP nsc $yB
 rail "" nsc $yA
 rail "" psc $yV
-r nwell -$edge [expr {$yP - 0.2}] $edge [expr {$yn - 0.35}]
+r nwell -$edge [expr {$yP - 0.18}] $edge [expr {$yn - 0.35}]
 rs m1 2.35 $yB 2.6 $yA
 v2 -1.6 0.24
 v2 -1.6 $yV
 r m3 -1.8 0.04 -1.4 [expr {$yV + 0.2}]
 bitlines $h
 
-# output stage: setq | outn | VDDP | setq | nqb | Q | QB, and its mirror
-rs ndiff 0.42 $yN 2.0 [expr {$yN + 0.42}]
-rs pdiff 0.42 $yP 2.0 [expr {$yP + 0.84}]
-foreach x {0.565 0.995 1.425 1.855} {
-    foreach s {-1 1} { dc ndc [expr {$s * $x}] [expr {$yN + 0.06}] [expr {$yN + 0.36}] }
+# output inverters, two a side: outn drives setq and QB on the left, outp
+# clearq and Q on the right. Inner column, second inverter: VSS or VDDP |
+# setq | QB; outer column, first inverter: VSS or VDDP | outn | setq, its
+# PMOS with a second finger, setq | outn | VDDP. NMOS below the well, PMOS
+# above, and their mirrors.
+rs ndiff 0.135 $yN 0.855 [expr {$yN + 0.84}]
+rs pdiff 0.135 $yP 0.855 [expr {$yP + 0.42}]
+rs ndiff 1.28 $yN 2.0 [expr {$yN + 0.42}]
+rs pdiff 1.28 $yP 2.43 [expr {$yP + 0.63}]
+foreach s {-1 1} {
+    foreach x {0.28 0.71} {
+        dc ndc [expr {$s * $x}] [expr {$yN + 0.06}] [expr {$yN + 0.78}]
+        dc pdc [expr {$s * $x}] [expr {$yP + 0.06}] [expr {$yP + 0.36}]
+    }
+    foreach x {1.425 1.855} { dc ndc [expr {$s * $x}] [expr {$yN + 0.06}] [expr {$yN + 0.36}] }
+    foreach x {1.425 1.855 2.285} { dc pdc [expr {$s * $x}] [expr {$yP + 0.06}] [expr {$yP + 0.57}] }
 }
-foreach x {0.565 1.425 1.855} {
-    foreach s {-1 1} { dc pdc [expr {$s * $x}] [expr {$yP + 0.06}] [expr {$yP + 0.78}] }
-}
-foreach x {0.78 1.21} { rs poly [expr {$x - 0.075}] [expr {$yN - 0.13}] [expr {$x + 0.075}] [expr {$yP + 0.97}] }
-rs poly 1.565 0.655 1.715 [expr {$yP + 0.97}]
+# gates: the first inverter's from the input contact below, its second
+# finger joined above the PMOS; the second inverter's from a bar between
+# the rows, contacted beside the outp and outn drops
+rs poly 1.565 0.655 1.715 [expr {$yP + 0.855}]
+rs poly 1.995 [expr {$yP - 0.13}] 2.145 [expr {$yP + 0.855}]
+rs poly 1.565 [expr {$yP + 0.705}] 2.145 [expr {$yP + 0.855}]
+rs poly 0.42 [expr {$yN - 0.13}] 0.57 [expr {$yP + 0.55}]
+set yG [expr {$yP - 0.33}]
+rs poly 0.42 [expr {$yG - 0.135}] 1.315 [expr {$yG + 0.135}]
+foreach s {-1 1} { pcon [expr {1.15 * $s}] $yG 0.165 0.135 0.165 0.085 }
+# first inverter's output to the second's gate, on li between the rows
+rs li 1.15 [expr {$yG - 0.085}] 1.94 [expr {$yG + 0.085}]
 # supplies
-rs li 0.48 0.24 0.65 [expr {$yN + 0.1}]
+rs li 0.195 0.24 0.365 [expr {$yN + 0.1}]
+rs li 0.195 [expr {$yP + 0.32}] 0.365 $yB
 rs li 1.34 0.24 1.51 [expr {$yN + 0.1}]
-rs li 1.34 [expr {$yP + 0.8}] 1.51 $yB
+rs li 1.34 [expr {$yP + 0.53}] 1.51 $yB
+rs li 2.2 [expr {$yP + 0.53}] 2.37 $yB
 # outn and outp gates from below, to their metal2
 foreach s {-1 1} {
     r poly [expr {min(1.565 * $s, 2.02 * $s)}] 0.655 [expr {max(1.565 * $s, 2.02 * $s)}] 0.925
@@ -219,25 +239,14 @@ foreach s {-1 1} {
     v1 [expr {1.14 * $s}] 0.79
 }
 rs m1 0.98 0.645 2.0 0.935
-# setq and clearq
+# drains: each column joins its NMOS and PMOS on li
 rs li 1.77 [expr {$yN + 0.4}] 1.94 [expr {$yP + 0.1}]
-foreach s {-1 1} { pcon [expr {1.21 * $s}] $y2 0.135 0.165 0.165 0.085 }
-rs li 1.21 [expr {$y2 - 0.085}] 1.94 [expr {$y2 + 0.085}]
-# Q and QB cross-coupled through two metal1 lines
-r poly -0.855 [expr {$y2 - 0.135}] -0.235 [expr {$y2 + 0.135}]
-pcon -0.4 $y2 0.165 0.135 0.165 0.085
-mc -0.4 $y2
-r poly 0.015 [expr {$y1 - 0.135}] 0.855 [expr {$y1 + 0.135}]
-pcon 0.15 $y1 0.165 0.135 0.165 0.085
-mc 0.15 $y1
-pin Q m1 -0.545 [expr {$y2 - 0.145}] 1.14 [expr {$y2 + 0.145}]
-pin QB m1 -1.14 [expr {$y1 - 0.145}] 0.295 [expr {$y1 + 0.145}]
-foreach {xn xp yl} [list 0.995 0.565 $y2 -0.995 -0.565 $y1] {
-    mc $xn [expr {$yN + 0.21}]
-    r m1 [expr {$xn - 0.115}] [expr {$yN + 0.21}] [expr {$xn + 0.115}] $yl
-    mc $xp [expr {$yP + 0.42}]
-    r m1 [expr {$xp - 0.115}] $yl [expr {$xp + 0.115}] [expr {$yP + 0.42}]
-}
+rs li 0.625 [expr {$yN + 0.74}] 0.795 [expr {$yP + 0.1}]
+# QB on the left and Q on the right, each on a metal1 line to its pin
+mc -0.71 $y1
+mc 0.71 $y2
+pin QB m1 -1.0 [expr {$y1 - 0.145}] 0.2 [expr {$y1 + 0.145}]
+pin Q m1 -0.2 [expr {$y2 - 0.145}] 1.0 [expr {$y2 + 0.145}]
 
 # reset PMOS: outn | RON | VDDP | RX1 | x1   x2 | RX2 | VDDP | ROP | outp
 rs pdiff 0.135 $yR 1.285 [expr {$yR + 0.42}]
@@ -384,6 +393,7 @@ for {set col 0} {$col < 4} {incr col} {
     pin BL$col m2 [expr {$x - 2.78}] 0 [expr {$x - 2.52}] 0.5
     pin BLB$col m2 [expr {$x + 2.52}] 0 [expr {$x + 2.78}] 0.5
     pin D$col m2 [expr {$x - 2.33}] [expr {$hsa + 1.5}] [expr {$x - 2.07}] [expr {$hsa + 1.8}]
+    pin Q$col m1 [expr {$x - 0.2}] [expr {$y2 - 0.145}] [expr {$x + 1.0}] [expr {$y2 + 0.145}]
     pin QB$col m1 [expr {$x - 1.0}] [expr {$y1 - 0.145}] [expr {$x + 0.2}] [expr {$y1 + 0.145}]
 }
 # shared ports

@@ -72,7 +72,8 @@ cwlenw wlen VSS 4f
 .subckt zam_readpath CLK CE WE A0 A1 A2 A3 D15 Q15 PD VDD VSS
 xcore CLK CE WE A0 A1 A2 A3 D15 PD VDD VSS bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 pchb wden sae dq15 hold vddp
 + zam_readcore
-xslice bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 VSS VSS VSS dq15 qb12 qb13 qb14 qb15 pchb wden sae vddp VSS
+xslice bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 VSS VSS VSS dq15 clearb12 clearb13 clearb14 clearb15 setb12 setb13 setb14 setb15
++ pchb wden sae vddp VSS
 + zam_slice4
-xdout qb15 Q15 hold vddp VSS zam_dout
+xdout setb15 clearb15 Q15 hold vddp VSS zam_dout
 .ends

@@ -36,25 +36,27 @@ xwl15 wlb15 wl15 hold vddp VSS zam_wldrv
 * core: replica, array and slices
 xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwlb rpchb pchb wden sae hold dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 VDD vddp VSS zam_core
++ clearb0 clearb1 clearb2 clearb3 clearb4 clearb5 clearb6 clearb7 clearb8 clearb9 clearb10 clearb11 clearb12 clearb13 clearb14 clearb15
++ setb0 setb1 setb2 setb3 setb4 setb5 setb6 setb7 setb8 setb9 setb10 setb11 setb12 setb13 setb14 setb15
++ VDD vddp VSS zam_core
 
-* output drivers
-xdout0 qb0 Q0 hold vddp VSS zam_dout
-xdout1 qb1 Q1 hold vddp VSS zam_dout
-xdout2 qb2 Q2 hold vddp VSS zam_dout
-xdout3 qb3 Q3 hold vddp VSS zam_dout
-xdout4 qb4 Q4 hold vddp VSS zam_dout
-xdout5 qb5 Q5 hold vddp VSS zam_dout
-xdout6 qb6 Q6 hold vddp VSS zam_dout
-xdout7 qb7 Q7 hold vddp VSS zam_dout
-xdout8 qb8 Q8 hold vddp VSS zam_dout
-xdout9 qb9 Q9 hold vddp VSS zam_dout
-xdout10 qb10 Q10 hold vddp VSS zam_dout
-xdout11 qb11 Q11 hold vddp VSS zam_dout
-xdout12 qb12 Q12 hold vddp VSS zam_dout
-xdout13 qb13 Q13 hold vddp VSS zam_dout
-xdout14 qb14 Q14 hold vddp VSS zam_dout
-xdout15 qb15 Q15 hold vddp VSS zam_dout
+* output drivers: the amplifiers' QB sets Q and their Q clears it; each driver keeps Q
+xdout0 setb0 clearb0 Q0 hold vddp VSS zam_dout
+xdout1 setb1 clearb1 Q1 hold vddp VSS zam_dout
+xdout2 setb2 clearb2 Q2 hold vddp VSS zam_dout
+xdout3 setb3 clearb3 Q3 hold vddp VSS zam_dout
+xdout4 setb4 clearb4 Q4 hold vddp VSS zam_dout
+xdout5 setb5 clearb5 Q5 hold vddp VSS zam_dout
+xdout6 setb6 clearb6 Q6 hold vddp VSS zam_dout
+xdout7 setb7 clearb7 Q7 hold vddp VSS zam_dout
+xdout8 setb8 clearb8 Q8 hold vddp VSS zam_dout
+xdout9 setb9 clearb9 Q9 hold vddp VSS zam_dout
+xdout10 setb10 clearb10 Q10 hold vddp VSS zam_dout
+xdout11 setb11 clearb11 Q11 hold vddp VSS zam_dout
+xdout12 setb12 clearb12 Q12 hold vddp VSS zam_dout
+xdout13 setb13 clearb13 Q13 hold vddp VSS zam_dout
+xdout14 setb14 clearb14 Q14 hold vddp VSS zam_dout
+xdout15 setb15 clearb15 Q15 hold vddp VSS zam_dout
 
 * wire from the control to the row decoder, which are not drawn yet
 cwlenw wlen VSS 4f

@@ -31,7 +31,7 @@ xcore clk ce we a0 a1 a2 a3 d15 pd vdd vss bl12 bl13 bl14 bl15 blb12 blb13 blb14
 + zam_readcore
 
 * the core's next stage: the slice on the bitlines, as in the read path
-xslice bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 vss vss vss dq15 qb12 qb13 qb14 qb15 pchb wden sae vddp vss zam_slice4
+xslice bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 vss vss vss dq15 q12 q13 q14 q15 qb12 qb13 qb14 qb15 pchb wden sae vddp vss zam_slice4
 
 * row 15 holds 0 and the strip's other rows 1, as in the read path's benches
 @INITIAL@

@@ -23,7 +23,7 @@ xcolumn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl rbl 
 
 * data bitline: the strip's wordlines low, the slice idle
 xstrip vdd vdd vdd bl3 vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss zam_strip4
-xslice vdd vdd vdd bl3 vdd vdd vdd vdd vss vss vss vss qb0 qb1 qb2 qb3 vdd vss vss vdd vss zam_slice4
+xslice vdd vdd vdd bl3 vdd vdd vdd vdd vss vss vss vss q0 q1 q2 q3 qb0 qb1 qb2 qb3 vdd vss vss vdd vss zam_slice4
 
 .save i(vrbl) i(vbl) v(rbl) v(bl3)
 .tran 2p 3.2n

@@ -17,10 +17,10 @@ rrwlb rwlb_src rwlb 1k
 xdut rwlb pchb hold sae rbl rblb rwl vdd vss zam_replica
 
 * SAE load: the four slices' amplifiers, bitlines precharged, write drivers off
-xslice0 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss qb0 qb1 qb2 qb3 vss vss sae vdd vss zam_slice4
-xslice1 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss qb4 qb5 qb6 qb7 vss vss sae vdd vss zam_slice4
-xslice2 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss qb8 qb9 qb10 qb11 vss vss sae vdd vss zam_slice4
-xslice3 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss qb12 qb13 qb14 qb15 vss vss sae vdd vss zam_slice4
+xslice0 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss q0 q1 q2 q3 qb0 qb1 qb2 qb3 vss vss sae vdd vss zam_slice4
+xslice1 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss q4 q5 q6 q7 qb4 qb5 qb6 qb7 vss vss sae vdd vss zam_slice4
+xslice2 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss q8 q9 q10 q11 qb8 qb9 qb10 qb11 vss vss sae vdd vss zam_slice4
+xslice3 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss q12 q13 q14 q15 qb12 qb13 qb14 qb15 vss vss sae vdd vss zam_slice4
 * the global SAE wire of the macro
 csaew sae vss 8f
 

@@ -16,8 +16,8 @@ rd1 vss d1 500
 rd2 one d2 500
 rd3 vss d3 500
 
-xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 d0 d1 d2 d3 qb0 qb1 qb2 qb3 pchb wden sae vdd vss zam_slice4
-* QB outputs are open: SAE stays low and nothing is read
+xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 d0 d1 d2 d3 q0 q1 q2 q3 qb0 qb1 qb2 qb3 pchb wden sae vdd vss zam_slice4
+* Q and QB outputs are open: SAE stays low and nothing is read
 
 * bitlines of 18 fF each, a data bitline's estimate, precharged
 cbl0 bl0 0 18f
