@@ -19,6 +19,8 @@ PORT_NETS = ("{instance}.blsa", "{instance}.blbsa", "{instance}.sae", "{instance
 # the read path's wordline of the farthest cell and its precharge, in the cycle deck
 WORDLINE = "{instance}.xcore.wl15"
 PRECHARGE = "{instance}.pchb"
+# the output driver's Q, which keeps the data read; the amplifier's Q and QB fall with SAE
+OUTPUT = "{instance}.qout"
 # cells that the cycle deck instantiates, and the levels above them
 CELLS = ("zam_sa", "zam_precharge", "zam_wdrv", "zam_bitcell", "zam_dout", "zam_header", "zam_rowdec", "zam_wldrv",
          "zam_replica")
@@ -92,12 +94,12 @@ def _instance_card(instance, data, offset=None):
 
 
 def _initial_state(workload, instance, data):
-    """The .ic cards of one read path: stored data and the SR latch's state before the measured cycle."""
+    """The .ic cards of one read path: stored data and the output driver's state before the measured cycle."""
     usual = workload.dominant_read()
     level = {0: "0", 1: "{vdd}"}
     measured = usual if data is None else data
-    latch = f".ic v({instance}.q)={level[usual]} v({instance}.qb)={level[1 - usual]}"
-    return latch + "\n" + strip.initial_cards(f"{instance}.xcore.xstrip", {strip.FARTHEST_ROW: measured}, 1 - measured)
+    kept = f".ic v({OUTPUT.format(instance=instance)})={level[usual]} v({instance}.xdout.qk)={level[1 - usual]}"
+    return kept + "\n" + strip.initial_cards(f"{instance}.xcore.xstrip", {strip.FARTHEST_ROW: measured}, 1 - measured)
 
 
 def simulate_cycles(header, netlist, folder, workload, sa_cell="zam_sa", includes=(), stem="cycles", offset=None,
@@ -118,7 +120,7 @@ def simulate_cycles(header, netlist, folder, workload, sa_cell="zam_sa", include
         for net in subckt.nets():
             if (name := _vector(instance, subckt, net)) and f"v({name})" not in vectors:
                 vectors.append(f"v({name})")
-        vectors += [f"v({WORDLINE.format(instance=instance)})", f"v({PRECHARGE.format(instance=instance)})"]
+        vectors += [f"v({name.format(instance=instance)})" for name in (WORDLINE, PRECHARGE, OUTPUT)]
         waves_path = Path(folder) / f"{stem}_{kind}.txt"
         print(f"cycle run {stem}_{kind}")
         deck = search.fill_template(CYCLE_DECK, {
@@ -214,8 +216,9 @@ def worst_reads(runs, subckt, period):
     for instance, data in WORST.values():
         waves, vdd, time = _run(runs, instance)
         try:
-            enable, outn, outp, output = (wave(waves, instance, subckt, net) for net in (subckt.ports[2], "outn", "outp", subckt.ports[3]))
+            enable, outn, outp = (wave(waves, instance, subckt, net) for net in (subckt.ports[2], "outn", "outp"))
             precharge = waves[f"v({PRECHARGE.format(instance=instance)})"]
+            output = waves[f"v({OUTPUT.format(instance=instance)})"]
         except KeyError as error:
             raise search.SimulationError(f"the waveforms lack {error}") from None
         enable_rise = search.crossing_time(time, enable, vdd / 2, falling=False, after=start)

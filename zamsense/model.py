@@ -138,32 +138,35 @@ def column_reads(header, netlist, folder, vsupply, control, stem):
         wordline = edge + control["wordline_rise"]
         enable = crossing(waves, "v(sae)", half, False, edge, edge + PERIOD, f"SAE of read {number + 1}")
         split = abs(np.interp(enable, waves["time"], waves["v(bl15)"]) - np.interp(enable, waves["time"], waves["v(blb15)"]))
-        # QB is the slice's inverted output: high after reading 0
-        falling = data == 1
-        output = crossing(waves, "v(qb15)", half, falling, enable, edge + PERIOD, f"QB of read {number + 1} (row {row})")
-        settled = np.interp(edge + 0.75 * PERIOD, waves["time"], waves["v(qb15)"])
-        if (settled > half) != (data == 0):
-            raise ModelBenchError(f"read {number + 1} of row {row} left QB at {settled:.3f} V, the wrong value for a {data}")
+        # the slice's QB falls on a read of 1 and sets Q; its Q falls on a read of 0 and clears it
+        pulse = "v(setb15)" if data == 1 else "v(clearb15)"
+        output = crossing(waves, pulse, half, True, enable, edge + PERIOD, f"{pulse} of read {number + 1} (row {row})")
+        settled = np.interp(edge + 0.75 * PERIOD, waves["time"], waves["v(q15)"])
+        if (settled > half) != (data == 1):
+            raise ModelBenchError(f"read {number + 1} of row {row} left Q at {settled:.3f} V, the wrong value for a {data}")
         results.append({"row": row, "data": data, "delay": delay, "wordline_to_enable": enable - wordline,
                         "split": split, "sense": output - enable,
-                        "output_edge": edge_time(waves, "v(qb15)", vsupply, falling, enable, edge + PERIOD)})
-    # the first read only sets the latch
+                        "output_edge": edge_time(waves, pulse, vsupply, True, enable, edge + PERIOD)})
+    # the first read only sets the output driver
     return results[1:]
 
 
 def output_timing(header, netlist, folder, vsupply, edge, stem):
     """Output driver delay into the two loads, as (base, seconds per fF) for Q rising and for Q falling."""
     full = edge / 0.8
-    values = dict(fields(header, netlist, vsupply), LIGHT=f"{LIGHT_FF:g}f", HEAVY=f"{HEAVY_FF:g}f",
-                  RISE_START=f"{(10e-9 - full / 2) * 1e9:.4f}n", RISE_END=f"{(10e-9 + full / 2) * 1e9:.4f}n",
-                  FALL_START=f"{(20e-9 - full / 2) * 1e9:.4f}n", FALL_END=f"{(20e-9 + full / 2) * 1e9:.4f}n")
+    values = dict(fields(header, netlist, vsupply), LIGHT=f"{LIGHT_FF:g}f", HEAVY=f"{HEAVY_FF:g}f")
+    # each pulse falls at its time, centred on it, and rises 4 ns later
+    for name, middle in (("SETB", 12e-9), ("CLEARB", 22e-9)):
+        for field, moment in (("FALL", middle - full / 2), ("LOW", middle + full / 2), ("RISE", middle + 4e-9 - full / 2),
+                              ("HIGH", middle + 4e-9 + full / 2)):
+            values[f"{name}_{field}"] = f"{moment * 1e9:.4f}n"
     waves = simulate("output.sp", values, folder, stem)
     half = vsupply / 2
     fits = {}
-    # QB rising drives Q low, and QB falling drives Q high
-    for direction, start, input_falling in (("fall", 5e-9, False), ("rise", 15e-9, True)):
-        driven = crossing(waves, "v(datab)", half, input_falling, start, start + 10e-9)
-        delays = {load: crossing(waves, name, half, not input_falling, driven, start + 10e-9) - driven
+    # SETB falling drives Q high, and CLEARB falling drives Q low
+    for direction, start, pulse in (("rise", 7e-9, "v(setb)"), ("fall", 17e-9, "v(clearb)")):
+        driven = crossing(waves, pulse, half, True, start, start + 10e-9)
+        delays = {load: crossing(waves, name, half, direction == "fall", driven, start + 10e-9) - driven
                   for load, name in ((LIGHT_FF, "v(qlight)"), (HEAVY_FF, "v(qheavy)"))}
         slope = (delays[HEAVY_FF] - delays[LIGHT_FF]) / (HEAVY_FF - LIGHT_FF)
         if slope <= 0:
@@ -207,7 +210,8 @@ def parameters(header, netlist, folder, vdd):
     reads = column_reads(header, netlist, folder, vdd, control, "column")
     for read in reads:
         print(f"column row {read['row']} data {read['data']}: SAE {read['wordline_to_enable'] * 1e9:.4f} ns after the "
-              f"wordline, split {read['split'] * 1e3:.1f} mV, SAE to QB {read['sense'] * 1e9:.4f} ns")
+              f"wordline, split {read['split'] * 1e3:.1f} mV, SAE to {'QB' if read['data'] else 'Q'} "
+              f"{read['sense'] * 1e9:.4f} ns")
     print("output driver")
     output_edge = max(read["output_edge"] for read in reads)
     outputs = output_timing(header, netlist, folder, vdd, output_edge, "output")

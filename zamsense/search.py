@@ -138,7 +138,7 @@ def find_offset(header, netlist, folder, sa_cell="zam_sa", includes=(), previous
                 stem="offset", column=None):
     """Input-referred offset in volts: BL - BLB at which the amplifier's decision flips.
 
-    previous is the SR latch's output before the read; the search runs in one ngspice run, so a mismatch
+    previous is the read before, which sets Q and QB at the start; the search runs in one ngspice run, so a mismatch
     sample holds for all its steps. column is the bitlines' capacitance (BL, BLB) in farads; by default it
     is simulated first."""
     header, netlist = require_file(header, "header"), require_file(netlist, "netlist")
@@ -185,7 +185,7 @@ def parse_offset_log(text, range_volts, steps):
                 f"at the {side} end ({sign * range_volts * 1e3:+g} mV) the amplifier did not decide "
                 f"{'1' if sign > 0 else '0'} (outp - outn = {split:.3g} V, Q - QB = {output:.3g} V): "
                 "the offset is outside the range, or the amplifier fails")
-    # An input that leaves the latch undecided for the whole window lies on the offset.
+    # An input that leaves the amplifier or its outputs undecided for the whole window lies on the offset.
     undecided = re.findall(r"(?m)^offset_undecided .*$", text)
     if len(undecided) > 1:
         raise SimulationError("the search log has more than one undecided step")
@@ -199,7 +199,7 @@ def parse_offset_log(text, range_volts, steps):
     for line in done:
         middle, split, output, half = _numbers(line, 4)
         if split * output <= 0 or abs(output) < half:
-            raise SimulationError(f"at {middle * 1e3:+.3f} mV the SR latch did not follow the amplifier "
+            raise SimulationError(f"at {middle * 1e3:+.3f} mV the output inverters did not follow the amplifier "
                                   f"(outp - outn = {split:.3g} V, Q - QB = {output:.3g} V)")
     results = re.findall(r"(?m)^offset_result .*$", text)
     if len(results) != 1:

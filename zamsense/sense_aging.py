@@ -47,8 +47,8 @@ def main():
             print(f"delay read {data}: fresh {fresh[data] * 1e12:.1f} ps, aged {aged[data] * 1e12:.1f} ps, rise {rises[data]:+.2f} %")
 
         # systematic offsets for either previous output
-        # The SR latch loads outn and outp unequally, so the offset moves with the
-        # previous output; the figure is the larger magnitude of the two.
+        # Q and QB start at either previous read's levels; the figure is the
+        # larger magnitude of the two.
         column = search.column_capacitance(header, netlist, folder)
         print(f"column load: BL {column[0] * 1e15:.2f} fF, BLB {column[1] * 1e15:.2f} fF")
         offsets = {}

@@ -24,7 +24,7 @@ XWD BL BLB WDEN DQ VDDP VSS zam_wdrv
 VOSBL BLSA BL {offsetbl}
 VOSBLB BLBSA BLB {offsetblb}
 XSA BLSA BLBSA SAE Q QB VDDP VSS @SA@
-XDOUT QB QOUT HOLD VDDP VSS zam_dout
+XDOUT QB Q QOUT HOLD VDDP VSS zam_dout
 CQ QOUT VSS 10f
 
 * inputs through 500 ohm, from always-on logic
@@ -42,8 +42,8 @@ RPD VSS PD 500
 VDD vdd 0 {vdd}
 
 * initial state
-* Without it the output latch and the bitcells would start at their
-* metastable points. Row 15 holds the data read in all four columns of the
+* Without it the output driver's keeper and the bitcells would start at
+* their metastable points. Row 15 holds the data read in all four columns of the
 * strip; the other rows hold its inverse, so their leakage works against the read.
 @INITIAL@
 

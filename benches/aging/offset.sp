@@ -31,8 +31,8 @@ VSAE saedrive 0 pwl(0 0 0.4n 0 0.5n {vdd})
 RSAE saedrive sae 200
 
 * initial state
-* The SR latch holds the previous read's output; without an initial state it
-* would start at its metastable point.
+* Q and QB start at the previous read's levels; the output inverters pull
+* both low while SAE is low.
 .ic v(q)=@QPREVIOUS@ v(qb)=@QBPREVIOUS@
 
 .control
@@ -80,7 +80,10 @@ repeat @STEPS@
   let split = v(xsa.outp)[last] - v(xsa.outn)[last]
   let output = v(q)[last] - v(qb)[last]
   echo offset_step $middlevalue $&split $&output $&half
-  if abs(split) < half
+  * Q and QB lag the amplifier by two inverters, so an amplifier that
+  * resolves at the window's end can leave them between levels: that input
+  * is on the offset too
+  if abs(split) < half | abs(output) < half
     echo offset_undecided $middlevalue
     set lower = $middlevalue
     set upper = $middlevalue

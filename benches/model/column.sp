@@ -53,19 +53,20 @@ xloads14 wl14 vss vss vss vss vss zam_readpath_loads
 xloads15 wl15 vss vss vss vss vss zam_readpath_loads
 
 * slice and the output driver
-xslice bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 vss vss vss vss qb12 qb13 qb14 qb15 pchb vss sae vddp vss zam_slice4
-xdout qb15 q15 hold vddp vss zam_dout
+xslice bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 vss vss vss vss clearb12 clearb13 clearb14 clearb15 setb12 setb13 setb14 setb15
++ pchb vss sae vddp vss zam_slice4
+xdout setb15 clearb15 q15 hold vddp vss zam_dout
 cq15 q15 vss 10f
 
 * cells start at their data
 @INITIAL@
 
-.save v(sae) v(bl15) v(blb15) v(qb15)
+.save v(sae) v(bl15) v(blb15) v(setb15) v(clearb15) v(q15)
 .tran @STEP@ @STOP@ 0 @MAXSTEP@ uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVES@ v(sae) v(bl15) v(blb15) v(qb15)
+wrdata @WAVES@ v(sae) v(bl15) v(blb15) v(setb15) v(clearb15) v(q15)
 .endc
 .end

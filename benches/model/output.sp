@@ -1,5 +1,6 @@
 * Output driver of the model
-* Two drivers, into 10 fF and 30 fF, driven by the slice's output edge.
+* Two drivers, into 10 fF and 30 fF, driven by the slice's output pulses. HOLD
+* holds both low while VDDP ramps up.
 .include "@HEADER@"
 .include "@NETLIST@"
 .param vsupply=@VSUPPLY@
@@ -10,22 +11,26 @@ vss vss 0 0
 rpd vss pd 500
 xheader pd vddp hold holdb vdd vss zam_header
 
-* slice output edges through 100 ohm: QB rises at 10 ns and falls at 20 ns
-vdatab datab_src 0 pwl(0 0 @RISE_START@ 0 @RISE_END@ {vsupply} @FALL_START@ {vsupply} @FALL_END@ 0)
-rdatab datab_src datab 100
+* slice outputs through 100 ohm, high between reads, after HOLD has released
+* Q: SETB low from 12 to 16 ns drives Q high, CLEARB low from 22 to 26 ns
+* drives it low
+vsetb setb_src 0 pwl(0 0 0.5n {vsupply} @SETB_FALL@ {vsupply} @SETB_LOW@ 0 @SETB_RISE@ 0 @SETB_HIGH@ {vsupply})
+rsetb setb_src setb 100
+vclearb clearb_src 0 pwl(0 0 0.5n {vsupply} @CLEARB_FALL@ {vsupply} @CLEARB_LOW@ 0 @CLEARB_RISE@ 0 @CLEARB_HIGH@ {vsupply})
+rclearb clearb_src clearb 100
 
 * drivers and their loads
-xlight datab qlight hold vddp vss zam_dout
+xlight setb clearb qlight hold vddp vss zam_dout
 clight qlight vss @LIGHT@
-xheavy datab qheavy hold vddp vss zam_dout
+xheavy setb clearb qheavy hold vddp vss zam_dout
 cheavy qheavy vss @HEAVY@
 
-.save v(datab) v(qlight) v(qheavy)
+.save v(setb) v(clearb) v(qlight) v(qheavy)
 .tran 2p 30n 0 20p uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVES@ v(datab) v(qlight) v(qheavy)
+wrdata @WAVES@ v(setb) v(clearb) v(qlight) v(qheavy)
 .endc
 .end
