@@ -90,23 +90,23 @@ The model, the read path and the macro come from the same CI run. The read path 
 
 ### Sense timing on the drawn loads
 
-The sense timing follows from the aging analysis: SAE fires from the replica path, the wordline ends at SAE, and the precharge stays off until SAE falls. With the array drawn, the replica bitline carries a data bitline's drawn load and the replica wordline a data wordline's, as review R15 asks, and every estimated load of a drawn block is gone. The replica now tracks the data path (its wordline rises 0.08 to 0.15 ns before the data wordline at every corner), but the replica periphery's own delay, about 0.57 ns from RWL to SAE at ss, makes SAE late: the split at SAE is five times what the aged requirement and its guard need. Every row is met; re-timing SAE to the drawn loads is the next step (design notes, "The drawn loads made SAE late").
+The sense timing follows from the aging analysis: SAE fires from the replica path, the wordline ends once the replica has tripped, and the precharge stays off until SAE falls. With the array drawn, the replica bitline carries a data bitline's drawn load and the replica wordline a data wordline's, as review R15 asks, and every estimated load of a drawn block is gone. The replica tracks the data path (its wordline rises 0.07 to 0.15 ns before the data wordline at every corner). On the drawn loads the first detector, a NOR of RBL and HOLD, tripped near 0 V and made SAE late (review R24); the re-timed replica path (`cells/zam_replica.sch`) has an inverter on RBL that trips near VDD/2 in DC, with HOLD on a pull-down of its own, an SAE buffer sized for the extracted SAE line, and DONE from the detector, which ends WLEN in the control in SAE's place. Six replica cells set SAE where the split on the read path covers the aged requirement and its guard at fs and 85 C, the smallest case (design notes, sizing pass 8). The wordline still stays on 0.93 ns after SAE at ss, in the WLEN gate, the decoder and the drivers (design notes, "The wordline still outlives SAE by 0.93 ns").
 
-| At ss, 1.62 V, -20 C unless named | First landing (schematic) | Slice drawn (2026-12-24) | Core drawn (this run) |
-|---|---|---|---|
-| CLK to wordline | 1.13 ns | 1.063 ns | 1.139 ns |
-| Wordline to SAE | 0.42 ns | 0.185 ns | 0.459 ns |
-| WL15 to the replica wordline | | | -0.146 ns |
-| SAE to Q | 0.66 ns | 0.781 ns | 0.774 ns |
-| Access time | 2.217 ns | 2.029 ns | 2.372 ns |
-| Split at SAE in the macro, farthest column, solid and alternating words | 1.37 V | 380.4 mV | 1,133.4 and 1,147.2 mV |
-| Wordline on after SAE | 1.6 ns | 0.964 ns | 1.008 ns |
-| Split at SAE on the read path, mean minus 3 sigma | 899.9 mV | 159.6 mV | 727.4 mV |
-| Amplifier offset sigma, 100 samples | 9.46 mV | 13.84 mV | 13.91 mV |
-| Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV | 93.3 mV |
-| Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA |
+| At ss, 1.62 V, -20 C unless named | First landing (schematic) | Slice drawn (2026-12-24) | Core drawn (this run) | Replica re-timed (pass 8) |
+|---|---|---|---|---|
+| CLK to wordline | 1.13 ns | 1.063 ns | 1.139 ns | 1.139 ns |
+| Wordline to SAE | 0.42 ns | 0.185 ns | 0.459 ns | 0.288 ns |
+| WL15 to the replica wordline | | | -0.146 ns | -0.136 ns |
+| SAE to Q | 0.66 ns | 0.781 ns | 0.774 ns | 0.744 ns |
+| Access time | 2.217 ns | 2.029 ns | 2.372 ns | 2.171 ns |
+| Split at SAE in the macro, farthest column, solid and alternating words | 1.37 V | 380.4 mV | 1,133.4 and 1,147.2 mV | 576.1 and 584.8 mV |
+| Wordline on after SAE | 1.6 ns | 0.964 ns | 1.008 ns | 0.927 ns |
+| Split at SAE on the read path, mean minus 3 sigma | 899.9 mV | 159.6 mV | 727.4 mV | 281.4 mV (218.0 mV at fs and 85 C, against 198.8 mV) |
+| Amplifier offset sigma, 100 samples | 9.46 mV | 13.84 mV | 13.91 mV | 13.91 mV (not run again) |
+| Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV | 93.3 mV | 94.8 mV |
+| Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA | @IREAD@ |
 
-The first landing's figures come from its CI run and the review of the first working macro, the middle column from the CI run of 2026-12-24, and the last from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches. The solid words (0000 and FFFF) split 9 to 20 mV less than the alternating ones at every corner.
+The first landing's figures come from its CI run and the review of the first working macro, the middle column from the CI run of 2026-12-24, the core-drawn column from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches, and the last from the same benches run one at a time with `signoff sim signoff/zamsense.toml` on the re-timed replica (access and read path at ss and -20 C, the read path's split also at fs and 85 C, the aged offset at ss and both temperature ends, the read current at tt). The aged offset grew from 9.89 to 11.35 mV at 85 C, since SAE now rises earlier and stays on longer (2.39 ns at -20 C), so the requirement is 94.8 mV and its bar with the guard of 104 mV 198.8 mV. The solid words (0000 and FFFF) split 9 to 20 mV less than the alternating ones at every corner.
 
 ## The drawn macro
 
@@ -121,8 +121,8 @@ The first landing's figures come from its CI run and the review of the first wor
 | zam_replica_column | 6.0 x 24.55 um | 156.9 um2 | |
 | Array with the replica column and the well break | 102.6 x 24.55 um | 2,519 um2 | at most 4,500 um2 |
 | zam_slice4 | 24.0 x 20.93 um | 509.3 um2 | |
-| zam_replica (periphery and dummy slice column) | 12.85 x 20.93 um | 337.4 um2 (its box reaches over slice 0) | |
-| zam_core | 108.85 x 45.48 um | 4,997 um2 | the whole macro at most 20,000 um2 |
+| zam_replica (periphery and dummy slice column) | 15.35 x 20.93 um | 389.9 um2 (its box reaches over slice 0) | |
+| zam_core | 111.35 x 45.48 um | 5,112 um2 | the whole macro at most 20,000 um2 |
 
 | Line in the core's extraction | Capacitance | Budget |
 |---|---|---|

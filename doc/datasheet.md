@@ -23,7 +23,7 @@ Drive every input from always-on logic on VDD. The wake-up sequencer `logic/zam_
 
 ## Operation
 
-**Read.** The input flops capture CE, WE and A at the rising edge. The control releases the precharge and raises the wordline; the selected cells and five replica cells discharge their bitlines. When the replica bitline trips its detector, SAE rises, the amplifiers decide, and the output drivers move Q. SAE ends the wordline, and the precharge returns once SAE falls.
+**Read.** The input flops capture CE, WE and A at the rising edge. The control releases the precharge and raises the wordline; the selected cells and six replica cells discharge their bitlines. When the replica bitline trips its detector, SAE rises, the amplifiers decide, and the output drivers move Q. The detector also raises DONE, which ends the wordline, and the precharge returns once SAE falls.
 
 ```
              edge n                              edge n+1
@@ -133,7 +133,7 @@ The workload (`aging/flag.workload`) is continuous reads at 50 MHz, 98% of them 
 
 All on the extracted amplifier, on the read path with the extracted strip. The delay rise stays under 1% because the amplifier decides from a split of several hundred mV, many times its aged offset, so the shifted thresholds change little of its regeneration; the offset, not the delay, sets the timing.
 
-The sense timing follows from these figures. The aged requirement on the split at SAE is the larger aged offset plus six offset sigmas, 9.89 + 6 x 13.91 = 93.3 mV, with a stated guard of 104 mV (two standard errors of the fixed-seed statistics). On the drawn loads the replica path fires SAE late, where the farthest cell's split is 489.2 mV at the smallest case of the recorded sweep (fs, 85 C, mean minus 3 sigma), five times the requirement and its guard, and the precharge stays off until SAE falls, so that the aged amplifier decides at least 100 ps before the bitlines are restored. Re-timing SAE to the drawn loads is the next step (README).
+The sense timing follows from these figures. The aged requirement on the split at SAE is the larger aged offset plus six offset sigmas, 9.89 + 6 x 13.91 = 93.3 mV, with a stated guard of 104 mV (two standard errors of the fixed-seed statistics). On the drawn loads the replica path fires SAE late, where the farthest cell's split is 489.2 mV at the smallest case of the recorded sweep (fs, 85 C, mean minus 3 sigma), five times the requirement and its guard, and the precharge stays off until SAE falls, so that the aged amplifier decides at least 100 ps before the bitlines are restored. The re-timed replica path (README, Sense timing on the drawn loads) brings that split to 218.0 mV against 198.8 mV, the requirement of 94.8 mV at its new timing and the guard (`signoff sim signoff/zamsense.toml sense_margin --corner fs --at temp=85 --samples 20` and `sense_aging --corner ss --at temp=-20,85`, outside CI); the other figures of this section are still the CI run's.
 
 ## Behavioural model
 

@@ -56,7 +56,7 @@ Over 20 samples the split at SAE had a sigma of about 20% of its mean (25 mV at 
 Fix: three replica cells, which give 186.2 mV at ss and -20 C.
 
 ## Sizing passes of the sense timing
-Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -20 C, with the offset sigma of the sa_offset row (ss, 100 samples). Passes 0 to 2 ran on the schematic, passes 3 and 4 on the extracted slice. The split comes from `make sweep-sense-margin` (20 samples at every corner and both temperature ends) in passes 3 and 4.
+Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -20 C, with the offset sigma of the sa_offset row (ss, 100 samples). Passes 0 to 2 ran on the schematic, passes 3 and 4 on the extracted slice, pass 5 on the drawn core's cells, and passes 6 to 8 on the redrawn replica periphery and column, extracted. The split comes from `make sweep-sense-margin` (20 samples at every corner and both temperature ends) in passes 3 to 5, and from `signoff sim signoff/zamsense.toml sense_margin --corner ss --at temp=-20 --samples 20` and the same at fs and 85 C in passes 6 to 8, whose bar is the aged requirement and its guard of 104 mV, 197.3 mV.
 
 | Pass | Sense timing | Aged offset | Requirement | Split at SAE, mean minus 3 sigma (ss, -20 C) |
 |---|---|---|---|---|
@@ -66,6 +66,9 @@ Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -
 | 3 | Extracted slice and amplifier (offset sigma 13.84 mV), replica bitline with the slice's wiring, WLEN from the access flop | 6.71 mV | 89.8 mV | 250.8 mV (smallest: 230.6 mV at fs and 85 C) |
 | 4 | Five replica cells | 6.96 mV (8.42 mV at 85 C) | 91.5 mV (from the 85 C offset) | 159.6 mV (smallest: 156.4 mV at fs and 85 C) |
 | 5 | The drawn core, strip and replica (replica column, dummy slice column, dummy rows) in place of every estimated load | 8.18 mV (9.89 mV at 85 C) | 93.3 mV (sigma 13.91 mV) | 727.4 mV (smallest: 489.2 mV at fs and 85 C) |
+| 6 | Detector as an inverter on RBL (2.5 um PMOS against 0.42 um NMOS, HOLD on a 0.42 um pull-down of its own), SAE buffer 1/3 um then 30/6 um, DONE from the buffer's first stage ends WLEN; five replica cells | not run (pass 5's) | 93.3 mV | 290.5 mV (fs and 85 C: 232.4 mV) |
+| 7 | Six replica cells | not run | 93.3 mV | not run (fs and 85 C: 195.3 mV, under 197.3 mV) |
+| 8 | Six replica cells, SAE driver 24 um | 9.89 mV (11.35 mV at 85 C) | 94.8 mV (from the 85 C offset) | 281.4 mV (fs and 85 C: 218.0 mV) |
 
 The requirement did not move from pass 1 to pass 2, because the aged offset follows SAE's width, which the access flop's reset sets, and not the number of replica cells.
 
@@ -166,3 +169,25 @@ Fix: a breakpoint every 50 ps through the write; against steps of at most 20 ps 
 ## The sign-off takes 235 to 246 CPU minutes
 With the core extracted the first CI run's sign-off took 235 CPU minutes and 2,338 s on 8 cores (the second 246 and 2,379 s), against an aim of 150 CPU minutes and 30 minutes for the whole CI. In the second run the runs that the locked rows fix on the macro take 129 CPU minutes alone (the proof at five corners 70.9, the access bench at ten cases 41.3, the wake bench 9.7, `pd_current` and `read_current` 6.8), the write bench 35.8 (60 runs of the read path with the drawn strip, about 36 s each), the aged cycles 30.8 and the split Monte Carlo 18.3. Three changes came first (README, Run time): the wake bench reads two rows after its wake (32.3 to 9.7 CPU minutes), `pd_current` preloads its data (321 to 252 s at ff), and the aged cycles run one read path a run (3.9 to 1.2 GB, the same CPU).
 Fix: not yet. What would bring it back: a sense timing re-timed to the drawn loads, which takes the wordline down sooner and ends each read's fast steps earlier; a slow trip ramp that starts nearer the trip (it takes 75 ns of each write run's 96 ns, from 0.9 V at 12.5 mV/ns); the write rows at the corners that bind only (the trip at fs and 85 C, the write time at ff and 85 C), as the recorded sweep shows; and breakpoints that follow only the inputs that move, not every PWL corner of the 24 quiet inputs.
+
+## The replica detector tripped near 0 V, so SAE and the wordline's end left the replica
+With the core drawn, at ss, 1.62 V and -20 C the replica bitline fell from VDD to about 0 V within 0.3 ns of the replica wordline, but the detector, a NOR of RBL and HOLD with two 2 um PMOS in series against a 0.42 um NMOS, crossed VDD/2 only with RBL at 21.5 mV. Its buffer (3/1.5 um, then 12/6 um) brought SAE 0.459 ns after the wordline with a split of 1,133.4 mV, and the wordline stayed on 1.008 ns after SAE (`signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`, extracted core). The periphery took 0.574 ns from RWL to SAE at ss (`sae_delay` of `signoff/zam_drawn.toml`, extracted), and the replica pass-gate fault no longer moved the split under its row.
+Cause: the series pull-up conducted only once RBL was far below the trip, against the 4.5 um of gate of the buffer's first stage, and the SAE line carries 77 fF of wire and 16 amplifiers' tails and resets, about 190 fF, against a 12 um driver.
+Fix: the detector is an inverter on RBL, a 2.5 um PMOS against a 0.42 um NMOS, with HOLD on a 0.42 um pull-down of its own; the buffer is skewed for SAE's rise, 1 um PMOS and 3 um NMOS, then 24 um PMOS and 6 um NMOS; and DONE, an inverter on the buffer's first stage, takes SAE's place at the WLEN gate. RWL to SAE is 0.401 ns at ss (`sae_delay`, extracted) and DONE 0.379 ns. In the access bench at ss and -20 C SAE comes 0.288 ns after the wordline, with a split of 576.1 mV and an access of 2.171 ns (extracted core). Six replica cells bring the split at fs and 85 C to 218.0 mV, mean minus 3 sigma of 20 samples, against the aged requirement and its guard of 197.3 mV, and the replica pass-gate fault drops it to 120.8 mV (`signoff sim signoff/zamsense.toml sense_margin --corner fs --at temp=85 --samples 20`, the fault on a patched copy; extracted strip, slice and replica). HOLD's pull-down can be the minimum NMOS: while VDDP ramps, the replica precharge brings RBL up with VDDP, so the pull-up never fights it; in a power-up from VDD at 0 V at fs and 85 C SAE stays under 22 mV before the first access, and the bench reads its 64 bits (`signoff sim signoff/zamsense.toml power_up --corner fs --at temp=85`, extracted core).
+
+## The detector's output lags RBL at ss
+The new detector's DC trip is 0.804 V at ss and -20 C, 0.50 VDD (`signoff sim signoff/zam_drawn.toml detector_trip --corner ss`, extracted), yet in the access bench det crosses VDD/2 with RBL at 0.109 V at ss and -20 C, 0.324 V at fs and 85 C and 0.367 V at ff and 85 C (`rbl_trip_v`, extracted core). At ss and -20 C a 1/0.15 um pfet_01v8 passes 0.5 uA with its gate at VDD/2 and its drain at VDD/2, and 26 uA with its gate at 0.4 V (a DC sweep of the kit's device in ngspice with the ss section), while RBL falls at about 6 V/ns: det rises only once RBL is low.
+Fix: none taken. A wider pull-up would load RBL further (the stretch row of its whole load already misses, 1.19 at ff), and the SAE timing and its spread follow RBL's fall, which six replica cells set; the split rows hold at ss and fs.
+
+## Six replica cells on the 30 um SAE driver missed the guard by 2 mV
+Pass 6, with five replica cells and a 30 um SAE driver, left 232.4 mV at fs and 85 C (mean minus 3 sigma of 20 samples) over the bar of 197.3 mV. A sixth replica cell, pass 7, brought SAE earlier and the split to 195.3 mV, under the bar (`signoff sim signoff/zamsense.toml sense_margin --corner fs --at temp=85 --samples 20`, extracted).
+Fix: six replica cells and a 24 um driver, which moves SAE a little later: 218.0 mV at fs and 85 C and 281.4 mV at ss and -20 C (pass 8).
+
+## The RBL gate contact's poly left notches
+The first redrawn detector joined its RBL gate contact to the gate line with a poly bar 0.16 um tall, against a contact pad 0.33 um tall, which left notches of 0.02 um between the pad and the gate line: 8 poly.2 errors in Magic's full rules (`make layout`).
+Fix: the bar is as tall as the pad.
+
+## The wordline still outlives SAE by 0.93 ns
+With DONE in SAE's place at the WLEN gate, the wordline falls 0.927 ns after SAE at ss and -20 C (1.008 ns before), 0.725 ns at fs and 85 C and 0.467 ns at ff and 85 C (`signoff sim signoff/zamsense.toml access`, extracted core), against the architecture's 0.25 ns. On the read path at ss and -20 C with nominal devices, DONE rises 31 ps before SAE, WLEN falls 317 ps after DONE and WL15 703 ps after WLEN (ngspice on the deck that `signoff sim signoff/zamsense.toml sense_margin --corner ss --at temp=-20` wrote, with mismatch off and DONE, WLEN and WL15 measured; extracted strip, slice and replica).
+Cause: DONE reaches WLEN through the and2b_4, whose A_N input passes a 0.42 um inverter and a 1 um high-threshold pull-up before its output stage, and WLEN reaches the wordline through the predecoder, the row gate and the driver's 1.5 um pull-down into 44 fF. Neither is in the replica path, and DONE cannot come much before SAE: both follow the detector.
+Fix: not in the replica. The wordline's end within 0.25 ns of SAE needs a fall from DONE to the wordline of about 0.28 ns at ss, in the WLEN gate, the decoder and the wordline drivers.

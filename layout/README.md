@@ -138,7 +138,7 @@ The strip stacks, from y = 0 (the slice's top edge): the well-break row (1.6 um)
 - **Dummy row.** Its cells are bitcells on RWL whose outer pass-gate terminals are diffusion, licon and li only, with no via to the bitlines above them (`dl` and `dr` in the schematic). RWL so carries a data wordline's length and pass-gate load, and the dummy row draws no current when RWL fires.
 - **Names.** The bitcells are the schematic's instances (`xr{row}c{column}`, `xd{column}`), and q and qb are labels in the cell, so the extraction keeps `xr15c3_q` and so on.
 
-The replica column is one pitch, x from 0 to 6 with its centre at x = 3 (the strip's column 0 in its own coordinates), on the strip's rows. Rows 0 to 10 are idle cells (pass gates at VSS, q tied to VDD on li), rows 11 to 15 the five replica cells (pass gates on RWL, qb tied to VDD on li), and the dummy row is the strip's, on RWL. RBL runs on the BL track and RBLB on the BLB track. The data wordlines cross on their metal1 at the strip's heights and touch no gate here. The column's cells have one poly line across, contacted at the centre: the replica cells' lines reach RWL over a metal2 line at x = 2.2, which the dummy cell joins to the RWL metal1 line, and the idle cells' lines reach the VSS pad beside them on metal1. Since the idle cells are alike, and so are the replica cells, the LVS match cannot name their nodes: labels in the column's top cell name `xr0_qb` to `xr10_qb` and `xr11_q` to `xr15_q`.
+The replica column is one pitch, x from 0 to 6 with its centre at x = 3 (the strip's column 0 in its own coordinates), on the strip's rows. Rows 0 to 9 are idle cells (pass gates at VSS, q tied to VDD on li), rows 10 to 15 the six replica cells (pass gates on RWL, qb tied to VDD on li), and the dummy row is the strip's, on RWL. RBL runs on the BL track and RBLB on the BLB track. The data wordlines cross on their metal1 at the strip's heights and touch no gate here. The column's cells have one poly line across, contacted at the centre: the replica cells' lines reach RWL over a metal2 line at x = 2.2, which the dummy cell joins to the RWL metal1 line, and the idle cells' lines reach the VSS pad beside them on metal1. Since the idle cells are alike, and so are the replica cells, the LVS match cannot name their nodes: labels in the column's top cell name `xr0_qb` to `xr9_qb` and `xr10_q` to `xr15_q`. Rows 10 and 11 share their bitline edge, where the replica cells' vias onto the RWL metal2 line sit, so the line starts there for six cells as it did for five; `set first` in the script names the first replica row.
 
 In the core, the replica column sits at x from -6.6 to -0.6, 0.6 um left of strip 0; the core draws the wordline and rail pieces across that gap. The strip on a `zam_slice4` at y = -20.93, with the replica column at x = -6.6, gave no error in Magic's full rules, and so did two strips side by side on two slices; the first one's extraction kept the array's PMOS bodies on VDD and the slice's on VDDP.
 
@@ -162,7 +162,7 @@ In the core, the replica column sits at x from -6.6 to -0.6, 0.6 um left of stri
 | WL0..15, RWL | metal1, with a poly branch to each pass gate | 0.23 um (poly 0.2 um) | one per row |
 | VSS strap | metal1 | 0.26 um | each row pair's bitline edge, x from -1.96 to 1.96 |
 | Well-break straps | metal1 | VSS 0.48 um, VDD 0.3 um | y = 0.2 to 0.68 and 0.85 to 1.15 |
-| RWL to the replica cells | metal2 | 0.26 um | x = 2.2 in the replica column, rows 11 to 16 |
+| RWL to the replica cells | metal2 | 0.26 um | x = 2.2 in the replica column, rows 10 to 16 |
 
 ## Ports
 
@@ -215,11 +215,11 @@ The read current's bar is the schematic cell's figure at ss (88.6 uA), on which 
 | BLB3 of the strip | 9.77 fF | 10.01 fF | 9.54 fF |
 | WL15 of one strip, pass gates included | 10.57 fF | 10.58 fF | 10.59 fF |
 | RWL of one strip (the dummy row) | 9.75 fF | 9.79 fF | 9.71 fF |
-| RWL in the replica column (six cells' gates and its metal2 line) | 13.20 fF | 13.23 fF | 13.21 fF |
+| RWL in the replica column (six cells' gates and its metal2 line, with five replica cells) | 13.20 fF | 13.23 fF | 13.21 fF |
 | WL15 in the replica column (wire only) | 1.35 fF | 1.35 fF | 1.35 fF |
 | Rise of WL15 across the whole row, 10 to 90%, from the row driver of `cells/zam_wldrv.sch` | 209 ps | 306 ps | 166 ps |
 
-A data wordline across the core (four strips and the replica column) so carries 43.6 fF, of which 30.4 fF is wire (the extraction's capacitor cards on WL15: 7.26 fF a strip), against the 8 fF of wire that `spice/zam_readpath.spice` estimates. Its largest parts in a strip are the substrate and VSS (3.4 fF), the neighbouring row's wordline (0.9 fF), VDD (0.3 fF) and the qb bridge (0.3 fF a cell). RWL across the core carries 52.2 fF (four dummy rows and the replica column), 20% more than a data wordline, since it also drives the five replica cells' gates and their metal2 line.
+A data wordline across the core (four strips and the replica column) so carries 43.6 fF, of which 30.4 fF is wire (the extraction's capacitor cards on WL15: 7.26 fF a strip), against the 8 fF of wire that `spice/zam_readpath.spice` estimates. Its largest parts in a strip are the substrate and VSS (3.4 fF), the neighbouring row's wordline (0.9 fF), VDD (0.3 fF) and the qb bridge (0.3 fF a cell). RWL across the core carries 52.2 fF (four dummy rows and the replica column), 20% more than a data wordline, since it also drives the replica cells' gates and their metal2 line (five replica cells in that run; the sixth adds one cell's pass gates).
 
 ### Neighbouring bitlines
 
@@ -248,25 +248,28 @@ The wordline's rise is set by its driver and its 44 fF, not by the line's resist
 
 ## The design
 
-The cell is 12.85 by 20.93 um, in the core's frame: data slice 0 starts at x = 0 and the cell spans x = -12.85 to 0, y = 0 to 20.93.
+The cell is 15.35 by 20.93 um, in the core's frame: data slice 0 starts at x = 0 and the cell spans x = -15.35 to 0, y = 0 to 20.93.
 
 - **Dummy slice column**, x = -6.6 to -0.6 (centre -3.6): `zam_sa`, `zam_wdrv` and `zam_precharge` stacked as in a data column, with the same metal3 strap from the amplifier's VDDP to the write driver's. RBL and RBLB run on the column's BL and BLB tracks. So RBL sees a data bitline's periphery, and the replica precharge is this column's precharge.
   - The column's PCHB line is the replica's PCHB. Its SAE line is tied to the VSS rail above it (tail off), and its WDEN line and D to the write driver's VSS rail on a metal2 strap at x = -3.95 (driver off). Its Q and QB are left open.
   - The 0.6 um gap keeps its metal1 lines, tied to VSS or to PCHB, off the slices' PCHB, WDEN and SAE lines.
-- **Left of the column** (x = -12.85 to -6.6) are the detector, the SAE buffer and the replica wordline driver, in strips of vertical gates. Five metal2 buses (RWL, SAE, sen, RWLB, HOLD, from x = -10.55 to -12.55) run on the left. The supply straps are on the right, at x = -7.3, with their taps under them. The n-well covers y = 9.2 to 20.93 and merges with the column's precharge and write-driver wells, all on VDDP.
-  - The detector taps RBL at y = 9.08 from the amplifier's BL stub. Its NMOS (MDN1, MDN2) and PMOS (MDP1, MDP2) share their RBL and HOLD gate lines, like an inverter.
-  - The SAE buffer's second stage is four 3 um PMOS fingers (MB2P, 12 um) and three 2 um NMOS fingers (MB2N, 6 um), the latter in one strip with the HOLD clamp MSAEH.
+- **Left of the column** (x = -15.35 to -6.6) are the detector, the SAE buffer, the DONE inverter and the replica wordline driver, in strips of vertical gates. Five metal2 buses (RWL, SAE, sen, RWLB, HOLD, from x = -13.05 to -15.05) run on the left. The supply straps are on the right, at x = -7.3, with their taps under them. The n-well covers y = 9.2 to 20.93 and merges with the column's precharge and write-driver wells, all on VDDP.
+  - The first stages stand in three columns, each an NMOS strip under a PMOS strip on shared gate lines, with the gate contacts between the halves at y = 9.1: the DONE inverter (MDONEN 1 um, MDONEP 2 um, gate sen), the SAE buffer's first stage (MB1N two 1.5 um fingers, MB1P 1 um, gate det) and the detector (MDN and MDH 0.42 um, MDP 2.5 um, gate RBL).
+  - The detector's NMOS strip is VSS | HOLD | det | RBL | VSS, and its PMOS sits on the RBL gate alone, so HOLD has a pull-down of its own and no device in series with the pull-up. det runs on li from the NMOS to the PMOS. HOLD's gate leaves the strip downward, passes under the VSS contact's li to a contact beside the buffer, and reaches the HOLD line of the RWL pull-down on metal2.
+  - The SAE buffer's second stage is eight 3 um PMOS fingers (MB2P, 24 um) at the top and three 2 um NMOS fingers (MB2N, 6 um) at the bottom, the latter in one strip with the HOLD clamp MSAEH.
   - The wordline driver's series PMOS (MWPH, MWP) share one strip of four 3 um fingers.
 - **SAE** leaves on metal4 at y = 13.27, over the dummy column and the gap, and drops through a via onto the metal3 SAE strap at the centre of data column 0 (x = 3). The gap between the dummy column's shield and slice 0's is too narrow for a via stack.
-- **RBL** reaches the detector's gates on metal1 under the dummy column's left shield; the via onto RBL's track keeps its metal2 inside the track.
+- **RBL** reaches the detector's gate contact, right of its contacts at y = 9.08, on metal1 under the dummy column's left shield; the via onto RBL's track keeps its metal2 inside the track.
+- **DONE** leaves the DONE inverter on metal1 at y = 10.6 for the left edge, where the control meets it.
 
 ## Ports
 
 | Port | Layer | Where |
 |---|---|---|
 | RBL, RBLB | metal2 | top edge, on the column's tracks at x = -6.25 and -0.95; the replica column continues them |
-| RWL | metal2 | top edge at x = -10.55; the core draws the riser to the replica column's dummy row |
+| RWL | metal2 | top edge at x = -13.05; the core draws the riser to the replica column's dummy row |
 | SAE | metal4 | y = 13.07 to 13.47, from the SAE bus to x = 3.2, on slice 0's column-0 SAE strap |
+| DONE | metal1 | left edge, y = 10.6 |
 | PCHB | metal1 | line along the top, y = 20.46 to 20.74, from the left edge |
 | HOLD, RWLB | metal1 | left edge, y = 3.75 and 6.37 |
 | VDDP | metal3 | y = 19.6 to 20.0, from the left edge to x = -7.1 |
@@ -274,35 +277,40 @@ The cell is 12.85 by 20.93 um, in the core's frame: data slice 0 starts at x = 0
 
 ## Results
 
-Every figure below is from `signoff run signoff/zam_drawn.toml` in the CI run of 2026-12-25, which ended SIGNOFF PASS. The figures come from the extracted layouts, with capacitance only.
+The figures below are from `signoff run signoff/zam_drawn.toml -j 1` on the six-cell replica column with the redrawn periphery (sizing pass 8 of the design notes), which ended SIGNOFF PASS, and from `signoff sim signoff/zam_drawn.toml detector_trip --corner tt,ss,ff`. They come from the extracted layouts, with capacitance only. The CI run of 2026-12-25, on the NOR detector and five replica cells, is in brackets.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation in zam_replica or the seven cells it is judged with |
-| LVS | zam_replica 45 devices (13 of the periphery, 32 of the dummy column), all ports matching |
-| Area | 337.4 um2 (the cell's box reaches x = 3.2, over slice 0, with SAE's metal4 and via) |
+| LVS | zam_replica 46 devices (14 of the periphery, 32 of the dummy column), all ports matching |
+| Area | 389.9 um2 (337.4 um2; the cell's box reaches x = 3.2, over slice 0, with SAE's metal4 and via) |
 | Planted fault (the dummy slice column left out of the schematic and the layout) | caught by `replica_bitline_wiring` |
 
-| Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
+| Row or figure | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
 |---|---|---|---|---|
-| SAE delay, RWL at vdd/2 to SAE at vdd/2 | at most 1.0 ns | 0.378 ns | 0.574 ns | 0.288 ns |
-| Replica bitline's extracted capacitance over a data bitline's | 0.95 to 1.05 | 1.040 | 1.040 | 1.040 |
-| Replica bitline's extracted capacitance | 8 to 14 fF | 13.78 fF | 13.78 fF | 13.78 fF |
-| Whole load (devices and wiring), VDD to VDD/2, replica over data (stretch) | 0.95 to 1.05 | 1.137 | 1.124 | 1.151 (missed) |
+| SAE delay, RWL at vdd/2 to SAE at vdd/2 | at most 1.0 ns | 0.260 ns (0.378) | 0.401 ns (0.574) | 0.192 ns (0.288) |
+| DONE delay, RWL at vdd/2 to DONE at vdd/2 | | 0.242 ns | 0.379 ns | 0.175 ns |
+| RBL where det crosses vdd/2 in that bench | | 0.258 V | 0.121 V | 0.410 V |
+| Detector's DC trip on RBL | | 0.943 V, 0.52 VDD | 0.804 V, 0.50 VDD | 1.112 V, 0.56 VDD |
+| Replica bitline's extracted capacitance over a data bitline's | 0.95 to 1.05 | 1.042 (1.040) | 1.042 | 1.042 |
+| Replica bitline's extracted capacitance | 8 to 14 fF | 13.82 fF (13.78) | 13.82 fF | 13.82 fF |
+| Whole load (devices and wiring), VDD to VDD/2, replica over data (stretch) | 0.95 to 1.05 | 1.164 (1.137) | 1.141 (1.124) | 1.190 (1.151), missed |
 
-The SAE delay bench (`benches/replica/sae_delay.sp`) puts the extracted replica column on RBL and the four extracted slices' amplifiers on SAE. On RWL it puts a stand-in for the strips' dummy row: 16 cells' pass gates and 35.5 fF, four times the RWL wiring of `zam_strip4`'s extraction. The 1.0 ns limit is the architecture's share of the wordline to SAE in the read access budget.
+The SAE delay bench (`benches/replica/sae_delay.sp`) puts the extracted replica column on RBL and the four extracted slices' amplifiers on SAE, whose wiring with the bench's 8 fF makes the extracted core's 77 fF. On RWL it puts a stand-in for the strips' dummy row: 16 cells' pass gates and 35.5 fF, four times the RWL wiring of `zam_strip4`'s extraction. On DONE it puts 6 fF for the control's gate and its wire. The 1.0 ns limit is the architecture's share of the wordline to SAE in the read access budget. DONE rises 16 to 23 ps before SAE, since it drives one gate where SAE drives 16 columns.
+
+The detector trips near VDD/2 in DC (`benches/replica/detector_trip.sp`), but RBL falls at about 6 V/ns, so det crosses VDD/2 when RBL is well below its trip: at ss and -20 C the pull-up's gate at VDD/2 leaves it barely on (design notes, "The detector's output lags RBL at ss").
 
 The capacitance rows compare the replica bitline (`zam_replica_column` RBL and `zam_replica` RBL) with a data bitline (`zam_strip4` BL3 and `zam_slice4` BL3). `python3 -m zamsense.bitline_cap` sums the extraction's capacitors on each piece:
 
 | Piece | Replica bitline | Data bitline |
 |---|---|---|
 | Array | 6.54 fF (replica column) | 6.68 fF (strip column 3) |
-| Periphery | 7.24 fF (dummy slice column and the detector's tap on metal1) | 6.58 fF (slice column 3) |
-| Line | 13.78 fF | 13.26 fF |
+| Periphery | 7.28 fF (dummy slice column and the detector's tap on metal1) | 6.58 fF (slice column 3) |
+| Line | 13.82 fF | 13.26 fF |
 
-The figures are from the CI run's `bitline_wiring` command, with the slice's shields drawn; before them the lines carried 12.21 and 12.47 fF. The replica's periphery carries 0.66 fF more than slice column 3 for the metal1 that takes RBL under the dummy column's shield to the detector.
+The figures are from the `bitline_wiring` command of that run. The replica's periphery carries 0.70 fF more than slice column 3 for the metal1 that takes RBL under the dummy column's shield to the detector's gate contact.
 
-`benches/replica/bitline_cap.sp` drives both lines from VDD to VDD/2 and takes the charge, devices included: at ss 23.43 fF against 21.46 fF before the shields (ratio 1.124 in the CI run). The 1.97 fF more on the replica bitline is the detector's input gates (MDP2, 2 um, and MDN1, 0.42 um). The dummy slice column alone carries 13.22 fF against slice column 3's 11.30 fF, and the replica column 10.01 fF against the strip column's 10.34 fF. With HOLD high, so that the detector does not switch, the replica bitline carries 23.27 fF: the detector's switching adds only 0.17 fF. The stretch row stays open until the detector's input load is settled.
+`benches/replica/bitline_cap.sp` drives both lines from VDD to VDD/2 and takes the charge, devices included: at ss 25.40 fF against 22.25 fF (ratio 1.141). The replica bitline's 3.15 fF more are mostly the detector's input gates (MDP, 2.5 um, and MDN, 0.42 um) and the metal1 tap (0.70 fF). The stretch row stays open: a smaller pull-up would load RBL less but trip later (design notes, "The detector's output lags RBL at ss").
 
 # Core
 
@@ -312,16 +320,17 @@ The figures are from the CI run's `bitline_wiring` command, with the slice's shi
 
 ## The design
 
-The frame is the slices': data slice 0 starts at x = 0, column c is centred at 3 + 6c, the slices span y = 0 to 20.93 um and the strips y = 20.93 to 45.48 um. The replica column and its dummy slice column span x = -6.6 to -0.6; the 0.6 um gap keeps the dummy column's control lines (tied to VSS, or the replica's precharge) off the slices'. The core is 108.85 by 45.48 um (4,997 um2 in the sign-off's figure); the array with the replica column and the well-break row is 102.6 by 24.55 um, 2,519 um2 against the architecture's budget of 4,500 um2.
+The frame is the slices': data slice 0 starts at x = 0, column c is centred at 3 + 6c, the slices span y = 0 to 20.93 um and the strips y = 20.93 to 45.48 um. The replica column and its dummy slice column span x = -6.6 to -0.6; the 0.6 um gap keeps the dummy column's control lines (tied to VSS, or the replica's precharge) off the slices'. The core is 111.35 by 45.48 um (5,112 um2 in the sign-off's figure, 4,997 um2 before the replica periphery grew by 2.5 um for the SAE driver); the array with the replica column and the well-break row is 102.6 by 24.55 um, 2,519 um2 against the architecture's budget of 4,500 um2.
 
-The core draws only what crosses the gap: the 16 wordlines and the replica wordline on metal1, the array's VSS and VDD straps in the well-break row, the slices' rails, an n-well that joins the two VDDP wells facing each other, and the replica wordline's riser on metal2 at x = -10.55 from the periphery's bus up to the dummy row. The array's VSS meets the slices' on metal through the shields, which run from the well-break row down into the slices' write drivers.
+The core draws only what crosses the gap: the 16 wordlines and the replica wordline on metal1, the array's VSS and VDD straps in the well-break row, the slices' rails, an n-well that joins the two VDDP wells facing each other, and the replica wordline's riser on metal2 at x = -13.05 from the periphery's bus up to the dummy row. The array's VSS meets the slices' on metal through the shields, which run from the well-break row down into the slices' write drivers.
 
 ## Ports
 
 | Port | Layer | Where |
 |---|---|---|
 | WL0..WL15 | metal1 | left edge of the replica column (x = -6.6), at the rows' wordlines |
-| RWLB, HOLD, RPCHB | metal1 | left edge of the replica periphery (x = -12.85) |
+| RWLB, HOLD, RPCHB | metal1 | left edge of the replica periphery (x = -15.35) |
+| DONE | metal1 | left edge of the replica periphery, y = 10.6: the detector's end of the wordline, for the control |
 | PCHB, WDEN, SAE | metal1 | slice 0's lines at x = 0 |
 | D0..D15, QB0..QB15 | metal2, metal1 | each column's write driver input and amplifier output |
 | VDD | metal1 | the well-break row's VDD strap at x = 0 |
