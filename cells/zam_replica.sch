@@ -39,7 +39,7 @@ C {lab_pin.sym} 680 0 0 0 {lab=HOLD}
 C {lab_pin.sym} 720 30 0 1 {lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {lab=VSS}
 T {detector: an inverter on RBL that trips near VDD/2; HOLD has a pull-down of its own} 40 100 0 0 0.3 0.3 {}
-T {one 2.5 um pull-up: det rises while RBL falls, not after it has reached 0 V} 40 130 0 0 0.25 0.25 {}
+T {one 2.5 um pull-up: trips at 0.50 to 0.56 VDD; a wider one would load RBL more} 40 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MDP W=2.5 L=0.15 nf=1}
 C {lab_pin.sym} 120 230 0 1 {lab=det}
 C {lab_pin.sym} 80 200 0 0 {lab=RBL}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 420 370 0 1 {lab=sen}
 C {lab_pin.sym} 380 400 0 0 {lab=det}
 C {lab_pin.sym} 420 430 0 1 {lab=VSS}
 C {lab_pin.sym} 420 400 0 1 {lab=VSS}
-T {second stage: 24 um raises 190 fF in about 70 ps at ss; 6 um ends SAE before the precharge} 640 330 0 0 0.25 0.25 {}
+T {second stage: 24 um into about 190 fF leaves the split just over its bar with six replica cells (sizing pass 8); 6 um, as SAE's fall only starts the precharge} 640 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MB2P W=24 L=0.15 nf=8}
 C {lab_pin.sym} 720 430 0 1 {lab=SAE}
 C {lab_pin.sym} 680 400 0 0 {lab=sen}

@@ -106,7 +106,7 @@ The sense timing follows from the aging analysis: SAE fires from the replica pat
 | Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV | 93.3 mV | 94.8 mV |
 | Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA | @IREAD@ |
 
-The first landing's figures come from its CI run and the review of the first working macro, the middle column from the CI run of 2026-12-24, the core-drawn column from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches, and the last from the same benches run one at a time with `signoff sim signoff/zamsense.toml` on the re-timed replica (access and read path at ss and -20 C, the read path's split also at fs and 85 C, the aged offset at ss and both temperature ends, the read current at tt). The aged offset grew from 9.89 to 11.35 mV at 85 C, since SAE now rises earlier and stays on longer (2.39 ns at -20 C), so the requirement is 94.8 mV and its bar with the guard of 104 mV 198.8 mV. The solid words (0000 and FFFF) split 9 to 20 mV less than the alternating ones at every corner.
+The first landing's figures come from its CI run and the review of the first working macro, the middle column from the CI run of 2026-12-24, the core-drawn column from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches, and the last from the same benches run one at a time with `signoff sim signoff/zamsense.toml` on the re-timed replica (access and read path at ss and -20 C, the read path's split also at fs and 85 C, the aged offset at ss and both temperature ends, the read current at tt). The aged offset grew from 9.89 to 11.35 mV at 85 C with SAE 2.39 ns wide at -20 C (design notes, sizing passes), so the requirement is 94.8 mV and its bar with the guard of 104 mV 198.8 mV. The solid words (0000 and FFFF) split 9 to 20 mV less than the alternating ones at every corner.
 
 ## The drawn macro
 

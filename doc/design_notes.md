@@ -72,6 +72,8 @@ Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -
 
 The requirement did not move from pass 1 to pass 2, because the aged offset follows SAE's width, which the access flop's reset sets, and not the number of replica cells.
 
+The requirement moved by 1.5 mV from pass 5 to pass 8 (`signoff sim signoff/zamsense.toml sense_aging --corner ss --at temp=-20,85`, extracted amplifier), to 9.89 mV of aged offset at -20 C and 11.35 mV at 85 C. SAE is 2.39 ns wide at -20 C there: it falls once sen is restored through the first stage's 1 um PMOS, kept small to leave det lightly loaded, and the amplifier's stress duty follows SAE's width. With it the bar of the split is 198.8 mV, which pass 8's 218.0 mV at fs and 85 C still meets.
+
 ## The extracted slice made the access slower than the first landing
 With the extracted slice in the macro, the access at ss, 1.62 V and -20 C took 2.220 ns (`signoff sim signoff/zamsense.toml access --corner ss`), above the first landing's 2.217 ns. SAE to Q grew from 0.649 ns on the schematic to 0.780 ns, most of it in the amplifier's latch driving the output stage through the slice's wiring. The buffer between the access flop and the WLEN gate held WLEN four stages after the flop, two more than the predecoder needs to settle.
 Fix: the WLEN gate takes the access flop's output directly. WLEN rose 122 ps earlier on the read path, and the access time fell to 2.143 ns at ss and -20 C with the replica bitline's extracted load added. While the address changed between rows 14 and 15, the lower of the two wordlines stayed under 15 mV at ss and ff at both temperature ends.
