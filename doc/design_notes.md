@@ -56,7 +56,7 @@ Over 20 samples the split at SAE had a sigma of about 20% of its mean (25 mV at 
 Fix: three replica cells, which give 186.2 mV at ss and -20 C.
 
 ## Sizing passes of the sense timing
-Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -20 C, with the offset sigma of the sa_offset row (ss, 100 samples). Passes 0 to 2 ran on the schematic, passes 3 and 4 on the extracted slice. The split comes from `make sweep-sense-margin` (20 samples at every corner and both temperature ends) in passes 3 and 4.
+Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -20 C, with the offset sigma of the sa_offset row (ss, 100 samples). Passes 0 to 2 ran on the schematic, passes 3 and 4 on the extracted slice, pass 5 on the drawn core's cells, and passes 6 to 8 on the redrawn replica periphery and column, extracted. The split comes from `make sweep-sense-margin` (20 samples at every corner and both temperature ends) in passes 3 to 5, and from `signoff sim signoff/zamsense.toml sense_margin --corner ss --at temp=-20 --samples 20` and the same at fs and 85 C in passes 6 to 8, whose bar is the aged requirement and its guard of 104 mV, 197.3 mV.
 
 | Pass | Sense timing | Aged offset | Requirement | Split at SAE, mean minus 3 sigma (ss, -20 C) |
 |---|---|---|---|---|
@@ -66,8 +66,13 @@ Each pass took the aged systematic offset from `sense_aging` at ss, 1.62 V and -
 | 3 | Extracted slice and amplifier (offset sigma 13.84 mV), replica bitline with the slice's wiring, WLEN from the access flop | 6.71 mV | 89.8 mV | 250.8 mV (smallest: 230.6 mV at fs and 85 C) |
 | 4 | Five replica cells | 6.96 mV (8.42 mV at 85 C) | 91.5 mV (from the 85 C offset) | 159.6 mV (smallest: 156.4 mV at fs and 85 C) |
 | 5 | The drawn core, strip and replica (replica column, dummy slice column, dummy rows) in place of every estimated load | 8.18 mV (9.89 mV at 85 C) | 93.3 mV (sigma 13.91 mV) | 727.4 mV (smallest: 489.2 mV at fs and 85 C) |
+| 6 | Detector as an inverter on RBL (2.5 um PMOS against 0.42 um NMOS, HOLD on a 0.42 um pull-down of its own), SAE buffer 1/3 um then 30/6 um, DONE from the buffer's first stage ends WLEN; five replica cells | not run (pass 5's) | 93.3 mV | 290.5 mV (fs and 85 C: 232.4 mV) |
+| 7 | Six replica cells | not run | 93.3 mV | not run (fs and 85 C: 195.3 mV, under 197.3 mV) |
+| 8 | Six replica cells, SAE driver 24 um | 9.89 mV (11.35 mV at 85 C) | 94.8 mV (from the 85 C offset) | 281.4 mV (fs and 85 C: 218.0 mV) |
 
 The requirement did not move from pass 1 to pass 2, because the aged offset follows SAE's width, which the access flop's reset sets, and not the number of replica cells.
+
+The requirement moved by 1.5 mV from pass 5 to pass 8 (`signoff sim signoff/zamsense.toml sense_aging --corner ss --at temp=-20,85`, extracted amplifier), to 9.89 mV of aged offset at -20 C and 11.35 mV at 85 C. SAE is 2.39 ns wide at -20 C there: it falls once sen is restored through the first stage's 1 um PMOS, kept small to leave det lightly loaded, and the amplifier's stress duty follows SAE's width. With it the bar of the split is 198.8 mV, which pass 8's 218.0 mV at fs and 85 C still meets.
 
 ## The extracted slice made the access slower than the first landing
 With the extracted slice in the macro, the access at ss, 1.62 V and -20 C took 2.220 ns (`signoff sim signoff/zamsense.toml access --corner ss`), above the first landing's 2.217 ns. SAE to Q grew from 0.649 ns on the schematic to 0.780 ns, most of it in the amplifier's latch driving the output stage through the slice's wiring. The buffer between the access flop and the WLEN gate held WLEN four stages after the flop, two more than the predecoder needs to settle.
@@ -182,3 +187,25 @@ Fix: WDEN is a NOR of the access enable's complement and the write complement, o
 ## The setup and hold bench named cells that the drawn strip replaced
 PD's hold search set and read `xcore.xfar` and `xcore.xcol*`, the read path's single cells from before the strip was drawn, so on the drawn read path it would have stopped on missing vectors; its record comes from the design before the array was drawn. The input searches timed the flops' clock-to-Q, which the latches no longer have: a latch's output moves while CLK is low, before the edge.
 Fix: PD's search sets every cell of the drawn strip and reads row 15 of its last column. Each input is judged where its value is used after the edge: CE at WLEN, WE at WDEN and RWLB, A at the wordlines of rows 0 and 15 (the new row's must rise in time, the old row's stay under 0.1 V), and D at DQ through the write enable's pulse.
+
+## The replica detector tripped near 0 V, so SAE and the wordline's end left the replica
+With the core drawn, at ss, 1.62 V and -20 C the replica bitline fell from VDD to about 0 V within 0.3 ns of the replica wordline, but the detector, a NOR of RBL and HOLD with two 2 um PMOS in series against a 0.42 um NMOS, crossed VDD/2 only with RBL at 21.5 mV. Its buffer (3/1.5 um, then 12/6 um) brought SAE 0.459 ns after the wordline with a split of 1,133.4 mV, and the wordline stayed on 1.008 ns after SAE (`signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`, extracted core). The periphery took 0.574 ns from RWL to SAE at ss (`sae_delay` of `signoff/zam_drawn.toml`, extracted), and the replica pass-gate fault no longer moved the split under its row.
+Cause: the series pull-up conducted only once RBL was far below the trip, against the 4.5 um of gate of the buffer's first stage, and the SAE line carries 77 fF of wire and 16 amplifiers' tails and resets, about 190 fF, against a 12 um driver.
+Fix: the detector is an inverter on RBL, a 2.5 um PMOS against a 0.42 um NMOS, with HOLD on a 0.42 um pull-down of its own; the buffer is skewed for SAE's rise, 1 um PMOS and 3 um NMOS, then 24 um PMOS and 6 um NMOS; and DONE, an inverter on the buffer's first stage, takes SAE's place at the WLEN gate. RWL to SAE is 0.401 ns at ss (`sae_delay`, extracted) and DONE 0.379 ns. In the access bench at ss and -20 C SAE comes 0.288 ns after the wordline, with a split of 576.1 mV and an access of 2.171 ns (extracted core). Six replica cells bring the split at fs and 85 C to 218.0 mV, mean minus 3 sigma of 20 samples, against the aged requirement and its guard of 197.3 mV, and the replica pass-gate fault drops it to 120.8 mV (`signoff sim signoff/zamsense.toml sense_margin --corner fs --at temp=85 --samples 20`, the fault on a patched copy; extracted strip, slice and replica). HOLD's pull-down can be the minimum NMOS: while VDDP ramps, the replica precharge brings RBL up with VDDP, so the pull-up never fights it; in a power-up from VDD at 0 V at fs and 85 C SAE stays under 22 mV before the first access, and the bench reads its 64 bits (`signoff sim signoff/zamsense.toml power_up --corner fs --at temp=85`, extracted core).
+
+## The detector's output lags RBL at ss
+The new detector's DC trip is 0.804 V at ss and -20 C, 0.50 VDD (`signoff sim signoff/zam_drawn.toml detector_trip --corner ss`, extracted), yet in the access bench det crosses VDD/2 with RBL at 0.109 V at ss and -20 C, 0.324 V at fs and 85 C and 0.367 V at ff and 85 C (`rbl_trip_v`, extracted core). At ss and -20 C a 1/0.15 um pfet_01v8 passes 0.5 uA with its gate at VDD/2 and its drain at VDD/2, and 26 uA with its gate at 0.4 V (a DC sweep of the kit's device in ngspice with the ss section), while RBL falls at about 6 V/ns: det rises only once RBL is low.
+Fix: none taken. A wider pull-up would load RBL further (the stretch row of its whole load already misses, 1.19 at ff), and the SAE timing and its spread follow RBL's fall, which six replica cells set; the split rows hold at ss and fs.
+
+## Six replica cells on the 30 um SAE driver missed the guard by 2 mV
+Pass 6, with five replica cells and a 30 um SAE driver, left 232.4 mV at fs and 85 C (mean minus 3 sigma of 20 samples) over the bar of 197.3 mV. A sixth replica cell, pass 7, brought SAE earlier and the split to 195.3 mV, under the bar (`signoff sim signoff/zamsense.toml sense_margin --corner fs --at temp=85 --samples 20`, extracted).
+Fix: six replica cells and a 24 um driver, which moves SAE a little later: 218.0 mV at fs and 85 C and 281.4 mV at ss and -20 C (pass 8).
+
+## The RBL gate contact's poly left notches
+The first redrawn detector joined its RBL gate contact to the gate line with a poly bar 0.16 um tall, against a contact pad 0.33 um tall, which left notches of 0.02 um between the pad and the gate line: 8 poly.2 errors in Magic's full rules (`make layout`).
+Fix: the bar is as tall as the pad.
+
+## The wordline still outlives SAE by 0.93 ns
+With DONE in SAE's place at the WLEN gate, the wordline falls 0.927 ns after SAE at ss and -20 C (1.008 ns before), 0.725 ns at fs and 85 C and 0.467 ns at ff and 85 C (`signoff sim signoff/zamsense.toml access`, extracted core), against the architecture's 0.25 ns. On the read path at ss and -20 C with nominal devices, DONE rises 31 ps before SAE, WLEN falls 317 ps after DONE and WL15 703 ps after WLEN (ngspice on the deck that `signoff sim signoff/zamsense.toml sense_margin --corner ss --at temp=-20` wrote, with mismatch off and DONE, WLEN and WL15 measured; extracted strip, slice and replica).
+Cause: DONE reaches WLEN through the and2b_4, whose A_N input passes a 0.42 um inverter and a 1 um high-threshold pull-up before its output stage, and WLEN reaches the wordline through the predecoder, the row gate and the driver's 1.5 um pull-down into 44 fF. Neither is in the replica path, and DONE cannot come much before SAE: both follow the detector.
+Fix: not in the replica. The wordline's end within 0.25 ns of SAE needs a fall from DONE to the wordline of about 0.28 ns at ss, in the WLEN gate, the decoder and the wordline drivers.
