@@ -65,6 +65,11 @@ xact actb VSS VSS VDDP VDDP act sky130_fd_sc_hd__inv_1
 * 12 um pulls up the 16 row gates' 5.5 um each; 8 um pulls them down when DONE ends the read
 xmwlenp WLEN actb VDDP VDDP sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xmwlenn WLEN actb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* SAE, DONE's sibling on the detector's buffer, pulls WLEN down at once, two
+* gates before ready and actb follow DONE, so the wordlines end three gates
+* after the detector's buffer. SAE's 24 um driver moves 16 um of gate faster
+* than DONE's 2 um one; 16 um outpulls the 12 um pull-up meanwhile.
+xmwlenstop WLEN SAE VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * finished: set by DONE or the write delay, cleared while CLK is low
 * minimum sizes: nothing waits on it but the next edge

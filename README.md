@@ -193,6 +193,7 @@ The records that CI does not make are `make` targets, and their results are comm
 | `make crossings` | Each block's shortest bench at the crossings of the ranges (see `doc/crossings.md`) |
 | `make sweep-access` | The macro's access time at ss and ff over 1.62, 1.8 and 1.98 V and -20, 27 and 85 C |
 | `make setup-hold` | The setup and hold of CE, WE, A and D, and PD's hold after an access edge, at ss, tt and ff |
+| `make read-charge` | The read current at tt split by block, from a sense resistor on each block's supply in a copy of the top (`doc/sweeps/read_charge.txt`) |
 | `make plot-runs` | The runs behind the datasheet's plots (SNM samples, the aging bench at ss, the wake at ss), recorded under `doc/plots/` |
 | `make plots` | The datasheet's plots from the records (`doc/plots/README.md`) |
 

@@ -209,3 +209,27 @@ Fix: the bar is as tall as the pad.
 With DONE in SAE's place at the WLEN gate, the wordline falls 0.927 ns after SAE at ss and -20 C (1.008 ns before), 0.725 ns at fs and 85 C and 0.467 ns at ff and 85 C (`signoff sim signoff/zamsense.toml access`, extracted core), against the architecture's 0.25 ns. On the read path at ss and -20 C with nominal devices, DONE rises 31 ps before SAE, WLEN falls 317 ps after DONE and WL15 703 ps after WLEN (ngspice on the deck that `signoff sim signoff/zamsense.toml sense_margin --corner ss --at temp=-20` wrote, with mismatch off and DONE, WLEN and WL15 measured; extracted strip, slice and replica).
 Cause: DONE reaches WLEN through the and2b_4, whose A_N input passes a 0.42 um inverter and a 1 um high-threshold pull-up before its output stage, and WLEN reaches the wordline through the predecoder, the row gate and the driver's 1.5 um pull-down into 44 fF. Neither is in the replica path, and DONE cannot come much before SAE: both follow the detector.
 Fix: not in the replica. The wordline's end within 0.25 ns of SAE needs a fall from DONE to the wordline of about 0.28 ns at ss, in the WLEN gate, the decoder and the wordline drivers.
+
+## The array's capacitance benches set nodes that the extraction lacks
+Once the node test read every deck under `benches/`, it found `.nodeset` cards of the array's bitline and replica capacitance benches on `xdut.xr0c0.q` and the like, which the strip's extraction names `xr0c0_q`, and on the dummy rows' cells, whose nodes the extraction leaves unnamed. ngspice drops a `.nodeset` on a missing node without a word, so those cells started from wherever the operating point put them.
+Fix: the cards name the extraction's nodes, and the dummy cells get none: their pass gates are off and their outer terminals open, so their state moves no bitline.
+
+## Zero-volt sources on the supplies slowed the read-charge bench
+A copy of the top with a zero-volt source on each block's VDDP did not finish the read_current bench's 320 ns in 30 minutes at tt (`signoff sim benches/charge/zamsense.toml read_charge --corner tt`), against 155 s for the bench itself; 40 ns took over 300 s against 66 s without the sources.
+Fix: a 0.1 ohm sense resistor on each block's supply, whose voltage over its resistance is the block's current; 40 ns took 55 s. It drops about 2 mV at the core's largest current.
+
+## The split at SAE followed the largest step
+On the read path at fs and 85 C (one sample), steps of at most 50 ps everywhere gave a split of 698.5 mV and steps of at most 25 ps 687.6 mV, 1.6% apart.
+Fix: a breakpoint every 50 ps for 2.8 ns after the read's edge, every 250 ps while VDDP ramps, and steps of up to 2 ns elsewhere: 693.8 mV, within 0.4% of the same pacing at 25 ps (691.4 mV) and 16% less CPU time.
+
+## The write bench spent most of its run on the trip ramp
+The trip ramp took 75 ns of each write run's 96 ns, from 0.9 V down at 12.5 mV/ns.
+Fix: the ramp runs at 25 mV/ns, and the write follows 30 ns earlier. At fs and -20 C with nominal devices the trip reads 0.383 V against 0.387 V (3.7 mV lower, on the safe side of the DC trip), the flip time 0.2883 ns against 0.2885 ns and the pulse 2.4739 ns against 2.4755 ns, both within 0.1%; the run's analysis took 51 s against 67 s (`signoff sim signoff/zamsense.toml write_margin --corner fs --at temp=-20 --samples 0`).
+
+## Tolerances and pacing that did not pay
+On the access deck at tt and -20 C (the design before the re-timing, one run each, the machine shared), a breakpoint every 100 ps instead of every 50 ps cut the CPU time by 19% but moved the access time by 0.9%, the wordline to SAE by 1.1% and SAE to Q by 1.1% against 50 ps; 50 ps itself stays within 0.5% of 25 ps on every timed figure and 1.0% on the split. Gear integration took 10% more time points at the same CPU time, and device bypass changed nothing. On the proof at tt, twice the default relative tolerance cut the time points from 7,681 to 6,162 and the CPU time by 18%, with all 768 bits read back.
+Fix: the proof, which times nothing, takes twice the default relative tolerance; the access bench keeps 50 ps.
+
+## The wordline outlived SAE
+With the latched control and the re-timed replica merged, DONE ended the access through the control's `ready` and access enable, and the wordline fell 0.470 ns after SAE at ss and -20 C (`signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`, extracted core): five gates from DONE, whose driver is 2 um.
+Fix, in five attempts on the same bench: DONE pulling WLEN down directly through 8 um gave 0.401 ns and through 16 um 0.436 ns, since DONE's small driver then rose slower; SAE, DONE's sibling on the detector's buffer with a 24 um driver, pulling WLEN down through 16 um gave 0.2665 ns, with the access at 1.194 ns and the split at SAE 536.5 mV; the same with a 6 um wordline pull-down and a 5 um row-gate pull-up gave 0.228 ns, but the heavier row gates raised the wordline 0.07 ns later against the replica wordline and the split fell to 317.5 mV. The design keeps SAE pulling WLEN down with the row gate and driver as they were; the row stays open at 0.2665 ns (pending list). A larger DONE driver in the replica periphery, or a wordline driver whose rise and fall are sized apart, is what is left.
