@@ -48,8 +48,11 @@ def test_strip_keeps_every_cell_node_and_port():
 def test_replica_column_keeps_its_cell_nodes():
     nodes, ports = nodes_and_ports(extract("zam_replica_column"), "zam_replica_column")
     assert ports == schematic_ports("spice/zam_replica_column.spice", "zam_replica_column")
-    # the node that each cell holds against its tie to VDD
-    wanted = [f"xr{row}_qb" for row in range(11)] + [f"xr{row}_q" for row in range(11, 16)]
+    # the node that each cell holds against its tie to VDD: idle rows, then the replica cells
+    first = min(int(name[2:]) for name in re.findall(r"(?m)^(xr\d+) .* zam_replica_cell$",
+                                                        (ROOT / "spice" / "zam_replica_column.spice").read_text()))
+    print(f"replica cells from row {first}")
+    wanted = [f"xr{row}_qb" for row in range(first)] + [f"xr{row}_q" for row in range(first, 16)]
     missing = [name for name in wanted if name not in nodes]
     print(f"{len(wanted) - len(missing)} of {len(wanted)} replica-column nodes found")
     assert not missing, f"cell nodes lost in the extraction: {missing}"

@@ -68,7 +68,7 @@ The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same 
 
 Planted faults caught in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`; the amplifier's BLB gate contact left out fails LVS of `zam_sa`; the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`; the replica's dummy slice column left out fails `replica_bitline_wiring`. Not caught, and open in `signoff/pending`: the replica cells' pass gates at the pull-down's size fire SAE about 65 ps early at ss, which leaves the split at 360.9 mV at fs and 85 C (a run on a patched copy), still over the 93.3 mV row (see "The drawn loads made SAE late" below).
 
-Not run in CI: the crossings (`make crossings`, last recorded on the extracted slice before the array was drawn), the power-up sweep, the access sweep and the setup and hold runs, whose records under `doc/sweeps/` come from the design before the array was drawn; the sense-margin and write-margin sweeps were run on the drawn strip (below).
+Not run in CI, and not run again on the re-timed read path: the crossings (`make crossings`, last recorded on the extracted slice before the array was drawn), the power-up sweep, the access sweep and the setup and hold runs, whose records under `doc/sweeps/` come from the design before the array was drawn (the setup and hold record from the flop-based control, before the input latches), and the sense-margin and write-margin sweeps, recorded on the drawn strip before the re-timing. The datasheet's plots come from the design before the array was drawn. The read-charge breakdown (`make read-charge`, below) was run before and after the re-timing.
 
 ### Behavioural model against the transistors
 
@@ -107,6 +107,23 @@ The sense timing follows from the aging analysis: SAE fires from the replica pat
 | Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA | @IREAD@ |
 
 The first landing's figures come from its CI run and the review of the first working macro, the middle column from the CI run of 2026-12-24, the core-drawn column from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches, and the last from the same benches run one at a time with `signoff sim signoff/zamsense.toml` on the re-timed replica (access and read path at ss and -20 C, the read path's split also at fs and 85 C, the aged offset at ss and both temperature ends, the read current at tt). The aged offset grew from 9.89 to 11.35 mV at 85 C with SAE 2.39 ns wide at -20 C (design notes, sizing passes), so the requirement is 94.8 mV and its bar with the guard of 104 mV 198.8 mV. The solid words (0000 and FFFF) split 9 to 20 mV less than the alternating ones at every corner.
+
+### Read charge by block
+
+`make read-charge` runs the `read_current` bench (continuous reads at 50 MHz, tt, every Q bit toggling, the average over eight cycles) on a copy of the top in which each block takes VDDP, and the core VDD, through a 0.1 ohm sense resistor of its own (`benches/charge/read_charge.sp`, written by `scripts/make_charge_deck.py`); the header's own current is the supply's less every block's. The core's VDDP feeds the precharge, the amplifiers, the write drivers and the replica periphery of the flat extraction, which the deck cannot split further. Before: the macro of commit 2d00972, the design before the re-timing (`signoff sim benches/charge/zamsense.toml read_charge --corner tt`). After: the re-timed read path of this CI run (`make read-charge` on @AFTER_COMMIT@).
+
+| Block | Before (uA) | After (uA) |
+|---|---|---|
+| Core on VDDP: precharge, amplifiers, write drivers, replica periphery | 118.25 | @CORE@ |
+| Control | 35.75 | @CONTROL@ |
+| Output drivers | 9.19 | @OUT@ |
+| Header's own | 7.03 | @HEADER@ |
+| Wordline drivers | 4.96 | @WLD@ |
+| Row decoder | 3.07 | @DEC@ |
+| Array on VDD | 0.008 | @ARRAY@ |
+| Supply | 178.25 | @SUPPLY@ |
+
+@CHARGE_TEXT@
 
 ### Control and decoder
 

@@ -71,7 +71,9 @@ Q         ==X___0 (clamped)__X=== unknown ===X< first read >
 | Settling after PD falls (VDDP and the farthest column's bitlines within 2% of VDD, HOLD low) | 9.05 ns at most (row: 13.2 ns) | ss, 1.62 V, 85 C | CI run of 2026-12-25, `wake` | extracted core |
 | First access after PD falls | at the second rising edge (WAKE_CYCLES = 2) | 39.65 ns after PD falls at 50 MHz, three times the slowest settling or more | | |
 
-Setup and hold at the pins, against CLK rising through VDD/2, from `make setup-hold` on the design before the array was drawn (not run again on the drawn core) (`signoff sim benches/timing/zamsense.toml setup_hold --corner ss,tt,ff`, 2026-12-24, record `doc/sweeps/setup_hold.txt`): the control's input flops on VDDP with their header, every pin through 500 ohm with 100 ps edges, the worse of the two data values, an 8-step bisection of 7.8 ps resolution. An input passes where its flop takes the right value with CLK-to-Q at most 10% over its settled value. A negative hold means the input may change that long before the edge. Schematic control (the kit's flops); PD's hold on the read path with the extracted slice.
+The input latches of the re-timed control (transparent while CLK is low) move the decode into the setup time, so the setup of A grows by the predecoder's delay. `make setup-hold` follows the latches (design notes, "The setup and hold bench named cells that the drawn strip replaced") but has not been run on them: the table below still gives the flop-based control's figures, and the setup of A on the latched control is not measured yet.
+
+Setup and hold at the pins of the flop-based control, against CLK rising through VDD/2, from `make setup-hold` on the design before the array was drawn (not run again on the drawn core or the re-timed read path) (`signoff sim benches/timing/zamsense.toml setup_hold --corner ss,tt,ff`, 2026-12-24, record `doc/sweeps/setup_hold.txt`): the control's input flops on VDDP with their header, every pin through 500 ohm with 100 ps edges, the worse of the two data values, an 8-step bisection of 7.8 ps resolution. An input passes where its flop takes the right value with CLK-to-Q at most 10% over its settled value. A negative hold means the input may change that long before the edge. Schematic control (the kit's flops); PD's hold on the read path with the extracted slice.
 
 | Input | Setup ss | Setup tt | Setup ff | Hold ss | Hold tt | Hold ff |
 |---|---|---|---|---|---|---|
@@ -164,7 +166,7 @@ From the `model` and `access` benches of the CI run. The model's stages at ss, 1
 
 ## Plots
 
-The scripts and records are in `doc/plots/README.md`; `make plot-runs` remakes the runs (outside CI) and `make plots` the pictures. The plots of access time, SNM, duty factors, sense delay and wake-up come from the design before the array was drawn and were not made again on the drawn core.
+The scripts and records are in `doc/plots/README.md`; `make plot-runs` remakes the runs (outside CI) and `make plots` the pictures. The plots of access time, SNM, duty factors, sense delay and wake-up come from the design before the array was drawn and were not made again on the drawn core or on the re-timed read path; the figures in the tables above come from the CI run on the re-timed, drawn core.
 
 ![Access time against supply and temperature at ss and ff](plots/access.png)
 
