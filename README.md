@@ -52,19 +52,19 @@ The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` t
 | Sequencer through the stock flow, routing violations | 0 | 0 | sky130hd, routed | routed layout |
 | Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1355 ns | hold at the fast corner | routed layout |
 
-The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same CI run, ended SIGNOFF PASS in 89 s: zero DRC errors in the kit's deck and Magic's full rules and an LVS match in all nine drawn cells (the core: 2,291 devices and 57 ports, VDD and VDDP separate), every row met on the extraction, and its three planted layout faults caught. Its rows, at the worst of tt, ss and ff:
+The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same CI run, ended SIGNOFF PASS in 192 s: zero DRC errors in the kit's deck and Magic's full rules and an LVS match in all nine drawn cells (the core with VDD and VDDP as separate ports, and DONE and the amplifiers' Q outputs as new ports), every row met on the extraction, and its three planted layout faults caught. Its rows, at the worst of tt, ss and ff:
 
 | Row | Block | Limit | Result |
 |---|---|---|---|
-| Sense delay, SAE to the falling output, 50 mV | zam_sa | at most 0.3 ns | 0.176 ns at ss |
+| Sense delay, SAE to the falling output, 50 mV | zam_sa | at most 0.3 ns | 0.178 ns at ss |
 | Restore after a write | zam_slice4 | at most 2.0 ns | 0.854 ns at ss |
 | Read current of the extracted bitcell | zam_bitcell | at least 88 uA | 95.0 uA at ss |
 | BL3 of the strip, every cell off | zam_strip4 | 8 to 14 fF | 9.68 to 10.15 fF |
 | RBL of the replica column alone (stretch) | zam_replica_column | at most 14 fF | 10.01 fF |
-| SAE delay from the replica wordline | zam_replica | at most 1.0 ns | 0.574 ns at ss |
-| Replica bitline's extracted capacitance over a data bitline's | zam_replica | 0.95 to 1.05 | 1.040 (13.78 against 13.26 fF) |
-| The same, devices included (stretch) | zam_replica | 0.95 to 1.05 | 1.151 at ff, missed: the detector's input gates (design notes) |
-| Split of the farthest column 0.2 ns after row 15 opens, every column reading 0 | zam_core | at least 197.3 mV (the aged requirement and its guard) | 679.4 mV at ss |
+| SAE delay from the replica wordline | zam_replica | at most 1.0 ns | 0.401 ns at ss |
+| Replica bitline's extracted capacitance over a data bitline's | zam_replica | 0.95 to 1.05 | 1.042 (13.82 fF) |
+| The same, devices included (stretch) | zam_replica | 0.95 to 1.05 | 1.190 at ff, missed: the detector's input gates (design notes) |
+| Split of the farthest column at the core's own SAE, row 15 through its driver, every column reading 0 | zam_core | at least 197.3 mV (the sized requirement and its guard) | 1,061.2 mV at ss |
 
 Planted faults caught in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`; the amplifier's BLB gate contact left out fails LVS of `zam_sa`; the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`; the replica's dummy slice column left out fails `replica_bitline_wiring`. Not caught, and open in `signoff/pending`: the replica cells' pass gates at the pull-down's size fire SAE about 65 ps early at ss, which leaves the split at 360.9 mV at fs and 85 C (a run on a patched copy), still over the 93.3 mV row (see "The drawn loads made SAE late" below).
 
@@ -90,40 +90,41 @@ The model, the read path and the macro come from the same CI run. The read path 
 
 ### Sense timing on the drawn loads
 
-The sense timing follows from the aging analysis: SAE fires from the replica path, the wordline ends once the replica has tripped, and the precharge stays off until SAE falls. With the array drawn, the replica bitline carries a data bitline's drawn load and the replica wordline a data wordline's, as review R15 asks, and every estimated load of a drawn block is gone. The replica tracks the data path (its wordline rises 0.07 to 0.15 ns before the data wordline at every corner). On the drawn loads the first detector, a NOR of RBL and HOLD, tripped near 0 V and made SAE late (review R24); the re-timed replica path (`cells/zam_replica.sch`) has an inverter on RBL that trips near VDD/2 in DC, with HOLD on a pull-down of its own, an SAE buffer sized for the extracted SAE line, and DONE from the detector, which ends WLEN in the control in SAE's place. Six replica cells set SAE where the split on the read path covers the aged requirement and its guard at fs and 85 C, the smallest case (design notes, sizing pass 8). The wordline still stays on 0.93 ns after SAE at ss, in the WLEN gate, the decoder and the drivers (design notes, "The wordline still outlives SAE by 0.93 ns").
+The sense timing follows from the aging analysis: SAE fires from the replica path, the wordline ends once the replica has tripped, and the precharge stays off until SAE falls. With the array drawn, the replica bitline carries a data bitline's drawn load and the replica wordline a data wordline's, as review R15 asks, and every estimated load of a drawn block is gone. On the drawn loads the first detector, a NOR of RBL and HOLD, tripped near 0 V and made SAE late (review R24). The re-timed replica path (`cells/zam_replica.sch`) has an inverter on RBL that trips near VDD/2 in DC, with HOLD on a pull-down of its own, an SAE buffer of 24 um for the extracted SAE line, and DONE beside SAE on the buffer's first stage. Six replica cells set SAE where the split on the read path covers the aged requirement and its guard at fs and 85 C, the smallest case (design notes, sizing pass 8). DONE ends the access through the control's `ready`, and SAE pulls WLEN down at once, so the wordlines and the replica wordline end three gates after the detector's buffer; the wordline stays on 0.2665 ns after SAE at ss and -20 C, over the 0.25 ns aimed at (pending list; design notes, "The wordline outlived SAE"). The access time at ss, 1.62 V and -20 C is 1.194 ns against the aim of 1.5 ns, CLK to the wordline 0.488 ns against 0.7 ns, and SAE to Q 0.425 ns against 0.4 ns (missed; design notes, "SAE to Q stays above 0.4 ns").
 
-| At ss, 1.62 V, -20 C unless named | First landing (schematic) | Slice drawn (2026-12-24) | Core drawn (this run) | Replica re-timed (pass 8) |
-|---|---|---|---|---|
-| CLK to wordline | 1.13 ns | 1.063 ns | 1.139 ns | 1.139 ns |
-| Wordline to SAE | 0.42 ns | 0.185 ns | 0.459 ns | 0.288 ns |
-| WL15 to the replica wordline | | | -0.146 ns | -0.136 ns |
-| SAE to Q | 0.66 ns | 0.781 ns | 0.774 ns | 0.744 ns |
-| Access time | 2.217 ns | 2.029 ns | 2.372 ns | 2.171 ns |
-| Split at SAE in the macro, farthest column, solid and alternating words | 1.37 V | 380.4 mV | 1,133.4 and 1,147.2 mV | 576.1 and 584.8 mV |
-| Wordline on after SAE | 1.6 ns | 0.964 ns | 1.008 ns | 0.927 ns |
-| Split at SAE on the read path, mean minus 3 sigma | 899.9 mV | 159.6 mV | 727.4 mV | 281.4 mV (218.0 mV at fs and 85 C, against 198.8 mV) |
-| Amplifier offset sigma, 100 samples | 9.46 mV | 13.84 mV | 13.91 mV | 13.91 mV (not run again) |
-| Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV | 93.3 mV | 94.8 mV |
-| Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA | @IREAD@ |
+| At ss, 1.62 V, -20 C unless named | First landing (schematic) | Slice drawn (2026-12-24) | Core drawn (2026-12-25, d30ebbf) | Re-timed (this CI run) | Budget |
+|---|---|---|---|---|---|
+| CLK to wordline | 1.13 ns | 1.063 ns | 1.139 ns | 0.488 ns | 0.7 ns |
+| Wordline to SAE | 0.42 ns | 0.185 ns | 0.459 ns | 0.280 ns | 0.25 ns |
+| WL15 to the replica wordline | | | -0.146 ns | -0.154 ns | |
+| SAE to Q | 0.66 ns | 0.781 ns | 0.774 ns | 0.425 ns | 0.4 ns |
+| Access time | 2.217 ns | 2.029 ns | 2.372 ns | 1.194 ns | 1.5 ns |
+| Split at SAE in the macro, farthest column, solid and alternating words | 1.37 V | 380.4 mV | 1,133.4 and 1,147.2 mV | 536.5 and 540.1 mV | |
+| Wordline on after SAE | 1.6 ns | 0.964 ns | 1.008 ns | 0.2665 ns | 0.25 ns |
+| Replica bitline at SAE | | | 21 mV | 0.9 mV | |
+| Split at SAE on the read path, mean minus 3 sigma | 899.9 mV | 159.6 mV | 727.4 mV | 327.9 mV (232.1 mV at fs and 85 C) | |
+| Amplifier offset sigma, 100 samples | 9.46 mV | 13.84 mV | 13.91 mV | 15.19 mV (15.81 mV at fs and 85 C) | |
+| Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV | 93.3 mV | 104.5 mV | |
+| Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA | 196.7 uA | 120 uA (aim) |
 
-The first landing's figures come from its CI run and the review of the first working macro, the middle column from the CI run of 2026-12-24, the core-drawn column from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches, and the last from the same benches run one at a time with `signoff sim signoff/zamsense.toml` on the re-timed replica (access and read path at ss and -20 C, the read path's split also at fs and 85 C, the aged offset at ss and both temperature ends, the read current at tt). The aged offset grew from 9.89 to 11.35 mV at 85 C with SAE 2.39 ns wide at -20 C (design notes, sizing passes), so the requirement is 94.8 mV and its bar with the guard of 104 mV 198.8 mV. The solid words (0000 and FFFF) split 9 to 20 mV less than the alternating ones at every corner.
+The first landing's figures come from its CI run and the review of the first working macro, the second column from the CI run of 2026-12-24, the third from the CI run of 2026-12-25 at d30ebbf, and the last from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches (extracted core; the read path's split on the extracted strip, replica and slice). The aged offset is 7.94 mV at -20 C and 9.64 mV at 85 C, and the offset sigma 15.19 mV at ss and 15.81 mV at fs and 85 C: the amplifier's new output inverters load its outputs unequally with the core's wiring (design notes, "Larger output buffers moved the amplifier's offset by 13 mV"), and R23's wider fingers are not taken up. The requirement is the goal `aged_requirement_mv` of the sign-off, 9.64 + 6 x 15.81 = 104.5 mV, and the split at fs and 85 C leaves 23.6 mV over it and the guard of 104 mV. The split is about half a volt in the macro and a third of a volt on the read path at ss, since the replica bitline falls within about 0.1 ns and SAE follows the detector's buffer: the replica sets SAE's time, but the split it leaves is still well over the requirement. The access bench at ss: `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`.
 
 ### Read charge by block
 
-`make read-charge` runs the `read_current` bench (continuous reads at 50 MHz, tt, every Q bit toggling, the average over eight cycles) on a copy of the top in which each block takes VDDP, and the core VDD, through a 0.1 ohm sense resistor of its own (`benches/charge/read_charge.sp`, written by `scripts/make_charge_deck.py`); the header's own current is the supply's less every block's. The core's VDDP feeds the precharge, the amplifiers, the write drivers and the replica periphery of the flat extraction, which the deck cannot split further. Before: the macro of commit 2d00972, the design before the re-timing (`signoff sim benches/charge/zamsense.toml read_charge --corner tt`). After: the re-timed read path of this CI run (`make read-charge` on @AFTER_COMMIT@).
+`make read-charge` runs the `read_current` bench (continuous reads at 50 MHz, tt, every Q bit toggling, the average over eight cycles) on a copy of the top in which each block takes VDDP, and the core VDD, through a 0.1 ohm sense resistor of its own (`benches/charge/read_charge.sp`, written by `scripts/make_charge_deck.py`); the header's own current is the supply's less every block's. The core's VDDP feeds the precharge, the amplifiers, the write drivers and the replica periphery of the flat extraction, which the deck cannot split further. Before: the macro of commit 2d00972, the design before the re-timing (`signoff sim benches/charge/zamsense.toml read_charge --corner tt`). After: the re-timed read path of this CI run (`make read-charge` on commit d8fdfbb, the design of this CI run; record `doc/sweeps/read_charge.txt`).
 
 | Block | Before (uA) | After (uA) |
 |---|---|---|
-| Core on VDDP: precharge, amplifiers, write drivers, replica periphery | 118.25 | @CORE@ |
-| Control | 35.75 | @CONTROL@ |
-| Output drivers | 9.19 | @OUT@ |
-| Header's own | 7.03 | @HEADER@ |
-| Wordline drivers | 4.96 | @WLD@ |
-| Row decoder | 3.07 | @DEC@ |
-| Array on VDD | 0.008 | @ARRAY@ |
-| Supply | 178.25 | @SUPPLY@ |
+| Core on VDDP: precharge, amplifiers, write drivers, replica periphery | 118.25 | 114.95 |
+| Control | 35.75 | 47.39 |
+| Output drivers | 9.19 | 19.04 |
+| Header's own | 7.03 | 7.06 |
+| Wordline drivers | 4.96 | 4.56 |
+| Row decoder | 3.07 | 3.65 |
+| Array on VDD | 0.008 | 0.009 |
+| Supply | 178.25 | 196.66 |
 
-@CHARGE_TEXT@
+The aim of 120 uA at tt is missed: the re-timed macro draws 196.66 uA, 18.4 uA more than before, against the 200 uA limit. The core fell by 3.3 uA only, since the split at SAE is still about half a volt and the wordline stays on about a quarter of a nanosecond after SAE; the control rose by 11.6 uA (its input latches and access logic, which the deck does not split further) and the output stage by 9.8 uA (the amplifiers' output inverters, which pull QB or Q low on each read and return both high with SAE, and the output drivers that keep Q). Neither rise was broken down further. What holds the rest is the core's VDDP (115 uA, the amplifiers' inner nodes, the bitline restore and the SAE and PCHB lines, which the flat extraction does not split) and the control (47 uA).
 
 ### Control and decoder
 
