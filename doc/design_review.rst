@@ -126,32 +126,32 @@ The plan of the macro was reviewed against its specification before design work,
      - With the clock running the macro drew 178.3 uA in continuous reads at tt, 5.4 pJ a read of 16 bits, and nothing said where it went.
      - Medium
      - A copy of the top with a 0.1 ohm sense resistor on each block's supply splits the read current by block (``make read-charge``, deck written by ``scripts/make_charge_deck.py``). The core (precharge, amplifiers, write drivers and replica periphery on VDDP) took 118.3 of 178.3 uA before the re-timing, the control 35.8 uA. The re-timed read path ends the wordline sooner after SAE and swings the bitlines less.
-     - ``make read-charge`` before and after the re-timing, recorded in ``doc/sweeps/read_charge.txt`` and the README's table; ``read_current`` in the sign-off. @R21@
+     - ``make read-charge`` before and after the re-timing, recorded in ``doc/sweeps/read_charge.txt`` and the README's table; ``read_current`` in the sign-off. CI run of this change: 178.25 uA before and 196.66 uA after at tt; the aim of 120 uA is missed, and the breakdown names the core's VDDP (115 uA) and the control (47 uA).
    * - R22
      - At ss, 1.62 V and -20 C the access split into CLK to wordline 1.139 ns and SAE to Q 0.774 ns of 2.372 ns: the clock passed a kit flop, the WLEN gate, the predecoder, the row gate and the driver, and the NOR latch and output driver followed the amplifier.
      - Medium
      - Latches transparent while CLK is low take CE, WE, A and D, so the predecoders settle before the edge; the access enable is a NAND of CLK and ``ready``, and WLEN drives only the row gates. The amplifier keeps no state: a buffer and an NMOS-heavy inverter on each side pull QB or Q low, and the output driver keeps Q.
-     - ``access`` prints ``clk_to_wl_ns`` and ``sae_to_q_ns`` at every corner and both temperature ends; the README compares them with the architecture's budgets. @R22@
+     - ``access`` prints ``clk_to_wl_ns`` and ``sae_to_q_ns`` at every corner and both temperature ends; the README compares them with the architecture's budgets. In this CI run at ss and -20 C: CLK to the wordline 0.488 ns (budget 0.7 ns), SAE to Q 0.425 ns (budget 0.4 ns, missed), access 1.194 ns (aim 1.5 ns).
    * - R24
      - The replica detector, a NOR of RBL and HOLD with two PMOS in series, tripped near 0 V: SAE came 0.46 ns after the wordline with a split of 1.13 V at ss, the wordline stayed on about 1 ns after SAE, and the replica pass-gate fault moved nothing.
      - High
      - The detector is an inverter on RBL with HOLD on a pull-down of its own; the SAE buffer drives the extracted SAE line from 24 um; six replica cells set SAE so that the split at fs and 85 C covers the aged requirement and its guard; DONE, a sibling of SAE from the buffer's first stage, ends WLEN through the control's ``ready`` and pulls WLEN down directly, and the replica wordline ends with ``ready``.
-     - Rows ``wordline_after_sae`` (at most 0.25 ns, every corner and both temperature ends) and ``sense_bl_diff_required``; ``access`` prints ``rbl_at_sae_v`` and ``rbl_trip_v``; the replica pass-gate fault. @R24@
+     - Rows ``wordline_after_sae`` (at most 0.25 ns, every corner and both temperature ends) and ``sense_bl_diff_required``; ``access`` prints ``rbl_at_sae_v`` and ``rbl_trip_v``; the replica pass-gate fault. In this CI run the wordline stays on 0.2665 ns after SAE at ss and -20 C and 0.2584 ns at 85 C (missed, in the pending list), 0.2405 ns at most at the other corners; the split at fs and 85 C is 232.1 mV (mean minus 3 sigma of 20 samples) against the bar of 197.3 mV.
    * - R25
      - ``pd_current`` printed VDDP's highest value in its window but judged only the current, so a header whose discharge NMOS is mis-wired would read a falsely low current from VDDP's own charge.
      - Medium
      - The post step withholds ``ipd_ua`` unless VDDP stays under a tenth of VDD over the window, and prints that level as a share of VDD.
-     - Row ``pd_vddp_discharged`` (at most 0.1 VDD, ff) and the planted fault of the header's discharge NMOS with its gate on VSS, which it catches in the single ``pd_current`` run. @R25@
+     - Row ``pd_vddp_discharged`` (at most 0.1 VDD, ff) and the planted fault of the header's discharge NMOS with its gate on VSS, which it catches in the single ``pd_current`` run. In this CI run VDDP stays under 0.0152 VDD at ff.
    * - R26
      - The aged requirement of 93.3 mV was typed into two rows, the offset sigma into the aging bench, and the guarded goal took the cold aged offset.
      - Medium
      - Goals compute the requirement from this run's rows: the larger aged offset of ``sense_aging`` at ss and its two temperature ends (the locked row at -20 C, ``sa_offset_aged_hot`` at 85 C) plus six times the larger offset sigma (the locked row at ss, ``sa_offset_sigma_split`` at fs and 85 C, the split row's corner). The aging bench takes its sigma as an argument, and a goal holds that sigma at or above both measured ones. The split row keeps a bar: the split that the sense timing was sized to.
-     - Goals ``aged_requirement_mv``, ``sense_margin_split_mv``, ``sense_margin_guarded_mv``, ``macro_split_margin_mv`` and ``aged_read_sigma_margin_mv`` of ``signoff/zamsense.toml``. @R26@
+     - Goals ``aged_requirement_mv``, ``sense_margin_split_mv``, ``sense_margin_guarded_mv``, ``macro_split_margin_mv`` and ``aged_read_sigma_margin_mv`` of ``signoff/zamsense.toml``. In this CI run the requirement is 104.5 mV: the aged offset at 85 C, 9.64 mV, plus six times the sigma at fs and 85 C, 15.81 mV.
    * - R27
      - ``core_far_split`` drove the drawn WL15 from an ideal 100 ps ramp and took the split 0.2 ns later at every corner.
      - Medium
      - The bench drives WL15 through the row driver's cell and the replica wordline through the replica periphery's own driver, from the same input edge, and takes the split when the core's own SAE rises.
-     - Row ``core_far_split`` of ``signoff/zam_drawn.toml`` at tt, ss and ff on the core's extraction. @R27@
+     - Row ``core_far_split`` of ``signoff/zam_drawn.toml`` at tt, ss and ff on the core's extraction. In this CI run 1,061.2 mV at ss, 1,147.8 mV at most.
    * - R28
      - The node test read only the top folder's decks.
      - Medium
@@ -161,9 +161,9 @@ The plan of the macro was reviewed against its specification before design work,
      - The access bench read rows 12 to 15 only, so A2 and A3 never moved, and reads outside the deck's 50 ps pacing timed CLK to the wordline up to 0.23 ns late.
      - Medium
      - The access sequence reads row 0 after row 15 and back, and row 7 after row 8 and back, a row just after a write that flips it, and the solid words; the stimulus generator paces every read of a sequence that asks for it (``read_pace``, ``read_window``), and the wake sequence's timed read too.
-     - Rows ``access_time`` and ``other_wordline_peak`` (every other saved wordline under 160 mV) over every read of the access bench; ``tests/test_stimulus.py`` checks that every read of the access sequence is paced and that every address bit moves. @R29@
+     - Rows ``access_time`` and ``other_wordline_peak`` (every other saved wordline under 160 mV) over every read of the access bench; ``tests/test_stimulus.py`` checks that every read of the access sequence is paced and that every address bit moves. In this CI run every other saved wordline stays under 15.3 mV (ff, 85 C).
    * - R30
      - The sign-off took 235 to 246 CPU minutes, so a two-core machine could not finish CI in 120 minutes, and ``.ci/run`` started seven runs at once whatever the cores.
      - High
      - ``.ci/run`` starts one run a core as far as the memory allows (2.65 GB a macro run, 3 GB kept free). The proof takes twice the default relative tolerance, the write bench's trip ramp runs at 25 mV/ns, and the split bench is paced around its read with steps of up to 2 ns elsewhere, each checked against a finer run.
-     - The README's run-time table from the CI run. @R30@
+     - The README's run-time table from the CI run. See the README's Run time.
