@@ -17,36 +17,39 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-25, at commit d30ebbf, the commit before the one that wrote them here; an earlier CI run at commit 82d241a, before the layout scripts shared their helpers (with the same extractions), gave every figure the same. That sign-off took 2,379 s of wall time on 8 cores (the whole of `.ci/run` about 2,780 s, over the 30-minute aim; see Run time) and ended SIGNOFF OPEN: every row and goal met, and one planted fault, which the sense timing's margin no longer catches, open in `signoff/pending`. The worst value over the row's corners is given. The netlist column says what was simulated: the macro benches simulate the core's flat extraction (the replica periphery and column, the four strips and the four slices, drawn and extracted with their capacitance) and the schematics of the cells not yet drawn (header, control, decoder, wordline drivers, output drivers); the read-path benches simulate one extracted strip, the extracted replica column and periphery and one extracted slice.
+The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-25 at commit 4230ec9, the re-timed read path merged with the latched control and the amplifier's new output stage. Its spec check ran 2,996 s on 8 cores and failed three rows: the wordline's end at ss (0.2665 ns against 0.25 ns), the settling after a wake at ff (30.10 ns against 13.2 ns) and the model's agreement, whose bench stopped at four corners; the later commits add those three to `signoff/pending` with their figures and change only that list and the documents, so the same figures make the sign-off SIGNOFF OPEN. Every other row and every goal was met. The worst value over the row's corners is given. The netlist column says what was simulated: the macro benches simulate the core's flat extraction (the replica column and periphery, the four strips and the four slices, drawn and extracted with their capacitance) and the schematics of the cells not yet drawn (header, control, decoder, wordline drivers, output drivers); the read-path benches simulate one extracted strip, the extracted replica column and periphery and one extracted slice.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
 | Pattern proof, bits read back (typical) | at least 768 bits | 768 bits | tt | extracted core |
 | Pattern proof, bits read back | at least 768 bits | 768 bits | tt, ss, ff, sf and fs | extracted core |
-| Read access time, CLK to Q, 10 fF on each output | at most 5 ns | 2.372 ns | ss, 1.62 V, -20 C | extracted core |
-| Bitline differential at sense enable, mean minus 3 sigma | at least 0 mV | 727.4 mV | ss, -20 C, 20 samples | extracted strip and slice |
-| The same, at the smallest split of the sweep | at least 93.3 mV (aged requirement) | 489.2 mV | fs, 85 C, 20 samples | extracted strip and slice |
-| Split at SAE in the macro, farthest column | at least 93.3 mV | 796.6 mV | fs, 85 C | extracted core |
-| Sense amplifier offset sigma, untrimmed | (term of the margin) | 13.91 mV | ss, 100 samples | extracted amplifier in the extracted strip's column |
-| Aged systematic offset of the sense amplifier | (term of the margin) | 8.18 mV (9.89 mV at 85 C) | ss, -20 C | extracted amplifier |
-| Sense margin, differential minus aged offset minus 6 sigma | at least 0 mV | 635.8 mV | goal of the three rows above | |
-| The same less the guard of 104 mV, at the smallest split | at least 0 mV | 293.6 mV | goal | |
-| Aged 6-sigma read of the farthest cell, both data values | 2 reads | 2 reads | ss and fs, -20 and 85 C | extracted strip and slice cells |
-| Aged read, SAE to decision against SAE to precharge | at least 100 ps apart | 1,812.4 ps | fs, 85 C | the same |
+| Read access time, CLK to Q, 10 fF on each output | at most 5 ns (aim 1.5 ns at ss) | 1.194 ns | ss, 1.62 V, -20 C | extracted core |
+| Wordline on after SAE (project row) | at most 0.25 ns | 0.2665 ns, missed (pending) | ss, -20 C (0.2405 ns at most elsewhere) | extracted core |
+| Other wordlines during a read, across every address bit (project row) | at most 160 mV | 15.3 mV | ff, 85 C | extracted core |
+| Bitline differential at sense enable, mean minus 3 sigma | at least 0 mV | 327.9 mV | ss, -20 C, 20 samples | extracted strip and slice |
+| The same, at the smallest split of the sweep | at least 197.3 mV (sized requirement and guard) | 232.1 mV | fs, 85 C, 20 samples | extracted strip and slice |
+| Split at SAE in the macro, farthest column | at least 0 mV (goal: the requirement) | 369.5 mV | fs, 85 C | extracted core |
+| Sense amplifier offset sigma, untrimmed | (term of the margin) | 15.19 mV (15.81 mV at fs, 85 C) | ss, 100 samples | extracted amplifier in the extracted strip's column |
+| Aged systematic offset of the sense amplifier | (term of the margin) | 7.94 mV (9.64 mV at 85 C) | ss, -20 C | extracted amplifier |
+| Aged requirement, larger aged offset plus six larger sigmas | (goal, computed) | 104.5 mV | | |
+| Sense margin, differential minus aged offset minus 6 sigma | at least 0 mV | 228.8 mV | goal of the locked rows | |
+| The split at fs and 85 C less the requirement and the guard of 104 mV | at least 0 mV | 23.6 mV | goal | |
+| Aged 6-sigma read of the farthest cell, both data values (16 mV sigma) | 2 reads | 2 reads | ss and fs, -20 and 85 C | extracted strip and slice cells |
+| Aged read, SAE to decision against SAE to precharge | at least 100 ps apart | 1,575.6 ps | fs, 85 C | the same |
 | Read SNM at 1.62 V, mean | at least 40 mV | 351.7 mV | sf, 85 C, 40 samples | extracted bitcell |
 | Read SNM at 1.62 V, sigma | at most 192.5 mV | 17.79 mV | ss, 85 C, 40 samples | extracted bitcell |
-| Read SNM, mean minus 4 sigma | at least 40 mV | 280.5 mV | goal over every corner | extracted bitcell |
-| Aged sense delay rise | at most 15 % (stretch 8 %) | 0.764 % | ss, -20 C | extracted amplifier |
-| Wake-up, PD falling to first valid data | at most 60 ns | 42.04 ns | ss, -20 C | extracted core |
-| Settling after PD falls, a third of the wait to the second edge | at most 13.2 ns | 9.05 ns | ss, 85 C | extracted core |
+| Aged sense delay rise | at most 15 % (stretch 8 %) | 0.783 % | ss, -20 C | extracted amplifier |
+| Wake-up, PD falling to first valid data | at most 60 ns | 40.92 ns | ss, -20 C | extracted core |
+| Settling after PD falls, a third of the wait to the second edge (project row) | at most 13.2 ns | 30.10 ns at ff, missed (pending); 8.90 ns at the other corners | ff, 85 C | extracted core |
 | Power-down current, data retained | at most 5 uA (stretch 2 uA) | 1.121 uA | ff, 1.98 V, 85 C | extracted core |
-| Average supply current, continuous reads at 50 MHz | at most 200 uA | 178.3 uA | tt | extracted core |
+| VDDP over the power-down current's window (project row) | at most 0.1 VDD | 0.0152 VDD | ff | extracted core |
+| Average supply current, continuous reads at 50 MHz | at most 200 uA (aim 120 uA) | 196.7 uA | tt | extracted core |
 | Power-up from VDD at 0 V, bits read back | at least 64 bits | 64 bits | fs, 85 C and sf, -20 C | extracted core |
 | HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C | schematic header |
 | HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C | schematic header |
-| Write trip voltage of the farthest cell, wordline at VDD, mean minus 4 sigma | at least 0.1 VDD (0.162 V) | 0.228 V | fs, 85 C, 20 samples (0.268 V at fs, -20 C; 0.527 V at ff, 85 C against 0.198 V) | extracted strip and slice |
-| Write pulse (mean minus 4 sigma) less twice the flip time (mean plus 4 sigma) | at least 0 ns | 1.014 ns | ff, 85 C, 20 samples (1.516 ns at fs, -20 C) | extracted strip and slice |
-| Model against transistors, access time error | at most 10 % | 2.36 % | ff (every corner, 1.28 to 2.36 %) | model against the read path |
+| Write trip voltage of the farthest cell, wordline at VDD, mean minus 4 sigma | at least 0.1 VDD (0.162 V) | 0.222 V | fs, 85 C, 20 samples (0.261 V at fs, -20 C; 0.519 V at ff, 85 C against 0.198 V) | extracted strip and slice |
+| Write pulse (mean minus 4 sigma) less twice the flip time (mean plus 4 sigma) | at least 0 ns | 1.079 ns | ff, 85 C, 20 samples (1.607 ns at fs, -20 C) | extracted strip and slice |
+| Model against transistors, access time error | at most 10 % | 0.596 % at ss; no figure at tt, ff, sf and fs (pending) | ss | model against the read path |
 | Sequencer bench around the model, failed checks | 0 | 0 | Icarus, model at ss | model |
 | Sequencer reset test, unknown outputs | 0 | 0 | Icarus | RTL |
 | Sequencer through the stock flow, routing violations | 0 | 0 | sky130hd, routed | routed layout |
