@@ -220,38 +220,38 @@ The records that CI does not make are `make` targets, and their results are comm
 
 ## Run time
 
-The table gives the time of each bench's runs in the CI run of 2026-12-25 at commit d30ebbf that made the figures above (the first run, at 82d241a, took 235 CPU minutes by the same count, each macro run about 10% shorter), with the core extracted, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory. The seconds per run are the mean over the bench's runs in the sign-off, at all their corners, temperatures and samples.
+The table gives the time of each bench's runs in the CI run of 2026-12-25 at commit 4230ec9 that made the figures above, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory, and while this run's sign-off went on, other simulations on the machine were started and stopped beside it, so its times are longer than a quiet machine's.
 
-| Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off | Peak memory of a run |
-|---|---|---|---|---|
-| proof | 5 (every corner) | 851.1 | 70.9 | 2.65 GB |
-| access | 10 (every corner, -20 and 85 C) | 248.0 | 41.3 | 2.65 GB |
-| write_margin | 60 (fs at -20 and 85 C, ff at 85 C, 20 samples) | 35.8 | 35.8 | 1.3 GB (read path) |
-| sense_aging | 4 (ss and fs, -20 and 85 C) | 462.0 | 30.8 | 1.2 GB |
-| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 27.4 | 18.3 | 1.3 GB |
-| model | 5 (every corner) | 168.6 | 14.1 | 1.3 GB (read path) |
-| wake | 10 (every corner, -20 and 85 C) | 57.9 | 9.7 | 2.64 GB |
-| power_up | 2 (fs at 85 C, sf at -20 C) | 284.7 | 9.5 | 2.65 GB |
-| pd_current | 1 (ff) | 251.5 | 4.2 | 2.65 GB |
-| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.5 | 3.6 | |
-| sa_offset | 100 (ss, 100 samples) | 2.1 | 3.5 | |
-| read_current | 1 (tt) | 155.3 | 2.6 | 2.64 GB |
-| sequencer_flow | 1 (the flow on 2 cores) | 78.7 | 1.3 | |
-| hold_trip | 10 (every corner, -20 and 85 C) | 1.0 | 0.2 | |
-| sequencer_bench | 1 (Icarus) | 0.1 | 0.0 | |
-| total | | | 246 | |
+| Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off |
+|---|---|---|---|
+| proof | 5 (every corner) | 989.4 | 82.5 |
+| access | 10 (every corner, -20 and 85 C) | 391.9 | 65.3 |
+| write_margin | 60 (fs at -20 and 85 C, ff at 85 C, 20 samples) | 50.1 | 50.1 |
+| sense_aging | 4 (ss and fs, -20 and 85 C) | 663.9 | 44.3 |
+| wake | 10 (every corner, -20 and 85 C) | 159.5 | 26.6 |
+| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 33.3 | 22.2 |
+| power_up | 2 (fs at 85 C, sf at -20 C) | 430.0 | 14.3 |
+| sa_offset | 200 (ss, and fs at 85 C, 100 samples each) | 4.2 | 13.9 |
+| model | 5 (every corner; four stopped early) | 90.1 | 7.5 |
+| pd_current | 1 (ff) | 386.7 | 6.4 |
+| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.9 | 5.8 |
+| read_current | 1 (tt) | 263.0 | 4.4 |
+| sequencer_flow | 1 (the flow on 2 cores) | 129.1 | 2.2 |
+| hold_trip | 10 (every corner, -20 and 85 C) | 1.3 | 0.2 |
+| sequencer_bench | 1 (Icarus) | 0.1 | 0.0 |
+| total | | | 346 |
 
-The peak memory is the resident set of one run at tt measured with `/usr/bin/time -v signoff sim` before the CI run (2.65 GB for a macro bench on the core's extraction, 1.2 GB for the aged cycles, whose read paths now run one at a time, against 3.9 GB for five in one deck before). The planted faults add 299 s of wall time: the header fault reruns `hold_trip`, the replica fault `sense_margin` at fs and 85 C (20 samples), and the sequencer fault its bench. The drawn cells' configuration took 81 s, the tests 125 s (349 tests); in the second run 89 s and 158 s (350 tests).
+The aim of 150 CPU minutes is missed: this run's count is 346 minutes, against 246 in the CI run at d30ebbf. Part of the rise is the loaded machine (every bench's runs are 15 to 60% longer than the same runs measured alone before), part is work added by this design: the access bench reads ten words across every address bit instead of eight, `sa_offset` runs 100 more samples at fs and 85 C, and the wake bench's runs nearly tripled (58 to 160 s, not yet broken down). `.ci/run` now starts one run a core as far as the memory allows (2.65 GB a macro run, 3 GB kept free): seven on this 8-core machine, two on a 2-core one, where the same count would take about three hours, over CI's 120 minutes.
 
-`.ci/run` signs off seven runs at once on the 8 cores; the first CI run peaked at 19.2 GB in use and the second at 18.7 GB (sampled every 15 s), and eight macro runs would leave under 2 GB of the 24 GB. The macro's sign-off took 2,338 s and 2,379 s: over the 30-minute aim, and the sign-off's 235 to 246 CPU minutes are over the 150 that the drawn stage aimed at. Three changes were made and measured against it before the CI runs, with the core extracted (one run at tt, `signoff sim ... --corner tt`):
+Attempts recorded against the run time (design notes, "Tolerances and pacing that did not pay", "The split at SAE followed the largest step", "The write bench spent most of its run on the trip ramp"):
 
 | Attempt | Before | After |
 |---|---|---|
-| The wake bench reads rows 15 and 0 after the wake, as the proof reads every word after its own (140 ns simulated against 420 ns) | 194 s a run (mean of the CI run of 2026-12-24, slice extracted) | 63 s at tt; 57.9 s a run in the CI run, 9.7 CPU minutes against 32.3 |
-| The aged cycles run one read path a run, without the aged idle cycle that nothing reads | 415 s a run and 3.9 GB in one deck | 422 s at tt and 1.2 GB with the drawn strip: the memory, not the CPU, came down |
-| `pd_current` preloads the checkerboard instead of writing it (620 ns simulated against 940 ns) | 321 s at ff (CI run of 2026-12-24, slice extracted); 371 s at tt on the core | 251.5 s at ff in the CI run |
-
-Against that, the core's extraction made each macro run 1.1 to 1.7 times longer than on the estimated loads (the proof 851.1 s against 674 s, the access bench 248.0 s against 146 s with three more reads of solid words), and the write bench adds 35.8 CPU minutes. The runs that the locked rows fix on the macro (the proof at five corners, the access and wake benches at ten cases, `pd_current` and `read_current`) take 129 CPU minutes alone. The design notes ("The sign-off takes 235 to 246 CPU minutes") say what would bring it back.
+| The proof, which times nothing, at twice the default relative tolerance | 1,386 s CPU at tt, 7,681 time points (alone on the loaded machine) | 1,133 s, 6,162 points, 768 bits read back |
+| The write bench's trip ramp at 25 mV/ns, the write 30 ns earlier | 67 s of analysis at fs, -20 C | 51 s; trip 3.7 mV lower, flip and pulse within 0.1% |
+| The split bench paced around its read, steps of up to 2 ns elsewhere | 43.9 s CPU, split 698.5 mV (1.6% from half the step) | 37.1 s, 693.8 mV (0.4% from half the pacing) |
+| The access bench with a breakpoint every 100 ps instead of 50 ps | 402 s CPU at tt | 325 s, but timed figures moved up to 1.1%: not taken |
+| Gear integration; device bypass | 402 s CPU at tt | 435 and 423 s: not taken |
 
 ## Layout of the sources
 
