@@ -241,7 +241,7 @@ The table gives the time of each bench's runs in the CI run of 2026-12-25 at com
 | sequencer_bench | 1 (Icarus) | 0.1 | 0.0 |
 | total | | | 346 |
 
-The aim of 150 CPU minutes is missed: this run's count is 346 minutes, against 246 in the CI run at d30ebbf. Part of the rise is the loaded machine (every bench's runs are 15 to 60% longer than the same runs measured alone before), part is work added by this design: the access bench reads ten words across every address bit instead of eight, `sa_offset` runs 100 more samples at fs and 85 C, and the wake bench's runs nearly tripled (58 to 160 s, not yet broken down). `.ci/run` now starts one run a core as far as the memory allows (2.65 GB a macro run, 3 GB kept free): seven on this 8-core machine, two on a 2-core one, where the same count would take about three hours, over CI's 120 minutes.
+The aim of 150 CPU minutes is missed: this run's count is 346 minutes, against 246 in the CI run at d30ebbf. Part of the rise is the loaded machine: benches whose work did not change ran 50 to 80% longer than in the CI run at d30ebbf (`pd_current` 387 against 252 s, `read_current` 263 against 155 s, `snm` 0.9 against 0.5 s); the rest is work added by this design: the access bench reads ten words across every address bit instead of eight, `sa_offset` runs 100 more samples at fs and 85 C, and the wake bench's runs nearly tripled (58 to 160 s, not yet broken down). `.ci/run` now starts one run a core as far as the memory allows (2.65 GB a macro run, 3 GB kept free): seven on this 8-core machine, two on a 2-core one, where the same count would take about three hours, over CI's 120 minutes.
 
 Attempts recorded against the run time (design notes, "Tolerances and pacing that did not pay", "The split at SAE followed the largest step", "The write bench spent most of its run on the trip ramp"):
 
