@@ -131,9 +131,9 @@ The aim of 120 uA at tt is missed: the re-timed macro draws 196.66 uA, 18.4 uA m
 
 ### Control and decoder
 
-The control (`spice/zam_ctrl.spice`) takes CE, WE, A and D in latches (`spice/zam_latch.spice`) that are transparent while CLK is low and hold from its rising edge, so the row decoder's predecoders settle during the setup time. The edge reaches the wordline through four gates: the access enable (a NAND of CLK and `ready`, which settles while CLK is low), WLEN's driver, the row gate (a NAND3 of WLEN and the two predecoded lines, WLEN next to the output) and the wordline driver. DONE, a new input after SAE, ends WLEN; until the replica periphery drives it, every instance ties it to SAE. A state set by DONE or the write delay and cleared while CLK is low keeps the access off for the rest of the cycle. RWLB is a NAND of CLK, `ready` and the write complement, so the replica wordline still leads the data wordline, and PCHB, RPCHB and WDEN rise one gate after the access enable, ahead of the wordlines.
+The control (`spice/zam_ctrl.spice`) takes CE, WE, A and D in latches (`spice/zam_latch.spice`) that are transparent while CLK is low and hold from its rising edge, so the row decoder's predecoders settle during the setup time. The edge reaches the wordline through four gates: the access enable (a NAND of CLK and `ready`, which settles while CLK is low), WLEN's driver, the row gate (a NAND3 of WLEN and the two predecoded lines, WLEN next to the output) and the wordline driver. DONE, a new input after SAE from the replica periphery, ends the access through `ready`, and SAE pulls WLEN down at once. A state set by DONE or the write delay and cleared while CLK is low keeps the access off for the rest of the cycle. RWLB is a NAND of CLK, `ready` and the write complement, so the replica wordline still leads the data wordline, and PCHB, RPCHB and WDEN rise one gate after the access enable, ahead of the wordlines.
 
-The figures below come from `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20` and `--corner ff --at temp=85` on the extracted core, with the control, decoder and drivers as schematics; "before" is the commit before the latches.
+The figures below come from `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20` and `--corner ff --at temp=85` on the extracted core, with the control, decoder and drivers as schematics, run on the latched control alone, before the re-timed replica and the new output stage were merged (DONE tied to SAE); "before" is the commit before the latches. The merged design's figures are those of the CI run above.
 
 | Figure | ss, 1.62 V, -20 C before | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C before | ff, 1.98 V, 85 C |
 |---|---|---|---|---|

@@ -233,3 +233,11 @@ Fix: the proof, which times nothing, takes twice the default relative tolerance;
 ## The wordline outlived SAE
 With the latched control and the re-timed replica merged, DONE ended the access through the control's `ready` and access enable, and the wordline fell 0.470 ns after SAE at ss and -20 C (`signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`, extracted core): five gates from DONE, whose driver is 2 um.
 Fix, in five attempts on the same bench: DONE pulling WLEN down directly through 8 um gave 0.401 ns and through 16 um 0.436 ns, since DONE's small driver then rose slower; SAE, DONE's sibling on the detector's buffer with a 24 um driver, pulling WLEN down through 16 um gave 0.2665 ns, with the access at 1.194 ns and the split at SAE 536.5 mV; the same with a 6 um wordline pull-down and a 5 um row-gate pull-up gave 0.228 ns, but the heavier row gates raised the wordline 0.07 ns later against the replica wordline and the split fell to 317.5 mV. The design keeps SAE pulling WLEN down with the row gate and driver as they were; the row stays open at 0.2665 ns (pending list). A larger DONE driver in the replica periphery, or a wordline driver whose rise and fall are sized apart, is what is left.
+
+## The wake's settling left its band at ff
+In the CI run of the merged design the wake bench put VDDP and the farthest column's bitlines back within 2% of VDD only 30.01 ns (ff, -20 C) and 30.10 ns (ff, 85 C) after PD falls, against 13.2 ns; the other corners settle within 8.90 ns, and the first access reads back everywhere. 30 ns after PD falls is CLK's fall after the first edge, where the latched control turns transparent, so the settling figure now takes in a dip from the control's own activity at ff.
+Fix: none yet (pending list). What is to be sorted out is whether that dip is settling or the cycle's own load, and, if the latter, a settling figure that ends at the edge's own activity.
+
+## The model bench lost its wordline edge
+In the same run the model bench stopped at tt, ff, sf and fs: its control block bench found WL15's edge at 30.47 ns not passing 10% and 90% of VDD, after SAE began to pull WLEN down directly, and no parameters or agreement figure came out there (ss gave 0.596%).
+Fix: none yet (pending list); the block bench's edge measurement is to follow the re-timed wordline.
