@@ -69,7 +69,7 @@ The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same 
 | The same, devices included (stretch) | zam_replica | 0.95 to 1.05 | 1.190 at ff, missed: the detector's input gates (design notes) |
 | Split of the farthest column at the core's own SAE, row 15 through its driver, every column reading 0 | zam_core | at least 197.3 mV (the sized requirement and its guard) | 1,061.2 mV at ss |
 
-Planted faults in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the header's VDDP discharge NMOS left off (its gate on VSS) fails `pd_vddp_discharged` in the single `pd_current` run; the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`; the replica cells' pass gates at the pull-down's size fire SAE early and drop the split at fs and 85 C under the row's 197.3 mV (216 mV mean over the first samples of the patched copy, about 113 mV mean minus 3 sigma); in the drawn cells' run, the amplifier's BLB gate contact left out fails LVS of `zam_sa`, the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`, and the replica's dummy slice column left out fails `replica_bitline_wiring`. The faults check of the CI run was still running when this was written: the replica fault's copy had run 12 of its 20 samples and the discharge fault's `pd_current` run had not ended.
+Planted faults in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the header's VDDP discharge NMOS left off (its gate on VSS) fails `pd_vddp_discharged` in the single `pd_current` run; the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`; the replica cells' pass gates at the pull-down's size fire SAE early and drop the split at fs and 85 C under the row's 197.3 mV (216 mV mean over the first samples of the patched copy, about 113 mV mean minus 3 sigma); in the drawn cells' run, the amplifier's BLB gate contact left out fails LVS of `zam_sa`, the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`, and the replica's dummy slice column left out fails `replica_bitline_wiring`. In the discharge fault's copy VDDP stayed at 0.748 VDD through the window and `ipd_ua` was withheld. The faults check of the CI run was still running when this was written, with 16 of the replica fault's 20 samples run.
 
 Not run in CI, and not run again on the re-timed read path: the crossings (`make crossings`, last recorded on the extracted slice before the array was drawn), the power-up sweep, the access sweep and the setup and hold runs, whose records under `doc/sweeps/` come from the design before the array was drawn (the setup and hold record from the flop-based control, before the input latches), and the sense-margin and write-margin sweeps, recorded on the drawn strip before the re-timing. The datasheet's plots come from the design before the array was drawn. The read-charge breakdown (`make read-charge`, below) was run before and after the re-timing.
 
