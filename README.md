@@ -69,7 +69,7 @@ The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same 
 | The same, devices included (stretch) | zam_replica | 0.95 to 1.05 | 1.190 at ff, missed: the detector's input gates (design notes) |
 | Split of the farthest column at the core's own SAE, row 15 through its driver, every column reading 0 | zam_core | at least 197.3 mV (the sized requirement and its guard) | 1,061.2 mV at ss |
 
-Planted faults in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the header's VDDP discharge NMOS left off (its gate on VSS) fails `pd_vddp_discharged` in the single `pd_current` run; the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`; the replica cells' pass gates at the pull-down's size fire SAE early and drop the split at fs and 85 C under the row's 197.3 mV (216 mV mean over the first samples of the patched copy, about 113 mV mean minus 3 sigma); in the drawn cells' run, the amplifier's BLB gate contact left out fails LVS of `zam_sa`, the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`, and the replica's dummy slice column left out fails `replica_bitline_wiring`. In the discharge fault's copy VDDP stayed at 0.748 VDD through the window and `ipd_ua` was withheld. The faults check of the CI run was still running when this was written, with 16 of the replica fault's 20 samples run.
+Planted faults in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the header's VDDP discharge NMOS left off (its gate on VSS) fails `pd_vddp_discharged` in the single `pd_current` run; the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`; the replica cells' pass gates at the pull-down's size fire SAE early and drop the split at fs and 85 C under the row's 197.3 mV (216 mV mean over the first samples of the patched copy, about 113 mV mean minus 3 sigma); in the drawn cells' run, the amplifier's BLB gate contact left out fails LVS of `zam_sa`, the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`, and the replica's dummy slice column left out fails `replica_bitline_wiring`. In the discharge fault's copy VDDP stayed at 0.748 VDD through the window and `ipd_ua` was withheld. The faults check passed all four of the macro's faults in 585 s. The spec check took 2,996 s and the whole sign-off 3,582 s, and `.ci/run` 66.6 minutes on 8 cores (SIGNOFF FAIL on the three rows now pending; `zam_drawn` SIGNOFF PASS in 192 s; tests 395 passed).
 
 Not run in CI, and not run again on the re-timed read path: the crossings (`make crossings`, last recorded on the extracted slice before the array was drawn), the power-up sweep, the access sweep and the setup and hold runs, whose records under `doc/sweeps/` come from the design before the array was drawn (the setup and hold record from the flop-based control, before the input latches), and the sense-margin and write-margin sweeps, recorded on the drawn strip before the re-timing. The datasheet's plots come from the design before the array was drawn. The read-charge breakdown (`make read-charge`, below) was run before and after the re-timing.
 
@@ -110,7 +110,7 @@ The sense timing follows from the aging analysis: SAE fires from the replica pat
 | Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV | 93.3 mV | 104.5 mV | |
 | Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA | 196.7 uA | 120 uA (aim) |
 
-The first landing's figures come from its CI run and the review of the first working macro, the second column from the CI run of 2026-12-24, the third from the CI run of 2026-12-25 at d30ebbf, and the last from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches (extracted core; the read path's split on the extracted strip, replica and slice). The aged offset is 7.94 mV at -20 C and 9.64 mV at 85 C, and the offset sigma 15.19 mV at ss and 15.81 mV at fs and 85 C: the amplifier's new output inverters load its outputs unequally with the core's wiring (design notes, "Larger output buffers moved the amplifier's offset by 13 mV"), and R23's wider fingers are not taken up. The requirement is the goal `aged_requirement_mv` of the sign-off, 9.64 + 6 x 15.81 = 104.5 mV, and the split at fs and 85 C leaves 23.6 mV over it and the guard of 104 mV. The split is about half a volt in the macro and a third of a volt on the read path at ss, since the replica bitline falls within about 0.1 ns and SAE follows the detector's buffer: the replica sets SAE's time, but the split it leaves is still well over the requirement. The access bench at ss: `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`.
+The first landing's figures come from its CI run and the review of the first working macro, the second column from the CI run of 2026-12-24, the third from the CI run of 2026-12-25 at d30ebbf, and the last from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches (extracted core; the read path's split on the extracted strip, replica and slice). The aged offset is 7.94 mV at -20 C and 9.64 mV at 85 C, and the offset sigma 15.19 mV at ss and 15.81 mV at fs and 85 C: the amplifier's new output inverters load its outputs unequally with the core's wiring (design notes, "Larger output buffers moved the amplifier's offset by 13 mV"), and R23's wider fingers are not taken up. The requirement is the goal `aged_requirement_mv` of the sign-off, 9.64 + 6 x 15.81 = 104.5 mV, and the split at fs and 85 C leaves 23.58 mV over it and the guard of 104 mV (goal `sense_margin_guarded_mv`). The split is about half a volt in the macro and a third of a volt on the read path at ss, since the replica bitline falls within about 0.1 ns and SAE follows the detector's buffer: the replica sets SAE's time, but the split it leaves is still well over the requirement. The access bench at ss: `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`.
 
 ### Read charge by block
 
