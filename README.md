@@ -110,7 +110,7 @@ The sense timing follows from the aging analysis: SAE fires from the replica pat
 | Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV | 93.3 mV | 104.5 mV | |
 | Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA | 196.7 uA | 120 uA (aim) |
 
-The first landing's figures come from its CI run and the review of the first working macro, the second column from the CI run of 2026-12-24, the third from the CI run of 2026-12-25 at d30ebbf, and the last from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches (extracted core; the read path's split on the extracted strip, replica and slice). The aged offset is 7.94 mV at -20 C and 9.64 mV at 85 C, and the offset sigma 15.19 mV at ss and 15.81 mV at fs and 85 C: the amplifier's new output inverters load its outputs unequally with the core's wiring (design notes, "Larger output buffers moved the amplifier's offset by 13 mV"), and R23's wider fingers are not taken up. The requirement is the goal `aged_requirement_mv` of the sign-off, 9.64 + 6 x 15.81 = 104.5 mV, and the split at fs and 85 C leaves 23.58 mV over it and the guard of 104 mV (goal `sense_margin_guarded_mv`). The split is about half a volt in the macro and a third of a volt on the read path at ss, since the replica bitline falls within about 0.1 ns and SAE follows the detector's buffer: the replica sets SAE's time, but the split it leaves is still well over the requirement. The access bench at ss: `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`.
+The first landing's figures come from its CI run and the review of the first working macro, the second column from the CI run of 2026-12-24, the third from the CI run of 2026-12-25 at d30ebbf, and the last from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches (extracted core; the read path's split on the extracted strip, replica and slice). The aged offset is 7.94 mV at -20 C and 9.64 mV at 85 C, and the offset sigma 15.19 mV at ss and 15.81 mV at fs and 85 C: the offset without mismatch is unchanged (-0.37 mV), and on a deck that gives both designs the same mismatch draws (60 seeds, extracted core) the sigma is 13.62 mV before the new output stage and 13.67 mV after, so most of the rise comes from the new extraction's device order drawing other samples, not from the design; R23's wider fingers are not taken up. The requirement is the goal `aged_requirement_mv` of the sign-off, 9.64 + 6 x 15.81 = 104.5 mV, and the split at fs and 85 C leaves 23.58 mV over it and the guard of 104 mV (goal `sense_margin_guarded_mv`). The split is about half a volt in the macro and a third of a volt on the read path at ss, since the replica bitline falls within about 0.1 ns and SAE follows the detector's buffer: the replica sets SAE's time, but the split it leaves is still well over the requirement. The access bench at ss: `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`.
 
 ### Read charge by block
 
