@@ -229,6 +229,15 @@ def test_access_reads_toggle_every_bit():
     assert {0x0000, 0xFFFF, 0x5555, 0xAAAA} == set(words)
 
 
+def test_read_current_moves_every_address_and_q_bit():
+    found = reads((STIMULUS / "read_current.reads").read_text())
+    # the bench averages eight whole cycles from 120 to 280 ns: reads at 120 to 260 ns and the two around them
+    assert [edge for edge, _, _, _ in found] == [60.0 + 20 * number for number in range(12)]
+    for (_, before, old, _), (_, after, new, _) in zip(found, found[1:]):
+        assert before ^ after == 0xF, f"reads of words {before} and {after} leave an address bit still"
+        assert int(old, 16) ^ int(new, 16) == 0xFFFF, f"reads of {old} and {new} leave a Q bit still"
+
+
 def test_wake_sequence():
     text = (STIMULUS / "wake.spice").read_text()
     assert len(re.findall(r"(?m)^\.ic ", text)) == 256
