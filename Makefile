@@ -19,7 +19,7 @@ netlists: $(CELLS:%=build/cells/%.spice) spice/zam_strip4.spice
 build/cells/%.spice: cells/%.sch cells/%.sym scripts/netlist_cells.sh
 	scripts/netlist_cells.sh $*
 
-build/cells/zam_rowdec.spice: cells/zam_inv.sch cells/zam_nand2.sch cells/zam_nand3.sch
+build/cells/zam_rowdec.spice: cells/zam_inv.sch cells/zam_nand2.sch cells/zam_rowenable.sch cells/zam_rowgate.sch
 
 # generated netlists and stimuli, committed beside their scripts
 spice/zam_strip4.spice: scripts/make_array.py

@@ -33,8 +33,8 @@ cq15 q15 0 10f
 
 * control preset to a write in flight: CE and WE latches set, access enabled, wordline and write enables high
 .ic v(xdut.xctrl.xlce.mb)=0 v(xdut.xctrl.ce_latched)={vdd} v(xdut.xctrl.xlwe.mb)=0 v(xdut.xctrl.we_latched)={vdd}
-.ic v(xdut.xctrl.ready)={vdd} v(xdut.xctrl.actb)=0 v(xdut.xctrl.act)={vdd}
-.ic v(xdut.wlen)={vdd} v(xdut.wden)={vdd}
+.ic v(xdut.xctrl.ready)={vdd} v(xdut.actb)=0 v(xdut.xctrl.act)={vdd}
+.ic v(xdut.xrowdec.wlen0)={vdd} v(xdut.wden)={vdd}
 
 * transient from power-down levels, one spare period after the last cycle
 * The largest step is 2 ns. The stimulus paces it near 0.1 ns across each VDDP ramp,

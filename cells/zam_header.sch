@@ -58,12 +58,12 @@ C {lab_pin.sym} 80 600 0 0 {lab=pdon}
 C {lab_pin.sym} 120 630 0 1 {lab=VSS}
 C {lab_pin.sym} 120 600 0 1 {lab=VSS}
 T {VDDP sense: a PMOS on VDDP against a weak NMOS} 40 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 800 0 0 {name=MSP W=0.84 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 100 800 0 0 {name=MSP W=0.42 L=0.15 nf=1}
 C {lab_pin.sym} 120 830 0 1 {lab=sense}
 C {lab_pin.sym} 80 800 0 0 {lab=VSS}
 C {lab_pin.sym} 120 770 0 1 {lab=VDDP}
 C {lab_pin.sym} 120 800 0 1 {lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MSN W=0.42 L=8 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MSN W=0.42 L=16 nf=1}
 C {lab_pin.sym} 420 770 0 1 {lab=sense}
 C {lab_pin.sym} 380 800 0 0 {lab=VDD}
 C {lab_pin.sym} 420 830 0 1 {lab=VSS}

@@ -14,6 +14,7 @@ L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
 L 4 -80 20 -60 20 {}
 L 4 -80 40 -60 40 {}
+L 4 -80 60 -60 60 {}
 L 4 60 -40 80 -40 {}
 L 4 60 -20 80 -20 {}
 L 4 60 0 80 0 {}
@@ -36,7 +37,8 @@ B 5 -82.5 -42.5 -77.5 -37.5 {name=A0 dir=in}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=A1 dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=A2 dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=A3 dir=in}
-B 5 -82.5 37.5 -77.5 42.5 {name=WLEN dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=ACTB dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=SAE dir=in}
 B 5 77.5 -42.5 82.5 -37.5 {name=WLB0 dir=out}
 B 5 77.5 -22.5 82.5 -17.5 {name=WLB1 dir=out}
 B 5 77.5 -2.5 82.5 2.5 {name=WLB2 dir=out}
@@ -59,7 +61,8 @@ T {A0} -55 -46 0 0 0.2 0.2 {}
 T {A1} -55 -26 0 0 0.2 0.2 {}
 T {A2} -55 -6 0 0 0.2 0.2 {}
 T {A3} -55 14 0 0 0.2 0.2 {}
-T {WLEN} -55 34 0 0 0.2 0.2 {}
+T {ACTB} -55 34 0 0 0.2 0.2 {}
+T {SAE} -55 54 0 0 0.2 0.2 {}
 T {WLB0} 55 -46 0 1 0.2 0.2 {}
 T {WLB1} 55 -26 0 1 0.2 0.2 {}
 T {WLB2} 55 -6 0 1 0.2 0.2 {}

@@ -1,12 +1,13 @@
 * Macro control
 * The inputs pass latches that are transparent while CLK is low, so the
-* decoder settles during the setup time. The rising edge of CLK reaches the
-* row gates through two gates here, the access enable and WLEN's driver.
+* decoder settles during the setup time. The rising edge of CLK leaves here
+* through one gate, the access enable, whose complement ACTB drives the row
+* decoder's group enables.
 .include zam_latch.spice
 
 .subckt zam_ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SAE DONE HOLD HOLDB AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
-+ WLEN RWLB PCHB RPCHB WDEN VDDP VSS
++ ACTB RWLB PCHB RPCHB WDEN VDDP VSS
 
 * input latches, cleared while HOLD is high (HOLDB low)
 xlce CE CLK HOLDB ce_latched VDDP VSS zam_latch
@@ -53,23 +54,14 @@ xmreadyn3 ready DONE VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=
 
 * access enable: CLK and ready
 * CLK's pull-down sits next to the output, since CLK moves last. 6 um in series
-* drive WLEN's driver and the precharge and write enable pull-ups, about 45 um
-* of gate; the 8 um pull-up on ready ends the access at DONE.
-xmactp1 actb CLK VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmactp2 actb ready VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmactn1 actb CLK act_stack VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* drive the decoder's four group enables and the precharge and write enable
+* pull-ups, about 55 um of gate; the 8 um pull-up on ready ends the access at
+* DONE. SAE ends the wordline sooner, at the decoder's group enable.
+xmactp1 ACTB CLK VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmactp2 ACTB ready VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmactn1 ACTB CLK act_stack VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xmactn2 act_stack ready VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xact actb VSS VSS VDDP VDDP act sky130_fd_sc_hd__inv_1
-
-* wordline enable
-* 12 um pulls up the 16 row gates' 5.5 um each; 8 um pulls them down when DONE ends the read
-xmwlenp WLEN actb VDDP VDDP sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xmwlenn WLEN actb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* SAE, DONE's sibling on the detector's buffer, pulls WLEN down at once, two
-* gates before ready and actb follow DONE, so the wordlines end three gates
-* after the detector's buffer. SAE's 24 um driver moves 16 um of gate faster
-* than DONE's 2 um one; 16 um outpulls the 12 um pull-up meanwhile.
-xmwlenstop WLEN SAE VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xact ACTB VSS VSS VDDP VDDP act sky130_fd_sc_hd__inv_1
 
 * finished: set by DONE or the write delay, cleared while CLK is low
 * minimum sizes: nothing waits on it but the next edge
@@ -83,40 +75,44 @@ xfinish finishedb VSS VSS VDDP VDDP finished sky130_fd_sc_hd__inv_1
 
 * stop: DONE on a read, write delay on a write
 xstop DONE wdone VSS VSS VDDP VDDP stop sky130_fd_sc_hd__or2_1
-xwd1 act VSS VSS VDDP VDDP actd1 sky130_fd_sc_hd__dlygate4sd3_1
-xwd2 actd1 VSS VSS VDDP VDDP actd2 sky130_fd_sc_hd__dlygate4sd3_1
-xwd3 actd2 VSS VSS VDDP VDDP actd3 sky130_fd_sc_hd__dlygate4sd3_1
-xwd4 actd3 VSS VSS VDDP VDDP actd4 sky130_fd_sc_hd__dlygate4sd3_1
-xwdone actd4 we_latched VSS VSS VDDP VDDP wdone sky130_fd_sc_hd__and2_1
+
+* write delay, started only by a write
+* The write latch gates the chain's input, so a read leaves the four delay
+* cells still; the AND keeps the pulse's gate count.
+xwstart act we_latched VSS VSS VDDP VDDP write_start sky130_fd_sc_hd__and2_1
+xwd1 write_start VSS VSS VDDP VDDP write_delay1 sky130_fd_sc_hd__dlygate4sd3_1
+xwd2 write_delay1 VSS VSS VDDP VDDP write_delay2 sky130_fd_sc_hd__dlygate4sd3_1
+xwd3 write_delay2 VSS VSS VDDP VDDP write_delay3 sky130_fd_sc_hd__dlygate4sd3_1
+xwd4 write_delay3 VSS VSS VDDP VDDP wdone sky130_fd_sc_hd__dlygate4sd3_1
 
 * replica precharge off with the access, back on once the wordline has fallen
 * It must not wait for SAE: SAE falls only when the replica bitline is restored.
-* The 4 um pull-up on actb turns the replica precharge off before the replica
+* The 4 um pull-up on ACTB turns the replica precharge off before the replica
 * wordline, which leaves two gates after CLK too, passes the replica cells' threshold.
-xlate1 actb VSS VSS VDDP VDDP actb_delayed sky130_fd_sc_hd__buf_1
+xlate1 ACTB VSS VSS VDDP VDDP actb_delayed sky130_fd_sc_hd__buf_1
 xlate2 actb_delayed VSS VSS VDDP VDDP actlateb sky130_fd_sc_hd__buf_1
-xmrprep1 RPCHB actb VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmrprep1 RPCHB ACTB VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmrprep2 RPCHB actlateb VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrpren1 RPCHB actb replica_precharge_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrpren1 RPCHB ACTB replica_precharge_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrpren2 replica_precharge_stack actlateb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * data precharge off one gate after the access starts, held off until SAE falls
-* The 8 um pull-up on actb lifts the 17 columns' precharge gates (about 110 fF)
+* The 8 um pull-up on ACTB lifts the 17 columns' precharge gates (about 110 fF)
 * ahead of the wordline; the 3 um stack brings the precharge back within the cycle.
 xsaeb SAE VSS VSS VDDP VDDP saeb sky130_fd_sc_hd__inv_1
-xmpchp1 PCHB actb VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpchp1 PCHB ACTB VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpchp2 PCHB actlateb VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpchp3 PCHB saeb VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpchn1 PCHB actb precharge_stack1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpchn1 PCHB ACTB precharge_stack1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpchn2 precharge_stack1 actlateb precharge_stack2 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpchn3 precharge_stack2 saeb VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * write enable, one gate after the access starts, ahead of the wordline
 * 8 um in series lift the 17 write drivers (about 110 fF); web's device sits
-* at VDDP, so only actb's device switches at the edge.
+* at VDDP, so only ACTB's device switches at the edge.
 xmwdenp1 write_enable_stack web VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmwdenp2 WDEN actb write_enable_stack VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmwdenn1 WDEN actb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwdenp2 WDEN ACTB write_enable_stack VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmwdenn1 WDEN ACTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmwdenn2 WDEN web VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * HOLD holds WDEN low while VDDP ramps and the gates above are unresolved
 xmwdenhold WDEN HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

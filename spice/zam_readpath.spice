@@ -16,10 +16,10 @@ xheader PD VDDP HOLD holdb VDD VSS zam_header
 * control, with only the farthest column's data
 xctrl CLK CE WE A0 A1 A2 A3 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS D15
 + SAE done HOLD holdb aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 DQ15
-+ wlen rwlb PCHB rpchb WDEN VDDP VSS zam_ctrl
++ actb rwlb PCHB rpchb WDEN VDDP VSS zam_ctrl
 
 * decoder and the driver of row 15
-xrowdec aq0 aq1 aq2 aq3 wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
+xrowdec aq0 aq1 aq2 aq3 actb sae wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
 + VDDP VSS zam_rowdec
 xwl15 wlb15 wl15 HOLD VDDP VSS zam_wldrv
 
@@ -66,7 +66,7 @@ cwdenload WDEN VSS 48f
 
 * wires from the control to the row decoder and from the replica periphery
 * to the control, which are not drawn yet
-cwlenw wlen VSS 4f
+cactbw actb VSS 4f
 cdonew done VSS 4f
 .ends
 

@@ -11,10 +11,10 @@ xheader PD vddp hold holdb VDD VSS zam_header
 * control
 xctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + sae done hold holdb aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ wlen rwlb pchb rpchb wden vddp VSS zam_ctrl
++ actb rwlb pchb rpchb wden vddp VSS zam_ctrl
 
 * row decoder and wordline drivers
-xrowdec aq0 aq1 aq2 aq3 wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
+xrowdec aq0 aq1 aq2 aq3 actb sae wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
 + vddp VSS zam_rowdec
 xwl0 wlb0 wl0 hold vddp VSS zam_wldrv
 xwl1 wlb1 wl1 hold vddp VSS zam_wldrv
@@ -60,6 +60,6 @@ xdout15 setb15 clearb15 Q15 hold vddp VSS zam_dout
 
 * wires from the control to the row decoder and from the replica periphery
 * to the control, which are not drawn yet
-cwlenw wlen VSS 4f
+cactbw actb VSS 4f
 cdonew done VSS 4f
 .ends

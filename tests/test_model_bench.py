@@ -58,6 +58,16 @@ def test_edge_time_of_a_ramp():
     assert model.edge_time(waves, "v(x)", 1.8, True, 6e-9) == pytest.approx(1.6e-9, rel=1e-3)
 
 
+def test_edge_time_of_a_clipped_pulse():
+    # a 1.8 V/ns rise turned back at 1.5 V, as SAE ends the wordline: 0.15 to 1.35 V takes 0.667 ns
+    waves = linear_wave([(0, 0), (4.5e-9, 0), (4.5e-9 + 1.5 / 1.8e9, 1.5), (7e-9, 0)])
+    assert model.edge_time(waves, "v(x)", 1.8, False, 1e-9) == pytest.approx(1.2 / 1.8e9, rel=1e-3)
+    # the same pulse turned back under VDD/2 has no edge
+    waves = linear_wave([(0, 0), (4.5e-9, 0), (5e-9, 0.8), (7e-9, 0)])
+    with pytest.raises(ModelBenchError, match="does not rise through 0.9 V"):
+        model.edge_time(waves, "v(x)", 1.8, False, 1e-9)
+
+
 def test_ramp_points_centre_the_edge():
     points = []
     model.ramp(points, 5e-9, 0.8e-9, 0, "{vsupply}")

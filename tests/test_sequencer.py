@@ -87,7 +87,7 @@ def test_missing_params_fails(tmp_path):
 def test_garbled_params_fails(tmp_path):
     # the model stops on a line that is not a name and a number
     params = tmp_path / "garbled.params"
-    params.write_text((ROOT / "model" / "zam_sram16x16_ss.params").read_text().replace("hold_release_ns = 7.19148", "hold_release_ns = seven"))
+    params.write_text((ROOT / "model" / "zam_sram16x16_ss.params").read_text().replace("hold_release_ns = 7.76785", "hold_release_ns = seven"))
     code, output, figures = bench(tmp_path, "--params", params)
     assert code != 0
     assert not figures

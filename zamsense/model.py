@@ -66,13 +66,24 @@ def crossing(waves, name, level, falling, after, before=math.inf, what=None):
 
 
 def edge_time(waves, name, vsupply, falling, after, before=math.inf):
-    """10-90% time of an edge that passes vdd/2 after a time."""
+    """10-90% time of an edge that passes vdd/2 after a time, over the edge's own swing.
+
+    The swing runs from the level 2 ns before the edge to the extreme that the
+    wave reaches before it crosses vdd/2 back: a wordline that SAE ends before
+    it reaches VDD has its edge timed to its peak.
+    """
+    time, values = np.asarray(waves["time"], float), np.asarray(waves[name], float)
     middle = crossing(waves, name, vsupply / 2, falling, after, before)
-    first, last = (0.9, 0.1) if falling else (0.1, 0.9)
-    start = crossing_time(waves["time"], waves[name], first * vsupply, falling, middle - 2e-9)
-    stop = crossing_time(waves["time"], waves[name], last * vsupply, falling, middle)
+    back = crossing_time(time, values, vsupply / 2, not falling, middle)
+    end = min(back if back is not None else time[-1], before)
+    start_level = float(np.interp(middle - 2e-9, time, values))
+    reached = values[(time >= middle) & (time <= end)]
+    end_level = float(reached.min() if falling else reached.max()) if reached.size else start_level
+    first, last = (start_level + share * (end_level - start_level) for share in (0.1, 0.9))
+    start = crossing_time(time, values, first, falling, middle - 2e-9)
+    stop = crossing_time(time, values, last, falling, middle)
     if start is None or stop is None or not start <= middle <= stop:
-        raise ModelBenchError(f"{name}'s edge at {middle * 1e9:.3f} ns does not pass 10% and 90% of VDD")
+        raise ModelBenchError(f"{name}'s edge at {middle * 1e9:.3f} ns does not pass 10% and 90% of its swing")
     return stop - start
 
 

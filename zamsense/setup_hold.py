@@ -43,8 +43,9 @@ FIXED = {"ce": {}, "we": {"ce": 1}, "a": {"ce": 1}, "d": {"ce": 1, "we": 1}}
 # what each group's value must do after the edge, as (rule, net of the copy):
 # pulse, the net moves to its active level and holds it; quiet, the net stays
 # within QUIET of its idle level; held, the latch output keeps the value
-# through the write enable's pulse. A moves all four bits, rows 0 and 15.
-RULES = {("ce", 1): [("pulse", "wlen")], ("ce", 0): [("quiet", "wlen")],
+# through the write enable's pulse. A moves all four bits, rows 0 and 15; CE,
+# with A at 0, is judged at the wordline enable of row 0's group.
+RULES = {("ce", 1): [("pulse", "xrowdec.wlen0")], ("ce", 0): [("quiet", "xrowdec.wlen0")],
          ("we", 1): [("pulse", "wden")], ("we", 0): [("pulse", "rwlb"), ("quiet", "wden")],
          ("a", 1): [("pulse", "wl15"), ("quiet", "wl0")], ("a", 0): [("pulse", "wl0"), ("quiet", "wl15")],
          **{("d", value): [("held", f"dq{bit}") for bit in range(16)] for value in (0, 1)}}

@@ -13,8 +13,8 @@ RPD VSS PD 500
 xheader PD vddp hold holdb VDD VSS zam_header
 xctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + VSS VSS hold holdb aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ wlen rwlb pchb rpchb wden vddp VSS zam_ctrl
-xrowdec aq0 aq1 aq2 aq3 wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
++ actb rwlb pchb rpchb wden vddp VSS zam_ctrl
+xrowdec aq0 aq1 aq2 aq3 actb VSS wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
 + vddp VSS zam_rowdec
 xwl0 wlb0 wl0 hold vddp VSS zam_wldrv
 xwl15 wlb15 wl15 hold vddp VSS zam_wldrv
@@ -40,7 +40,7 @@ xwd15 vddp vddp wden dq15 vddp VSS zam_wdrv
 cwl0 wl0 VSS 44f
 cwl15 wl15 VSS 44f
 crwlb rwlb VSS 13f
-cwlenw wlen VSS 4f
+cactbw actb VSS 4f
 cwdenw wden VSS 8f
 cpchbw pchb VSS 8f
 .ends
