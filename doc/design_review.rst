@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed against its specification before design work, by reviewers who worked concrete cases through it. A second review of the plan added cases S1 and S2. A review of the first working macro added cases R6 to R9, a review of their fixes R10 to R14, and a review of the built specification and of the plan for the drawn macro R15 to R23 (R23 is not taken up yet), and a review of the drawn array R24 to R30. Each row below gives the failing case, its severity, the fix, and the test or run that covers it.
+The plan of the macro was reviewed against its specification before design work, by reviewers who worked concrete cases through it. A second review of the plan added cases S1 and S2. A review of the first working macro added cases R6 to R9, a review of their fixes R10 to R14, and a review of the built specification and of the plan for the drawn macro R15 to R23 (R23 is not taken up yet), a review of the drawn array R24 to R30, and continuous reads across every address bit U1. Each row below gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,8 @@ The plan of the macro was reviewed against its specification before design work,
      - High
      - ``.ci/run`` starts one run a core as far as the memory allows (2.65 GB a macro run, 3 GB kept free). The proof takes twice the default relative tolerance, the write bench's trip ramp runs at 25 mV/ns, and the split bench is paced around its read with steps of up to 2 ns elsewhere, each checked against a finer run.
      - The README's run-time table from the CI run. See the README's Run time.
+   * - U1
+     - Reads of words 0 and 15 in turn drew 206.1 uA at tt.
+     - Medium
+     - WLEN gated per row group, write delay on writes only, header sense halved, keeper cut while driven.
+     - ``read_current``, words 0 and 15.

@@ -114,24 +114,24 @@ The first landing's figures come from its CI run and the review of the first wor
 
 ### Read charge by block
 
-`make read-charge` runs the `read_current` bench (continuous reads at 50 MHz, tt, every Q bit toggling, the average over eight cycles) on a copy of the top in which each block takes VDDP, and the core VDD, through a 0.1 ohm sense resistor of its own (`benches/charge/read_charge.sp`, written by `scripts/make_charge_deck.py`); the header's own current is the supply's less every block's. The core's VDDP feeds the precharge, the amplifiers, the write drivers and the replica periphery of the flat extraction, which the deck cannot split further. Before: the macro of commit 2d00972, the design before the re-timing (`signoff sim benches/charge/zamsense.toml read_charge --corner tt`). After: the re-timed read path of this CI run (`make read-charge` on commit d8fdfbb, the design of this CI run; record `doc/sweeps/read_charge.txt`).
+`make read-charge` runs the `read_current` bench (continuous reads at 50 MHz, tt, words 0 and 15 in turn so that every address and Q bit moves each cycle, the average over eight cycles) on a copy of the top in which each block takes VDDP, and the core VDD, through a 0.1 ohm sense resistor of its own (`benches/charge/read_charge.sp`, written by `scripts/make_charge_deck.py`); the header's own current is the supply's less every block's. The core's VDDP feeds the precharge, the amplifiers, the write drivers and the replica periphery of the flat extraction, which the deck cannot split further. Before: the design of commit 876f193 on the same bench, its sequence and its extracted kit cells (`signoff sim benches/charge/zamsense.toml read_charge --corner tt` on that commit). After: this design (`make read-charge` on 2026-12-26; record `doc/sweeps/read_charge.txt`).
 
 | Block | Before (uA) | After (uA) |
 |---|---|---|
-| Core on VDDP: precharge, amplifiers, write drivers, replica periphery | 118.25 | 114.95 |
-| Control | 35.75 | 47.39 |
-| Output drivers | 9.19 | 19.04 |
-| Header's own | 7.03 | 7.06 |
-| Wordline drivers | 4.96 | 4.56 |
-| Row decoder | 3.07 | 3.65 |
+| Core on VDDP: precharge, amplifiers, write drivers, replica periphery | 115.28 | 118.83 |
+| Control | 52.66 | 32.33 |
+| Output drivers | 19.35 | 16.90 |
+| Row decoder | 7.29 | 13.47 |
+| Wordline drivers | 4.54 | 4.63 |
+| Header's own | 6.98 | 3.54 |
 | Array on VDD | 0.008 | 0.009 |
-| Supply | 178.25 | 196.66 |
+| Supply | 206.10 | 189.71 |
 
-The aim of 120 uA at tt is missed: the re-timed macro draws 196.66 uA, 18.4 uA more than before, against the 200 uA limit. The core fell by 3.3 uA only, since the split at SAE is still about half a volt and the wordline stays on about a quarter of a nanosecond after SAE; the control rose by 11.6 uA (its input latches and access logic, which the deck does not split further) and the output stage by 9.8 uA (the amplifiers' output inverters, which pull QB or Q low on each read and return both high with SAE, and the output drivers that keep Q). Neither rise was broken down further. What holds the rest is the core's VDDP (115 uA, the amplifiers' inner nodes, the bitline restore and the SAE and PCHB lines, which the flat extraction does not split) and the control (47 uA).
+The aim of 120 uA at tt is missed: the macro draws 189.7 uA against the 200 uA limit. The control fell by 20.3 uA: its single WLEN, which charged all sixteen row gates at every read, became four group enables in the decoder, of which only the group read moves (the decoder rose by 6.2 uA with them), and the write delay's cells no longer toggle on reads. The header's own current, its VDDP sense, halved, and the output drivers' keepers no longer fight their drivers. The core rose by 3.5 uA: the wordline now rises earlier against the replica wordline, so the split at SAE is larger, which the split row at fs and 85 C needed (design notes, "The split row had passed on its samples' luck"). The core's VDDP (119 uA: the amplifiers' inner nodes and outputs, the bitline restore after the amplifiers' kickback, and the SAE and PCHB lines, which the flat extraction does not split) holds most of the rest.
 
 ### Control and decoder
 
-The control (`spice/zam_ctrl.spice`) takes CE, WE, A and D in latches (`spice/zam_latch.spice`) that are transparent while CLK is low and hold from its rising edge, so the row decoder's predecoders settle during the setup time. The edge reaches the wordline through four gates: the access enable (a NAND of CLK and `ready`, which settles while CLK is low), WLEN's driver, the row gate (a NAND3 of WLEN and the two predecoded lines, WLEN next to the output) and the wordline driver. DONE, a new input after SAE from the replica periphery, ends the access through `ready`, and SAE pulls WLEN down at once. A state set by DONE or the write delay and cleared while CLK is low keeps the access off for the rest of the cycle. RWLB is a NAND of CLK, `ready` and the write complement, so the replica wordline still leads the data wordline, and PCHB, RPCHB and WDEN rise one gate after the access enable, ahead of the wordlines.
+The control (`spice/zam_ctrl.spice`) takes CE, WE, A and D in latches (`spice/zam_latch.spice`) that are transparent while CLK is low and hold from its rising edge, so the row decoder's predecoders settle during the setup time. The edge reaches the wordline through four gates: the access enable (a NAND of CLK and `ready`, which settles while CLK is low, whose complement ACTB goes to the decoder), the enable WLEN of the row's group of four rows (a NOR of ACTB and the high predecoder's complement, `cells/zam_rowenable.sch`), the row gate (a NAND2 of the group's WLEN and the low predecoded line, WLEN next to the output, `cells/zam_rowgate.sch`) and the wordline driver. Only the group of the row read moves its WLEN, so a read charges four row gates, not sixteen. DONE, from the replica periphery after SAE, ends the access through `ready`, and SAE pulls every group's WLEN down at once through 8 um. A state set by DONE or the write delay and cleared while CLK is low keeps the access off for the rest of the cycle, and the write delay's four delay cells start only on a write. RWLB is a NAND of CLK, `ready` and the write complement, so the replica wordline still leads the data wordline, and PCHB, RPCHB and WDEN rise one gate after the access enable, ahead of the wordlines.
 
 The figures below come from `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20` and `--corner ff --at temp=85` on the extracted core, with the control, decoder and drivers as schematics, run on the latched control alone, before the re-timed replica and the new output stage were merged (DONE tied to SAE); "before" is the commit before the latches. The merged design's figures are those of the CI run above.
 
@@ -145,7 +145,7 @@ The figures below come from `signoff sim signoff/zamsense.toml access --corner s
 | Split at SAE, farthest column | 1,133.4 mV | 1,129.4 mV | 1,102.5 mV | 1,048.7 mV |
 | Access time | 2.372 ns | 1.729 ns | 1.124 ns | 0.817 ns |
 
-The decode bench (`signoff sim benches/timing/zamsense.toml decode --corner ss --at temp=-20`, the access deck on the reads of `benches/sequences/decode.seq`: row 0 after row 15 and back, 8 after 15, 7 after 8 and back, and reads after writes to other rows) reads all 144 bits back, gives CLK to the wordline of 0.476 ns at most, keeps every other wordline under 6.7 mV through each cycle, and never has two wordlines above 0.1 V at once.
+The decode bench (`signoff sim benches/timing/zamsense.toml decode --corner ss --at temp=-20`, the access deck on the reads of `benches/sequences/decode.seq`: row 0 after row 15 and back, 8 after 15, 7 after 8 and back, and reads after writes to other rows) reads all 144 bits back, gives CLK to the wordline of 0.463 ns at most, keeps every other wordline under 6.7 mV through each cycle, and never has two wordlines above 0.1 V at once (run on the row decoder's group enables, 2026-12-26).
 
 ## The drawn macro
 

@@ -232,7 +232,7 @@ Fix: the proof, which times nothing, takes twice the default relative tolerance;
 
 ## The wordline outlived SAE
 With the latched control and the re-timed replica merged, DONE ended the access through the control's `ready` and access enable, and the wordline fell 0.470 ns after SAE at ss and -20 C (`signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`, extracted core): five gates from DONE, whose driver is 2 um.
-Fix, in five attempts on the same bench: DONE pulling WLEN down directly through 8 um gave 0.401 ns and through 16 um 0.436 ns, since DONE's small driver then rose slower; SAE, DONE's sibling on the detector's buffer with a 24 um driver, pulling WLEN down through 16 um gave 0.2665 ns, with the access at 1.194 ns and the split at SAE 536.5 mV; the same with a 6 um wordline pull-down and a 5 um row-gate pull-up gave 0.228 ns, but the heavier row gates raised the wordline 0.07 ns later against the replica wordline and the split fell to 317.5 mV. The design keeps SAE pulling WLEN down with the row gate and driver as they were; the row stays open at 0.2665 ns (pending list). A larger DONE driver in the replica periphery, or a wordline driver whose rise and fall are sized apart, is what is left.
+Fix, in five attempts on the same bench: DONE pulling WLEN down directly through 8 um gave 0.401 ns and through 16 um 0.436 ns, since DONE's small driver then rose slower; SAE, DONE's sibling on the detector's buffer with a 24 um driver, pulling WLEN down through 16 um gave 0.2665 ns, with the access at 1.194 ns and the split at SAE 536.5 mV; the same with a 6 um wordline pull-down and a 5 um row-gate pull-up gave 0.228 ns, but the heavier row gates raised the wordline 0.07 ns later against the replica wordline and the split fell to 317.5 mV. SAE pulling WLEN down through 16 um was kept, at 0.2665 ns. Once the decoder gated WLEN per group of four rows (below, "Continuous reads that move the address drew more than 200 uA"), SAE's 8 um stop on each group enable pulls down a line of four row gates with no fight from the other twelve, and the wordline ends 0.2428 ns after SAE at ss and -20 C and at most 0.2343 ns at the other corners (`signoff sim signoff/zamsense.toml access`, every corner, extracted core).
 
 ## The wake's settling left its band at ff
 In the CI run of the merged design the wake bench put VDDP and the farthest column's bitlines back within 2% of VDD only 30.01 ns (ff, -20 C) and 30.10 ns (ff, 85 C) after PD falls, against 13.2 ns; the other corners settle within 8.90 ns, and the first access reads back everywhere. 30 ns after PD falls is CLK's fall after the first edge, where the latched control turns transparent, so the settling figure now takes in a dip from the control's own activity at ff.
@@ -240,4 +240,17 @@ Fix: none yet (pending list). What is to be sorted out is whether that dip is se
 
 ## The model bench lost its wordline edge
 In the same run the model bench stopped at tt, ff, sf and fs: its control block bench found WL15's edge at 30.47 ns not passing 10% and 90% of VDD, after SAE began to pull WLEN down directly, and no parameters or agreement figure came out there (ss gave 0.596%).
-Fix: none yet (pending list); the block bench's edge measurement is to follow the re-timed wordline.
+Fix: the bench times each edge from 10% to 90% of its own swing, from its level 2 ns before to the extreme it reaches before it turns back, so a wordline that SAE ends below VDD has an edge. With the row decoder's group enables the bench had stopped at ss too, since the control block's wordline no longer reached 90% of VDD in its 1.72 V run; with the edge over its own swing it gives 0.07 to 1.28% at the five corners (`signoff sim signoff/zamsense.toml model --corner tt,ss,ff,sf,fs`).
+
+## Continuous reads that move the address drew more than 200 uA
+The `read_current` bench read words 0 and 1 in turn, so only A0 moved, and the control's kit cells came from the kit's netlists, which carry no junction areas or wiring. Reading words 0 and 15 in turn (5555 and AAAA, every address and Q bit moving each cycle) with the kit cells from their extracted layouts, the macro drew 206.11 uA at tt against 200 uA (`signoff sim signoff/zamsense.toml read_current --corner tt`, extracted core), 196.66 uA on the old sequence.
+Cause: a copy of that run with a 0.1 ohm sense resistor on each group of devices (a scratch deck, not kept) gave 17.5 uA to WLEN, which rose across all sixteen row gates at every read; 7.0 uA to the header's VDDP sense, a PMOS against a 0.42/8 um NMOS that conducts whenever VDDP is up; 5.5 uA to the write delay's four delay cells, which every read toggled; and part of the output drivers' 19.0 uA to their keepers, which fought each driver until Q turned them over.
+Fix: the decoder gates WLEN with the high predecode, four group enables that are each a NOR of ACTB and a predecoded complement, ended by SAE, so only the group of the row read moves; the write delay starts from an AND of the access and the write latch; the header's sense pair is 0.42/0.15 um against 0.42/16 um, half the current at the same ratio (HOLD releases at 0.712 VDD at most, 217.1 mV over a PMOS's conduction); and each side of the output driver's keeper is cut while the driver opposing it is on. On the same bench: 197.52 uA with the write delay and the header, 195.78 uA with the keeper, and 189.63 uA with the group enables.
+
+## The split row had passed on its samples' luck
+With the group enables first sized to keep the wordline's timing (6 um in series, a 6 um stop), the split at fs and 85 C on the read path came to 162.9 mV mean minus 3 sigma of the row's 20 samples, against 197.3 mV, with a sigma of 58.4 mV where the design before had 36.1 mV. The new netlist draws other mismatch samples. Over 60 samples the design before gives a sigma of 52.5 mV and 186.8 mV mean minus 3 sigma, and that sizing 55.7 mV and 157.8 mV (`signoff sim signoff/zamsense.toml sense_margin --corner fs --at temp=85 --samples 60`, extracted strip, slice and replica): a mean split of about 340 mV was too small for the sigma, and the row's 20 samples had drawn a low one.
+Fix: 10 um in series in each group enable raise the wordline earlier against the replica wordline, and an 8 um stop keeps its end within 0.25 ns of SAE. The mean split at fs and 85 C is 414.6 mV, the row's 20 samples give 217.8 mV (sigma 65.6 mV), and 60 samples 208.2 mV (sigma 63.6 mV). The larger split costs 4.8 uA at tt (189.63 against 184.87 uA).
+
+## The header's sense fault stopped HOLD at sf
+With the sense NMOS at 16 um, the planted fault that moves its length's decimal point (1.6 um) keeps HOLD high up to VDD at sf and -20 C, where the `hold_trip` sweep, which ended at VDD, found no release and gave no figure.
+Fix: the sweep runs to 1.5 VDD, so a release above VDD still gives a level (1.014 VDD there), which fails its row; the design's figures are unchanged.
