@@ -17,45 +17,45 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone on 2026-12-25 at commit 4230ec9, the re-timed read path merged with the latched control and the amplifier's new output stage. Its spec check ran 2,996 s on 8 cores and failed three rows: the wordline's end at ss (0.2665 ns against 0.25 ns), the settling after a wake at ff (30.10 ns against 13.2 ns) and the model's agreement, whose bench stopped at four corners; the later commits add those three to `signoff/pending` with their figures and change only that list and the documents, so the same figures make the sign-off SIGNOFF OPEN. Every other row and every goal was met. The worst value over the row's corners is given. The netlist column says what was simulated: the macro benches simulate the core's flat extraction (the replica column and periphery, the four strips and the four slices, drawn and extracted with their capacitance) and the schematics of the cells not yet drawn (header, control, decoder, wordline drivers, output drivers); the read-path benches simulate one extracted strip, the extracted replica column and periphery and one extracted slice.
+The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone, with an empty HOME, on 2026-12-26 at commit e90bc3b: the row decoder's group enables, the write delay started only by writes, the header's VDDP sense at half its current and the output driver's keeper cut while driven, on the read-current bench that reads words 0 and 15 in turn with the control's kit cells extracted. Its spec check ran 2,107 s on 8 cores and missed one row, the settling after a wake at ff (30.07 ns against 13.2 ns), which `signoff/pending` lists, so the sign-off ended SIGNOFF OPEN. Every other row, every goal and every planted fault passed. The worst value over the row's corners is given. The netlist column says what was simulated: the macro benches simulate the core's flat extraction (the replica column and periphery, the four strips and the four slices, drawn and extracted with their capacitance), the control's kit cells from the kit's layouts, extracted, and the schematics of the cells not yet drawn (header, control, decoder, wordline drivers, output drivers); the read-path benches simulate one extracted strip, the extracted replica column and periphery and one extracted slice.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
 | Pattern proof, bits read back (typical) | at least 768 bits | 768 bits | tt | extracted core |
 | Pattern proof, bits read back | at least 768 bits | 768 bits | tt, ss, ff, sf and fs | extracted core |
-| Read access time, CLK to Q, 10 fF on each output | at most 5 ns (aim 1.5 ns at ss) | 1.194 ns | ss, 1.62 V, -20 C | extracted core |
-| Wordline on after SAE (project row) | at most 0.25 ns | 0.2665 ns, missed (pending) | ss, -20 C (0.2405 ns at most elsewhere) | extracted core |
-| Other wordlines during a read, across every address bit (project row) | at most 160 mV | 15.3 mV | ff, 85 C | extracted core |
-| Bitline differential at sense enable, mean minus 3 sigma | at least 0 mV | 327.9 mV | ss, -20 C, 20 samples | extracted strip and slice |
-| The same, at the smallest split of the sweep | at least 197.3 mV (sized requirement and guard) | 232.1 mV | fs, 85 C, 20 samples | extracted strip and slice |
-| Split at SAE in the macro, farthest column | at least 0 mV (goal: the requirement) | 369.5 mV | fs, 85 C | extracted core |
+| Read access time, CLK to Q, 10 fF on each output | at most 5 ns (aim 1.5 ns at ss) | 1.188 ns | ss, 1.62 V, -20 C | extracted core |
+| Wordline on after SAE (project row) | at most 0.25 ns | 0.2428 ns | ss, -20 C (0.2343 ns at most elsewhere) | extracted core |
+| Other wordlines during a read, across every address bit (project row) | at most 160 mV | 16.6 mV | ff, 85 C | extracted core |
+| Bitline differential at sense enable, mean minus 3 sigma | at least 0 mV | 288.7 mV | ss, -20 C, 20 samples | extracted strip and slice |
+| The same, at the smallest split of the sweep | at least 197.3 mV (sized requirement and guard) | 217.8 mV | fs, 85 C, 20 samples | extracted strip and slice |
+| Split at SAE in the macro, farthest column | at least 0 mV (goal: the requirement) | 447.5 mV | fs, 85 C | extracted core |
 | Sense amplifier offset sigma, untrimmed | (term of the margin) | 15.19 mV (15.81 mV at fs, 85 C) | ss, 100 samples | extracted amplifier in the extracted strip's column |
-| Aged systematic offset of the sense amplifier | (term of the margin) | 7.94 mV (9.64 mV at 85 C) | ss, -20 C | extracted amplifier |
-| Aged requirement, larger aged offset plus six larger sigmas | (goal, computed) | 104.5 mV | | |
-| Sense margin, differential minus aged offset minus 6 sigma | at least 0 mV | 228.8 mV | goal of the locked rows | |
-| The split at fs and 85 C less the requirement and the guard of 104 mV | at least 0 mV | 23.6 mV | goal | |
+| Aged systematic offset of the sense amplifier | (term of the margin) | 8.18 mV (10.13 mV at 85 C) | ss, -20 C | extracted amplifier |
+| Aged requirement, larger aged offset plus six larger sigmas | (goal, computed) | 105.0 mV | | |
+| Sense margin, differential minus aged offset minus 6 sigma | at least 0 mV | 189.3 mV | goal of the locked rows | |
+| The split at fs and 85 C less the requirement and the guard of 104 mV | at least 0 mV | 8.8 mV | goal | |
 | Aged 6-sigma read of the farthest cell, both data values (16 mV sigma) | 2 reads | 2 reads | ss and fs, -20 and 85 C | extracted strip and slice cells |
-| Aged read, SAE to decision against SAE to precharge | at least 100 ps apart | 1,575.6 ps | fs, 85 C | the same |
+| Aged read, SAE to decision against SAE to precharge | at least 100 ps apart | 1,679.8 ps | fs, 85 C | the same |
 | Read SNM at 1.62 V, mean | at least 40 mV | 351.7 mV | sf, 85 C, 40 samples | extracted bitcell |
 | Read SNM at 1.62 V, sigma | at most 192.5 mV | 17.79 mV | ss, 85 C, 40 samples | extracted bitcell |
-| Aged sense delay rise | at most 15 % (stretch 8 %) | 0.783 % | ss, -20 C | extracted amplifier |
-| Wake-up, PD falling to first valid data | at most 60 ns | 40.92 ns | ss, -20 C | extracted core |
-| Settling after PD falls, a third of the wait to the second edge (project row) | at most 13.2 ns | 30.10 ns at ff, missed (pending); 8.90 ns at the other corners | ff, 85 C | extracted core |
+| Aged sense delay rise | at most 15 % (stretch 8 %) | 0.799 % | ss, -20 C | extracted amplifier |
+| Wake-up, PD falling to first valid data | at most 60 ns | 40.91 ns | ss, -20 C | extracted core |
+| Settling after PD falls, a third of the wait to the second edge (project row) | at most 13.2 ns | 30.07 ns at ff, missed (pending); 9.07 ns at the other corners | ff, 85 C | extracted core |
 | Power-down current, data retained | at most 5 uA (stretch 2 uA) | 1.121 uA | ff, 1.98 V, 85 C | extracted core |
 | VDDP over the power-down current's window (project row) | at most 0.1 VDD | 0.0152 VDD | ff | extracted core |
-| Average supply current, continuous reads at 50 MHz | at most 200 uA (aim 120 uA) | 196.7 uA | tt | extracted core |
+| Average supply current, continuous reads at 50 MHz, words 0 and 15 in turn (every address and Q bit moving) | at most 200 uA (aim 120 uA) | 189.6 uA | tt | extracted core |
 | Power-up from VDD at 0 V, bits read back | at least 64 bits | 64 bits | fs, 85 C and sf, -20 C | extracted core |
-| HOLD release above a periphery PMOS's conduction | at least 150 mV | 207.1 mV | ss, -20 C | schematic header |
-| HOLD release level | at most 0.85 VDD | 0.682 VDD | sf, -20 C | schematic header |
-| Write trip voltage of the farthest cell, wordline at VDD, mean minus 4 sigma | at least 0.1 VDD (0.162 V) | 0.222 V | fs, 85 C, 20 samples (0.261 V at fs, -20 C; 0.519 V at ff, 85 C against 0.198 V) | extracted strip and slice |
-| Write pulse (mean minus 4 sigma) less twice the flip time (mean plus 4 sigma) | at least 0 ns | 1.079 ns | ff, 85 C, 20 samples (1.607 ns at fs, -20 C) | extracted strip and slice |
-| Model against transistors, access time error | at most 10 % | 0.596 % at ss; no figure at tt, ff, sf and fs (pending) | ss | model against the read path |
+| HOLD release above a periphery PMOS's conduction | at least 150 mV | 217.1 mV | ss, -20 C | schematic header |
+| HOLD release level | at most 0.85 VDD | 0.712 VDD | sf, -20 C | schematic header |
+| Write trip voltage of the farthest cell, wordline at VDD, mean minus 4 sigma | at least 0.1 VDD (0.162 V) | 0.181 V | fs, 85 C, 20 samples (0.220 V at fs, -20 C; 0.477 V at ff, 85 C against 0.198 V) | extracted strip and slice |
+| Write pulse (mean minus 4 sigma) less twice the flip time (mean plus 4 sigma) | at least 0 ns | 1.764 ns | ff, 85 C, 20 samples (2.945 ns at fs, -20 C) | extracted strip and slice |
+| Model against transistors, access time error | at most 10 % | 1.28 % (0.07 to 1.28 % at the five corners; against the macro's `access` 7.1 to 9.8 %, below) | tt | model against the read path |
 | Sequencer bench around the model, failed checks | 0 | 0 | Icarus, model at ss | model |
 | Sequencer reset test, unknown outputs | 0 | 0 | Icarus | RTL |
 | Sequencer through the stock flow, routing violations | 0 | 0 | sky130hd, routed | routed layout |
 | Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1355 ns | hold at the fast corner | routed layout |
 
-The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same CI run, ended SIGNOFF PASS in 192 s: zero DRC errors in the kit's deck and Magic's full rules and an LVS match in all nine drawn cells (the core with VDD and VDDP as separate ports, and DONE and the amplifiers' Q outputs as new ports), every row met on the extraction, and its three planted layout faults caught. Its rows, at the worst of tt, ss and ff:
+The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same CI run, ended SIGNOFF PASS in 127 s: zero DRC errors in the kit's deck and Magic's full rules and an LVS match in all nine drawn cells (the core with VDD and VDDP as separate ports, and DONE and the amplifiers' Q outputs as new ports), every row met on the extraction, and its three planted layout faults caught. Its rows, at the worst of tt, ss and ff:
 
 | Row | Block | Limit | Result |
 |---|---|---|---|
@@ -69,48 +69,48 @@ The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same 
 | The same, devices included (stretch) | zam_replica | 0.95 to 1.05 | 1.190 at ff, missed: the detector's input gates (design notes) |
 | Split of the farthest column at the core's own SAE, row 15 through its driver, every column reading 0 | zam_core | at least 197.3 mV (the sized requirement and its guard) | 1,061.2 mV at ss |
 
-Planted faults in the same run: the header's sense NMOS at a tenth of its length fails `hold_release_level`; the header's VDDP discharge NMOS left off (its gate on VSS) fails `pd_vddp_discharged` in the single `pd_current` run; the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures`; the replica cells' pass gates at the pull-down's size fire SAE early and drop the split at fs and 85 C under the row's 197.3 mV (216 mV mean over the first samples of the patched copy, about 113 mV mean minus 3 sigma); in the drawn cells' run, the amplifier's BLB gate contact left out fails LVS of `zam_sa`, the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`, and the replica's dummy slice column left out fails `replica_bitline_wiring`. In the discharge fault's copy VDDP stayed at 0.748 VDD through the window and `ipd_ua` was withheld. The faults check passed all four of the macro's faults in 585 s. The spec check took 2,996 s and the whole sign-off 3,582 s, and `.ci/run` 66.6 minutes on 8 cores (SIGNOFF FAIL on the three rows now pending; `zam_drawn` SIGNOFF PASS in 192 s; tests 395 passed).
+Planted faults in the same run: the header's sense NMOS with its length's decimal point one place early (1.6 um for 16 um) fails `hold_release_level` (1.014 VDD at sf, -20 C, where HOLD releases only above VDD); the header's VDDP discharge NMOS left off (its gate on VSS) fails `pd_vddp_discharged` in the single `pd_current` run (VDDP at 0.801 VDD through the window, and `ipd_ua` withheld); the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures` (4 checks); the replica cells' pass gates at the pull-down's size fire SAE early and drop the split at fs and 85 C to 132.0 mV mean minus 3 sigma, under the row's 197.3 mV; in the drawn cells' run, the amplifier's BLB gate contact left out fails LVS of `zam_sa`, the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`, and the replica's dummy slice column left out fails `replica_bitline_wiring`. The faults check passed all four of the macro's faults in 472 s. The spec check took 2,107 s and the whole sign-off 2,580 s, and `.ci/run` 48.0 minutes on 8 cores (SIGNOFF OPEN on the pending settling row; `zam_drawn` SIGNOFF PASS in 127 s; tests 400 passed).
 
-Not run in CI, and not run again on the re-timed read path: the crossings (`make crossings`, last recorded on the extracted slice before the array was drawn), the power-up sweep, the access sweep and the setup and hold runs, whose records under `doc/sweeps/` come from the design before the array was drawn (the setup and hold record from the flop-based control, before the input latches), and the sense-margin and write-margin sweeps, recorded on the drawn strip before the re-timing. The datasheet's plots come from the design before the array was drawn. The read-charge breakdown (`make read-charge`, below) was run before and after the re-timing.
+Not run in CI: the crossings (`make crossings`, last recorded on the extracted slice before the array was drawn), the power-up sweep and the access sweep, whose records under `doc/sweeps/` come from the design before the array was drawn, the sense-margin and write-margin sweeps, recorded on the drawn strip before the re-timing, and `make setup-hold`, whose record comes from the flop-based control; on this design its input searches ran at ss only (datasheet, Timing), and its search of PD's hold stops on a node that the amplifiers' output stage no longer has. The datasheet's plots come from the design before the array was drawn. The read-charge breakdown (`make read-charge`, below) and the decode bench (Control and decoder) were run on this design.
 
 ### Behavioural model against the transistors
 
 `model/zam_sram16x16.sv` is a real-number SystemVerilog model (`model/README.md`). The `model` bench simulates its block benches at each corner (the control block, the read path's core with its strip, replica and slice and no output driver, for CLK to the wordline and the wordline to SAE, the drawn strip with the extracted slice for the bitline split and the amplifier's delay, the output driver into 10 and 30 fF, and the header), writes the parameter file, runs the model in Icarus on the access bench's reads, and times the transistor read path reading the farthest cell with Q moving both ways.
 
-| Corner | Model | Read path (transistors) | Error | Macro, `access` bench at the same temperature |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.597 ns | 1.574 ns | 1.42 % | 1.501 ns at -20 C, 1.510 ns at 85 C (no run at 27 C) |
-| ss, 1.62 V, -20 C | 2.563 ns | 2.524 ns | 1.57 % | 2.372 ns |
-| ff, 1.98 V, 85 C | 1.191 ns | 1.163 ns | 2.36 % | 1.124 ns |
-| sf, 1.62 V, 85 C | 1.954 ns | 1.929 ns | 1.28 % | 1.844 ns |
-| fs, 1.62 V, -20 C | 2.032 ns | 1.993 ns | 1.96 % | 1.899 ns |
+| Corner | Model | Read path (transistors) | Error (the row) | Macro, `access` bench at the same temperature | Model against the macro |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.841 ns | 0.830 ns | 1.28 % | 0.767 ns at -20 C, 0.776 ns at 85 C (no run at 27 C) | 9.6 % and 8.4 % |
+| ss, 1.62 V, -20 C | 1.305 ns | 1.302 ns | 0.18 % | 1.188 ns | 9.8 % |
+| ff, 1.98 V, 85 C | 0.619 ns | 0.615 ns | 0.64 % | 0.578 ns | 7.1 % |
+| sf, 1.62 V, 85 C | 1.016 ns | 1.017 ns | 0.07 % | 0.942 ns | 7.8 % |
+| fs, 1.62 V, -20 C | 1.072 ns | 1.063 ns | 0.89 % | 0.982 ns | 9.2 % |
 
-The model, the read path and the macro come from the same CI run. The read path is now 3 to 6% slower than the macro: its SAE carries the three other slices' extracted wiring beside the estimated gate load of their twelve amplifiers (`csaeload`), and its wordline the three other strips' extracted wiring, on the drivers of one row. The sequencer bench reads the model's parameter file of ss, `model/zam_sram16x16_ss.params`, which the `model` bench wrote on the drawn core and which is committed with the command that made it.
+The model, the read path and the macro come from the same CI run. The row compares the model with the read path, whose blocks the model's benches time; the read path is 6 to 10% slower than the macro, since its SAE carries the three other slices' extracted wiring beside the estimated gate load of their twelve amplifiers (`csaeload`) and its wordline the three other strips' extracted wiring on the drivers of one row. Against the macro's access time the model is 7.1 to 9.8% slow: within the specification's 10%, with little to spare at ss. The sequencer bench reads the model's parameter file of ss, `model/zam_sram16x16_ss.params`, which the `model` bench wrote on this design (identical to the CI run's) and which is committed with the command that made it.
 
 ### Wake-up sequencer
 
-`logic/zam_wake_seq.sv` (`logic/README.md`) launches PD from a rising-edge flop, moves PD only at an edge where CE to the macro is low, and holds CE low with BUSY high at the edges before the second edge after PD falls, so that the first access is taken at that edge. WAKE_CYCLES = 2 comes from the settling row above: at 50 MHz the second edge comes 39.65 ns after PD falls, 4.4 times the slowest settling of 9.05 ns (ss, 85 C). The `wake` bench's sequence is written from the sequencer's trace by `scripts/wake_trace.py`, and a test checks that the committed sequence matches it; it now reads rows 15 and 0 after the wake, and the proof reads every word after its own.
+`logic/zam_wake_seq.sv` (`logic/README.md`) launches PD from a rising-edge flop, moves PD only at an edge where CE to the macro is low, and holds CE low with BUSY high at the edges before the second edge after PD falls, so that the first access is taken at that edge. WAKE_CYCLES = 2 comes from the settling row above: at 50 MHz the second edge comes 39.65 ns after PD falls, 4.4 times the slowest settling of 9.07 ns outside ff (ss, 85 C); at ff the settling row is missed (30.07 ns, pending list), though the first access still reads back there. The `wake` bench's sequence is written from the sequencer's trace by `scripts/wake_trace.py`, and a test checks that the committed sequence matches it; it now reads rows 15 and 0 after the wake, and the proof reads every word after its own.
 
 ### Sense timing on the drawn loads
 
-The sense timing follows from the aging analysis: SAE fires from the replica path, the wordline ends once the replica has tripped, and the precharge stays off until SAE falls. With the array drawn, the replica bitline carries a data bitline's drawn load and the replica wordline a data wordline's, as review R15 asks, and every estimated load of a drawn block is gone. On the drawn loads the first detector, a NOR of RBL and HOLD, tripped near 0 V and made SAE late (review R24). The re-timed replica path (`cells/zam_replica.sch`) has an inverter on RBL that trips near VDD/2 in DC, with HOLD on a pull-down of its own, an SAE buffer of 24 um for the extracted SAE line, and DONE beside SAE on the buffer's first stage. Six replica cells set SAE where the split on the read path covers the aged requirement and its guard at fs and 85 C, the smallest case (design notes, sizing pass 8). DONE ends the access through the control's `ready`, and SAE pulls WLEN down at once, so the wordlines and the replica wordline end three gates after the detector's buffer; the wordline stays on 0.2665 ns after SAE at ss and -20 C, over the 0.25 ns aimed at (pending list; design notes, "The wordline outlived SAE"). The access time at ss, 1.62 V and -20 C is 1.194 ns against the aim of 1.5 ns, CLK to the wordline 0.488 ns against 0.7 ns, and SAE to Q 0.425 ns against 0.4 ns (missed; design notes, "SAE to Q stays above 0.4 ns").
+The sense timing follows from the aging analysis: SAE fires from the replica path, the wordline ends once the replica has tripped, and the precharge stays off until SAE falls. With the array drawn, the replica bitline carries a data bitline's drawn load and the replica wordline a data wordline's, as review R15 asks, and every estimated load of a drawn block is gone. On the drawn loads the first detector, a NOR of RBL and HOLD, tripped near 0 V and made SAE late (review R24). The re-timed replica path (`cells/zam_replica.sch`) has an inverter on RBL that trips near VDD/2 in DC, with HOLD on a pull-down of its own, an SAE buffer of 24 um for the extracted SAE line, and DONE beside SAE on the buffer's first stage. Six replica cells set SAE where the split on the read path covers the aged requirement and its guard at fs and 85 C, the smallest case (design notes, sizing pass 8). DONE ends the access through the control's `ready`, which also ends the replica wordline, and SAE pulls the row group's WLEN down at once, so the wordline ends three gates after SAE: 0.2428 ns after it at ss and -20 C, within the 0.25 ns aimed at (design notes, "The wordline outlived SAE"). The access time at ss, 1.62 V and -20 C is 1.188 ns against the aim of 1.5 ns, CLK to the wordline 0.465 ns against 0.7 ns, and SAE to Q 0.416 ns against 0.4 ns (missed; design notes, "SAE to Q stays above 0.4 ns").
 
-| At ss, 1.62 V, -20 C unless named | First landing (schematic) | Slice drawn (2026-12-24) | Core drawn (2026-12-25, d30ebbf) | Re-timed (this CI run) | Budget |
-|---|---|---|---|---|---|
-| CLK to wordline | 1.13 ns | 1.063 ns | 1.139 ns | 0.488 ns | 0.7 ns |
-| Wordline to SAE | 0.42 ns | 0.185 ns | 0.459 ns | 0.280 ns | 0.25 ns |
-| WL15 to the replica wordline | | | -0.146 ns | -0.154 ns | |
-| SAE to Q | 0.66 ns | 0.781 ns | 0.774 ns | 0.425 ns | 0.4 ns |
-| Access time | 2.217 ns | 2.029 ns | 2.372 ns | 1.194 ns | 1.5 ns |
-| Split at SAE in the macro, farthest column, solid and alternating words | 1.37 V | 380.4 mV | 1,133.4 and 1,147.2 mV | 536.5 and 540.1 mV | |
-| Wordline on after SAE | 1.6 ns | 0.964 ns | 1.008 ns | 0.2665 ns | 0.25 ns |
-| Replica bitline at SAE | | | 21 mV | 0.9 mV | |
-| Split at SAE on the read path, mean minus 3 sigma | 899.9 mV | 159.6 mV | 727.4 mV | 327.9 mV (232.1 mV at fs and 85 C) | |
-| Amplifier offset sigma, 100 samples | 9.46 mV | 13.84 mV | 13.91 mV | 15.19 mV (15.81 mV at fs and 85 C) | |
-| Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV | 93.3 mV | 104.5 mV | |
-| Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA | 196.7 uA | 120 uA (aim) |
+| At ss, 1.62 V, -20 C unless named | First landing (schematic) | Slice drawn (2026-12-24) | Core drawn (2026-12-25, d30ebbf) | Re-timed (2026-12-25, 4230ec9) | Group enables (this CI run) | Budget |
+|---|---|---|---|---|---|---|
+| CLK to wordline | 1.13 ns | 1.063 ns | 1.139 ns | 0.488 ns | 0.465 ns | 0.7 ns |
+| Wordline to SAE | 0.42 ns | 0.185 ns | 0.459 ns | 0.280 ns | 0.308 ns | 0.25 ns |
+| WL15 to the replica wordline | | | -0.146 ns | -0.154 ns | -0.132 ns | |
+| SAE to Q | 0.66 ns | 0.781 ns | 0.774 ns | 0.425 ns | 0.416 ns | 0.4 ns |
+| Access time | 2.217 ns | 2.029 ns | 2.372 ns | 1.194 ns | 1.188 ns | 1.5 ns |
+| Split at SAE in the macro, farthest column, solid and alternating words | 1.37 V | 380.4 mV | 1,133.4 and 1,147.2 mV | 536.5 and 540.1 mV | 629.3 and 631.5 mV | |
+| Wordline on after SAE | 1.6 ns | 0.964 ns | 1.008 ns | 0.2665 ns | 0.2428 ns | 0.25 ns |
+| Replica bitline at SAE | | | 21 mV | 0.9 mV | 0.7 mV | |
+| Split at SAE on the read path, mean minus 3 sigma | 899.9 mV | 159.6 mV | 727.4 mV | 327.9 mV (232.1 mV at fs and 85 C) | 288.7 mV (217.8 mV at fs and 85 C) | |
+| Amplifier offset sigma, 100 samples | 9.46 mV | 13.84 mV | 13.91 mV | 15.19 mV (15.81 mV at fs and 85 C) | 15.19 mV (15.81 mV at fs and 85 C) | |
+| Aged requirement (aged offset plus six sigma) | 84.7 mV | 91.5 mV | 93.3 mV | 104.5 mV | 105.0 mV | |
+| Average read current, tt | 160.5 uA | 167.7 uA | 178.3 uA | 196.7 uA | 189.6 uA | 120 uA (aim) |
 
-The first landing's figures come from its CI run and the review of the first working macro, the second column from the CI run of 2026-12-24, the third from the CI run of 2026-12-25 at d30ebbf, and the last from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches (extracted core; the read path's split on the extracted strip, replica and slice). The aged offset is 7.94 mV at -20 C and 9.64 mV at 85 C, and the offset sigma 15.19 mV at ss and 15.81 mV at fs and 85 C: the offset without mismatch is unchanged (-0.37 mV), and on a deck that gives both designs the same mismatch draws (60 seeds, extracted core) the sigma is 13.62 mV before the new output stage and 13.67 mV after, so most of the rise comes from the new extraction's device order drawing other samples, not from the design; R23's wider fingers are not taken up. The requirement is the goal `aged_requirement_mv` of the sign-off, 9.64 + 6 x 15.81 = 104.5 mV, and the split at fs and 85 C leaves 23.58 mV over it and the guard of 104 mV (goal `sense_margin_guarded_mv`). The split is about half a volt in the macro and a third of a volt on the read path at ss, since the replica bitline falls within about 0.1 ns and SAE follows the detector's buffer: the replica sets SAE's time, but the split it leaves is still well over the requirement. The access bench at ss: `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`.
+The first landing's figures come from its CI run and the review of the first working macro, the second column from the CI run of 2026-12-24, the third from the CI run of 2026-12-25 at d30ebbf, the fourth from the CI run of 2026-12-25 at 4230ec9, and the last from this CI run's `access`, `sense_margin`, `sa_offset`, `sense_aging` and `read_current` benches (extracted core; the read path's split on the extracted strip, replica and slice). The read current of the first four columns was taken on reads of words 0 and 1, which move only A0; the last on words 0 and 15, which move every address and Q bit (on that bench the design of the fourth column draws 206.1 uA). The aged offset is 8.18 mV at -20 C and 10.13 mV at 85 C, and the offset sigma 15.19 mV at ss and 15.81 mV at fs and 85 C, the amplifier's own bench being unchanged. The requirement is the goal `aged_requirement_mv` of the sign-off, 10.13 + 6 x 15.81 = 105.0 mV, and the split at fs and 85 C leaves 8.8 mV over it and the guard of 104 mV (goal `sense_margin_guarded_mv`). That split's 20 samples draw a sigma of 65.6 mV; over 60 samples it is 63.6 mV, and the mean minus 3 sigma 208.2 mV (design notes, "The split row had passed on its samples' luck"). The split is about 0.6 V at ss, in the macro and in the mean of the read path's samples, since the replica bitline falls within about 0.1 ns and SAE follows the detector's buffer: the replica sets SAE's time, but the split it leaves is well over the requirement at every corner but fs, where the row binds. The access bench at ss: `signoff sim signoff/zamsense.toml access --corner ss --at temp=-20`.
 
 ### Read charge by block
 
@@ -176,7 +176,7 @@ The decode bench (`signoff sim benches/timing/zamsense.toml decode --corner ss -
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, always on. Feeds the array, the header, HOLD, the pull-downs and the clamps |
-| CLK | input | 50 MHz. A rising edge with CE high starts one access, which CLK must stay high for at least 3 ns to complete. The input latches are transparent while CLK is low |
+| CLK | input | 50 MHz. A rising edge with CE high starts one access, which CLK must stay high for at least 5 ns to complete (a write's wordline falls 4.5 ns after the edge at fs, -20 C). The input latches are transparent while CLK is low |
 | CE | input | Access enable, sampled at the rising edge of CLK |
 | WE | input | Write when high, read when low, sampled with CE |
 | A[3:0] | input | Word address, sampled with CE |
@@ -202,7 +202,7 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (235 to 246 CPU minutes, see Run time), `signoff run signoff/zam_drawn.toml` the drawn cells' own sign-off, and `.ci/run` does all of it after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
+`make signoff` runs the whole sign-off (242 CPU minutes in the last CI run, see Run time), `signoff run signoff/zam_drawn.toml` the drawn cells' own sign-off, and `.ci/run` does all of it after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
 
 The records that CI does not make are `make` targets, and their results are committed under `doc/sweeps/`:
 
@@ -220,28 +220,28 @@ The records that CI does not make are `make` targets, and their results are comm
 
 ## Run time
 
-The table gives the time of each bench's runs in the CI run of 2026-12-25 at commit 4230ec9 that made the figures above, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory, and while this run's sign-off went on, other simulations on the machine were started and stopped beside it, so its times are longer than a quiet machine's.
+The table gives the time of each bench's runs in the CI run of 2026-12-26 at commit e90bc3b that made the figures above, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory. One other simulation, a single-threaded run of the setup bench, ran beside the sign-off's spec check on the eighth core.
 
 | Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off |
 |---|---|---|---|
-| proof | 5 (every corner) | 989.4 | 82.5 |
-| access | 10 (every corner, -20 and 85 C) | 391.9 | 65.3 |
-| write_margin | 60 (fs at -20 and 85 C, ff at 85 C, 20 samples) | 50.1 | 50.1 |
-| sense_aging | 4 (ss and fs, -20 and 85 C) | 663.9 | 44.3 |
-| wake | 10 (every corner, -20 and 85 C) | 159.5 | 26.6 |
-| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 33.3 | 22.2 |
-| power_up | 2 (fs at 85 C, sf at -20 C) | 430.0 | 14.3 |
-| sa_offset | 200 (ss, and fs at 85 C, 100 samples each) | 4.2 | 13.9 |
-| model | 5 (every corner; four stopped early) | 90.1 | 7.5 |
-| pd_current | 1 (ff) | 386.7 | 6.4 |
-| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.9 | 5.8 |
-| read_current | 1 (tt) | 263.0 | 4.4 |
-| sequencer_flow | 1 (the flow on 2 cores) | 129.1 | 2.2 |
-| hold_trip | 10 (every corner, -20 and 85 C) | 1.3 | 0.2 |
+| proof | 5 (every corner) | 710.2 | 59.2 |
+| access | 10 (every corner, -20 and 85 C) | 285.9 | 47.7 |
+| write_margin | 60 (fs at -20 and 85 C, ff at 85 C, 20 samples) | 31.2 | 31.2 |
+| sense_aging | 4 (ss and fs, -20 and 85 C) | 435.2 | 29.0 |
+| wake | 10 (every corner, -20 and 85 C) | 89.5 | 14.9 |
+| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 21.8 | 14.5 |
+| model | 5 (every corner) | 170.9 | 14.2 |
+| sa_offset | 200 (ss, and fs at 85 C, 100 samples each) | 2.7 | 8.9 |
+| power_up | 2 (fs at 85 C, sf at -20 C) | 266.1 | 8.9 |
+| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.7 | 4.9 |
+| pd_current | 1 (ff) | 254.4 | 4.2 |
+| read_current | 1 (tt) | 174.2 | 2.9 |
+| sequencer_flow | 1 (the flow on 2 cores) | 71.0 | 1.2 |
+| hold_trip | 10 (every corner, -20 and 85 C) | 1.1 | 0.2 |
 | sequencer_bench | 1 (Icarus) | 0.1 | 0.0 |
-| total | | | 346 |
+| total | | | 242 |
 
-The aim of 150 CPU minutes is missed: this run's count is 346 minutes, against 246 in the CI run at d30ebbf. Part of the rise is the loaded machine: benches whose work did not change ran 50 to 80% longer than in the CI run at d30ebbf (`pd_current` 387 against 252 s, `read_current` 263 against 155 s, `snm` 0.9 against 0.5 s); the rest is work added by this design: the access bench reads ten words across every address bit instead of eight, `sa_offset` runs 100 more samples at fs and 85 C, and the wake bench's runs nearly tripled (58 to 160 s, not yet broken down). `.ci/run` now starts one run a core as far as the memory allows (2.65 GB a macro run, 3 GB kept free): seven on this 8-core machine, two on a 2-core one, where the same count would take about three hours, over CI's 120 minutes.
+The aim of 150 CPU minutes is missed: this run's count is 242 minutes, against 346 in the CI run at 4230ec9 on a loaded machine and 246 in the CI run at d30ebbf. The model bench now runs to its end at every corner (171 s a run, against 90 s when four corners stopped early). `.ci/run` starts one run a core as far as the memory allows (2.65 GB a macro run, 3 GB kept free): seven on this 8-core machine, two on a 2-core one, where the same count would take about two hours of sign-off alone, over CI's 120 minutes in all.
 
 Attempts recorded against the run time (design notes, "Tolerances and pacing that did not pay", "The split at SAE followed the largest step", "The write bench spent most of its run on the trip ramp"):
 
