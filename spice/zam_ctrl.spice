@@ -55,7 +55,7 @@ xmreadyn3 ready DONE VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=
 * access enable: CLK and ready
 * CLK's pull-down sits next to the output, since CLK moves last. 6 um in series
 * drive the decoder's four group enables and the precharge and write enable
-* pull-ups, about 55 um of gate; the 8 um pull-up on ready ends the access at
+* pull-ups, about 75 um of gate; the 8 um pull-up on ready ends the access at
 * DONE. SAE ends the wordline sooner, at the decoder's group enable.
 xmactp1 ACTB CLK VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmactp2 ACTB ready VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
