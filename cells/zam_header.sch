@@ -58,6 +58,7 @@ C {lab_pin.sym} 80 600 0 0 {lab=pdon}
 C {lab_pin.sym} 120 630 0 1 {lab=VSS}
 C {lab_pin.sym} 120 600 0 1 {lab=VSS}
 T {VDDP sense: a PMOS on VDDP against a weak NMOS} 40 700 0 0 0.3 0.3 {}
+T {0.42/0.15 um against 0.42/16 um: the trip of a 0.84/0.15 um against 0.42/8 um pair at half its static current, which flows whenever VDDP is up} 40 725 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 800 0 0 {name=MSP W=0.42 L=0.15 nf=1}
 C {lab_pin.sym} 120 830 0 1 {lab=sense}
 C {lab_pin.sym} 80 800 0 0 {lab=VSS}
