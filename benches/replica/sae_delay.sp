@@ -1,7 +1,8 @@
 * SAE delay of the replica periphery from the replica wordline
 
 * The replica periphery on the extracted replica column, with the dummy
-* row's load on RWL and the four slices' amplifiers on SAE. RWL rises at 1.5 ns after
+* row's load on RWL, and on SAE the four slices' amplifiers, the row
+* decoder's stops and the control's inverter. RWL rises at 1.5 ns after
 * a precharge; the figure is RWL at vdd/2 to SAE at vdd/2, and beside it the
 * same to DONE, which ends the wordline.
 
@@ -24,8 +25,18 @@ xslice2 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss q8 q9 q10 q11 qb8 qb9 qb
 xslice3 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss q12 q13 q14 q15 qb12 qb13 qb14 qb15 vss vss sae vdd vss zam_slice4
 * the global SAE wire of the macro
 csaew sae vss 8f
-* DONE: the control's WLEN gate and the wire to it
-cdone done vss 6f
+* the row decoder's four group-enable stops and the control's SAE inverter,
+* gate load only
+xsaestop0 vss sae vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsaestop1 vss sae vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsaestop2 vss sae vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsaestop3 vss sae vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsaeinvn vss sae vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xsaeinvp vdd sae vdd vdd sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DONE: the control's ready gate, gate load only, and the macro's DONE wire
+xdonep vdd done vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xdonen vss done vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cdonew done vss 4f
 
 * The replica column, extracted, with the data wordlines low
 xcolumn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl rbl rblb vdd vss zam_replica_column
