@@ -17,7 +17,7 @@ The flag workload reads '0' far more often than '1', so the sense amplifiers age
 
 ## Results
 
-The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone, with an empty HOME, on 2026-12-26 at commit e90bc3b: the row decoder's group enables, the write delay started only by writes, the header's VDDP sense at half its current and the output driver's keeper cut while driven, on the read-current bench that reads words 0 and 15 in turn with the control's kit cells extracted. Its spec check ran 2,107 s on 8 cores and missed one row, the settling after a wake at ff (30.07 ns against 13.2 ns), which `signoff/pending` lists, so the sign-off ended SIGNOFF OPEN. Every other row, every goal and every planted fault passed. The worst value over the row's corners is given. The netlist column says what was simulated: the macro benches simulate the core's flat extraction (the replica column and periphery, the four strips and the four slices, drawn and extracted with their capacitance), the control's kit cells from the kit's layouts, extracted, and the schematics of the cells not yet drawn (header, control, decoder, wordline drivers, output drivers); the read-path benches simulate one extracted strip, the extracted replica column and periphery and one extracted slice.
+The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` that `.ci/run` made on a clean clone, with an empty HOME, on 2026-12-26 at commit cdd30bd: the row decoder's group enables, the write delay started only by writes, the header's VDDP sense at half its current and the output driver's keeper cut while driven, on the read-current bench that reads words 0 and 15 in turn with the control's kit cells extracted. Its spec check ran 2,567 s on 8 cores and missed one row, the settling after a wake at ff (30.07 ns against 13.2 ns), which `signoff/pending` lists, so the sign-off ended SIGNOFF OPEN. Every other row, every goal and every planted fault passed. The worst value over the row's corners is given. The netlist column says what was simulated: the macro benches simulate the core's flat extraction (the replica column and periphery, the four strips and the four slices, drawn and extracted with their capacitance), the control's kit cells from the kit's layouts, extracted, and the schematics of the cells not yet drawn (header, control, decoder, wordline drivers, output drivers); the read-path benches simulate one extracted strip, the extracted replica column and periphery and one extracted slice.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ The figures below come from the whole `signoff run -j 7 signoff/zamsense.toml` t
 | Sequencer through the stock flow, routing violations | 0 | 0 | sky130hd, routed | routed layout |
 | Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1355 ns | hold at the fast corner | routed layout |
 
-The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same CI run, ended SIGNOFF PASS in 127 s: zero DRC errors in the kit's deck and Magic's full rules and an LVS match in all nine drawn cells (the core with VDD and VDDP as separate ports, and DONE and the amplifiers' Q outputs as new ports), every row met on the extraction, and its three planted layout faults caught. Its rows, at the worst of tt, ss and ff:
+The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same CI run, ended SIGNOFF PASS in 162 s: zero DRC errors in the kit's deck and Magic's full rules and an LVS match in all nine drawn cells (the core with VDD and VDDP as separate ports, and DONE and the amplifiers' Q outputs as new ports), every row met on the extraction, and its three planted layout faults caught. Its rows, at the worst of tt, ss and ff:
 
 | Row | Block | Limit | Result |
 |---|---|---|---|
@@ -64,12 +64,12 @@ The drawn cells' own sign-off, `signoff run signoff/zam_drawn.toml` in the same 
 | Read current of the extracted bitcell | zam_bitcell | at least 88 uA | 95.0 uA at ss |
 | BL3 of the strip, every cell off | zam_strip4 | 8 to 14 fF | 9.68 to 10.15 fF |
 | RBL of the replica column alone (stretch) | zam_replica_column | at most 14 fF | 10.01 fF |
-| SAE delay from the replica wordline | zam_replica | at most 1.0 ns | 0.401 ns at ss |
+| SAE delay from the replica wordline, with the row decoder's stops on SAE | zam_replica | at most 1.0 ns | 0.413 ns at ss |
 | Replica bitline's extracted capacitance over a data bitline's | zam_replica | 0.95 to 1.05 | 1.042 (13.82 fF) |
 | The same, devices included (stretch) | zam_replica | 0.95 to 1.05 | 1.190 at ff, missed: the detector's input gates (design notes) |
 | Split of the farthest column at the core's own SAE, row 15 through its driver, every column reading 0 | zam_core | at least 197.3 mV (the sized requirement and its guard) | 1,061.2 mV at ss |
 
-Planted faults in the same run: the header's sense NMOS with its length's decimal point one place early (1.6 um for 16 um) fails `hold_release_level` (1.014 VDD at sf, -20 C, where HOLD releases only above VDD); the header's VDDP discharge NMOS left off (its gate on VSS) fails `pd_vddp_discharged` in the single `pd_current` run (VDDP at 0.801 VDD through the window, and `ipd_ua` withheld); the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures` (4 checks); the replica cells' pass gates at the pull-down's size fire SAE early and drop the split at fs and 85 C to 132.0 mV mean minus 3 sigma, under the row's 197.3 mV; in the drawn cells' run, the amplifier's BLB gate contact left out fails LVS of `zam_sa`, the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`, and the replica's dummy slice column left out fails `replica_bitline_wiring`. The faults check passed all four of the macro's faults in 472 s. The spec check took 2,107 s and the whole sign-off 2,580 s, and `.ci/run` 48.0 minutes on 8 cores (SIGNOFF OPEN on the pending settling row; `zam_drawn` SIGNOFF PASS in 127 s; tests 400 passed).
+Planted faults in the same run: the header's sense NMOS with its length's decimal point one place early (1.6 um for 16 um) fails `hold_release_level` (1.014 VDD at sf, -20 C, where HOLD releases only above VDD); the header's VDDP discharge NMOS left off (its gate on VSS) fails `pd_vddp_discharged` in the single `pd_current` run (VDDP at 0.801 VDD through the window, and `ipd_ua` withheld); the sequencer's wake-up count one edge long, the review's case R13, fails `sequencer_bench_failures` (4 checks); the replica cells' pass gates at the pull-down's size fire SAE early and drop the split at fs and 85 C to 132.0 mV mean minus 3 sigma, under the row's 197.3 mV; in the drawn cells' run, the amplifier's BLB gate contact left out fails LVS of `zam_sa`, the dummy row's outer terminals on the bitlines fail LVS of `zam_strip4`, and the replica's dummy slice column left out fails `replica_bitline_wiring`. The faults check passed all four of the macro's faults in 518 s. The spec check took 2,567 s and the whole sign-off 3,085 s, and `.ci/run` 57.3 minutes on 8 cores (SIGNOFF OPEN on the pending settling row; `zam_drawn` SIGNOFF PASS in 162 s; tests 400 passed).
 
 Not run in CI: the crossings (`make crossings`, last recorded on the extracted slice before the array was drawn), the power-up sweep and the access sweep, whose records under `doc/sweeps/` come from the design before the array was drawn, the sense-margin and write-margin sweeps, recorded on the drawn strip before the re-timing, and `make setup-hold`, whose record comes from the flop-based control; on this design its input searches ran at ss only (datasheet, Timing), and its search of PD's hold stops on a node that the amplifiers' output stage no longer has. The datasheet's plots come from the design before the array was drawn. The read-charge breakdown (`make read-charge`, below) and the decode bench (Control and decoder) were run on this design.
 
@@ -202,7 +202,7 @@ The tests build the netlists from source and run pytest:
 make test
 ```
 
-`make signoff` runs the whole sign-off (242 CPU minutes in the last CI run, see Run time), `signoff run signoff/zam_drawn.toml` the drawn cells' own sign-off, and `.ci/run` does all of it after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
+`make signoff` runs the whole sign-off (295 CPU minutes in the last CI run, see Run time), `signoff run signoff/zam_drawn.toml` the drawn cells' own sign-off, and `.ci/run` does all of it after installing what it needs. The sequencer's bench and its flow run alone with `python3 -m zamsense.sequencer` and `python3 -m zamsense.sequencer_flow`, and the model on any bench sequence with `python3 -m zamsense.model_sim PARAMS SEQUENCE`.
 
 The records that CI does not make are `make` targets, and their results are committed under `doc/sweeps/`:
 
@@ -220,28 +220,28 @@ The records that CI does not make are `make` targets, and their results are comm
 
 ## Run time
 
-The table gives the time of each bench's runs in the CI run of 2026-12-26 at commit e90bc3b that made the figures above, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory. One other simulation, a single-threaded run of the setup bench, ran beside the sign-off's spec check on the eighth core.
+The table gives the time of each bench's runs in the CI run of 2026-12-26 at commit cdd30bd that made the figures above, from `python3 scripts/run_times.py build/signoff/zamsense/spec` on that run's folders. Each ngspice run is single-threaded on one of the cores, so its elapsed time, from its first file to its last, stands for its CPU time; with seven runs at once it includes their contention for memory. Nothing else ran beside the sign-off.
 
 | Bench | Runs in the sign-off | Seconds per run | Minutes in the sign-off |
 |---|---|---|---|
-| proof | 5 (every corner) | 710.2 | 59.2 |
-| access | 10 (every corner, -20 and 85 C) | 285.9 | 47.7 |
-| write_margin | 60 (fs at -20 and 85 C, ff at 85 C, 20 samples) | 31.2 | 31.2 |
-| sense_aging | 4 (ss and fs, -20 and 85 C) | 435.2 | 29.0 |
-| wake | 10 (every corner, -20 and 85 C) | 89.5 | 14.9 |
-| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 21.8 | 14.5 |
-| model | 5 (every corner) | 170.9 | 14.2 |
-| sa_offset | 200 (ss, and fs at 85 C, 100 samples each) | 2.7 | 8.9 |
-| power_up | 2 (fs at 85 C, sf at -20 C) | 266.1 | 8.9 |
-| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.7 | 4.9 |
-| pd_current | 1 (ff) | 254.4 | 4.2 |
-| read_current | 1 (tt) | 174.2 | 2.9 |
-| sequencer_flow | 1 (the flow on 2 cores) | 71.0 | 1.2 |
-| hold_trip | 10 (every corner, -20 and 85 C) | 1.1 | 0.2 |
+| proof | 5 (every corner) | 877.2 | 73.1 |
+| access | 10 (every corner, -20 and 85 C) | 359.1 | 59.9 |
+| write_margin | 60 (fs at -20 and 85 C, ff at 85 C, 20 samples) | 37.3 | 37.3 |
+| sense_aging | 4 (ss and fs, -20 and 85 C) | 514.3 | 34.3 |
+| sense_margin | 40 (ss at -20 C and fs at 85 C, 20 samples) | 26.7 | 17.8 |
+| model | 5 (every corner) | 211.4 | 17.6 |
+| wake | 10 (every corner, -20 and 85 C) | 104.5 | 17.4 |
+| power_up | 2 (fs at 85 C, sf at -20 C) | 336.5 | 11.2 |
+| sa_offset | 200 (ss, and fs at 85 C, 100 samples each) | 3.3 | 11.0 |
+| snm | 400 (every corner, -20 and 85 C, 40 samples) | 0.8 | 5.3 |
+| pd_current | 1 (ff) | 300.2 | 5.0 |
+| read_current | 1 (tt) | 206.2 | 3.4 |
+| sequencer_flow | 1 (the flow on 2 cores) | 91.3 | 1.5 |
+| hold_trip | 10 (every corner, -20 and 85 C) | 1.3 | 0.2 |
 | sequencer_bench | 1 (Icarus) | 0.1 | 0.0 |
-| total | | | 242 |
+| total | | | 295 |
 
-The aim of 150 CPU minutes is missed: this run's count is 242 minutes, against 346 in the CI run at 4230ec9 on a loaded machine and 246 in the CI run at d30ebbf. The model bench now runs to its end at every corner (171 s a run, against 90 s when four corners stopped early). `.ci/run` starts one run a core as far as the memory allows (2.65 GB a macro run, 3 GB kept free): seven on this 8-core machine, two on a 2-core one, where the same count would take about two hours of sign-off alone, over CI's 120 minutes in all.
+The aim of 150 CPU minutes is missed: this run's count is 295 minutes, against 242 in the CI run at e90bc3b on the same benches and macro netlists, which gave the same figures, 346 in the CI run at 4230ec9 on a loaded machine and 246 in the CI run at d30ebbf; every bench took about a fifth longer than at e90bc3b, so the machine, not the design, moved the count. The model bench now runs to its end at every corner (211 s a run, against 90 s when four corners stopped early). `.ci/run` starts one run a core as far as the memory allows (2.65 GB a macro run, 3 GB kept free): seven on this 8-core machine, two on a 2-core one, where the same count would take about two hours of sign-off alone, over CI's 120 minutes in all.
 
 Attempts recorded against the run time (design notes, "Tolerances and pacing that did not pay", "The split at SAE followed the largest step", "The write bench spent most of its run on the trip ramp"):
 

@@ -254,3 +254,7 @@ Fix: 10 um in series in each group enable raise the wordline earlier against the
 ## The header's sense fault stopped HOLD at sf
 With the sense NMOS at 16 um, the planted fault that moves its length's decimal point (1.6 um) keeps HOLD high up to VDD at sf and -20 C, where the `hold_trip` sweep, which ended at VDD, found no release and gave no figure.
 Fix: the sweep runs to 1.5 VDD, so a release above VDD still gives a level (1.014 VDD there), which fails its row; the design's figures are unchanged.
+
+## The SAE delay bench lost the decoder's stops
+When the single WLEN became four group enables, SAE took over their stops (four of 8 um, where the control had one of 16 um) and DONE moved to the control's `ready` gate, but the replica periphery's `sae_delay` bench still put only the slices and 8 fF of wire on SAE and 6 fF on DONE. Its RWL-to-SAE figure, 0.401 ns at ss, was short by the stops' gate load.
+Fix: the bench puts the stops' and the control's SAE inverter's gates on SAE as devices, and the `ready` gate and the macro's 4 fF wire on DONE. RWL to SAE is 0.413 ns at ss and DONE 0.404 ns (`signoff run signoff/zam_drawn.toml` in the CI run at cdd30bd, extracted replica). The macro benches always carried these loads.

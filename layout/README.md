@@ -277,7 +277,7 @@ The cell is 15.35 by 20.93 um, in the core's frame: data slice 0 starts at x = 0
 
 ## Results
 
-The figures below are from `signoff run signoff/zam_drawn.toml -j 1` on the six-cell replica column with the redrawn periphery (sizing pass 8 of the design notes), which ended SIGNOFF PASS, and from `signoff sim signoff/zam_drawn.toml detector_trip --corner tt,ss,ff`. They come from the extracted layouts, with capacitance only. The CI run of 2026-12-25, on the NOR detector and five replica cells, is in brackets.
+The figures below are from `signoff run signoff/zam_drawn.toml -j 1` on the six-cell replica column with the redrawn periphery (sizing pass 8 of the design notes), which ended SIGNOFF PASS, and from `signoff sim signoff/zam_drawn.toml detector_trip --corner tt,ss,ff`. The SAE and DONE delays and RBL's level come from the drawn cells' sign-off in the CI run of 2026-12-26 at cdd30bd, whose bench puts the row decoder's stops and the control's gates on SAE and DONE. They come from the extracted layouts, with capacitance only. The CI run of 2026-12-25, on the NOR detector and five replica cells, is in brackets.
 
 | Check | Result |
 |---|---|
@@ -288,15 +288,15 @@ The figures below are from `signoff run signoff/zam_drawn.toml -j 1` on the six-
 
 | Row or figure | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
 |---|---|---|---|---|
-| SAE delay, RWL at vdd/2 to SAE at vdd/2 | at most 1.0 ns | 0.260 ns (0.378) | 0.401 ns (0.574) | 0.192 ns (0.288) |
-| DONE delay, RWL at vdd/2 to DONE at vdd/2 | | 0.242 ns | 0.379 ns | 0.175 ns |
+| SAE delay, RWL at vdd/2 to SAE at vdd/2 | at most 1.0 ns | 0.268 ns (0.378) | 0.413 ns (0.574) | 0.199 ns (0.288) |
+| DONE delay, RWL at vdd/2 to DONE at vdd/2 | | 0.261 ns | 0.404 ns | 0.192 ns |
 | RBL where det crosses vdd/2 in that bench | | 0.258 V | 0.121 V | 0.410 V |
 | Detector's DC trip on RBL | | 0.943 V, 0.52 VDD | 0.804 V, 0.50 VDD | 1.112 V, 0.56 VDD |
 | Replica bitline's extracted capacitance over a data bitline's | 0.95 to 1.05 | 1.042 (1.040) | 1.042 | 1.042 |
 | Replica bitline's extracted capacitance | 8 to 14 fF | 13.82 fF (13.78) | 13.82 fF | 13.82 fF |
 | Whole load (devices and wiring), VDD to VDD/2, replica over data (stretch) | 0.95 to 1.05 | 1.164 (1.137) | 1.141 (1.124) | 1.190 (1.151), missed |
 
-The SAE delay bench (`benches/replica/sae_delay.sp`) puts the extracted replica column on RBL and the four extracted slices' amplifiers on SAE, whose wiring with the bench's 8 fF makes the extracted core's 77 fF. On RWL it puts a stand-in for the strips' dummy row: 16 cells' pass gates and 35.5 fF, four times the RWL wiring of `zam_strip4`'s extraction. On DONE it puts 6 fF for the control's gate and its wire. The 1.0 ns limit is the architecture's share of the wordline to SAE in the read access budget. DONE rises 16 to 23 ps before SAE, since it drives one gate where SAE drives 16 columns.
+The SAE delay bench (`benches/replica/sae_delay.sp`) puts the extracted replica column on RBL and the four extracted slices' amplifiers on SAE, whose wiring with the bench's 8 fF makes the extracted core's 77 fF. On RWL it puts a stand-in for the strips' dummy row: 16 cells' pass gates and 35.5 fF, four times the RWL wiring of `zam_strip4`'s extraction. On SAE it also puts the gates of the row decoder's four group-enable stops and of the control's SAE inverter, and on DONE the gates of the control's `ready` and the macro's 4 fF of DONE wire. The 1.0 ns limit is the architecture's share of the wordline to SAE in the read access budget. DONE rises 7 to 9 ps before SAE, since it drives one gate where SAE drives 16 columns and the decoder's stops.
 
 The detector trips near VDD/2 in DC (`benches/replica/detector_trip.sp`), but RBL falls at about 6 V/ns, so det crosses VDD/2 when RBL is well below its trip: at ss and -20 C the pull-up's gate at VDD/2 leaves it barely on (design notes, "The detector's output lags RBL at ss").
 
